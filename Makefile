@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------
+# Makefile: Drylo layout, tests and sign-off
+# ---------------------------------------------------------------------------
+PDK_ROOT     ?= /opt/pdk
+PDK          := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+# The venv lies outside the tree, so that sign-off's copies of the project share it.
+VENV         ?= $(HOME)/.cache/drylo/venv
+PYTHON       := $(VENV)/bin/python
+DRYLO        := $(PYTHON) -m drylo
+export PDK_ROOT PDK KLAYOUT_PATH
+
+# configurations, not the files they include
+CONFIGS      := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
+PACKAGES     := $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
+
+.PHONY: demo venv layout-cells check-layout test signoff clean
+
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	@test -n "$(HOME)" || { echo "Makefile: HOME: not set; expected a folder for the venv, or VENV=..."; exit 1; }
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+layout-cells: venv
+	$(DRYLO) layout-cells
+	$(DRYLO) cell-benches
+
+check-layout: venv
+	$(DRYLO) check-layout
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+demo: layout-cells check-layout
+	signoff run signoff/cells.toml
+
+test: layout-cells check-layout
+	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory signoff
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,237 @@
+==================================
+Drylo design review of the plan
+==================================
+
+1. Design
+=========
+
+The plan of tia_ota and its flow was read for failures before the parts that it describes were built. Each
+finding is kept here as one table row with its failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. A finding whose part is not built yet names the step of the order of work that will
+cover it, and the pending list names it until then. Severity is serious where a signed-off block could be wrong,
+moderate where a run could fail or mislead, and minor otherwise.
+
+2. Findings of the first review
+===============================
+
+The first review read the requirements and the plan before any design work. Its findings and the fixes that the
+plan now carries are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - No gm/ID table at ss −20 °C. A `sg13_lv_pmos` at L = 0.25 µm and gm/ID = 15 needs VSG = 0.545 V there,
+       so a class-AB bias of two stacked VSG needs 1.09 V plus VDSsat, more than 1.08 V.
+     - serious
+     - Tables at ss and ff at −20 °C and 85 °C, VDD passed to the predictor, headroom constraints on every
+       stack, a schematic saturation check at the cold 1.08 V corners and a hand headroom budget before sizing.
+     - Not built. Step 2 (tables) and step 3 (predictor and headroom constraints).
+   * - DR2
+     - The table grid ends inside the operating region of the floating class-AB devices (VSB up to 0.62 V, VDS
+       below 0.1 V), and an off-grid error inside the objective stops the study on its first trial.
+     - serious
+     - Grid to |VSB| = 0.8 V and |VDS| from 0.05 V. An off-grid lookup makes the trial infeasible, with the
+       axis and distance as the constraint value.
+     - Not built. Step 2 (grid, off-grid lookup) and step 3 (a trial scored at VSB = 0.55 V).
+   * - DR3
+     - Phase margin from a wrapped phase. Three poles at 180 kHz, 25 MHz and 40 MHz with A0 = 562 give
+       pm_deg = 348.6 for a true margin of −11.4°.
+     - serious
+     - Continuous phase, a phase check at 10 Hz, a sweep to ten times the crossing, and a three-pole case that
+       must print about −11° and fail the row.
+     - The common-mode macro-model test unwraps phase from 10 Hz (tests/benches/test_cmfb_loop_formula.py).
+       The loopgain three-pole case comes with the benches in step 4.
+   * - DR4
+     - A device probe (`@m…[gm]`) in a row's deck voids every run on the extracted netlist, where devices are
+       renumbered.
+     - serious
+     - No deck that a row names reads a device parameter. Pair gm and saturation margins come from a
+       schematic-only deck.
+     - The matched-cell benches print the pair's gm from the slope of the drain-current difference, not from a
+       device probe, and run on the extracted cells in `signoff run signoff/cells.toml`. The tia_ota decks come
+       in step 4.
+   * - DR5
+     - No bench can break the CMFB loop, so cmfb_pm cannot be printed and a common-mode oscillation passes
+       every binding row.
+     - serious
+     - The plan's H/(1 − H) measurement and the binding row cmfb_stable. That measurement is itself wrong
+       (S1), and its replacement is given there.
+     - See S1, V1, V2 and V7.
+   * - DR6
+     - A 10 % margin on a0_db asks for 60.5 dB and makes the study infeasible. The current split was not
+       budgeted.
+     - serious
+     - Margins in each row's own unit (a0 + 0.5 dB, pm + 3°, gbw + 10 %, noise − 5 %, idd − 2 %), the current
+       split recorded by hand, and the first-stage node capacitance in the second-pole model.
+     - Not built. Step 3.
+   * - DR7
+     - CI cannot end within 60 minutes once three blocks land.
+     - serious
+     - A CI budget per configuration summing to 55 minutes, and the tia's per-code rows at tt and two extreme
+       corners.
+     - The cells configuration is timed in the README against its 5-minute budget. The other budgets are
+       timed as their blocks land (steps 6, 8 and 9).
+   * - DR8
+     - The TIA fixture's loop gain is 1.8 at 1 MHz, so a bandwidth row of 1/(2π·Rf·Cf) is out of reach.
+     - serious
+     - The fixture is kept, the tia rows are derived from the loop, and the thd row is noted as hard.
+     - Not built. Step 4 (tia bench) and step 9 (tia rows).
+   * - DR9
+     - Four rounds of a 17-corner sweep take about 24 minutes on 2 cores.
+     - moderate
+     - Rounds verify at 3 corners on the binding benches, the final record once at 17 corners, and the time per
+       trial is measured.
+     - Not built. Step 4 (verification rounds).
+   * - DR10
+     - Six tables of 6468 rows and 15 columns take 6.4 MB to 9.7 MB as CSV.
+     - moderate
+     - gzip-compressed CSV and a budget of 6 MB per kit.
+     - Not built. Step 2.
+   * - DR11
+     - The agreement check needs bench figures and a drawn or planned box before step 3 had them.
+     - moderate
+     - The floorplanner comes with the sizer, and the agreement check and the swapped-tables fault with the
+       benches.
+     - The order of work. The matched cells already hold a floorplan from kit rules to the drawn box
+       (tests/test_layout_cells.py, and the area rows of signoff/cells.rows.toml).
+   * - DR12
+     - Metal4 was both kept clear under MIM and used between groups.
+     - moderate
+     - Routing never runs under a MIM array.
+     - Not built. Step 5 (full layout). The matched cells use Metal1 to Metal3 only.
+
+3. Findings of the second review
+================================
+
+The second review read the plan and the specification again, with no simulation. Its two cases were each run
+here on the shortest model that shows them. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The cmfb bench takes T = H/(1 − H) with H = V(OCM)/V(VCM). That equals A/(1 + A(β − 1)), not Aβ, and is
+       exact only where β = 1 at every frequency. A forward path of DC gain 1000, GBW 100 MHz and a second pole
+       at 40 MHz, with a sense pole at 40 MHz, has a true margin of −6.1° at 44.6 MHz. H/(1 − H) crosses at
+       43.0 MHz and gives pm_deg = 356.1, so both cmfb rows pass an oscillating loop. The case holds.
+       G/(1 − G) from the sense node is exact only while the error pair weighs VCM and the sense node
+       equally. With a VCM path gain of 0.99 and a pole at 20 MHz it reports +71.1° for the same loop.
+     - serious
+     - The sense node becomes two block ports, CMS (the sense resistors' junction) and CMI (the error-pair
+       gate), joined by a wire in every fixture. The cmfb bench breaks that wire with a Tian probe, with the
+       fixture's input common mode held (V1), and adds a common-mode step check (V2). H/(1 − H) is not used.
+     - Macro-model run of all three methods in tests/benches/test_cmfb_loop_formula.py (deck
+       tests/cases/cmfb_loop/cmfb_loop.cir). The bench itself is pending as drylo:build:benches:cmfb_probe
+       (step 4).
+   * - S2
+     - Power-up latch. With the inputs following the outputs from 0 V, the NMOS input pair is off, the PMOS
+       loads hold the first-stage nodes high and both outputs stay at VSS. The CMFB can only lower the load
+       current. Every bench starts from a solved operating point, so all rows pass.
+     - serious
+     - Each first-stage node gets a pull-down that works with the input pair off (V6), and a gating power-up
+       transient bench runs the unity-gain fixture and the TIA fixture with its source open (V3 to V5).
+     - Not built, so not simulated on the OTA. Pending as drylo:build:benches:powerup and
+       drylo:build:sizer:startup (steps 3 and 4), with the row powerup in signoff/tia_ota.toml when that
+       configuration is written (step 4).
+
+4. Findings on the fixes of the second review
+=============================================
+
+The fixes of S1 and S2 change the plan, so they were given with the requirements and the plan to one reader who
+tried to break them with worked cases. That reader ran a common-mode macro-model of the OTA in ngspice (first-stage
+gain 30, output gm 12 mS, CMFB loop gain 676, sense network 25 kΩ with 0.4 pF) and reasoned the rest. The findings
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - In the unity-gain fixture the inputs follow the outputs, so a rise of the output common mode raises the
+       pair current and closes a second, positive common-mode loop through the input pair (DC gain about 7 to
+       33). The CMS–CMI probe then sees a right-half-plane pole. A stable model prints T(10 Hz) at −180° and
+       fails the 10 Hz phase rule, and a latching model never reaches 0 dB and would print pm_deg = 180.
+     - serious
+     - The CMS–CMI probe runs with the fixture's feedback differential only, so the input common mode is held.
+       A second figure, the common-mode return ratio at the fixture's two feedback wires with the CMFB closed,
+       must stay below 0.5 in magnitude (0.037 in the stable model, 1.52 in the latching one). The macro-model
+       cases gain this input-pair path, and the predictor's CMFB model gains its loop gain.
+     - Pending as drylo:build:benches:cmfb_probe (step 4) and drylo:build:sizer (step 3).
+   * - V2
+     - The step check passes the two usual ends of an unstable loop. A steady 275 mV limit cycle gives a
+       step_ratio of 1 within round-off, and a runaway to the rail gives 0.0008. Gear integration with a
+       2 ns step damped a −1.3° loop to a ratio of 0.00008.
+     - serious
+     - The step fails where the deviation over the last quarter exceeds 10 % of the step, or where the final
+       common-mode change is not 10 mV ± 30 %. The window is at least 50 periods of the measured ugf, with
+       method = trap and tmax at most 1/(20·ugf).
+     - Pending as drylo:build:benches:cmfb_probe (step 4).
+   * - V3
+     - In the TIA fixture with its 150 Ω source the input common mode stays at 0.982·VCM with both outputs at
+       0 V, so that run cannot latch. The real case is the mixer off, where the inputs follow the outputs
+       through 8 kΩ.
+     - moderate
+     - The TIA power-up run leaves the source resistance open.
+     - Pending as drylo:build:benches:powerup (step 4).
+   * - V4
+     - A 20 mV limit on the common-mode error mixes accuracy with latch detection. A healthy design at
+       ss_1v08_m20c could exceed it, and a reading at one instant can fall on a zero crossing of a limit cycle.
+     - moderate
+     - The power-up row holds the peak of |V(OCM) − V(VCM)| over the last 5 µs to 100 mV, which a latch
+       (about 540 mV) exceeds and a healthy loop does not, and the differential output to 100 mV likewise.
+     - Pending as drylo:build:benches:powerup (step 4).
+   * - V5
+     - Other stuck states. With inputs and outputs near VDD the tail's VDS rises and the pair may draw more
+       than the loads can supply, so the outputs stay high. An ideal ramped IBIAS has no compliance and forces
+       the bias on too early.
+     - moderate
+     - A matching high-side rule, a unity-gain run that starts at VDD, and one run in which IBIAS and VCM arrive
+       20 µs after VDD.
+     - Pending as drylo:build:benches:powerup and drylo:build:sizer:startup (steps 3 and 4).
+   * - V6
+     - The net current into a first-stage node is zero at a latched equilibrium by definition. Evaluated there,
+       the loads and tail sit at VDS near 0 V, off the table grid, so every trial would be infeasible.
+     - moderate
+     - The predictor requires a negative net current over the node's whole range from VDD − 0.05 V down to the
+       operating point, so that no equilibrium lies between. A start-up device is allowed instead, with the
+       power-up bench as its proof.
+     - Pending as drylo:build:sizer:startup (step 3).
+   * - V7
+     - A fixture or block that forgets the CMS–CMI wire leaves the error-pair gate floating, and ngspice solves
+       it at 0 V without an error. LVS passes where the template and the layout omit the wire together.
+     - moderate
+     - A unit test that every deck and netlist that instantiates tia_ota joins CMS and CMI, a test that the
+       CMS net holds only the two sense resistors and their capacitors, and the two pins in every view.
+     - Pending as drylo:build:benches:cmfb_probe (step 4) and drylo:build:symbol, drylo:build:lef and
+       drylo:build:veriloga (step 7).
+   * - V8
+     - A project row for power-up might be read as waivable like a stretch row.
+     - moderate
+     - None needed in the specification. A project row of signoff/tia_ota.toml that is not marked stretch is
+       binding in sign-off, and it is never listed with out_of_reach.
+     - The row is written with the tia_ota configuration (step 4).
+   * - V9
+     - cmfb_stable is binding at 17 corners and 30 samples, so a step transient on every run and a 60 µs
+       power-up at every corner may exceed tia_ota's 20 minutes on 2 cores.
+     - moderate
+     - The power-up bench runs 10 µs after the ramp at tt and the four 1.08 V, −20 °C corners, with a coarse
+       tmax. The step check runs at the corners only, not on mismatch samples.
+     - Timed when the benches land (step 4), against the budget in the README.

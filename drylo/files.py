@@ -1,0 +1,22 @@
+# ---------------------------------------------------------------------------
+# files.py: outputs written whole or not at all
+# ---------------------------------------------------------------------------
+import os
+import tempfile
+from pathlib import Path
+
+
+def write_atomic(path, data):
+    """Write under a temporary name beside `path`, then rename over it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    mode = "w" if isinstance(data, str) else "wb"
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, mode) as stream:
+            stream.write(data)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+

@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# ihp_sg13g2.py: IHP SG13G2 layers, grid and layout rules
+# ---------------------------------------------------------------------------
+# Every length is in integer nanometres. The rule names are those of the kit's
+# KLayout DRC deck (libs.tech/klayout/tech/drc).
+
+import os
+from pathlib import Path
+
+NAME = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+GRID = 5
+
+# ---------------------------------------------------------------------------
+# GDS layers
+# ---------------------------------------------------------------------------
+LAYERS = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "nSD":       (7, 0),
+    "Metal1":    (8, 0),
+    "Metal2":    (10, 0),
+    "pSD":       (14, 0),
+    "Via1":      (19, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "NWell":     (31, 0),
+    "nBuLay":    (32, 0),
+    "Substrate": (40, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+}
+
+# Pins and labels sit on the metal's own layer number.
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+
+# ---------------------------------------------------------------------------
+# Device sizes accepted by the SG13_dev PCells
+# ---------------------------------------------------------------------------
+MOS_MIN_W = 150             # Act.a, and the PCell's Wmin
+MOS_MIN_L = 130             # Gat.a1, Gat.a2
+FINGER_STEP = 10            # a finger width off this step loses its contacts
+MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# ---------------------------------------------------------------------------
+# Models
+# ---------------------------------------------------------------------------
+MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+MISMATCH_PREFIX = {"nmos": "sg13g2_lv_nmos", "pmos": "sg13g2_lv_pmos"}
+
+
+def root():
+    from drylo.errors import DryloError
+
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise DryloError("environment", "PDK_ROOT", f"not set; expected the folder that holds {NAME}")
+    return Path(pdk_root) / NAME
+
+
+def mismatch_file():
+    return root() / MISMATCH_LIBRARY
+
+# ---------------------------------------------------------------------------
+# Layout rules
+# ---------------------------------------------------------------------------
+ACTIV_WIDTH = 150           # Act.a
+ACTIV_SPACE = 210           # Act.b
+ACTIV_MIN_AREA = 122000     # Act.d, in nm2
+
+GATE_SPACE = 180            # Gat.b
+GATE_ENDCAP = 180           # Gat.c
+GATE_TO_ACTIV = 70          # Gat.d
+
+CONT_SIZE = 160             # Cnt.a
+CONT_SPACE = 180            # Cnt.b
+CONT_IN_ACTIV = 70          # Cnt.c
+CONT_IN_GATE = 70           # Cnt.d
+GATE_CONT_TO_ACTIV = 140    # Cnt.e
+CONT_TO_GATE = 110          # Cnt.f
+
+M1_WIDTH = 160              # M1.a
+M1_SPACE = 180              # M1.b
+M1_ENDCAP = 50              # M1.c1
+M1_MIN_AREA = 90000         # M1.d, in nm2
+
+VIA_SIZE = 190              # V1.a, V2.a, V3.a
+VIA_SPACE = 220             # V1.b, V2.b, V3.b
+VIA_ENCLOSURE = 10          # V1.c (5 nm on Metal2 to Metal4, M2.c, V2.c)
+VIA_ENDCAP = 50             # V1.c1, M2.c1
+
+MX_WIDTH = 200              # M2.a, M3.a, M4.a
+MX_SPACE = 210              # M2.b, M3.b, M4.b
+MX_WIDE_SPACE = 240         # M2.e, M3.e, M4.e, for lines wider than 390 nm
+
+PSD_WIDTH = 310             # pSD.a
+PSD_ENCLOSURE = 30          # pSD.c1, P+ Activ in PWell
+PSD_TO_NACTIV = 180         # pSD.d
+PSD_TO_NGATE = 300          # pSD.j
+PSD_IN_NWELL = 180          # pSD.c, P+ Activ in NWell
+
+NWELL_WIDTH = 620           # NW.a
+NWELL_SPACE = 620           # NW.b
+NWELL_OVER_PACTIV = 310     # NW.c
+NWELL_TO_NACTIV = 310       # NW.d
+NWELL_OVER_NTAP = 240       # NW.e
+NWELL_TO_PTAP = 240         # NW.f
+
+LATCHUP_TIE_DISTANCE = 20000  # LU.a, LU.b

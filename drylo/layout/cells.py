@@ -1,0 +1,156 @@
+# ---------------------------------------------------------------------------
+# cells.py: matched cells drawn and netlisted from one record
+# ---------------------------------------------------------------------------
+import json
+from pathlib import Path
+
+import gdstk
+
+from drylo.errors import DryloError
+from drylo.files import write_atomic
+from drylo.kits import get_kit
+from drylo.layout import mirror, pair, pcells, row
+from drylo.layout.draw import Canvas
+
+KINDS = {
+    "pair":   {"device": "nmos", "fields": ("w", "l", "units"), "module": pair},
+    "mirror": {"device": "pmos", "fields": ("w", "l", "inputs", "outputs"), "module": mirror},
+}
+GENERATOR = "drylo.layout.cells"
+
+
+# ---------------------------------------------------------------------------
+# Record
+# ---------------------------------------------------------------------------
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DryloError(path, "file", "missing; expected the cell record")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DryloError(path, "json", f"not readable ({error})") from None
+    if not isinstance(record, dict):
+        raise DryloError(path, "record", "expected a table with kit and cells")
+    kit = get_kit(record.get("kit"), path)
+    cells = record.get("cells")
+    if not isinstance(cells, dict) or not cells:
+        raise DryloError(path, "cells", "expected a table of one or more cells")
+    for name, spec in cells.items():
+        where = f"cells.{name}"
+        if not name.replace("_", "").isalnum():
+            raise DryloError(path, where, "expected a cell name of letters, digits and _")
+        if not isinstance(spec, dict) or spec.get("kind") not in KINDS:
+            kind = spec.get("kind") if isinstance(spec, dict) else spec
+            raise DryloError(path, f"{where}.kind", f"{kind!r}; expected one of {', '.join(KINDS)}")
+        expected = KINDS[spec["kind"]]["fields"]
+        extra = sorted(set(spec) - set(expected) - {"kind"})
+        if extra:
+            raise DryloError(path, f"{where}.{extra[0]}", f"unknown field; expected {', '.join(expected)}")
+        for field in expected:
+            value = spec.get(field)
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise DryloError(path, f"{where}.{field}", f"{value!r}; expected a whole number")
+        pcells.check_device(unit_device(name, spec), kit, path, where)
+        if spec["w"] < row.narrowest_unit(kit):
+            raise DryloError(path, f"{where}.w", f"{spec['w']} nm; expected at least {row.narrowest_unit(kit)} nm, "
+                             "the narrowest unit that the PCell draws as a plain rectangle")
+        try:
+            row_of(name, spec)
+        except DryloError as error:
+            raise DryloError(path, f"{where}.{error.field}", error.expected) from None
+    return kit, cells
+
+
+def unit_device(name, spec):
+    return {"name": f"{name}_unit", "kind": KINDS[spec["kind"]]["device"],
+            "w": spec["w"], "l": spec["l"], "ng": 1}
+
+
+def row_of(name, spec):
+    if spec["kind"] == "pair":
+        return pair.row(name, spec["units"])
+    return mirror.row(name, spec["inputs"], spec["outputs"])
+
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+def draw(kit, name, spec, devices_gds, devices_json):
+    """The cell as a gdstk library, with the canvas that records its wires."""
+    library = gdstk.Library(unit=1e-9, precision=1e-9)
+    source = gdstk.read_gds(str(devices_gds), unit=1e-9)
+    unit_name = unit_device(name, spec)["name"]
+    cell = next((c for c in source.cells if c.name == unit_name), None)
+    if cell is None:
+        raise DryloError(devices_gds, unit_name, "no such cell; expected the unit device")
+    device = devices_json["cells"][unit_name]
+
+    canvas = Canvas(name, kit)
+    the_row = row_of(name, spec)
+    drawn = row.draw(canvas, the_row, cell, device)
+    if spec["kind"] == "mirror":
+        _diode_strap(canvas, the_row, drawn, device)
+    library.add(canvas.cell, *canvas.cell.dependencies(True))
+    return library, canvas, drawn
+
+
+def _diode_strap(canvas, the_row, drawn, device):
+    """Metal3 from the gate track to the input drain track, at the row's centre."""
+    kit = canvas.kit
+    width = device["activ"][2] - device["activ"][0]
+    centre = ((len(the_row.sequence) - 1) * drawn["pitch"] + width) // 2 // kit.GRID * kit.GRID
+    top = drawn["tracks"][("top", "G")]
+    bottom = drawn["tracks"][("bottom", "IN")]
+    for y in (top, bottom):
+        canvas.via("Metal2", centre, y, net="IN")
+    half = row.TRACK_WIDTH // 2
+    canvas.rect("Metal3", centre - half, bottom, centre + half, top, net="IN")
+
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+def _micron(nm):
+    return f"{nm / 1000:g}u"
+
+
+def schematic(kit, name, spec, record_path):
+    module = KINDS[spec["kind"]]["module"]
+    model = kit.MOS_MODELS[KINDS[spec["kind"]]["device"]]
+    sizes = f"w={_micron(spec['w'])} l={_micron(spec['l'])} ng=1 m=1"
+    lines = [f"* {name}: generated by {GENERATOR} from {record_path}; change the record, not this file",
+             f".subckt {name} {' '.join(module.PORTS)}"]
+    counts = {}
+    for letter in row_of(name, spec).sequence:
+        counts[letter] = counts.get(letter, 0) + 1
+        drain, gate, source, bulk = module.terminals(letter)
+        lines.append(f"X{letter}{counts[letter]} {drain} {gate} {source} {bulk} {model} {sizes}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+def build(record_path, build_dir, netlist_dir, only=None, log=print):
+    kit, cells = load(record_path)
+    names = list(cells) if not only else list(only)
+    for name in names:
+        if name not in cells:
+            raise DryloError(record_path, "cells", f"'{name}' is not in the record")
+    for count, name in enumerate(names, 1):
+        spec = cells[name]
+        log(f"[{count}/{len(names)}] {name}: PCells")
+        folder = Path(build_dir) / name
+        for stale in (folder / f"{name}.gds", folder / "devices.gds", folder / "devices.json"):
+            stale.unlink(missing_ok=True)
+        devices = pcells.build([unit_device(name, spec)], folder, kit.NAME, source=record_path)
+
+        log(f"[{count}/{len(names)}] {name}: layout and schematic")
+        library, canvas, _ = draw(kit, name, spec, folder / "devices.gds", devices)
+        temporary = folder / f".{name}.gds.part"
+        library.write_gds(str(temporary))
+        temporary.replace(folder / f"{name}.gds")
+        write_atomic(Path(netlist_dir) / f"{name}.spice", schematic(kit, name, spec, record_path))
+    return names

@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# guard.py: closed substrate and well tie rings
+# ---------------------------------------------------------------------------
+
+# Ring width: one contact and its diffusion enclosure on both sides.
+def ring_width(kit):
+    return kit.CONT_SIZE + 2 * kit.CONT_IN_ACTIV
+
+
+def _ring(canvas, layer, x0, y0, x1, y1, width, net=None):
+    canvas.rect(layer, x0, y0, x1, y0 + width, net=net)
+    canvas.rect(layer, x0, y1 - width, x1, y1, net=net)
+    canvas.rect(layer, x0, y0 + width, x0 + width, y1 - width, net=net)
+    canvas.rect(layer, x1 - width, y0 + width, x1, y1 - width, net=net)
+
+
+def _tie(canvas, inner, net):
+    kit = canvas.kit
+    width = ring_width(kit)
+    x0, y0, x1, y1 = inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width
+    _ring(canvas, "Activ", x0, y0, x1, y1, width)
+    _ring(canvas, "Metal1", x0, y0, x1, y1, width, net=net)
+
+    # contacts: full rows along top and bottom, columns between them
+    margin = kit.CONT_IN_ACTIV
+    gap = kit.CONT_SPACE - kit.CONT_IN_ACTIV
+    canvas.contacts(x0 + margin, y0 + margin, x1 - margin, y0 + width - margin)
+    canvas.contacts(x0 + margin, y1 - width + margin, x1 - margin, y1 - margin)
+    canvas.contacts(x0 + margin, inner[1] + gap, x0 + width - margin, inner[3] - gap)
+    canvas.contacts(x1 - width + margin, inner[1] + gap, x1 - margin, inner[3] - gap)
+    return (x0, y0, x1, y1)
+
+
+# ---------------------------------------------------------------------------
+# Rings
+# ---------------------------------------------------------------------------
+def ptap_ring(canvas, inner, net="VSS"):
+    """A closed p+ substrate tie whose inner edge is the box `inner`; returns its outer box."""
+    kit = canvas.kit
+    outer = _tie(canvas, inner, net)
+    grow = kit.PSD_ENCLOSURE
+    _ring(canvas, "pSD", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow,
+          ring_width(kit) + 2 * grow)
+    return outer
+
+
+def ntap_ring(canvas, inner, net="VDD"):
+    """A closed n+ well tie in one NWell over the ring and all it holds; returns the NWell box."""
+    kit = canvas.kit
+    outer = _tie(canvas, inner, net)
+    grow = kit.NWELL_OVER_NTAP
+    well = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    canvas.rect("NWell", *well)
+    return well
