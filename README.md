@@ -30,7 +30,7 @@ is pinned at 2.4.6, the newest release for the machine's Python 3.11.
 | optuna | 5.1.0 | the later sizer |
 | jinja2 | 3.1.6 | testbench and netlist templates |
 | gdstk | 1.0.2 | layout generators |
-| klayout | 0.30.12 | the ring check, reading GDS |
+| klayout | 0.30.12 | the ring check, reading GDS; the PCells run in the machine's KLayout 0.30.8 |
 | matplotlib | 3.11.2 | the later plots |
 | pytest | 9.2.0 | the unit tests |
 
@@ -63,8 +63,8 @@ The record designs/cells.json gives the cells in the following table.
 | mirror_l | PMOS mirror 1:2 | 4 µm | 2 µm | 4 in, 8 out | D BABBABBABBAB D |
 
 The pair's ports are GA, GB, DA, DB, S and VSS, and the mirror's are IN, OUT and VDD, in the order of each
-schematic in netlists/cells/. The figures below come from one run of `signoff run signoff/cells.toml` on 2026-12-19,
-pinned to two cores (`taskset -c 6,7`), on the tree of the commit that adds this table. It ended in SIGNOFF PASS.
+schematic in netlists/cells/. The figures below come from one run of `signoff run signoff/cells.toml` on 2026-12-19 at
+commit ebf512c, in a clean clone after `.ci/run`, pinned to two cores (`taskset -c 4,5`). It ended in SIGNOFF PASS.
 
 | cell | area | limit | role figure | limit |
 |---|---|---|---|---|
@@ -88,8 +88,10 @@ closed ring of its own kind, with contacts on it.
 
 ## 5. Run time
 
-`signoff run signoff/cells.toml` took 1 min 39 s of wall time pinned to two cores, against a budget of 5 minutes.
-That is the run of section 3, with drc 25 s, lvs 10 s, pex 15 s, spec 47 s and the two faults 51 s.
+`signoff run signoff/cells.toml` took 1 min 34 s of wall time pinned to two cores, against a budget of 5 minutes.
+That is the run of section 3, with drc 20 s, lvs 9 s, pex 13 s, spec 45 s and the two faults 48 s. The whole
+`.ci/run` of the same commit, from an empty HOME and with the venv built from PyPI, took 3 min 25 s on the same two
+cores.
 
 ## 6. Repository
 
