@@ -10,11 +10,12 @@ from dataclasses import dataclass
 from drylo.errors import DryloError
 from drylo.layout import guard
 
-TRACK_WIDTH = 260
-TRACK_PITCH = 520
-FIRST_TRACK = 700
-RING_CLEARANCE = 600
-GATE_HEAD = 300
+TRACK_WIDTH    = 260
+TRACK_PITCH    = 520
+FIRST_TRACK    = 700        # from the diffusion edge to the first track's centre
+RING_CLEARANCE = 600        # from the end units' diffusion to the ring
+GATE_HEAD      = 300        # poly around a gate contact
+RING_OVERLAP   = 100        # of a dummy's Metal1 bar into the ring
 
 
 @dataclass(frozen=True)
@@ -185,7 +186,8 @@ def draw(canvas, row, device_cell, device):
         canvas.place(device_cell, x, 0)
         if letter == "D":
             _gate_contact(canvas, x, gate, height, "top")
-            canvas.rect("Metal1", x + source_column[0], inner[1] - 100, x + drain_column[2], inner[3] + 100)
+            canvas.rect("Metal1", x + source_column[0], inner[1] - RING_OVERLAP,
+                        x + drain_column[2], inner[3] + RING_OVERLAP)
             continue
         role = row.roles[letter]
         if role.gate_side == role.drain_side:
