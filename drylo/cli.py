@@ -22,14 +22,12 @@ def _cell_benches(args):
 
 
 def _check_layout(args):
-    from pathlib import Path
-
     from drylo.layout import cells, check
 
     paths = args.gds
     if not paths:
         _, specs = cells.load(args.record)
-        paths = [str(Path(args.build) / name / f"{name}.gds") for name in specs]
+        paths = [str(cells.gds_path(args.build, name)) for name in specs]
     return check.main(paths)
 
 

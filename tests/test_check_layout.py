@@ -2,7 +2,6 @@
 # test_check_layout.py: transistor groups inside closed tie rings
 # ---------------------------------------------------------------------------
 import os
-import shutil
 from pathlib import Path
 
 import gdstk
@@ -207,15 +206,13 @@ def test_no_paths_fails():
 # ---------------------------------------------------------------------------
 # Built cells
 # ---------------------------------------------------------------------------
-def test_built_cells_pass(tmp_path, monkeypatch, capsys):
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    assert KLAYOUT_PATH.is_dir(), f"the kit's klayout folder {KLAYOUT_PATH} is missing"
+def test_built_cells_pass(klayout_ready, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("KLAYOUT_PATH", str(KLAYOUT_PATH))
     names = ["pair_s", "mirror_s"]
     cells.build(ROOT / "designs" / "cells.json", tmp_path / "build", tmp_path / "netlists",
                 only=names, log=lambda line: None)
 
-    paths = [str(tmp_path / "build" / name / f"{name}.gds") for name in names]
+    paths = [str(cells.gds_path(tmp_path / "build", name)) for name in names]
     assert check.main(paths) == 0
     assert capsys.readouterr().out.count("PASS") == 2
 

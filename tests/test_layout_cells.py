@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import json
 import os
-import shutil
 from fractions import Fraction
 from pathlib import Path
 
@@ -31,8 +30,6 @@ MIRRORS      = [name for name, spec in SPECS.items() if spec["kind"] == "mirror"
 # Built cells
 # ---------------------------------------------------------------------------
 def build_record(tmp_path_factory, record):
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    assert KLAYOUT_PATH.is_dir(), f"the kit's klayout folder {KLAYOUT_PATH} is missing"
     folder = tmp_path_factory.mktemp(record.stem)
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("PDK_ROOT", str(PDK_ROOT))
@@ -43,13 +40,13 @@ def build_record(tmp_path_factory, record):
 
 
 @pytest.fixture(scope="session")
-def built(tmp_path_factory):
+def built(klayout_ready, tmp_path_factory):
     """Every cell of the record, built once into a temporary folder."""
     return build_record(tmp_path_factory, RECORD)
 
 
 @pytest.fixture(scope="session")
-def narrow(tmp_path_factory):
+def narrow(klayout_ready, tmp_path_factory):
     """The pair at the smallest unit width that a row accepts."""
     return build_record(tmp_path_factory, NARROW)
 

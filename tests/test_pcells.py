@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,17 +16,6 @@ ROOT         = Path(__file__).resolve().parents[1]
 CASES        = Path("tests") / "cases" / "cells"
 PDK_ROOT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
-
-def needs_klayout(test):
-    """A test that draws fails, never skips, where KLayout or the kit is missing."""
-    def run(*args, **kwargs):
-        assert shutil.which("klayout"), "klayout is not on PATH"
-        assert KLAYOUT_PATH.is_dir(), f"the kit's klayout folder {KLAYOUT_PATH} is missing"
-        return test(*args, **kwargs)
-    run.__name__ = test.__name__
-    run.__wrapped__ = test
-    return run
-
 
 def kit_environment(**changes):
     environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", KLAYOUT_PATH=str(KLAYOUT_PATH))
@@ -153,7 +141,7 @@ def test_klayout_path_missing_fails_in_one_line(tmp_path, klayout_path, expected
 # ---------------------------------------------------------------------------
 # PCell that writes no cell
 # ---------------------------------------------------------------------------
-@needs_klayout
+@pytest.mark.usefixtures("klayout_ready")
 def test_klayout_side_reports_missing_pcell(tmp_path):
     request = tmp_path / "request.json"
     request.write_text(json.dumps({"kit": "ihp-sg13g2", "devices": [device(kind="nokind")]}))
@@ -170,7 +158,7 @@ def test_klayout_side_reports_missing_pcell(tmp_path):
     assert not gds.exists() and not report.exists()
 
 
-@needs_klayout
+@pytest.mark.usefixtures("klayout_ready")
 def test_build_of_missing_pcell_writes_nothing(tmp_path, monkeypatch):
     monkeypatch.setenv("KLAYOUT_PATH", str(KLAYOUT_PATH))
     monkeypatch.setattr(pcells, "check_device", lambda *arguments: None)

@@ -133,6 +133,10 @@ def schematic(kit, name, spec, record_path):
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
+def gds_path(build_dir, name):
+    return Path(build_dir) / name / f"{name}.gds"
+
+
 def build(record_path, build_dir, netlist_dir, only=None, log=print):
     kit, cells = load(record_path)
     names = list(cells) if not only else list(only)
@@ -143,7 +147,7 @@ def build(record_path, build_dir, netlist_dir, only=None, log=print):
         spec = cells[name]
         log(f"[{count}/{len(names)}] {name}: PCells")
         folder = Path(build_dir) / name
-        for stale in (folder / f"{name}.gds", folder / "devices.gds", folder / "devices.json"):
+        for stale in (gds_path(build_dir, name), folder / "devices.gds", folder / "devices.json"):
             stale.unlink(missing_ok=True)
         devices = pcells.build([unit_device(name, spec)], folder, kit.NAME, source=record_path)
 
@@ -151,6 +155,6 @@ def build(record_path, build_dir, netlist_dir, only=None, log=print):
         library, canvas, _ = draw(kit, name, spec, folder / "devices.gds", devices)
         temporary = folder / f".{name}.gds.part"
         library.write_gds(str(temporary))
-        temporary.replace(folder / f"{name}.gds")
+        temporary.replace(gds_path(build_dir, name))
         write_atomic(Path(netlist_dir) / f"{name}.spice", schematic(kit, name, spec, record_path))
     return names
