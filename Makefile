@@ -14,7 +14,7 @@ export PDK_ROOT PDK KLAYOUT_PATH
 CONFIGS      := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 PACKAGES     := $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 
-.PHONY: demo venv layout-cells check-layout test signoff clean
+.PHONY: demo venv tables layout-cells check-layout test signoff clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -26,6 +26,13 @@ $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@
+
+# ---------------------------------------------------------------------------
+# gm/ID tables
+# ---------------------------------------------------------------------------
+tables: venv
+	$(DRYLO) tables
+	$(DRYLO) tables --plot
 
 # ---------------------------------------------------------------------------
 # Cells

@@ -32,14 +32,22 @@ plan now carries are listed in the following table.
      - serious
      - Tables at ss and ff at −20 °C and 85 °C, VDD passed to the predictor, headroom constraints on every
        stack, a schematic saturation check at the cold 1.08 V corners and a hand headroom budget before sizing.
-     - Not built. Step 2 (tables) and step 3 (predictor and headroom constraints).
+     - The tables exist at tt 27 °C and at ss and ff at −20 °C and 85 °C (tests/cases/gmid, made by
+       `python -m drylo tables` on 2026-12-19). test_dr1_case_is_in_the_cold_table of
+       tests/gmid/test_sweep.py reads the failing case back from them: VSG = 0.550 V at ss −20 °C and 0.456 V
+       at ss 85 °C for L = 0.25 µm, gm/ID = 15 and |VDS| = 0.6 V. The predictor, its headroom constraints and
+       the hand budget are not built (step 3).
    * - DR2
      - The table grid ends inside the operating region of the floating class-AB devices (VSB up to 0.62 V, VDS
        below 0.1 V), and an off-grid error inside the objective stops the study on its first trial.
      - serious
      - Grid to |VSB| = 0.8 V and |VDS| from 0.05 V. An off-grid lookup makes the trial infeasible, with the
        axis and distance as the constraint value.
-     - Not built. Step 2 (grid, off-grid lookup) and step 3 (a trial scored at VSB = 0.55 V).
+     - The tables hold |VSB| to 0.8 V and |VDS| from 0.05 V. test_floating_class_ab_bias_is_on_the_grid of
+       tests/gmid/test_sweep.py interpolates the ss −20 °C NMOS table at VSB = 0.55 V and VDS = 70 mV, and gets a
+       miss of 0.1 V at VSB = 0.9 V. tests/gmid/test_table.py holds the off-grid error and the miss that
+       try_lookup and try_lookup_by return instead, for each axis in both directions. A trial scored at
+       VSB = 0.55 V comes with the sizer (step 4).
    * - DR3
      - Phase margin from a wrapped phase. Three poles at 180 kHz, 25 MHz and 40 MHz with A0 = 562 give
        pm_deg = 348.6 for a true margin of −11.4°.
@@ -93,7 +101,8 @@ plan now carries are listed in the following table.
      - Six tables of 6468 rows and 15 columns take 6.4 MB to 9.7 MB as CSV.
      - moderate
      - gzip-compressed CSV and a budget of 6 MB per kit.
-     - Not built. Step 2.
+     - Ten tables of 25795 points and 12 columns, three significant digits, the grid in the header instead of
+       four axis columns in every row: 5.75 MB (test_tables_fit_their_budget of tests/gmid/test_sweep.py).
    * - DR11
      - The agreement check needs bench figures and a drawn or planned box before step 3 had them.
      - moderate
@@ -235,3 +244,33 @@ are listed in the following table.
      - The power-up bench runs 10 µs after the ramp at tt and the four 1.08 V, −20 °C corners, with a coarse
        tmax. The step check runs at the corners only, not on mismatch samples.
      - Timed when the benches land (step 4), against the budget in the README.
+
+5. Findings of the table step
+=============================
+
+The checks of the gm/ID tables against direct runs of one device found one case that the plan did not foresee.
+It is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The per-micron columns are taken on one 5 µm finger, but the model's current per micron depends on the
+       finger width. At L = 0.5 µm, VGS = 0.6 V, VDS = 0.6 V and VSB = 0.2 V, a single 1 µm NMOS finger carries
+       16 % less current than the table gives and a single 20 µm finger 28 % more (20 µm is past the model's
+       stated range of 10 µm). At equal gm/ID = 15, a 1 µm NMOS finger at L = 0.13 µm has 12 % less current
+       density and needs 21 mV more VGS. Four 5 µm fingers scale exactly. The predictor would size narrow units
+       with too little current and too little headroom.
+     - serious
+     - None built yet. The predictor of step 4 must take the finger width of each group: either a finger-width
+       correction characterised for each device and corner (a VGS shift and a density ratio at equal gm/ID), or
+       units held to the table's 5 µm finger. Either is an architecture change and is reviewed first.
+     - The single-finger scaling checks of tests/gmid/test_tables_direct.py, kept as listed misses
+       (xfail), and test_finger_width_error_at_equal_gm_id, which holds the error within 15 % and 30 mV.
+       Pending as drylo:build:gmid_tables:finger_width.

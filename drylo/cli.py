@@ -31,6 +31,23 @@ def _check_layout(args):
     return check.main(paths)
 
 
+def _tables(args):
+    import os
+
+    from drylo.gmid import plot, sweep
+    from drylo.kits import get_kit
+
+    kit = get_kit(args.kit)
+    if args.plot:
+        plot.write(args.out, args.doc)
+        return 0
+    jobs = args.jobs or os.cpu_count() or 1
+    if jobs < 1:
+        raise DryloError("tables", "--jobs", f"{jobs}; expected a worker count of 1 or more")
+    sweep.run(kit, args.out, args.build, jobs, devices=args.device or None, corners=args.corner or None)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drylo", description="Drylo op-amp sizing and layout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -53,6 +70,17 @@ def main(argv=None):
     check.add_argument("--build", default="build")
     check.add_argument("gds", nargs="*", help="GDS files (default: every cell of the record)")
     check.set_defaults(run=_check_layout)
+
+    tables = commands.add_parser("tables", help="sweep the gm/ID tables, or plot them with --plot")
+    tables.add_argument("--kit", default="ihp-sg13g2")
+    tables.add_argument("--out", default="tests/cases/gmid")
+    tables.add_argument("--build", default="build/gmid")
+    tables.add_argument("--doc", default="doc/gmid")
+    tables.add_argument("--jobs", type=int, default=0, help="ngspice workers (default: every core)")
+    tables.add_argument("--device", action="append", help="sweep only this device (repeatable)")
+    tables.add_argument("--corner", action="append", help="sweep only this corner, such as ss_m20c (repeatable)")
+    tables.add_argument("--plot", action="store_true", help="draw the charts of doc/gmid from the tables")
+    tables.set_defaults(run=_tables)
 
     args = parser.parse_args(argv)
     try:

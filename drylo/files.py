@@ -15,6 +15,8 @@ def write_atomic(path, data):
     try:
         with os.fdopen(handle, mode) as stream:
             stream.write(data)
+        # mkstemp makes the file private; a finished output is readable by all.
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)

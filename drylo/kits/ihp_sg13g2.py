@@ -51,8 +51,20 @@ MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 # ---------------------------------------------------------------------------
 # Models
 # ---------------------------------------------------------------------------
-MISMATCH_LIBRARY = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
-MISMATCH_PREFIX = {"nmos": "sg13g2_lv_nmos", "pmos": "sg13g2_lv_pmos"}
+SPICEINIT          = "libs.tech/ngspice/.spiceinit"
+MODELS             = "libs.tech/ngspice/models"
+MOS_CORNER_LIBRARY = "cornerMOSlv.lib"
+MOS_PROCESSES      = ("tt", "ss", "ff", "sf", "fs")
+MISMATCH_LIBRARY   = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+MISMATCH_PREFIX    = {"nmos": "sg13g2_lv_nmos", "pmos": "sg13g2_lv_pmos"}
+
+# The kit carries no release number, so a table names the files it was made from.
+MOS_MODEL_FILES = (
+    "libs.tech/ngspice/models/cornerMOSlv.lib",
+    "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+    "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
+    "libs.tech/ngspice/osdi/psp103.osdi",
+)
 
 
 def root():
@@ -66,6 +78,38 @@ def root():
 
 def mismatch_file():
     return root() / MISMATCH_LIBRARY
+
+
+def spiceinit():
+    from drylo.errors import DryloError
+
+    path = root() / SPICEINIT
+    if not path.is_file():
+        raise DryloError(path, "file", "missing; expected the kit's ngspice start-up file")
+    return path
+
+
+def model_version():
+    """The kit's changelog heading, the MOS model revision and a digest of the model files."""
+    import hashlib
+    import re
+
+    from drylo.errors import DryloError
+
+    digest = hashlib.sha256()
+    for name in MOS_MODEL_FILES:
+        path = root() / name
+        if not path.is_file():
+            raise DryloError(path, "file", "missing; expected a MOS model file of the kit")
+        digest.update(path.read_bytes())
+    corner_text = (root() / MOS_MODEL_FILES[0]).read_text(errors="replace")
+    revision = re.search(r"Revision:\s*(\S+)", corner_text)
+    changelog = root() / "CHANGELOG.md"
+    heading = re.search(r"^## (\[.*)$", changelog.read_text(errors="replace"), re.MULTILINE) \
+        if changelog.is_file() else None
+    return (f"{NAME}, changelog {heading.group(1).strip() if heading else 'absent'}, "
+            f"MOS model revision {revision.group(1) if revision else 'absent'}, "
+            f"model files sha256 {digest.hexdigest()[:16]}")
 
 # ---------------------------------------------------------------------------
 # Layout rules

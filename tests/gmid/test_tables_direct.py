@@ -1,0 +1,224 @@
+# ---------------------------------------------------------------------------
+# test_tables_direct.py: committed tables against direct ngspice runs
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from drylo.gmid import sweep, table
+from drylo.kits import ihp_sg13g2
+
+ROOT      = Path(__file__).resolve().parents[2]
+TABLES    = ROOT / "tests" / "cases" / "gmid"
+FIGURE    = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+BOLTZMANN = 1.380649e-23
+
+# Tolerances, in the table's favour neither way
+NODE_TOLERANCE   = 0.02     # id, gm and gds at a grid point, any width
+NOISE_TOLERANCE  = 0.05     # sid_white_w against .noise at 100 MHz
+INTERPOLATED     = {"id": 0.05, "gm": 0.05, "gds": 0.10}
+INVERSE_GM_ID    = 0.03     # gm/ID of a direct run at the VGS that lookup_by returns
+
+DIRECT = """\
+* direct operating point of one {device}
+.lib {library} mos_{corner}
+.temp {temperature_c}
+Vgate   g      0  {gate}  ac 1
+Vdrain  d      0  {drain} ac 0
+Vbulk   b      0  {bulk}
+X1      d g 0 b  {device}  w={w_um}u  l={l_um}u  ng={fingers}
+Bsense  sense  0  v = i(Vdrain)
+.control
+set num_threads=1
+noise v(sense) Vgate lin 2 1e6 1e8
+setplot noise1
+let sid = onoise_spectrum^2
+let sid_1mhz = sid[0]
+let sid_100mhz = sid[1]
+print sid_1mhz sid_100mhz
+op
+let id = abs(i(Vdrain))
+print id
+ac lin 1 1k 1k
+let gm = mag(i(Vdrain))
+print gm
+alter Vgate acmag = 0
+alter Vdrain acmag = 1
+ac lin 1 1k 1k
+let gds = mag(i(Vdrain))
+print gds
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def ngspice_ready():
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    return ihp_sg13g2.spiceinit()
+
+
+def direct(folder, device, corner, temperature_c, w_um, l_um, vgs, vds, vsb, fingers=1):
+    """id, gm and gds in A and S, and the drain noise in A^2/Hz, of one device."""
+    sign = 1 if device == table.DEVICES["nmos"] else -1
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(ihp_sg13g2.spiceinit(), folder / ".spiceinit")
+    deck = folder / "direct.sp"
+    deck.write_text(DIRECT.format(device=device, library=ihp_sg13g2.MOS_CORNER_LIBRARY, corner=corner,
+                                  temperature_c=temperature_c, gate=sign * vgs, drain=sign * vds,
+                                  bulk=-sign * vsb, w_um=w_um, l_um=l_um, fingers=fingers))
+    environment = dict(os.environ, PDK_ROOT=str(ihp_sg13g2.root().parent), PDK=ihp_sg13g2.NAME)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = {"id", "gm", "gds", "sid_1mhz", "sid_100mhz"} - set(figures)
+    assert result.returncode == 0 and not missing, f"direct run printed no {sorted(missing)}:\n{log[-2000:]}"
+    return figures
+
+
+def scaled(point, w_um):
+    """A table point as a device of width w_um would give it."""
+    identity = point["id_w"] * w_um
+    return {"id": identity, "gm": point["gm_id"] * identity, "gds": point["gds_id"] * identity,
+            "sid_100mhz": point["sid_white_w"] * w_um, "sid_1mhz": point["sid_1mhz_w"] * w_um}
+
+
+def load(device, corner, temperature_c):
+    return table.load(TABLES / table.file_name(device, corner, temperature_c), device, corner, temperature_c)
+
+
+def error(table_value, direct_value):
+    return table_value / direct_value - 1
+
+
+# ---------------------------------------------------------------------------
+# Grid point
+# ---------------------------------------------------------------------------
+NODE = {"l_um": 0.5, "vgs": 0.6, "vds": 0.6, "vsb": 0.2}
+
+
+def node_errors(folder, kind, w_um, fingers):
+    device = table.DEVICES[kind]
+    point = scaled(load(device, "tt", 27).lookup(NODE["l_um"], NODE["vgs"], NODE["vds"], NODE["vsb"]), w_um)
+    measured = direct(folder, device, "tt", 27, w_um, fingers=fingers, **NODE)
+    errors = {name: error(point[name], measured[name]) for name in ("id", "gm", "gds")}
+    print(f"gmid-check: {device} W {w_um} um in {fingers} finger(s), node: " +
+          ", ".join(f"{name} {100 * value:+.2f} %" for name, value in errors.items()))
+    return errors
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("w_um, fingers", [(5, 1), (20, 4)])
+def test_grid_point_matches_devices_of_five_micron_fingers(tmp_path, ngspice_ready, kind, w_um, fingers):
+    for name, value in node_errors(tmp_path, kind, w_um, fingers).items():
+        assert abs(value) < NODE_TOLERANCE, name
+
+
+# Listed miss: the model's current per micron depends on the finger width, so a
+# 5 um table does not scale to a single 1 um or 20 um finger (design review T1).
+@pytest.mark.xfail(strict=True, reason="listed miss T1: per-micron columns hold for 5 um fingers only")
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("w_um", [1, 20])
+def test_grid_point_scales_to_a_single_finger_of_other_width(tmp_path, ngspice_ready, kind, w_um):
+    for name, value in node_errors(tmp_path, kind, w_um, 1).items():
+        assert abs(value) < NODE_TOLERANCE, name
+
+
+# Envelope of the finger-width error at equal gm/ID, as the design review gives it
+FINGER_ENVELOPE = {"density": 0.15, "vgs_mv": 30}
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("l_um", [0.13, 0.5])
+def test_finger_width_error_at_equal_gm_id(tmp_path, ngspice_ready, kind, l_um):
+    """A 1 um finger at the table's gm/ID 15 operating point, within the envelope the review states."""
+    device = table.DEVICES[kind]
+    found = load(device, "tt", 27).lookup_by("gm_id", 15, l_um, 0.6, 0)
+    low, high = found["vgs_v"] - 0.06, found["vgs_v"] + 0.06
+    for _ in range(30):
+        middle = (low + high) / 2
+        measured = direct(tmp_path, device, "tt", 27, 1, l_um=l_um, vgs=round(middle, 6), vds=0.6, vsb=0)
+        if measured["gm"] / measured["id"] > 15:
+            low = middle
+        else:
+            high = middle
+        if high - low < 2e-4:
+            break
+    density = error(found["id_w"], measured["id"])
+    shift_mv = 1000 * (middle - found["vgs_v"])
+    print(f"gmid-check: {device} L {l_um:g} um, 1 um finger at gm/ID 15: table density {100 * density:+.1f} %, "
+          f"VGS {shift_mv:+.1f} mV from the table's")
+    assert abs(density) < FINGER_ENVELOPE["density"]
+    assert abs(shift_mv) < FINGER_ENVELOPE["vgs_mv"]
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_white_noise_matches_a_direct_noise_run(tmp_path, ngspice_ready, kind):
+    device = table.DEVICES[kind]
+    width = sweep.WIDTH_UM
+    point = scaled(load(device, "tt", 27).lookup(0.25, 0.5, 0.6, 0), width)
+    measured = direct(tmp_path, device, "tt", 27, width, l_um=0.25, vgs=0.5, vds=0.6, vsb=0)
+    gamma = point["sid_100mhz"] / (4 * BOLTZMANN * (27 + 273.15) * point["gm"])
+    print(f"gmid-check: {device} sid at 100 MHz: table {point['sid_100mhz']:.4g}, direct "
+          f"{measured['sid_100mhz']:.4g} A^2/Hz, error "
+          f"{100 * error(point['sid_100mhz'], measured['sid_100mhz']):+.2f} %; sid/(4kT gm) = {gamma:.3f}")
+    assert point["sid_100mhz"] == pytest.approx(measured["sid_100mhz"], rel=NOISE_TOLERANCE)
+    assert point["sid_1mhz"] == pytest.approx(measured["sid_1mhz"], rel=NOISE_TOLERANCE)
+
+
+# ---------------------------------------------------------------------------
+# Between grid points
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_interpolation_between_grid_points(tmp_path, ngspice_ready, kind):
+    device = table.DEVICES[kind]
+    bias = {"l_um": 0.3, "vgs": 0.51, "vds": 0.45, "vsb": 0.1}
+    width = sweep.WIDTH_UM
+    point = scaled(load(device, "tt", 27).lookup(bias["l_um"], bias["vgs"], bias["vds"], bias["vsb"]), width)
+    measured = direct(tmp_path, device, "tt", 27, width, **bias)
+    for name, tolerance in INTERPOLATED.items():
+        print(f"gmid-check: {device} between nodes {name}: table {point[name]:.4g}, direct "
+              f"{measured[name]:.4g}, error {100 * error(point[name], measured[name]):+.2f} %")
+    for name, tolerance in INTERPOLATED.items():
+        assert point[name] == pytest.approx(measured[name], rel=tolerance), name
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_inverse_lookup_gives_the_asked_gm_id(tmp_path, ngspice_ready, kind):
+    device = table.DEVICES[kind]
+    found = load(device, "tt", 27).lookup_by("gm_id", 15, 0.5, 0.6, 0)
+    measured = direct(tmp_path, device, "tt", 27, sweep.WIDTH_UM, l_um=0.5, vgs=round(found["vgs_v"], 4),
+                      vds=0.6, vsb=0)
+    gm_id = measured["gm"] / measured["id"]
+    print(f"gmid-check: {device} gm/ID 15 asked: VGS {found['vgs_v']:.4f} V, direct gm/ID {gm_id:.3f}")
+    assert gm_id == pytest.approx(15, rel=INVERSE_GM_ID)
+
+
+# ---------------------------------------------------------------------------
+# Skewed corner from two tables
+# ---------------------------------------------------------------------------
+def test_skewed_corner_from_ss_nmos_and_ff_pmos(tmp_path, ngspice_ready):
+    """Written down whatever the difference is; the run must give a finite figure."""
+    tables = table.open_corner(TABLES, "sf", -20)
+    for kind in ("nmos", "pmos"):
+        device = table.DEVICES[kind]
+        point = scaled(tables[kind].lookup(0.5, 0.6, 0.6, 0), 5)
+        measured = direct(tmp_path / kind, device, "sf", -20, 5, l_um=0.5, vgs=0.6, vds=0.6, vsb=0)
+        for name in ("id", "gm", "gds"):
+            difference = error(point[name], measured[name])
+            print(f"gmid-check: sf -20 C {device} from the {tables[kind].corner} table, {name}: "
+                  f"{100 * difference:+.2f} % against mos_sf")
+            assert math.isfinite(difference)

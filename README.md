@@ -2,8 +2,10 @@
 
 Drylo sizes, draws and signs off rail-to-rail class-AB op-amps on IHP SG13G2, with the 1.2 V `sg13_lv` transistors,
 `cap_cmim` and `rppd`. Its first block is the OTA of the TIA behind a passive mixer-first receiver, where least area
-is the gate. This release holds the first matched cells of that OTA: an interdigitated NMOS input pair and a
-common-centroid PMOS current mirror, each at three sizes, drawn from the kit's PCells with gdstk and signed off.
+is the gate. This release holds the first matched cells of that OTA, an interdigitated NMOS input pair and a
+common-centroid PMOS current mirror, each at three sizes, drawn from the kit's PCells with gdstk and signed off. It
+also holds the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at five corners, through which the sizer will read
+every device.
 
 ## 1. Set-up
 
@@ -15,7 +17,8 @@ make demo    # builds the venv, draws the cells, checks their rings and signs th
 make test    # draws every cell from source, runs the unit tests and signoff run on every configuration
 ```
 
-Both create a Python venv from PyPI at `$HOME/.cache/drylo/venv` (override with `VENV=...`). The venv lies outside
+`make tables` sweeps the committed gm/ID tables again and redraws their charts (section 4). Each of these commands
+creates a Python venv from PyPI at `$HOME/.cache/drylo/venv` (override with `VENV=...`). The venv lies outside
 the tree, so that the copies of the project that sign-off makes for its faults share it. `.ci/run` checks the
 machine's tools, builds the venv, runs `make test` and prints the pending list.
 
@@ -24,14 +27,14 @@ is pinned at 2.4.6, the newest release for the machine's Python 3.11.
 
 | package | version | used for |
 |---|---|---|
-| numpy | 2.4.6 | arrays in the tests and the later tables |
+| numpy | 2.4.6 | gm/ID tables, their lookup, and the tests |
 | scipy | 1.17.1 | the later predictor |
-| pandas | 3.1.2 | the later gm/ID tables |
+| pandas | 3.1.2 | reading the gm/ID tables |
 | optuna | 5.1.0 | the later sizer |
-| jinja2 | 3.1.6 | testbench and netlist templates |
+| jinja2 | 3.1.6 | testbench, sweep and netlist templates |
 | gdstk | 1.0.2 | layout generators |
 | klayout | 0.30.12 | the ring check, reading GDS; the PCells run in the machine's KLayout 0.30.8 |
-| matplotlib | 3.11.2 | the later plots |
+| matplotlib | 3.11.2 | the gm/ID charts |
 | pytest | 9.2.0 | the unit tests |
 
 ## 2. Sign-off
@@ -79,28 +82,84 @@ The area limit is the box that the floorplan predicts from the kit's rules alone
 over 30 mismatch samples at tt, and its limit is 1.5 times the σ derived from the kit's mismatch parameters, as each
 bench's header works out. The systematic offset and the mirror's ratio error hold at every corner with no mismatch.
 
-## 4. Faults
+## 4. gm/ID tables
+
+`make tables` (`python -m drylo tables`, then `python -m drylo tables --plot`) sweeps each device in batch
+ngspice runs on the kit's cornerMOSlv.lib and writes tests/cases/gmid/DEVICE_CORNER_TEMP.csv.gz. One deck covers one
+length, with a device for each drain and bulk bias, a DC sweep of the gate for the operating points and a `.noise`
+run at each gate step. Each worker runs its decks in its own folder under build/gmid/, with the kit's .spiceinit
+copied beside them and `set num_threads=1`. A failed or empty run stops the sweep with the deck's name and ngspice's
+message, and no table is written unless every deck ran. The tables are committed, and CI does not rerun them.
+
+The tables are listed in the following table. Each is taken at W = 5 µm and ng = 1, per micron of width where a
+column scales with it.
+
+| item | value |
+|---|---|
+| devices | sg13_lv_nmos, sg13_lv_pmos |
+| corners | tt 27 °C; ss and ff at −20 °C and 85 °C |
+| L | 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 5 µm |
+| \|VGS\| | 0 V to 1.32 V in 20 mV |
+| \|VDS\| | 0.05, 0.1, 0.2, 0.35, 0.6, 0.9, 1.32 V |
+| \|VSB\| | 0, 0.2, 0.4, 0.6, 0.8 V |
+| columns | id_w, gm_id, gds_id, ft_hz, cgg_w, cgs_w, cgd_w, cdb_w, vth, vdsat, sid_white_w (100 MHz), sid_1mhz_w |
+| digits | three significant digits; vth and vdsat to 1 mV |
+| size | 5.75 MB for all ten, against a budget of 6 MB |
+
+Each file's header names the kit by its changelog heading, MOS model revision and a digest of the model files, and
+gives the device, corner, temperature, width, finger count, command and grid. The rows carry no axis columns, which
+would cost 0.7 MB. They run over the grid in the order that the header states. drylo/gmid/table.py reads a table,
+checks its header against the device, corner and temperature asked for, and interpolates over log L, VGS, VDS and
+VSB, in log for id_w, ft_hz and both noise columns. It inverts by gm/ID or by current density on the monotone branch
+of highest VGS only. A request outside the grid raises an error that names the axis, the value and the range, and
+`try_lookup` returns the distance instead. A skewed corner takes the NMOS table of its first letter and the PMOS
+table of its second. doc/gmid/ holds charts of each table.
+
+The tables were checked against direct ngspice runs of one device by tests/gmid/test_tables_direct.py. The
+figures below come from one run of `pytest -s tests/gmid` on 2026-12-19, in the work tree of the commit that added
+the tables.
+
+| check | result | limit |
+|---|---|---|
+| grid point (L 0.5 µm, VGS 0.6 V, VDS 0.6 V, VSB 0.2 V), W 5 µm and 4 × 5 µm | id, gm, gds within 0.12 % | 2 % |
+| the same point, one 1 µm finger | NMOS id +18.6 %, PMOS −9.9 % (table over direct) | 2 %, listed miss T1 |
+| the same point, one 20 µm finger | NMOS id −21.7 %, PMOS +45.9 % | 2 %, listed miss T1 |
+| sid_white_w at L 0.25 µm, VGS 0.5 V against `.noise` at 100 MHz | NMOS −0.04 %, PMOS −0.06 %; sid/(4kT·gm) 0.92 and 1.42 | 5 % |
+| between grid points (L 0.3 µm, VGS 0.51 V, VDS 0.45 V, VSB 0.1 V) | id −2.8 %, gm −2.0 %, gds +3.4 % (NMOS); gds +8.4 % (PMOS) | 5 %, 5 %, 10 % |
+| inverse at gm/ID 15, L 0.5 µm | direct gm/ID 14.95 (NMOS), 14.97 (PMOS) | 3 % |
+| sf −20 °C from ss NMOS and ff PMOS against mos_sf | NMOS id −17.2 %, gm −10.7 %, gds −12.3 %; PMOS id +21.0 %, gm +11.2 %, gds +18.2 % | none |
+
+The kit's sf corner is milder than ss NMOS with ff PMOS, so a skewed corner predicted from the tables is the more
+skewed of the two. The per-micron columns hold for 5 µm fingers only (design review T1): the model's current per
+micron depends on the finger width, and the finger-width correction that the predictor needs is not built. It stands
+in signoff/pending as drylo:build:gmid_tables:finger_width.
+
+One full table run is a benchmark, not a test. On 2026-12-19, at commit 92a4043 with the table generator
+uncommitted, `python -m drylo tables` ran the 110 decks in 69 s of wall time with 8 workers on this machine's 8
+cores, and in 3 min 25 s with `--jobs 2` pinned to two cores (`taskset -c 6,7`). Both runs wrote the same bytes.
+
+## 5. Faults
 
 Two fault entries plant tests/faults/deleted_guard_ring.patch, which makes the ptap ring around the pairs vanish.
 The kit's DRC deck catches it in all three pair cells by rule LU.b, and `make check-layout` fails with
 `no closed ptap ring`. `make check-layout` is the project's own check that every transistor group lies inside a
 closed ring of its own kind, with contacts on it.
 
-## 5. Run time
+## 6. Run time
 
 `signoff run signoff/cells.toml` took 1 min 34 s of wall time pinned to two cores, against a budget of 5 minutes.
 That is the run of section 3, with drc 20 s, lvs 9 s, pex 13 s, spec 45 s and the two faults 48 s. The whole
 `.ci/run` of the same commit, from an empty HOME and with the venv built from PyPI, took 3 min 25 s on the same two
 cores.
 
-## 6. Repository
+## 7. Repository
 
 | folder | holds |
 |---|---|
-| drylo/ | the package: kits/, layout/ (PCells, generators, ring check), cellbench.py, templates/ |
+| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, generators, ring check), cellbench.py, templates/ |
 | designs/ | the records that feed layouts, schematics and benches |
 | netlists/cells/ | the cells' schematics, generated |
 | benches/cells/ | the cells' testbenches, generated |
 | signoff/ | configurations, locked limits, generated rows and the pending list |
-| doc/ | the design review |
-| tests/ | unit tests, cases/ (own inputs), faults/ (planted bugs), benches/ (macro-model tests) |
+| doc/ | the design review, gmid/ (charts of the tables, generated) |
+| tests/ | unit tests, cases/ (own inputs and the gm/ID tables), faults/ (planted bugs), benches/ (macro-model tests), gmid/ |
