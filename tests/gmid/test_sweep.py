@@ -118,21 +118,39 @@ def test_failed_ngspice_run_names_the_deck_and_writes_no_table(tmp_path, ngspice
     assert lines and lines[0].startswith("tables: 11 decks")
 
 
-def test_empty_ngspice_output_fails(tmp_path):
+def test_deck_past_its_time_limit_fails(tmp_path, ngspice_ready, monkeypatch):
+    monkeypatch.setattr(sweep, "DECK_TIMEOUT_S", 0.01)
+    with pytest.raises(DryloError, match=r"_l0p5\.sp: ngspice: no result after 0.01 s"):
+        sweep.run_deck(ihp_sg13g2, tmp_path / "worker0", "sg13_lv_nmos", "tt", 27, 0.5)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(DryloError, match="ngspice: not found on PATH"):
+        sweep.run_deck(ihp_sg13g2, tmp_path / "worker0", "sg13_lv_nmos", "tt", 27, 0.5)
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("", "operating.txt: missing or empty"),
+    ("v-sweep x\n0 1\n0.02 nan-ish\n", "operating.txt: unparsed line"),
+])
+def test_empty_or_garbled_ngspice_output_fails(tmp_path, text, expected):
     folder = tmp_path / "worker0"
     folder.mkdir()
-    (folder / "operating.txt").write_text("")
+    (folder / "operating.txt").write_text(text)
     units = sweep.render_deck(ihp_sg13g2, "sg13_lv_nmos", "tt", 27, 0.5)[1]
-    with pytest.raises(DryloError, match="operating.txt: missing or empty"):
+    with pytest.raises(DryloError, match=expected):
         sweep._read_outputs(folder / "deck.sp", folder, units)
 
 
-def test_garbled_ngspice_output_fails(tmp_path):
+def test_operating_points_in_another_order_fail(tmp_path):
     folder = tmp_path / "worker0"
     folder.mkdir()
-    (folder / "operating.txt").write_text("v-sweep x\n0 1\n0.02 nan-ish\n")
     units = sweep.render_deck(ihp_sg13g2, "sg13_lv_nmos", "tt", 27, 0.5)[1]
-    with pytest.raises(DryloError, match="operating.txt: unparsed line"):
+    names = [name for unit in reversed(units) for name in unit["saves"].split()]
+    rows = [" ".join(["0.1"] * (1 + len(names))) for _ in table.GRID["vgs_v"]]
+    (folder / "operating.txt").write_text("\n".join([" ".join(["v-sweep"] + names)] + rows) + "\n")
+    with pytest.raises(DryloError, match="columns are not the saved operating-point variables in order"):
         sweep._read_outputs(folder / "deck.sp", folder, units)
 
 

@@ -19,7 +19,7 @@ FIGURE    = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 BOLTZMANN = 1.380649e-23
 
 # Tolerances, in the table's favour neither way
-NODE_TOLERANCE   = 0.02     # id, gm and gds at a grid point, any width
+NODE_TOLERANCE   = 0.02     # every column at a grid point; id, gm and gds scaled to other widths
 NOISE_TOLERANCE  = 0.05     # sid_white_w against .noise at 100 MHz
 INTERPOLATED     = {"id": 0.05, "gm": 0.05, "gds": 0.10}
 INVERSE_GM_ID    = 0.03     # gm/ID of a direct run at the VGS that lookup_by returns
@@ -30,8 +30,9 @@ DIRECT = """\
 .temp {temperature_c}
 Vgate   g      0  {gate}  ac 1
 Vdrain  d      0  {drain} ac 0
-Vbulk   b      0  {bulk}
-X1      d g 0 b  {device}  w={w_um}u  l={l_um}u  ng={fingers}
+Vsource s      0  0       ac 0
+Vbulk   b      0  {bulk}  ac 0
+X1      d g s b  {device}  w={w_um}u  l={l_um}u  ng={fingers}
 Bsense  sense  0  v = i(Vdrain)
 .control
 set num_threads=1
@@ -43,18 +44,39 @@ let sid_100mhz = sid[1]
 print sid_1mhz sid_100mhz
 op
 let id = abs(i(Vdrain))
-print id
+let vth = abs(@n.x1.n{device}[vth])
+let vdsat = abs(@n.x1.n{device}[vdss])
+print id vth vdsat
 ac lin 1 1k 1k
 let gm = mag(i(Vdrain))
 print gm
+ac lin 1 1meg 1meg
+let cgg = abs(imag(i(Vgate)))/(2*pi*1e6)
+print cgg
 alter Vgate acmag = 0
 alter Vdrain acmag = 1
 ac lin 1 1k 1k
 let gds = mag(i(Vdrain))
 print gds
+ac lin 1 1meg 1meg
+let cgd = abs(imag(i(Vgate)))/(2*pi*1e6)
+print cgd
+alter Vdrain acmag = 0
+alter Vsource acmag = 1
+ac lin 1 1meg 1meg
+let cgs = abs(imag(i(Vgate)))/(2*pi*1e6)
+print cgs
+alter Vsource acmag = 0
+alter Vbulk acmag = 1
+ac lin 1 1meg 1meg
+let cdb = abs(imag(i(Vdrain)))/(2*pi*1e6)
+print cdb
 .endc
 .end
 """
+
+
+PRINTED = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdb", "vth", "vdsat", "sid_1mhz", "sid_100mhz")
 
 
 @pytest.fixture(scope="module")
@@ -81,16 +103,18 @@ def direct(folder, device, corner, temperature_c, w_um, l_um, vgs, vds, vsb, fin
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    missing = {"id", "gm", "gds", "sid_1mhz", "sid_100mhz"} - set(figures)
+    missing = set(PRINTED) - set(figures)
     assert result.returncode == 0 and not missing, f"direct run printed no {sorted(missing)}:\n{log[-2000:]}"
     return figures
 
 
 def scaled(point, w_um):
-    """A table point as a device of width w_um would give it."""
+    """A table point as a device of width w_um would give it, under the direct run's names."""
     identity = point["id_w"] * w_um
     return {"id": identity, "gm": point["gm_id"] * identity, "gds": point["gds_id"] * identity,
-            "sid_100mhz": point["sid_white_w"] * w_um, "sid_1mhz": point["sid_1mhz_w"] * w_um}
+            "ft": point["ft_hz"], "cgg": point["cgg_w"] * w_um, "cgs": point["cgs_w"] * w_um,
+            "cgd": point["cgd_w"] * w_um, "cdb": point["cdb_w"] * w_um, "vth": point["vth"],
+            "vdsat": point["vdsat"], "sid_100mhz": point["sid_white_w"] * w_um, "sid_1mhz": point["sid_1mhz_w"] * w_um}
 
 
 def load(device, corner, temperature_c):
@@ -118,7 +142,24 @@ def node_errors(folder, kind, w_um, fingers):
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-@pytest.mark.parametrize("w_um, fingers", [(5, 1), (20, 4)])
+@pytest.mark.parametrize("corner, temperature_c", [(c, t) for c, ts in table.CORNERS.items() for t in ts])
+def test_every_column_of_a_grid_point_matches_a_direct_run(tmp_path, ngspice_ready, kind, corner, temperature_c):
+    """Each column at one node of each table; ft by hand from the direct gm and cgg."""
+    device = table.DEVICES[kind]
+    width = sweep.WIDTH_UM
+    point = scaled(load(device, corner, temperature_c).lookup(NODE["l_um"], NODE["vgs"], NODE["vds"],
+                                                              NODE["vsb"]), width)
+    measured = direct(tmp_path, device, corner, temperature_c, width, **NODE)
+    measured["ft"] = measured["gm"] / (2 * math.pi * measured["cgg"])
+    errors = {name: error(point[name], measured[name]) for name in measured}
+    print(f"gmid-check: {device} {corner} {temperature_c:g} C node: " +
+          ", ".join(f"{name} {100 * value:+.2f} %" for name, value in errors.items()))
+    for name, value in errors.items():
+        assert abs(value) < NODE_TOLERANCE, name
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("w_um, fingers", [(20, 4)])
 def test_grid_point_matches_devices_of_five_micron_fingers(tmp_path, ngspice_ready, kind, w_um, fingers):
     for name, value in node_errors(tmp_path, kind, w_um, fingers).items():
         assert abs(value) < NODE_TOLERANCE, name

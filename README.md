@@ -115,13 +115,17 @@ of highest VGS only. A request outside the grid raises an error that names the a
 `try_lookup` returns the distance instead. A skewed corner takes the NMOS table of its first letter and the PMOS
 table of its second. doc/gmid/ holds charts of each table.
 
-The tables were checked against direct ngspice runs of one device by tests/gmid/test_tables_direct.py. The
-figures below come from one run of `pytest -s tests/gmid` on 2026-12-19, in the work tree of the commit that added
-the tables.
+The tables are checked against direct ngspice runs of one device by tests/gmid/test_tables_direct.py. At one grid
+point of every table, the direct run measures gm and gds by AC at 1 kHz, and each capacitance from the imaginary
+part of a terminal current at 1 MHz with one terminal driven. ft is worked out by hand from the direct gm and cgg.
+vth and vdsat are the model's own outputs, so the direct run only reads them back. The figures below come from
+runs of `pytest -s tests/gmid` on 2026-12-19: the every-column row at the commit after 6fe10e2, the others at
+6fe10e2.
 
 | check | result | limit |
 |---|---|---|
-| grid point (L 0.5 µm, VGS 0.6 V, VDS 0.6 V, VSB 0.2 V), W 5 µm and 4 × 5 µm | id, gm, gds within 0.12 % | 2 % |
+| every column at L 0.5 µm, VGS 0.6 V, VDS 0.6 V, VSB 0.2 V, W 5 µm, all ten tables | within 0.5 % | 2 % |
+| the same point, W 4 × 5 µm | id, gm, gds within 0.12 % | 2 % |
 | the same point, one 1 µm finger | NMOS id +18.6 %, PMOS −9.9 % (table over direct) | 2 %, listed miss T1 |
 | the same point, one 20 µm finger | NMOS id −21.7 %, PMOS +45.9 % | 2 %, listed miss T1 |
 | sid_white_w at L 0.25 µm, VGS 0.5 V against `.noise` at 100 MHz | NMOS −0.04 %, PMOS −0.06 %; sid/(4kT·gm) 0.92 and 1.42 | 5 % |
