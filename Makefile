@@ -33,6 +33,7 @@ $(VENV)/.installed: pyproject.toml
 tables: venv
 	$(DRYLO) tables
 	$(DRYLO) tables --plot
+	$(DRYLO) tables --fingers
 
 # ---------------------------------------------------------------------------
 # Cells

@@ -264,13 +264,18 @@ It is listed in the following table.
      - The per-micron columns are taken on one 5 µm finger, but the model's current per micron depends on the
        finger width. At L = 0.5 µm, VGS = 0.6 V, VDS = 0.6 V and VSB = 0.2 V, a single 1 µm NMOS finger carries
        16 % less current than the table gives and a single 20 µm finger 28 % more (20 µm is past the model's
-       stated range of 10 µm). At equal gm/ID = 15, a 1 µm NMOS finger at L = 0.13 µm has 12 % less current
-       density and needs 21 mV more VGS. Four 5 µm fingers scale exactly. The predictor would size narrow units
-       with too little current and too little headroom.
+       stated range of 10 µm). Four 5 µm fingers scale exactly. At equal gm/ID, over |VDS| 0.1 V to 1.32 V,
+       |VSB| 0 V to 0.8 V and gm/ID 5 to 20, a 1 µm finger's current density is 0.83 to 0.97 times the table's
+       for NMOS and 0.92 to 1.12 times for PMOS, and its VGS is up to 36 mV higher (NMOS at ss −20 °C). A 0.3 µm
+       finger spreads from 0.68 to 1.31 times. The predictor would size narrow units with the wrong current and
+       too little headroom.
      - serious
-     - None built yet. The predictor of step 4 must take the finger width of each group: either a finger-width
-       correction characterised for each device and corner (a VGS shift and a density ratio at equal gm/ID), or
-       units held to the table's 5 µm finger. Either is an architecture change and is reviewed first.
+     - None built yet. For fingers of 1 µm and wider, the density ratio at equal gm/ID stays within about ±3 %
+       of its middle for each device, corner, L and finger width from L = 0.25 µm up, and within about ±7 % at
+       L = 0.13 µm, so a correction of density and VGS per device, corner, L and finger width would serve the
+       predictor of step 4. Narrower fingers would need more data or a floor on the unit width. Either is an
+       architecture change and is reviewed first.
      - The single-finger scaling checks of tests/gmid/test_tables_direct.py, kept as listed misses
        (xfail), and test_finger_width_error_at_equal_gm_id, which holds the error within 15 % and 30 mV.
-       Pending as drylo:build:gmid_tables:finger_width.
+       doc/gmid/fingers.md, made by `python -m drylo tables --fingers`, gives the ranges for every L and finger
+       width at tt 27 °C and ss −20 °C. Pending as drylo:build:gmid_tables:finger_width.

@@ -34,12 +34,15 @@ def _check_layout(args):
 def _tables(args):
     import os
 
-    from drylo.gmid import plot, sweep
+    from drylo.gmid import fingers, plot, sweep
     from drylo.kits import get_kit
 
     kit = get_kit(args.kit)
     if args.plot:
         plot.write(args.out, args.doc)
+        return 0
+    if args.fingers:
+        fingers.write(kit, args.build, args.doc)
         return 0
     jobs = args.jobs or os.cpu_count() or 1
     if jobs < 1:
@@ -79,7 +82,9 @@ def main(argv=None):
     tables.add_argument("--jobs", type=int, default=0, help="ngspice workers (default: every core)")
     tables.add_argument("--device", action="append", help="sweep only this device (repeatable)")
     tables.add_argument("--corner", action="append", help="sweep only this corner, such as ss_m20c (repeatable)")
-    tables.add_argument("--plot", action="store_true", help="draw the charts of doc/gmid from the tables")
+    instead = tables.add_mutually_exclusive_group()
+    instead.add_argument("--plot", action="store_true", help="draw the charts of doc/gmid from the tables")
+    instead.add_argument("--fingers", action="store_true", help="study other finger widths against the tables")
     tables.set_defaults(run=_tables)
 
     args = parser.parse_args(argv)

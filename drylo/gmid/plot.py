@@ -63,7 +63,7 @@ def chart(chart_table):
     return stream.getvalue()
 
 
-def _commit():
+def commit_label():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                               check=True).stdout.strip()
@@ -106,7 +106,7 @@ def write(tables_folder, doc_folder, report=print):
         "",
         "## 2. Run",
         "",
-        f"`{COMMAND}` drew the charts from the committed tables in {tables_folder}, at {_commit()}. "
+        f"`{COMMAND}` drew the charts from the committed tables in {tables_folder}, at {commit_label()}. "
         f"The tables name their kit as: {kit}.",
         "",
     ])

@@ -135,15 +135,13 @@ def _ngspice_message(log_text):
     return ""
 
 
-def run_deck(kit, folder, device, corner, temperature_c, l_um):
-    """Run one deck in `folder` and return its rows as a (units, steps, columns) array."""
+def ngspice(kit, folder, name, text):
+    """Run one deck in an emptied `folder` with the kit's start-up file; any error ends the run."""
     for entry in folder.iterdir() if folder.exists() else ():
         if entry.is_file():
             entry.unlink()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.spiceinit(), folder / ".spiceinit")
-    name = deck_name(device, corner, temperature_c, l_um)
-    text, units = render_deck(kit, device, corner, temperature_c, l_um)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
 
@@ -160,10 +158,17 @@ def run_deck(kit, folder, device, corner, temperature_c, l_um):
     message = _ngspice_message(log_text)
     if result.returncode != 0 or message:
         raise DryloError(deck, "ngspice", message or f"exit status {result.returncode}")
+    return deck
+
+
+def run_deck(kit, folder, device, corner, temperature_c, l_um):
+    """Run one length's deck in `folder` and return its rows as a (units, steps, columns) array."""
+    text, units = render_deck(kit, device, corner, temperature_c, l_um)
+    deck = ngspice(kit, folder, deck_name(device, corner, temperature_c, l_um), text)
     return _read_outputs(deck, folder, units)
 
 
-def _read_numbers(path, deck, skip_header):
+def read_numbers(path, deck, skip_header):
     if not path.is_file() or path.stat().st_size == 0:
         raise DryloError(deck, path.name, "missing or empty; ngspice wrote no result")
     lines = path.read_text().splitlines()
@@ -181,7 +186,7 @@ def _read_outputs(deck, folder, units):
     count = len(units)
 
     # operating points
-    names, data = _read_numbers(folder / "operating.txt", deck, skip_header=True)
+    names, data = read_numbers(folder / "operating.txt", deck, skip_header=True)
     expected = 1 + count * len(OP_VARIABLES)
     if data.ndim != 2 or data.shape != (len(vgs), expected):
         raise DryloError(deck, "operating.txt", f"shape {data.shape}; expected ({len(vgs)}, {expected})")
@@ -194,7 +199,7 @@ def _read_outputs(deck, folder, units):
     op = {v: operating[:, :, k] for k, v in enumerate(OP_VARIABLES)}
 
     # noise, two frequencies a gate step
-    _, noise = _read_numbers(folder / "noise.txt", deck, skip_header=False)
+    _, noise = read_numbers(folder / "noise.txt", deck, skip_header=False)
     if noise.ndim != 2 or noise.shape != (2 * len(vgs), 1 + count):
         raise DryloError(deck, "noise.txt", f"shape {noise.shape}; expected ({2 * len(vgs)}, {1 + count})")
     if not (np.allclose(noise[0::2, 0], FREQUENCIES_HZ[0]) and np.allclose(noise[1::2, 0], FREQUENCIES_HZ[1])):

@@ -17,7 +17,8 @@ make demo    # builds the venv, draws the cells, checks their rings and signs th
 make test    # draws every cell from source, runs the unit tests and signoff run on every configuration
 ```
 
-`make tables` sweeps the committed gm/ID tables again and redraws their charts (section 4). Each of these commands
+`make tables` sweeps the committed gm/ID tables again, redraws their charts and reruns the finger-width study
+(section 4). Each of these commands
 creates a Python venv from PyPI at `$HOME/.cache/drylo/venv` (override with `VENV=...`). The venv lies outside
 the tree, so that the copies of the project that sign-off makes for its faults share it. `.ci/run` checks the
 machine's tools, builds the venv, runs `make test` and prints the pending list.
@@ -84,7 +85,7 @@ bench's header works out. The systematic offset and the mirror's ratio error hol
 
 ## 4. gm/ID tables
 
-`make tables` (`python -m drylo tables`, then `python -m drylo tables --plot`) sweeps each device in batch
+`make tables` (`python -m drylo tables`, then `--plot` and `--fingers`) sweeps each device in batch
 ngspice runs on the kit's cornerMOSlv.lib and writes tests/cases/gmid/DEVICE_CORNER_TEMP.csv.gz. One deck covers one
 length, with a device for each drain and bulk bias, a DC sweep of the gate for the operating points and a `.noise`
 run at each gate step. Each worker runs its decks in its own folder under build/gmid/, with the kit's .spiceinit
@@ -119,7 +120,7 @@ The tables are checked against direct ngspice runs of one device by tests/gmid/t
 point of every table, the direct run measures gm and gds by AC at 1 kHz, and each capacitance from the imaginary
 part of a terminal current at 1 MHz with one terminal driven. ft is worked out by hand from the direct gm and cgg.
 vth and vdsat are the model's own outputs, so the direct run only reads them back. The figures below come from
-runs of `pytest -s tests/gmid` on 2026-12-19: the every-column row at the commit after 6fe10e2, the others at
+runs of `pytest -s tests/gmid` on 2026-12-19: the every-column row at commit edae9f8 (worst 0.48 %), the others at
 6fe10e2.
 
 | check | result | limit |
@@ -136,7 +137,9 @@ runs of `pytest -s tests/gmid` on 2026-12-19: the every-column row at the commit
 The kit's sf corner is milder than ss NMOS with ff PMOS, so a skewed corner predicted from the tables is the more
 skewed of the two. The per-micron columns hold for 5 µm fingers only (design review T1): the model's current per
 micron depends on the finger width, and the finger-width correction that the predictor needs is not built. It stands
-in signoff/pending as drylo:build:gmid_tables:finger_width.
+in signoff/pending as drylo:build:gmid_tables:finger_width. `python -m drylo tables --fingers` writes
+doc/gmid/fingers.md, which gives for each L and finger width from 0.3 µm to 10 µm how far the current density and
+VGS at equal gm/ID stray from the 5 µm finger, at tt 27 °C and ss −20 °C.
 
 One full table run is a benchmark, not a test. On 2026-12-19, at commit 92a4043 with the table generator
 uncommitted, `python -m drylo tables` ran the 110 decks in 69 s of wall time with 8 workers on this machine's 8
