@@ -13,6 +13,7 @@ import numpy
 import pandas
 
 from drylo.errors import DryloError
+from drylo.kits import ihp_sg13g2
 
 AXES        = ("l_um", "vgs_v", "vds_v", "vsb_v")
 COLUMNS     = ("id_w", "gm_id", "gds_id", "ft_hz", "cgg_w", "cgs_w", "cgd_w", "cdb_w",
@@ -26,7 +27,7 @@ GRID = {
     "vsb_v": (0.0, 0.2, 0.4, 0.6, 0.8),
 }
 
-DEVICES     = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+DEVICES     = ihp_sg13g2.MOS_MODELS
 CORNERS     = {"tt": (27,), "ss": (-20, 85), "ff": (-20, 85)}
 PROCESSES   = {"tt": ("tt", "tt"), "ss": ("ss", "ss"), "ff": ("ff", "ff"),
                "sf": ("ss", "ff"), "fs": ("ff", "ss")}

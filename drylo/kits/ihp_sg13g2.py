@@ -52,9 +52,7 @@ MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 # Models
 # ---------------------------------------------------------------------------
 SPICEINIT          = "libs.tech/ngspice/.spiceinit"
-MODELS             = "libs.tech/ngspice/models"
 MOS_CORNER_LIBRARY = "cornerMOSlv.lib"
-MOS_PROCESSES      = ("tt", "ss", "ff", "sf", "fs")
 MISMATCH_LIBRARY   = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 MISMATCH_PREFIX    = {"nmos": "sg13g2_lv_nmos", "pmos": "sg13g2_lv_pmos"}
 

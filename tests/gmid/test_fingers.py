@@ -2,10 +2,6 @@
 # test_fingers.py: the finger-width study
 # ---------------------------------------------------------------------------
 import math
-import os
-import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -13,8 +9,6 @@ import pytest
 from drylo.errors import DryloError
 from drylo.gmid import fingers
 from drylo.kits import ihp_sg13g2
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 # gm/ID rises to 30 at 0.2 V, then falls linearly to 2 at 1.3 V; ID = exp(10 VGS) nA.
@@ -93,38 +87,12 @@ def test_summary_reads_a_known_density_ratio():
 # ---------------------------------------------------------------------------
 # Against a direct run
 # ---------------------------------------------------------------------------
-def test_study_point_matches_a_direct_device(tmp_path):
+def test_study_point_matches_a_direct_device(tmp_path, direct):
     """The study's 1 um NMOS finger at L 0.5 um, |VDS| 0.6 V, VSB 0, gm/ID 15, run again alone."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
     found = fingers.run_one(ihp_sg13g2, tmp_path / "study", "sg13_lv_nmos", "tt", 27)
     drain, bulk = fingers.VDS_V.index(0.6), fingers.VSB_V.index(0)
     vgs, current = found[(0.5, 1, drain, bulk)][fingers.GM_ID.index(15)]
-
-    folder = tmp_path / "direct"
-    folder.mkdir()
-    shutil.copyfile(ihp_sg13g2.spiceinit(), folder / ".spiceinit")
-    (folder / "direct.sp").write_text(f"""* one finger
-.lib {ihp_sg13g2.MOS_CORNER_LIBRARY} mos_tt
-.temp 27
-Vgate  g 0 {vgs:.6f} ac 1
-Vdrain d 0 0.6
-X1     d g 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
-.control
-set num_threads=1
-op
-let id = abs(i(Vdrain))
-print id
-ac lin 1 1k 1k
-let gm = mag(i(Vdrain))
-print gm
-.endc
-.end
-""")
-    environment = dict(os.environ, PDK_ROOT=str(ihp_sg13g2.root().parent), PDK=ihp_sg13g2.NAME)
-    result = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, result.stdout.splitlines()) if m}
-    assert {"id", "gm"} <= set(figures), result.stdout[-2000:]
+    figures = direct(tmp_path / "direct", "sg13_lv_nmos", "tt", 27, 1, l_um=0.5, vgs=round(vgs, 6), vds=0.6, vsb=0)
     print(f"gmid-check: finger study point: VGS {vgs:.4f} V, ID {current:.4g} A; direct ID "
           f"{figures['id']:.4g} A, gm/ID {figures['gm'] / figures['id']:.3f}")
     assert figures["id"] == pytest.approx(current, rel=0.01)

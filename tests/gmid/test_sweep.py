@@ -2,7 +2,6 @@
 # test_sweep.py: the table generator and the committed tables
 # ---------------------------------------------------------------------------
 import gzip
-import shutil
 import subprocess
 import sys
 import types
@@ -29,12 +28,6 @@ def kit_with(**changes):
     fields = {name: getattr(ihp_sg13g2, name) for name in names}
     fields.update(changes)
     return types.SimpleNamespace(**fields)
-
-
-@pytest.fixture(scope="module")
-def ngspice_ready():
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    return ihp_sg13g2.spiceinit()
 
 
 # ---------------------------------------------------------------------------

@@ -2,20 +2,14 @@
 # test_tables_direct.py: committed tables against direct ngspice runs
 # ---------------------------------------------------------------------------
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from drylo.gmid import sweep, table
-from drylo.kits import ihp_sg13g2
 
 ROOT      = Path(__file__).resolve().parents[2]
 TABLES    = ROOT / "tests" / "cases" / "gmid"
-FIGURE    = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 BOLTZMANN = 1.380649e-23
 
 # Tolerances, in the table's favour neither way
@@ -23,90 +17,6 @@ NODE_TOLERANCE   = 0.02     # every column at a grid point; id, gm and gds scale
 NOISE_TOLERANCE  = 0.05     # sid_white_w against .noise at 100 MHz
 INTERPOLATED     = {"id": 0.05, "gm": 0.05, "gds": 0.10}
 INVERSE_GM_ID    = 0.03     # gm/ID of a direct run at the VGS that lookup_by returns
-
-DIRECT = """\
-* direct operating point of one {device}
-.lib {library} mos_{corner}
-.temp {temperature_c}
-Vgate   g      0  {gate}  ac 1
-Vdrain  d      0  {drain} ac 0
-Vsource s      0  0       ac 0
-Vbulk   b      0  {bulk}  ac 0
-X1      d g s b  {device}  w={w_um}u  l={l_um}u  ng={fingers}
-Bsense  sense  0  v = i(Vdrain)
-.control
-set num_threads=1
-noise v(sense) Vgate lin 2 1e6 1e8
-setplot noise1
-let sid = onoise_spectrum^2
-let sid_1mhz = sid[0]
-let sid_100mhz = sid[1]
-print sid_1mhz sid_100mhz
-op
-let id = abs(i(Vdrain))
-let vth = abs(@n.x1.n{device}[vth])
-let vdsat = abs(@n.x1.n{device}[vdss])
-print id vth vdsat
-ac lin 1 1k 1k
-let gm = mag(i(Vdrain))
-print gm
-ac lin 1 1meg 1meg
-let cgg = abs(imag(i(Vgate)))/(2*pi*1e6)
-print cgg
-alter Vgate acmag = 0
-alter Vdrain acmag = 1
-ac lin 1 1k 1k
-let gds = mag(i(Vdrain))
-print gds
-ac lin 1 1meg 1meg
-let cgd = abs(imag(i(Vgate)))/(2*pi*1e6)
-print cgd
-alter Vdrain acmag = 0
-alter Vsource acmag = 1
-ac lin 1 1meg 1meg
-let cgs = abs(imag(i(Vgate)))/(2*pi*1e6)
-print cgs
-alter Vsource acmag = 0
-alter Vbulk acmag = 1
-ac lin 1 1meg 1meg
-let cdb = abs(imag(i(Vdrain)))/(2*pi*1e6)
-print cdb
-.endc
-.end
-"""
-
-
-PRINTED = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdb", "vth", "vdsat", "sid_1mhz", "sid_100mhz")
-
-
-@pytest.fixture(scope="module")
-def ngspice_ready():
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    return ihp_sg13g2.spiceinit()
-
-
-def direct(folder, device, corner, temperature_c, w_um, l_um, vgs, vds, vsb, fingers=1):
-    """id, gm and gds in A and S, and the drain noise in A^2/Hz, of one device."""
-    sign = 1 if device == table.DEVICES["nmos"] else -1
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(ihp_sg13g2.spiceinit(), folder / ".spiceinit")
-    deck = folder / "direct.sp"
-    deck.write_text(DIRECT.format(device=device, library=ihp_sg13g2.MOS_CORNER_LIBRARY, corner=corner,
-                                  temperature_c=temperature_c, gate=sign * vgs, drain=sign * vds,
-                                  bulk=-sign * vsb, w_um=w_um, l_um=l_um, fingers=fingers))
-    environment = dict(os.environ, PDK_ROOT=str(ihp_sg13g2.root().parent), PDK=ihp_sg13g2.NAME)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    missing = set(PRINTED) - set(figures)
-    assert result.returncode == 0 and not missing, f"direct run printed no {sorted(missing)}:\n{log[-2000:]}"
-    return figures
-
 
 def scaled(point, w_um):
     """A table point as a device of width w_um would give it, under the direct run's names."""
@@ -131,7 +41,7 @@ def error(table_value, direct_value):
 NODE = {"l_um": 0.5, "vgs": 0.6, "vds": 0.6, "vsb": 0.2}
 
 
-def node_errors(folder, kind, w_um, fingers):
+def node_errors(direct, folder, kind, w_um, fingers):
     device = table.DEVICES[kind]
     point = scaled(load(device, "tt", 27).lookup(NODE["l_um"], NODE["vgs"], NODE["vds"], NODE["vsb"]), w_um)
     measured = direct(folder, device, "tt", 27, w_um, fingers=fingers, **NODE)
@@ -143,7 +53,7 @@ def node_errors(folder, kind, w_um, fingers):
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("corner, temperature_c", [(c, t) for c, ts in table.CORNERS.items() for t in ts])
-def test_every_column_of_a_grid_point_matches_a_direct_run(tmp_path, ngspice_ready, kind, corner, temperature_c):
+def test_every_column_of_a_grid_point_matches_a_direct_run(tmp_path, direct, kind, corner, temperature_c):
     """Each column at one node of each table; ft by hand from the direct gm and cgg."""
     device = table.DEVICES[kind]
     width = sweep.WIDTH_UM
@@ -160,8 +70,8 @@ def test_every_column_of_a_grid_point_matches_a_direct_run(tmp_path, ngspice_rea
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("w_um, fingers", [(20, 4)])
-def test_grid_point_matches_devices_of_five_micron_fingers(tmp_path, ngspice_ready, kind, w_um, fingers):
-    for name, value in node_errors(tmp_path, kind, w_um, fingers).items():
+def test_grid_point_matches_devices_of_five_micron_fingers(tmp_path, direct, kind, w_um, fingers):
+    for name, value in node_errors(direct, tmp_path, kind, w_um, fingers).items():
         assert abs(value) < NODE_TOLERANCE, name
 
 
@@ -170,8 +80,8 @@ def test_grid_point_matches_devices_of_five_micron_fingers(tmp_path, ngspice_rea
 @pytest.mark.xfail(strict=True, reason="listed miss T1: per-micron columns hold for 5 um fingers only")
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("w_um", [1, 20])
-def test_grid_point_scales_to_a_single_finger_of_other_width(tmp_path, ngspice_ready, kind, w_um):
-    for name, value in node_errors(tmp_path, kind, w_um, 1).items():
+def test_grid_point_scales_to_a_single_finger_of_other_width(tmp_path, direct, kind, w_um):
+    for name, value in node_errors(direct, tmp_path, kind, w_um, 1).items():
         assert abs(value) < NODE_TOLERANCE, name
 
 
@@ -181,7 +91,7 @@ FINGER_ENVELOPE = {"density": 0.15, "vgs_mv": 30}
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("l_um", [0.13, 0.5])
-def test_finger_width_error_at_equal_gm_id(tmp_path, ngspice_ready, kind, l_um):
+def test_finger_width_error_at_equal_gm_id(tmp_path, direct, kind, l_um):
     """A 1 um finger at the table's gm/ID 15 operating point, within the envelope the review states."""
     device = table.DEVICES[kind]
     found = load(device, "tt", 27).lookup_by("gm_id", 15, l_um, 0.6, 0)
@@ -207,7 +117,7 @@ def test_finger_width_error_at_equal_gm_id(tmp_path, ngspice_ready, kind, l_um):
 # Noise
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_white_noise_matches_a_direct_noise_run(tmp_path, ngspice_ready, kind):
+def test_white_noise_matches_a_direct_noise_run(tmp_path, direct, kind):
     device = table.DEVICES[kind]
     width = sweep.WIDTH_UM
     point = scaled(load(device, "tt", 27).lookup(0.25, 0.5, 0.6, 0), width)
@@ -224,7 +134,7 @@ def test_white_noise_matches_a_direct_noise_run(tmp_path, ngspice_ready, kind):
 # Between grid points
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_interpolation_between_grid_points(tmp_path, ngspice_ready, kind):
+def test_interpolation_between_grid_points(tmp_path, direct, kind):
     device = table.DEVICES[kind]
     bias = {"l_um": 0.3, "vgs": 0.51, "vds": 0.45, "vsb": 0.1}
     width = sweep.WIDTH_UM
@@ -238,7 +148,7 @@ def test_interpolation_between_grid_points(tmp_path, ngspice_ready, kind):
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_inverse_lookup_gives_the_asked_gm_id(tmp_path, ngspice_ready, kind):
+def test_inverse_lookup_gives_the_asked_gm_id(tmp_path, direct, kind):
     device = table.DEVICES[kind]
     found = load(device, "tt", 27).lookup_by("gm_id", 15, 0.5, 0.6, 0)
     measured = direct(tmp_path, device, "tt", 27, sweep.WIDTH_UM, l_um=0.5, vgs=round(found["vgs_v"], 4),
@@ -251,7 +161,7 @@ def test_inverse_lookup_gives_the_asked_gm_id(tmp_path, ngspice_ready, kind):
 # ---------------------------------------------------------------------------
 # Skewed corner from two tables
 # ---------------------------------------------------------------------------
-def test_skewed_corner_from_ss_nmos_and_ff_pmos(tmp_path, ngspice_ready):
+def test_skewed_corner_from_ss_nmos_and_ff_pmos(tmp_path, direct):
     """Written down whatever the difference is; the run must give a finite figure."""
     tables = table.open_corner(TABLES, "sf", -20)
     for kind in ("nmos", "pmos"):
