@@ -14,7 +14,7 @@ export PDK_ROOT PDK KLAYOUT_PATH
 CONFIGS      := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 PACKAGES     := $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 
-.PHONY: demo venv tables layout-cells check-layout test signoff clean
+.PHONY: demo venv tables netlist layout-cells check-layout test signoff clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -36,6 +36,12 @@ tables: venv
 	$(DRYLO) tables --fingers
 
 # ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+netlist: venv
+	$(DRYLO) netlist
+
+# ---------------------------------------------------------------------------
 # Cells
 # ---------------------------------------------------------------------------
 layout-cells: venv
@@ -51,7 +57,7 @@ check-layout: venv
 demo: layout-cells check-layout
 	signoff run signoff/cells.toml
 
-test: layout-cells check-layout
+test: layout-cells check-layout netlist
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 

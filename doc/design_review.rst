@@ -35,8 +35,12 @@ plan now carries are listed in the following table.
      - The tables exist at tt 27 °C and at ss and ff at −20 °C and 85 °C (tests/cases/gmid, made by
        `python -m drylo tables` on 2026-12-19). test_dr1_case_is_in_the_cold_table of
        tests/gmid/test_sweep.py reads the failing case back from them: VSG = 0.550 V at ss −20 °C and 0.456 V
-       at ss 85 °C for L = 0.25 µm, gm/ID = 15 and |VDS| = 0.6 V. The predictor, its headroom constraints and
-       the hand budget are not built (step 3).
+       at ss 85 °C for L = 0.25 µm, gm/ID = 15 and |VDS| = 0.6 V. The hand budget of every stack at
+       ss_1v08_m20c and fs_1v08_m20c is in the hand design of tia_ota (doc/tia_ota.rst, section 3), read from
+       the tables by tests/test_tia_ota_hand.py. The PMOS class-AB stack fits with 10 mV to spare at
+       ss_1v08_m20c. test_every_device_saturated_at_cold_low_supply of tests/test_tia_ota_schematic.py holds
+       every device saturated at ss_1v08_m20c, fs_1v08_m20c and sf_1v08_m20c. The predictor and its headroom
+       constraints come with the sizer (step 4).
    * - DR2
      - The table grid ends inside the operating region of the floating class-AB devices (VSB up to 0.62 V, VDS
        below 0.1 V), and an off-grid error inside the objective stops the study on its first trial.
@@ -54,8 +58,11 @@ plan now carries are listed in the following table.
      - serious
      - Continuous phase, a phase check at 10 Hz, a sweep to ten times the crossing, and a three-pole case that
        must print about −11° and fail the row.
-     - The common-mode macro-model test unwraps phase from 10 Hz (tests/benches/test_cmfb_loop_formula.py).
-       The loopgain three-pole case comes with the benches in step 4.
+     - The loopgain and cmfb decks take continuous phase, print the phase at 10 Hz, which the rows
+       loopgain_phase_10hz and cmfb_phase_10hz of signoff/tia_ota.toml hold within 5°, and the sweep ratio,
+       which loopgain_sweep and cmfb_sweep hold at 10 or more. The three-pole case prints pm_deg = −11.4° and
+       fails the pm row in tests/benches/test_tia_ota_benches.py, which also plants a loop with −180° at 10 Hz
+       and a sweep that ends short of ten times the crossing.
    * - DR4
      - A device probe (`@m…[gm]`) in a row's deck voids every run on the extracted netlist, where devices are
        renumbered.
@@ -63,8 +70,10 @@ plan now carries are listed in the following table.
      - No deck that a row names reads a device parameter. Pair gm and saturation margins come from a
        schematic-only deck.
      - The matched-cell benches print the pair's gm from the slope of the drain-current difference, not from a
-       device probe, and run on the extracted cells in `signoff run signoff/cells.toml`. The tia_ota decks come
-       in step 4.
+       device probe, and run on the extracted cells in `signoff run signoff/cells.toml`. The tia_ota decks dc,
+       loopgain and cmfb read no device parameter. benches/tia_ota/devices.sp does, and no row names it, so
+       `signoff run` leaves it out ("not run, as no row uses them"). It runs with `signoff sim ... devices
+       --schematic` in tests/test_tia_ota_schematic.py.
    * - DR5
      - No bench can break the CMFB loop, so cmfb_pm cannot be printed and a common-mode oscillation passes
        every binding row.
@@ -78,7 +87,9 @@ plan now carries are listed in the following table.
      - serious
      - Margins in each row's own unit (a0 + 0.5 dB, pm + 3°, gbw + 10 %, noise − 5 %, idd − 2 %), the current
        split recorded by hand, and the first-stage node capacitance in the second-pole model.
-     - Not built. Step 3.
+     - The current split of the hand design is recorded in doc/tia_ota.rst, section 4 (output stage 513 µA of
+       0.931 mA at tt). The margins in each row's own unit and the first-stage node in the predictor come with
+       the sizer (step 4).
    * - DR7
      - CI cannot end within 60 minutes once three blocks land.
      - serious
@@ -143,8 +154,10 @@ here on the shortest model that shows them. They are listed in the following tab
        gate), joined by a wire in every fixture. The cmfb bench breaks that wire with a Tian probe, with the
        fixture's input common mode held (V1), and adds a common-mode step check (V2). H/(1 − H) is not used.
      - Macro-model run of all three methods in tests/benches/test_cmfb_loop_formula.py (deck
-       tests/cases/cmfb_loop/cmfb_loop.cir). The bench itself is pending as drylo:build:benches:cmfb_probe
-       (step 4).
+       tests/cases/cmfb_loop/cmfb_loop.cir). benches/tia_ota/cmfb.sp breaks the CMS–CMI wire with a Tian
+       probe, and tests/benches/test_tia_ota_benches.py runs it on the same macro-model, where it prints
+       −6.1° within 0.01° of the closed form, and on the ideal sense divider. The step check (V2) is pending as
+       drylo:build:benches:cmfb_probe (step 5).
    * - S2
      - Power-up latch. With the inputs following the outputs from 0 V, the NMOS input pair is off, the PMOS
        loads hold the first-stage nodes high and both outputs stay at VSS. The CMFB can only lower the load
@@ -152,9 +165,12 @@ here on the shortest model that shows them. They are listed in the following tab
      - serious
      - Each first-stage node gets a pull-down that works with the input pair off (V6), and a gating power-up
        transient bench runs the unity-gain fixture and the TIA fixture with its source open (V3 to V5).
-     - Not built, so not simulated on the OTA. Pending as drylo:build:benches:powerup and
-       drylo:build:sizer:startup (steps 3 and 4), with the row powerup in signoff/tia_ota.toml when that
-       configuration is written (step 4).
+     - tia_ota has a sink on each summing branch larger than the fixed part of its load, and a CMFB that
+       steers no current while the outputs are low (doc/tia_ota.rst, section 6).
+       test_startup_currents_keep_their_sign of tests/test_tia_ota_schematic.py checks both signs from the
+       operating currents at every corner, and fails where the pull-down is removed. The power-up bench and the
+       rule over the node's whole range are pending as drylo:build:benches:powerup and
+       drylo:build:sizer:startup (steps 4 and 5).
 
 4. Findings on the fixes of the second review
 =============================================
@@ -183,7 +199,11 @@ are listed in the following table.
        A second figure, the common-mode return ratio at the fixture's two feedback wires with the CMFB closed,
        must stay below 0.5 in magnitude (0.037 in the stable model, 1.52 in the latching one). The macro-model
        cases gain this input-pair path, and the predictor's CMFB model gains its loop gain.
-     - Pending as drylo:build:benches:cmfb_probe (step 4) and drylo:build:sizer (step 3).
+     - cmfb.sp holds the input common mode with differential feedback only, and prints cm_return, the largest
+       common-mode return ratio over the sweep at the feedback wires of a second, unity-gain fixture. The row
+       cm_return of signoff/tia_ota.toml holds it at 0.5 or less. tests/benches/test_tia_ota_benches.py reads
+       0.025 and 1.504 on a healthy and a latching macro-model, each equal to its closed form. tia_ota prints
+       0.23 to 0.32. The predictor's CMFB model comes with the sizer (step 4).
    * - V2
      - The step check passes the two usual ends of an unstable loop. A steady 275 mV limit cycle gives a
        step_ratio of 1 within round-off, and a runaway to the rail gives 0.0008. Gear integration with a
@@ -192,21 +212,21 @@ are listed in the following table.
      - The step fails where the deviation over the last quarter exceeds 10 % of the step, or where the final
        common-mode change is not 10 mV ± 30 %. The window is at least 50 periods of the measured ugf, with
        method = trap and tmax at most 1/(20·ugf).
-     - Pending as drylo:build:benches:cmfb_probe (step 4).
+     - Pending as drylo:build:benches:cmfb_probe (step 5).
    * - V3
      - In the TIA fixture with its 150 Ω source the input common mode stays at 0.982·VCM with both outputs at
        0 V, so that run cannot latch. The real case is the mixer off, where the inputs follow the outputs
        through 8 kΩ.
      - moderate
      - The TIA power-up run leaves the source resistance open.
-     - Pending as drylo:build:benches:powerup (step 4).
+     - Pending as drylo:build:benches:powerup (step 5).
    * - V4
      - A 20 mV limit on the common-mode error mixes accuracy with latch detection. A healthy design at
        ss_1v08_m20c could exceed it, and a reading at one instant can fall on a zero crossing of a limit cycle.
      - moderate
      - The power-up row holds the peak of |V(OCM) − V(VCM)| over the last 5 µs to 100 mV, which a latch
        (about 540 mV) exceeds and a healthy loop does not, and the differential output to 100 mV likewise.
-     - Pending as drylo:build:benches:powerup (step 4).
+     - Pending as drylo:build:benches:powerup (step 5).
    * - V5
      - Other stuck states. With inputs and outputs near VDD the tail's VDS rises and the pair may draw more
        than the loads can supply, so the outputs stay high. An ideal ramped IBIAS has no compliance and forces
@@ -214,7 +234,10 @@ are listed in the following table.
      - moderate
      - A matching high-side rule, a unity-gain run that starts at VDD, and one run in which IBIAS and VCM arrive
        20 µs after VDD.
-     - Pending as drylo:build:benches:powerup and drylo:build:sizer:startup (steps 3 and 4).
+     - The high-side rule of tia_ota: with inputs and outputs high, the whole error tail runs through the
+       steered loads, which outweigh half the tail and the sink (doc/tia_ota.rst, section 6, checked at every
+       corner by test_startup_currents_keep_their_sign). The bench runs are pending as
+       drylo:build:benches:powerup (step 5).
    * - V6
      - The net current into a first-stage node is zero at a latched equilibrium by definition. Evaluated there,
        the loads and tail sit at VDS near 0 V, off the table grid, so every trial would be infeasible.
@@ -222,28 +245,35 @@ are listed in the following table.
      - The predictor requires a negative net current over the node's whole range from VDD − 0.05 V down to the
        operating point, so that no equilibrium lies between. A start-up device is allowed instead, with the
        power-up bench as its proof.
-     - Pending as drylo:build:sizer:startup (step 3).
+     - The rule that tia_ota follows is the sign of the summing-branch current at both ends, from the operating
+       currents (test_startup_currents_keep_their_sign). The rule over the node's whole range, with the table
+       lookups that keep clear of the grid's edge, is pending as drylo:build:sizer:startup (step 4).
    * - V7
      - A fixture or block that forgets the CMS–CMI wire leaves the error-pair gate floating, and ngspice solves
        it at 0 V without an error. LVS passes where the template and the layout omit the wire together.
      - moderate
      - A unit test that every deck and netlist that instantiates tia_ota joins CMS and CMI, a test that the
        CMS net holds only the two sense resistors and their capacitors, and the two pins in every view.
-     - Pending as drylo:build:benches:cmfb_probe (step 4) and drylo:build:symbol, drylo:build:lef and
-       drylo:build:veriloga (step 7).
+     - tests/test_tia_ota_netlist.py finds every instance of tia_ota in the benches, netlists and test cases,
+       and fails unless CMS and CMI are one net or joined by one 0 V probe. It also holds the CMS net of
+       netlists/tia_ota.spice to the two sense resistors and the two lead capacitors, and the CMI net to the
+       error-pair gate, and rejects planted decks that leave the wire open. The pins in the views are pending as
+       drylo:build:symbol, drylo:build:lef and drylo:build:veriloga (step 8).
    * - V8
      - A project row for power-up might be read as waivable like a stretch row.
      - moderate
      - None needed in the specification. A project row of signoff/tia_ota.toml that is not marked stretch is
        binding in sign-off, and it is never listed with out_of_reach.
-     - The row is written with the tia_ota configuration (step 4).
+     - The powerup row comes with its bench (step 5). The project rows of signoff/tia_ota.toml written so far
+       (loopgain_phase_10hz, loopgain_sweep, cmfb_phase_10hz, cmfb_sweep, cm_return) are binding.
    * - V9
      - cmfb_stable is binding at 17 corners and 30 samples, so a step transient on every run and a 60 µs
        power-up at every corner may exceed tia_ota's 20 minutes on 2 cores.
      - moderate
      - The power-up bench runs 10 µs after the ramp at tt and the four 1.08 V, −20 °C corners, with a coarse
        tmax. The step check runs at the corners only, not on mismatch samples.
-     - Timed when the benches land (step 4), against the budget in the README.
+     - `signoff run signoff/tia_ota.toml` with the dc, loopgain and cmfb benches is timed in the README. The
+       step and power-up benches are timed when they land (step 5).
 
 5. Findings of the table step
 =============================
@@ -279,3 +309,49 @@ It is listed in the following table.
        (xfail), and test_finger_width_error_at_equal_gm_id, which holds the error within 15 % and 30 mV.
        doc/gmid/fingers.md, made by `python -m drylo tables --fingers`, gives the ranges for every L and finger
        width at tt 27 °C and ss −20 °C. Pending as drylo:build:gmid_tables:finger_width.
+
+6. Findings of the circuit step
+===============================
+
+The hand design of tia_ota and its benches found the cases listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - cmfb.sp and loopgain.sp took Ti = r/(1 − r) of the returned current r before combining it. A probe into
+       a gate that draws no current gives r = 1 exactly, and ngspice stops on the division.
+     - moderate
+     - Both decks write T = (Tv·r + r − 1)/(Tv·(1 − r) + 2 − r), which has no division by zero.
+     - test_cmfb_loop_whose_error_gate_draws_no_current of tests/benches/test_tia_ota_benches.py.
+   * - C2
+     - The output quiescent current per side runs from 170 µA at ss_1v08_m20c to 348 µA at ff_1v32_85c, a spread
+       of 2.04. The output devices' drains sit at VDD/2 while their replicas are diodes.
+     - moderate
+     - None yet. Replicas biased at the output's drain voltage, or longer output devices, are left to the
+       sizer's study. The supply current holds 1.198 mA at the worst corner.
+     - test_output_quiescent_spread_below_prototype of tests/test_tia_ota_schematic.py, a listed miss (xfail).
+   * - C3
+     - The PMOS cascode of the summing branch runs 47 mV into triode at ff_1v32_85c, because its gate diode is
+       strongly inverted while the window under the output PMOS gate shrinks to 0.38 V.
+     - minor
+     - None yet. a0 holds 58.7 dB there.
+     - The devices deck prints the margin at every corner.
+   * - C4
+     - ngspice reaches the operating point of the cold corners only through its transient fallback, which
+       signoff notes.
+     - moderate
+     - None yet. The figures are checked against the hand budget (doc/tia_ota.rst, section 3).
+     - The note in every `signoff run signoff/tia_ota.toml`.
+   * - C5
+     - The specification's idd_ma = I(VDD) + I(IBIAS source) counts the reference twice in a block that draws its
+       reference from VDD, as tia_ota does.
+     - minor
+     - The dc deck keeps the sum, which errs by 10 µA on the safe side.
+     - benches/tia_ota/dc.sp and doc/tia_ota.rst, section 4.

@@ -51,6 +51,13 @@ def _tables(args):
     return 0
 
 
+def _netlist(args):
+    from drylo import netlist
+
+    netlist.write(args.record, args.out, args.devices)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drylo", description="Drylo op-amp sizing and layout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -86,6 +93,12 @@ def main(argv=None):
     instead.add_argument("--plot", action="store_true", help="draw the charts of doc/gmid from the tables")
     instead.add_argument("--fingers", action="store_true", help="study other finger widths against the tables")
     tables.set_defaults(run=_tables)
+
+    netlist = commands.add_parser("netlist", help="render the tia_ota record into its netlist and device deck")
+    netlist.add_argument("--record", default="designs/tia_ota.json")
+    netlist.add_argument("--out", default="netlists/tia_ota.spice")
+    netlist.add_argument("--devices", default="benches/tia_ota/devices.sp")
+    netlist.set_defaults(run=_netlist)
 
     args = parser.parse_args(argv)
     try:

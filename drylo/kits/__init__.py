@@ -8,7 +8,7 @@ KITS = {ihp_sg13g2.NAME: ihp_sg13g2}
 
 
 def get_kit(name, source="kit"):
-    if name not in KITS:
+    if not isinstance(name, str) or name not in KITS:
         known = ", ".join(sorted(KITS))
         raise DryloError(source, "kit", f"'{name}' is not a known kit; expected one of {known}")
     return KITS[name]

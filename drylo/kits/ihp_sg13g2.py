@@ -155,3 +155,16 @@ NWELL_OVER_NTAP = 240       # NW.e
 NWELL_TO_PTAP = 240         # NW.f
 
 LATCHUP_TIE_DISTANCE = 20000  # LU.a, LU.b
+
+# ---------------------------------------------------------------------------
+# Passive devices accepted by the SG13_dev PCells, in nm
+# ---------------------------------------------------------------------------
+CMIM_MIN_SIDE = 1140        # cmim_minLW
+CMIM_MAX_SIDE = 1000000     # cmim_maxLW
+CMIM_MAX_FF = 8000          # cmim_maxC
+CMIM_FF_PER_UM2 = 1.5       # cmim_caspec, typical
+RPPD_MIN_W = 500            # rppd_minW
+RPPD_MIN_L = 500            # rppd_minL
+RPPD_MAX_SIDE = 1000000     # rppd_maxW, rppd_maxL
+RPPD_OHM_PER_SQUARE = 260   # rsh_rppd, typical
+PASSIVE_MODELS = {"cap_cmim": "cap_cmim", "rppd": "rppd"}

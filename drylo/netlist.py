@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# netlist.py: records rendered into kit-device netlists
+# ---------------------------------------------------------------------------
+import re
+from collections import Counter
+from pathlib import Path
+
+import jinja2
+
+from drylo.errors import DryloError
+from drylo.files import write_atomic
+from drylo.kits import get_kit
+from drylo.topologies import get_topology
+
+GENERATOR = "drylo.netlist"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+
+def _um(value):
+    """A length in um, written to the nanometre that the record holds."""
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+class _Cards:
+    """The template's device, capacitor and resistor cards, counted as they are placed."""
+
+    def __init__(self, kit, record):
+        self.kit = kit
+        self.record = record
+        self.counts = Counter()
+
+    def device(self, role):
+        device = self.record["devices"][role]
+        self.counts["device", role] += 1
+        return (f"{self.kit.MOS_MODELS[device['kind']]} w={_um(device['w_um'])} l={_um(device['l_um'])} "
+                f"ng={device['ng']} m={device['m']}")
+
+    def capacitor(self, name, role, plus, minus):
+        capacitor = self.record["capacitors"][role]
+        self.counts["capacitor", role] += 1
+        return f"X{name} {plus} {minus} cap_cmim w={_um(capacitor['w_um'])} l={_um(capacitor['l_um'])}"
+
+    def resistor(self, name, role, first, last):
+        """One rppd card a segment, in series through nodes NAME_1, NAME_2 and on."""
+        resistor = self.record["resistors"][role]
+        self.counts["resistor", role] += 1
+        segments = resistor["segments"]
+        nodes = [first] + [f"{name}_{index}" for index in range(1, segments)] + [last]
+        return "\n".join(
+            f"X{name}{index + 1} {nodes[index]} {nodes[index + 1]} VSS rppd "
+            f"w={_um(resistor['w_um'])} l={_um(resistor['l_um'])}"
+            for index in range(segments))
+
+
+def render(record, source):
+    """The netlist text and how many times each role was placed."""
+    topology = get_topology(record["topology"], source)
+    kit = get_kit(record["kit"], source)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    cards = _Cards(kit, record)
+    try:
+        text = environment.get_template(topology.TEMPLATE).render(
+            source=Path(source).as_posix(), device=cards.device, capacitor=cards.capacitor,
+            resistor=cards.resistor)
+    except jinja2.TemplateError as error:
+        raise DryloError(topology.TEMPLATE, "template", f"does not render ({error})") from None
+
+    unplaced = [f"{group}s.{role}" for group, table in (("device", record["devices"]),
+                                                         ("capacitor", record["capacitors"]),
+                                                         ("resistor", record["resistors"]))
+                for role in table if not cards.counts[group, role]]
+    if unplaced:
+        raise DryloError(source, unplaced[0], f"not placed by the template {topology.TEMPLATE}")
+    return text, dict(cards.counts)
+
+
+# ---------------------------------------------------------------------------
+# Schematic-only deck
+# ---------------------------------------------------------------------------
+DEVICE_CARD = re.compile(r"^X(M\w+)\s+(?:\S+\s+){4}(sg13_lv_nmos|sg13_lv_pmos)\s", re.MULTILINE)
+
+
+def transistors(text):
+    """(instance, model) of every transistor card, in netlist order."""
+    return DEVICE_CARD.findall(text)
+
+
+def devices_deck(text, source):
+    """A deck that prints each transistor's current and saturation margin."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                                     trim_blocks=True, lstrip_blocks=True)
+    found = [{"name": name[1:].lower(), "probe": f"@n.xdut.x{name.lower()}.n{model}"}
+             for name, model in transistors(text)]
+    if not found:
+        raise DryloError(source, "netlist", "no sg13_lv transistor cards; expected the rendered tia_ota")
+    return environment.get_template("tia_ota_devices.sp.j2").render(source=Path(source).as_posix(),
+                                                                    devices=found)
+
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+def write(record_path, netlist_path, devices_path):
+    topology = get_topology("tia_ota", record_path)
+    record = topology.load(record_path)
+    text, counts = render(record, record_path)
+    write_atomic(netlist_path, text)
+    write_atomic(devices_path, devices_deck(text, netlist_path))
+    area = topology.area_um2(record, counts)
+    print(f"netlist: {netlist_path}, {len(transistors(text))} transistors, "
+          f"estimated area {area:.0f} um2")
+    return area

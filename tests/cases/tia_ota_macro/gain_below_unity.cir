@@ -1,0 +1,15 @@
+* ---------------------------------------------------------------------------
+* gain_below_unity.cir: loop gain of 0.5, which never crosses 0 dB
+* ---------------------------------------------------------------------------
+.include differential_amplifier.cir
+
+.subckt tia_ota INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS
+Xamplifier INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS differential_amplifier
++ first_transconductance  = 1e-3
++ first_resistance        = 17.2
++ first_capacitance       = 30e-12
++ output_transconductance = 60e-3
++ output_resistance       = 600
++ output_capacitance      = 0.1e-12
++ input_capacitance       = 0.3e-12
+.ends tia_ota
