@@ -18,7 +18,7 @@ The record designs/tia_ota.json gives every size. `python -m drylo netlist` rend
 drylo/templates/tia_ota.spice.j2 into netlists/tia_ota.spice, and writes the schematic-only deck
 benches/tia_ota/devices.sp. The netlist holds 39 transistors, 4 `cap_cmim` and 10 `rppd` segments.
 
-The devices are listed in the following table, with their currents at tt from the devices deck (section 6).
+The devices are listed in the following table, with their currents at tt from the devices deck.
 
 .. list-table::
    :header-rows: 1
@@ -67,12 +67,12 @@ The devices are listed in the following table, with their currents at tt from th
      - XME1/2, XMET, XMDC/XMDD
      - nmos, nmos, pmos
      - 4 × 4, 0.5; 10 × 8, 0.5; 5 × 4, 0.35
-     - 42 µA each side
+     - 42 µA and 37 µA, tail 79 µA
    * - class-AB stacks
      - XMSN, XMRN1/2, XMRP1/2, XMSP
      - both
      - replicas at 1/10 of the output devices
-     - 20 µA each
+     - 20 µA (NMOS), 22 µA (PMOS)
    * - bias
      - XMREF, XMBN, XMNREF, XMBCN, XMVCN, XMBCP, XMVCP
      - both
@@ -125,8 +125,8 @@ VSG = 507 mV + 459 mV and leaves 114 mV to the sink, 10 mV more than it needs (s
 The budget of every stack at the two cold low-supply corners is given in the following tables. Each |VGS| is
 taken from the gm/ID tables at the device's simulated current density, |VDS| and |VSB|, and printed beside the
 simulated value. The margin is |VDS| − |VDSsat| of the simulation. The figures come from a run of
-`pytest -s tests/test_tia_ota_hand.py` on 2026-12-19 with the record of this step, in which fs is read from the
-ff NMOS and ss PMOS tables. Every gate voltage agrees within 25 mV at ss_1v08_m20c and 27 mV at fs_1v08_m20c.
+`pytest -s tests/test_tia_ota_hand.py` on 2026-12-19 at commit e28b241, in which fs is read from the ff NMOS and
+ss PMOS tables. Every gate voltage agrees within 25 mV at ss_1v08_m20c and 27 mV at fs_1v08_m20c.
 
 The stacks at ss_1v08_m20c (VDD 1.08 V, VCM 0.54 V) are given in the following table, in mV.
 
@@ -271,11 +271,11 @@ The supply current at tt is split as in the following table.
    * - reference at IBIAS and the three bias branches
      - 40 µA
    * - class-AB stacks
-     - 40 µA
+     - 42 µA
    * - first stage, two loads of 19 µA and 108 µA (the tail's 166 µA flows through them)
      - 254 µA
    * - CMFB error pair
-     - 85 µA
+     - 79 µA
    * - output stage, 257 µA a side
      - 513 µA
    * - supply current I(VDD)
@@ -349,7 +349,7 @@ the predictor computes, and the power-up bench come with the sizer and the remai
 ============================
 
 The figures of the schematic at every corner are given in the following table. They come from
-`signoff run signoff/tia_ota.toml` on 2026-12-19, in the work tree of this step, with the record above.
+`signoff run signoff/tia_ota.toml` on 2026-12-19 at commit e28b241, in a clean clone pinned to two cores.
 
 .. list-table::
    :header-rows: 1

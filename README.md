@@ -5,7 +5,8 @@ Drylo sizes, draws and signs off rail-to-rail class-AB op-amps on IHP SG13G2, wi
 is the gate. This release holds the first matched cells of that OTA, an interdigitated NMOS input pair and a
 common-centroid PMOS current mirror, each at three sizes, drawn from the kit's PCells with gdstk and signed off. It
 also holds the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at five corners, through which the sizer will read
-every device.
+every device, and the hand-sized transistor netlist of the OTA with its dc, loopgain and cmfb testbenches, held to
+the specification on the schematic at all 17 corners.
 
 ## 1. Set-up
 
@@ -145,28 +146,89 @@ One full table run is a benchmark, not a test. On 2026-12-19, at commit 92a4043 
 uncommitted, `python -m drylo tables` ran the 110 decks in 69 s of wall time with 8 workers on this machine's 8
 cores, and in 3 min 25 s with `--jobs 2` pinned to two cores (`taskset -c 6,7`). Both runs wrote the same bytes.
 
-## 5. Faults
+## 5. tia_ota circuit
+
+tia_ota is a fully differential two-stage OTA. An NMOS input pair is folded into a PMOS-cascoded summing branch per
+side, a floating class-AB pair per side drives a common-source PMOS and NMOS output, each side has a `cap_cmim`
+Miller capacitor with an `rppd` nulling resistor, and a resistive CMFB steers most of the first-stage load. The hand
+design, its headroom budget at the cold 1.08 V corners, the current split, the pole and zero plan and the figures at
+every corner are in doc/tia_ota.rst.
+
+`make netlist` (`python -m drylo netlist`) reads designs/tia_ota.json, checks every field against the kit and
+renders drylo/templates/tia_ota.spice.j2 into netlists/tia_ota.spice. It also writes benches/tia_ota/devices.sp, a
+schematic-only deck that prints each transistor's current, gm and saturation margin. A bad record ends the command
+with one line that names the file, the field and what was expected, and writes nothing.
+
+The ports are given in the following table, in netlist order.
+
+| port | direction | function |
+|---|---|---|
+| INP, INN | input | differential input, common mode VDD/2 |
+| OUTP, OUTN | output | differential output |
+| VCM | input | output common-mode reference |
+| CMS | output | junction of the two CMFB sense resistors |
+| CMI | input | gate of the CMFB error pair, joined to CMS in every fixture |
+| IBIAS | input | reference, 10 µA sunk by the fixture; the block draws it from VDD |
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+
+The testbenches in benches/tia_ota/ are given in the following table. signoff/tia_ota.toml names the first three.
+
+| bench | fixture | figures |
+|---|---|---|
+| dc | unity-gain feedback with the test load | idd_ma, vocm_v, vicm_v |
+| loopgain | the same, both feedback wires broken by Tian probes driven in antiphase | a0_db, gbw_mhz, pm_deg, phase_10hz_deg, sweep_ratio |
+| cmfb | differential feedback about a held input common mode, Tian probe in the CMS–CMI wire; a second unity-gain fixture probed in common mode | a0_db, ugf_mhz, pm_deg, phase_10hz_deg, sweep_ratio, cm_return |
+| devices | as dc, schematic only | each device's current, gm, gate, drain and saturation voltages, least margin, output current per side |
+
+Besides the locked rows, signoff/tia_ota.toml holds the project's binding rows loopgain_phase_10hz and
+cmfb_phase_10hz (within 5° at 10 Hz), loopgain_sweep and cmfb_sweep (the sweep reaches ten times the crossing) and
+cm_return (0.5 at most). The layout path stays empty until the full layout is drawn, so signoff holds every row on
+the schematic and the rows stand in signoff/pending. tests/benches/test_tia_ota_benches.py runs each bench on
+linear macro-models against their closed forms, and tests/test_tia_ota_schematic.py and tests/test_tia_ota_hand.py
+check the saturation margins, the start-up currents and the hand figures.
+
+The worst figure of each row on the schematic is given in the following table. It comes from
+`signoff run signoff/tia_ota.toml` on 2026-12-19 at commit e28b241, in a clean clone.
+
+| row | limit | worst | at |
+|---|---|---|---|
+| a0 | 55 dB | 58.7 dB | ff_1v08_85c |
+| gbw | 100 MHz | 114.2 MHz | ss_1v08_85c |
+| pm | 55° | 57.6° | ff_1v32_m20c |
+| idd | 1.5 mA | 1.198 mA | ff_1v32_85c |
+| cmfb_stable | 0° | 46.1° | ff_1v08_m20c |
+| cm_return | 0.5 | 0.325 | ff_1v32_m20c |
+| cmfb_pm, stretch | 50° | 46.1°, missed at four ff corners | ff_1v08_m20c |
+
+The noise row waits for its bench. The area row waits for the layout, and the record's device, MIM and resistor
+areas sum to 3885 µm² against 10000 µm².
+
+## 6. Faults
 
 Two fault entries plant tests/faults/deleted_guard_ring.patch, which makes the ptap ring around the pairs vanish.
 The kit's DRC deck catches it in all three pair cells by rule LU.b, and `make check-layout` fails with
 `no closed ptap ring`. `make check-layout` is the project's own check that every transistor group lies inside a
 closed ring of its own kind, with contacts on it.
 
-## 6. Run time
+## 7. Run time
 
 `signoff run signoff/cells.toml` took 1 min 34 s of wall time pinned to two cores, against a budget of 5 minutes.
 That is the run of section 3, with drc 20 s, lvs 9 s, pex 13 s, spec 45 s and the two faults 48 s. The whole
 `.ci/run` of the same commit, from an empty HOME and with the venv built from PyPI, took 3 min 25 s on the same two
 cores.
 
-## 7. Repository
+`signoff run signoff/tia_ota.toml` at commit e28b241, in a clean clone pinned to two cores (`taskset -c 4,5`), took
+1 min 11 s of wall time for the dc, loopgain and cmfb benches at 17 corners on the schematic, against the block's
+20 minutes.
+
+## 8. Repository
 
 | folder | holds |
 |---|---|
-| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, generators, ring check), cellbench.py, templates/ |
+| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, generators, ring check), topologies/ (tia_ota record), netlist.py, cellbench.py, templates/ |
 | designs/ | the records that feed layouts, schematics and benches |
-| netlists/cells/ | the cells' schematics, generated |
-| benches/cells/ | the cells' testbenches, generated |
+| netlists/ | tia_ota.spice and cells/, the schematics, generated |
+| benches/ | tia_ota/ (written, and devices.sp generated), cells/ (generated) |
 | signoff/ | configurations, locked limits, generated rows and the pending list |
-| doc/ | the design review, gmid/ (charts of the tables, generated) |
+| doc/ | the design review, the hand design of tia_ota, gmid/ (charts of the tables, generated) |
 | tests/ | unit tests, cases/ (own inputs and the gm/ID tables), faults/ (planted bugs), benches/ (macro-model tests), gmid/ |
