@@ -1,9 +1,12 @@
 # ---------------------------------------------------------------------------
 # files.py: outputs written whole or not at all
 # ---------------------------------------------------------------------------
+import json
 import os
 import tempfile
 from pathlib import Path
+
+from drylo.errors import DryloError
 
 
 def write_atomic(path, data):
@@ -22,3 +25,14 @@ def write_atomic(path, data):
         Path(temporary).unlink(missing_ok=True)
         raise
 
+
+
+def read_json(path, what):
+    """The JSON document at `path`, or one line that says why not."""
+    path = Path(path)
+    if not path.is_file():
+        raise DryloError(path, "file", f"missing; expected {what}")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DryloError(path, "json", f"not readable ({error})") from None

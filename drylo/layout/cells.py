@@ -1,13 +1,12 @@
 # ---------------------------------------------------------------------------
 # cells.py: matched cells drawn and netlisted from one record
 # ---------------------------------------------------------------------------
-import json
 from pathlib import Path
 
 import gdstk
 
 from drylo.errors import DryloError
-from drylo.files import write_atomic
+from drylo.files import read_json, write_atomic
 from drylo.kits import get_kit
 from drylo.layout import mirror, pair, pcells, row
 from drylo.layout.draw import Canvas
@@ -24,12 +23,7 @@ GENERATOR = "drylo.layout.cells"
 # ---------------------------------------------------------------------------
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise DryloError(path, "file", "missing; expected the cell record")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise DryloError(path, "json", f"not readable ({error})") from None
+    record = read_json(path, "the cell record")
     if not isinstance(record, dict):
         raise DryloError(path, "record", "expected a table with kit and cells")
     kit = get_kit(record.get("kit"), path)

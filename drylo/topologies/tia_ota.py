@@ -1,11 +1,11 @@
 # ---------------------------------------------------------------------------
 # tia_ota.py: the class-AB Miller OTA, its record and loader
 # ---------------------------------------------------------------------------
-import json
 import math
 from pathlib import Path
 
 from drylo.errors import DryloError
+from drylo.files import read_json
 from drylo.kits import get_kit
 
 NAME = "tia_ota"
@@ -78,12 +78,7 @@ CURRENTS = {
 def load(path):
     """The record at `path`, checked field by field against the kit."""
     path = Path(path)
-    if not path.is_file():
-        raise DryloError(path, "file", "missing; expected the tia_ota record")
-    try:
-        record = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise DryloError(path, "json", f"not readable ({error})") from None
+    record = read_json(path, "the tia_ota record")
     if not isinstance(record, dict):
         raise DryloError(path, "record", f"expected a table with {', '.join(RECORD_FIELDS)}")
     _fields(path, "record", record, RECORD_FIELDS)
