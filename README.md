@@ -214,8 +214,8 @@ closed ring of its own kind, with contacts on it.
 
 `signoff run signoff/cells.toml` took 1 min 34 s of wall time pinned to two cores, against a budget of 5 minutes.
 That is the run of section 3, with drc 20 s, lvs 9 s, pex 13 s, spec 45 s and the two faults 48 s. The whole
-`.ci/run` of the same commit, from an empty HOME and with the venv built from PyPI, took 3 min 25 s on the same two
-cores.
+`.ci/run` of commit eecbe31 in a clean clone, from an empty HOME and with the venv built from PyPI, took 6 min 37 s
+pinned to two cores. It ran 499 unit tests with 5 listed misses, and its tia_ota sign-off spent 82 s in spec.
 
 `signoff run signoff/tia_ota.toml` at commit e28b241, in a clean clone pinned to two cores (`taskset -c 4,5`), took
 1 min 11 s of wall time for the dc, loopgain and cmfb benches at 17 corners on the schematic, against the block's
