@@ -59,6 +59,11 @@ def devices(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def loop(tmp_path_factory):
+    return simulate("loopgain", tmp_path_factory.mktemp("loopgain"), corner="tt")["tt"]
+
+
+@pytest.fixture(scope="module")
 def record():
     return tia_ota.load(RECORD)
 
@@ -115,24 +120,23 @@ def test_output_quiescent_spread_below_prototype(devices):
 # ---------------------------------------------------------------------------
 # Currents against the record
 # ---------------------------------------------------------------------------
+# Intended current and the devices whose currents sum to it
 INTENDED = {
-    # current        devices summed   per unit of the intended value
-    "reference":     (("ref",),        1),
-    "tail":          (("t",),          1),
-    "load_fixed":    (("pfa",),        1),
-    "load_steered":  (("psa",),        1),
-    "sink":          (("na",),         1),
-    "class_ab_n":    (("sn",),         1),
-    "class_ab_p":    (("sp",),         1),
-    "error_tail":    (("et",),         1),
-    "output":        (("opa",),        1),
+    "reference":    ("ref",),
+    "tail":         ("t",),
+    "load_fixed":   ("pfa",),
+    "load_steered": ("psa",),
+    "sink":         ("na",),
+    "class_ab_n":   ("sn",),
+    "class_ab_p":   ("sp",),
+    "error_tail":   ("et",),
+    "output":       ("opa",),
 }
 
 
 @pytest.mark.parametrize("current", sorted(INTENDED))
 def test_record_currents_at_tt(devices, record, current):
-    names, _ = INTENDED[current]
-    simulated = sum(devices["tt"][f"id_{name}_ua"] for name in names)
+    simulated = sum(devices["tt"][f"id_{name}_ua"] for name in INTENDED[current])
     intended = record["currents_ua"][current]
     assert simulated == pytest.approx(intended, rel=0.3), f"{current}: {simulated:.1f} uA for {intended} uA"
 
@@ -173,16 +177,15 @@ def test_startup_rule_fails_without_pull_down(devices):
 # ---------------------------------------------------------------------------
 # Hand figures
 # ---------------------------------------------------------------------------
-def test_gain_bandwidth_by_hand(devices, record, tmp_path):
+def test_gain_bandwidth_by_hand(devices, record, loop):
     """GBW = gm1/(2 pi Cc) against the loop's crossing at tt, within 25 %."""
-    loop = simulate("loopgain", tmp_path, corner="tt")["tt"]
     miller = tia_ota.capacitance_ff(ihp_sg13g2, record["capacitors"]["miller"]) * 1e-15
     hand_mhz = devices["tt"]["gm_1a_us"] * 1e-6 / (2 * math.pi * miller) / 1e6
     print(f"\nGBW by hand {hand_mhz:.1f} MHz, simulated {loop['gbw_mhz']:.1f} MHz")
     assert loop["gbw_mhz"] == pytest.approx(hand_mhz, rel=0.25)
 
 
-def test_output_stage_gain_by_hand(devices, tmp_path):
+def test_output_stage_gain_by_hand(devices, loop):
     """A0 = gm1 R1 (gmn + gmp) RL: the output stage share against the simulated gain at tt.
 
     The first stage's output resistance is not printed, so only the output
@@ -190,7 +193,6 @@ def test_output_stage_gain_by_hand(devices, tmp_path):
     output devices' drain resistance must lie below A0 by a first-stage gain
     of 30 dB to 60 dB.
     """
-    loop = simulate("loopgain", tmp_path, corner="tt")["tt"]
     values = devices["tt"]
     output_gain = (values["gm_opa_us"] + values["gm_ona_us"]) * 1e-6 * 2.5e3
     first_stage_db = loop["a0_db"] - 20 * math.log10(output_gain)

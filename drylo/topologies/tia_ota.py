@@ -89,19 +89,19 @@ def load(path):
     if not isinstance(record["about"], str) or not record["about"].strip():
         raise DryloError(path, "about", "expected a line that says what made the record")
 
-    _table(path, "currents_ua", record["currents_ua"], CURRENTS)
+    _fields(path, "currents_ua", record["currents_ua"], tuple(CURRENTS))
     for name, value in record["currents_ua"].items():
         _positive(path, f"currents_ua.{name}", value)
 
-    _table(path, "devices", record["devices"], ROLES)
+    _fields(path, "devices", record["devices"], tuple(ROLES))
     for role, device in record["devices"].items():
         _device(path, kit, role, device)
 
-    _table(path, "capacitors", record["capacitors"], CAPACITORS)
+    _fields(path, "capacitors", record["capacitors"], tuple(CAPACITORS))
     for role, capacitor in record["capacitors"].items():
         _capacitor(path, kit, role, capacitor)
 
-    _table(path, "resistors", record["resistors"], RESISTORS)
+    _fields(path, "resistors", record["resistors"], tuple(RESISTORS))
     for role, resistor in record["resistors"].items():
         _resistor(path, kit, role, resistor)
     return record
@@ -117,10 +117,6 @@ def _fields(path, where, table, expected):
     for field in expected:
         if field not in table:
             raise DryloError(path, f"{where}.{field}" if where != "record" else field, "missing")
-
-
-def _table(path, where, table, expected):
-    _fields(path, where, table, tuple(expected))
 
 
 def _number(path, where, value):
