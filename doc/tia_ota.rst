@@ -532,8 +532,31 @@ The record was reached in the steps listed in the following table. Each ran the 
 
 The devices, the MIM capacitors and the resistor bodies of the record sum to 3885 µm², as
 `python -m drylo netlist` prints it. That sum leaves out spacing, wells, rings and routing, and puts no MIM over a
-device group. The two Miller capacitors take 1741 µm² of it. The floorplanner that gives the bounding box comes
-with the sizer, and the area row stays open until the layout is drawn.
+device group. The two Miller capacitors take 1741 µm² of it. The area row stays open until the layout is drawn.
+
+The floorplan (drylo/layout/floorplan.py) plans the bounding box without drawing. Each device role is a row of
+one-finger units in its guard ring, with the row generators' pitch, tracks and ring clearance. The rows stand in
+tiers mirrored about the centre line, with Metal4 channels between the tiers. The rppd strings stand beside the
+floating pair. The MIM capacitors stand over the rows and grow the box only where they are larger. The planned box
+of the hand record is given in the following table. It was printed by `floorplan(record)` at 3caf9ba with the
+floorplan module as first written. The box is 2.8 times the sum of the parts. The rings, the dummies at the row
+ends, the contacted diffusions between the units, the well spacing and the routing channels take the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - width
+     - height
+     - area
+   * - planned box
+     - 73.84 µm
+     - 145.09 µm
+     - 10713 µm²
+   * - devices, MIM and resistor bodies, summed
+     -
+     -
+     - 3885 µm²
 
 10. Known weaknesses
 ====================

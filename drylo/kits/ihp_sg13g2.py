@@ -142,13 +142,15 @@ MX_SPACE = 210              # M2.b, M3.b, M4.b
 MX_WIDE_SPACE = 240         # M2.e, M3.e, M4.e, for lines wider than 390 nm
 
 PSD_WIDTH = 310             # pSD.a
+PSD_SPACE = 310             # pSD.b
 PSD_ENCLOSURE = 30          # pSD.c1, P+ Activ in PWell
 PSD_TO_NACTIV = 180         # pSD.d
 PSD_TO_NGATE = 300          # pSD.j
 PSD_IN_NWELL = 180          # pSD.c, P+ Activ in NWell
 
 NWELL_WIDTH = 620           # NW.a
-NWELL_SPACE = 620           # NW.b
+NWELL_SPACE = 620           # NW.b, NWells of one net
+NWELL_SPACE_OTHER_NET = 1800  # NW.b1, PWell between NWells of different nets
 NWELL_OVER_PACTIV = 310     # NW.c
 NWELL_TO_NACTIV = 310       # NW.d
 NWELL_OVER_NTAP = 240       # NW.e
@@ -168,3 +170,34 @@ RPPD_MIN_L = 500            # rppd_minL
 RPPD_MAX_SIDE = 1000000     # rppd_maxW, rppd_maxL
 RPPD_OHM_PER_SQUARE = 260   # rsh_rppd, typical
 PASSIVE_MODELS = {"cap_cmim": "cap_cmim", "rppd": "rppd"}
+
+# ---------------------------------------------------------------------------
+# Passive device layout, for the floorplan of the undrawn passives
+# ---------------------------------------------------------------------------
+# The MIM layer lies between Metal5 and TopMetal1. The cmim PCell draws its
+# Metal5 plate MIM.c beyond the MIM, and its TopMetal1 plate TV1.d around the
+# TopVia1 array that starts MIM.d inside the MIM: up to TV1.d - MIM.d beyond it.
+MIM_IN_METAL5 = 600         # MIM.c, Metal5 enclosure of MIM
+MIM_OVER_TOPVIA1 = 360      # MIM.d, MIM enclosure of TopVia1
+TOPVIA1_IN_TM1 = 420        # TV1.d, TopMetal1 enclosure of TopVia1
+MIM_SPACE = 600             # MIM.b
+TM1_SPACE = 1640            # TM1.b
+M5_WIDE_SPACE = 600         # M5.f, Metal5 lines wider than 10 um over a parallel run above 10 um
+
+# An rppd segment is its body, w by l, with a contact head at each end: the
+# SalBlock keeps Rppd.c from the head's contacts, the GatPoly encloses them by
+# Cnt.d and the pSD encloses the GatPoly by Rppd.b. Across the body the
+# SalBlock and EXTBlock reach Sal.c beyond the GatPoly, past the pSD's Rppd.b.
+RPPD_SALBLOCK_TO_CONT = 200  # Rppd.c, SalBlock space to Cont, minimum and maximum
+RPPD_PSD_ENCLOSURE = 180    # Rppd.b, pSD enclosure of GatPoly
+SALBLOCK_OVER_POLY = 200    # Sal.c, SalBlock extension over GatPoly
+SALBLOCK_SPACE = 420        # Sal.b
+
+# ---------------------------------------------------------------------------
+# Wire capacitance
+# ---------------------------------------------------------------------------
+# Metal3, the middle of the routing metals Metal2 to Metal4, over substrate:
+# 11.994 aF/um2 of area and 31.352 aF/um of fringe an edge (defaultareacap and
+# defaultperimeter of metal3 in libs.tech/magic/ihp-sg13g2-extract.tech), on a
+# track 0.26 um wide (row.TRACK_WIDTH). Coupling to neighbouring wires is left out.
+WIRE_FF_PER_UM = (11.994 * 0.26 + 2 * 31.352) / 1000      # 0.0658 fF/um

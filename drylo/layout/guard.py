@@ -2,11 +2,35 @@
 # guard.py: closed substrate and well tie rings
 # ---------------------------------------------------------------------------
 
+# ---------------------------------------------------------------------------
+# Geometry, shared by the drawing below and the floorplans that don't draw
+# ---------------------------------------------------------------------------
 # Ring width: one contact and its diffusion enclosure on both sides.
 def ring_width(kit):
     return kit.CONT_SIZE + 2 * kit.CONT_IN_ACTIV
 
 
+def tie_box(kit, inner):
+    """The outer edge of the tie diffusion whose inner edge is the box `inner`."""
+    width = ring_width(kit)
+    return (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+
+
+def margin(kit, ring):
+    """How far a ring's implant or well reaches beyond its tie: pSD (pSD.c1) for ptap, NWell (NW.e) for ntap."""
+    return kit.PSD_ENCLOSURE if ring == "ptap" else kit.NWELL_OVER_NTAP
+
+
+def ring_box(kit, inner, ring):
+    """The box of all that a ring of kind `ring` draws around the box `inner`."""
+    outer = tie_box(kit, inner)
+    grow = margin(kit, ring)
+    return (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
 def _ring(canvas, layer, x0, y0, x1, y1, width, net=None):
     canvas.rect(layer, x0, y0, x1, y0 + width, net=net)
     canvas.rect(layer, x0, y1 - width, x1, y1, net=net)
@@ -17,7 +41,7 @@ def _ring(canvas, layer, x0, y0, x1, y1, width, net=None):
 def _tie(canvas, inner, net):
     kit = canvas.kit
     width = ring_width(kit)
-    x0, y0, x1, y1 = inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width
+    x0, y0, x1, y1 = tie_box(kit, inner)
     _ring(canvas, "Activ", x0, y0, x1, y1, width)
     _ring(canvas, "Metal1", x0, y0, x1, y1, width, net=net)
 
@@ -38,17 +62,13 @@ def ptap_ring(canvas, inner, net="VSS"):
     """A closed p+ substrate tie whose inner edge is the box `inner`; returns its outer box."""
     kit = canvas.kit
     outer = _tie(canvas, inner, net)
-    grow = kit.PSD_ENCLOSURE
-    _ring(canvas, "pSD", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow,
-          ring_width(kit) + 2 * grow)
+    _ring(canvas, "pSD", *ring_box(kit, inner, "ptap"), ring_width(kit) + 2 * margin(kit, "ptap"))
     return outer
 
 
 def ntap_ring(canvas, inner, net="VDD"):
     """A closed n+ well tie in one NWell over the ring and all it holds; returns the NWell box."""
-    kit = canvas.kit
-    outer = _tie(canvas, inner, net)
-    grow = kit.NWELL_OVER_NTAP
-    well = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+    _tie(canvas, inner, net)
+    well = ring_box(canvas.kit, inner, "ntap")
     canvas.rect("NWell", *well)
     return well

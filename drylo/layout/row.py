@@ -133,27 +133,27 @@ def outline(kit, row, device):
     height = activ[3] - activ[1]
     if activ[1] != 0 or height % (2 * kit.GRID):
         raise DryloError(row.name, "device", f"unit diffusion {activ} must start at y = 0 with an even height")
-    pitch = unit_pitch(kit, device)
+    return frame(kit, row, len(row.sequence), unit_pitch(kit, device), height, activ[2] - activ[0])
 
+
+def frame(kit, row, count, pitch, height, width):
+    """The outline of `count` units of a pitch, diffusion height and width, with the row's tracks and ring."""
     tracks = {}
     for index, net in enumerate(row.top):
         tracks[("top", net)] = height + FIRST_TRACK + index * TRACK_PITCH
     for index, net in enumerate(row.bottom):
         tracks[("bottom", net)] = -FIRST_TRACK - index * TRACK_PITCH
     tracks[("middle", row.source)] = height // 2
-    top_reach = max([y for (side, _), y in tracks.items() if side == "top"] or [height])
-    bottom_reach = min([y for (side, _), y in tracks.items() if side == "bottom"] or [0])
+    top_reach = height + FIRST_TRACK + (len(row.top) - 1) * TRACK_PITCH if row.top else height
+    bottom_reach = -FIRST_TRACK - (len(row.bottom) - 1) * TRACK_PITCH if row.bottom else 0
 
     # ring clear of the outermost via landing by a Metal1 space and a margin
     clearance = kit.VIA_SIZE // 2 + kit.VIA_ENDCAP + kit.M1_SPACE + 200
-    inner = (-RING_CLEARANCE, bottom_reach - clearance,
-             (len(row.sequence) - 1) * pitch + activ[2] - activ[0] + RING_CLEARANCE, top_reach + clearance)
-    inner = tuple(v // kit.GRID * kit.GRID for v in inner)
-    ring = guard.ring_width(kit)
-    outer = (inner[0] - ring, inner[1] - ring, inner[2] + ring, inner[3] + ring)
-    grow = kit.PSD_ENCLOSURE if row.ring == "ptap" else kit.NWELL_OVER_NTAP
-    box = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-    return {"pitch": pitch, "height": height, "tracks": tracks, "inner": inner, "outer": outer, "box": box}
+    grid = kit.GRID
+    inner = (-RING_CLEARANCE // grid * grid, (bottom_reach - clearance) // grid * grid,
+             ((count - 1) * pitch + width + RING_CLEARANCE) // grid * grid, (top_reach + clearance) // grid * grid)
+    return {"pitch": pitch, "height": height, "tracks": tracks, "inner": inner,
+            "outer": guard.tie_box(kit, inner), "box": guard.ring_box(kit, inner, row.ring)}
 
 
 def floorplan(kit, row, kind, w, l):

@@ -4,6 +4,8 @@
 import math
 from pathlib import Path
 
+import numpy
+
 from drylo.errors import DryloError
 from drylo.files import read_json
 from drylo.kits import get_kit
@@ -12,6 +14,7 @@ NAME = "tia_ota"
 TEMPLATE = "tia_ota.spice.j2"
 PORTS = ("INP", "INN", "OUTP", "OUTN", "VCM", "CMS", "CMI", "IBIAS", "VDD", "VSS")
 RECORD_FIELDS = ("topology", "kit", "about", "currents_ua", "devices", "capacitors", "resistors")
+OPTIONAL_FIELDS = ("sizing",)
 DEVICE_FIELDS = ("kind", "w_um", "l_um", "ng", "m")
 GRID_NM = 5
 
@@ -81,7 +84,9 @@ def load(path):
     record = read_json(path, "the tia_ota record")
     if not isinstance(record, dict):
         raise DryloError(path, "record", f"expected a table with {', '.join(RECORD_FIELDS)}")
-    _fields(path, "record", record, RECORD_FIELDS)
+    _fields(path, "record", record, RECORD_FIELDS, OPTIONAL_FIELDS)
+    if "sizing" in record and not isinstance(record["sizing"], dict):
+        raise DryloError(path, "sizing", "expected a table of the study that made the record")
 
     if record["topology"] != NAME:
         raise DryloError(path, "topology", f"{record['topology']!r}; expected '{NAME}'")
@@ -107,13 +112,13 @@ def load(path):
     return record
 
 
-def _fields(path, where, table, expected):
+def _fields(path, where, table, expected, optional=()):
     if not isinstance(table, dict):
         raise DryloError(path, where, f"expected a table with {', '.join(expected)}")
     for field in table:
-        if field not in expected:
+        if field not in expected + optional:
             raise DryloError(path, f"{where}.{field}" if where != "record" else field,
-                             f"unknown field; expected {', '.join(expected)}")
+                             f"unknown field; expected {', '.join(expected + optional)}")
     for field in expected:
         if field not in table:
             raise DryloError(path, f"{where}.{field}" if where != "record" else field, "missing")
@@ -230,3 +235,776 @@ def area_um2(record, counts):
     for role, resistor in record["resistors"].items():
         total += counts[("resistor", role)] * resistor["segments"] * resistor["w_um"] * resistor["l_um"]
     return total
+
+
+# ---------------------------------------------------------------------------
+# Prediction
+# ---------------------------------------------------------------------------
+# The operating point is solved along the circuit's own current paths: every
+# gate voltage comes from a diode or a stack, every current from a mirror at
+# its own drain voltage, and three passes settle the drain voltages.
+LOAD_FARAD       = 1e-12        # test load to VSS, one side
+LOAD_OHM         = 2.5e3        # half the 5 kOhm differential load
+PASSES           = 3
+LOOP_FREQUENCIES = tuple(10 ** (3 + 0.025 * step) for step in range(281))      # 1 kHz to 10 GHz
+CAP_FACTOR       = {"ss": 1.1, "ff": 0.9}                                        # cap_wcs, cap_bcs
+RES_OHM_SQUARE   = {"ss": 286.0, "ff": 234.0}                                    # res_wcs, res_bcs
+
+
+class Point:
+    """One device's operating point: currents in A, voltages in V, widths in um."""
+
+    __slots__ = ("role", "current", "width", "l_um", "vgs", "vds", "vsb", "values")
+
+    def __init__(self, role, device, current, vgs, vds, vsb, values):
+        self.role    = role
+        self.current = current
+        self.width   = device["w_um"] * device["m"]
+        self.l_um    = device["l_um"]
+        self.vgs     = vgs
+        self.vds     = vds
+        self.vsb     = vsb
+        self.values  = values
+
+    @property
+    def gm(self):
+        return self.values["gm_id"] * self.current
+
+    @property
+    def gds(self):
+        return self.values["gds_id"] * self.current
+
+    @property
+    def margin(self):
+        return self.vds - self.values["vdsat"]
+
+    def capacitance(self, column):
+        return self.values[column] * self.width
+
+    def noise(self, column="sid_1mhz_w"):
+        return self.values[column] * self.width
+
+
+class _Solver:
+    """Lookups of one corner's tables by role."""
+
+    def __init__(self, record, tables):
+        kit = get_kit(record["kit"], "record")
+        if not isinstance(tables, dict):
+            raise DryloError("prediction", "tables", "expected the NMOS and PMOS tables of one corner")
+        for kind, model in kit.MOS_MODELS.items():
+            table = tables.get(kind)
+            if table is None:
+                raise DryloError("prediction", f"tables.{kind}", f"missing; expected the {model} table")
+            if getattr(table, "device", None) != model:
+                raise DryloError(getattr(table, "path", "prediction"), f"tables.{kind}",
+                                 f"a table of {getattr(table, 'device', table)!r}; expected {model}")
+        self.devices = record["devices"]
+        self.tables  = tables
+        self.guesses = {}
+        self.least   = {kind: (table.grid["vds_v"][0], table.grid["vsb_v"][0]) for kind, table in tables.items()}
+
+    def _table(self, role):
+        return self.tables[self.devices[role]["kind"]]
+
+    def _width(self, role):
+        device = self.devices[role]
+        return device["w_um"] * device["m"]
+
+    # A device squeezed below the grid's least |VDS| is read there but keeps
+    # its own |VDS| for its margin, so that a stack that does not fit scores
+    # how far it misses instead of ending the prediction.
+    def _bounds(self, role, vds, vsb):
+        least_vds, least_vsb = self.least[self.devices[role]["kind"]]
+        return max(vds, least_vds), max(vsb, least_vsb)
+
+    def biased(self, role, current, vds, vsb=0.0):
+        """The point of `role` carrying `current` at the given drain and body voltages."""
+        device = self.devices[role]
+        values = self._table(role).lookup_by("id_w", current / self._width(role), device["l_um"],
+                                             *self._bounds(role, vds, vsb))
+        return Point(role, device, current, values["vgs_v"], vds, vsb, values)
+
+    def diode(self, name, role, current, vsb=0.0):
+        """A diode-connected `role`, started from its last gate voltage under `name`."""
+        vds = self.guesses.get(name)
+        for _ in range(1 if vds else 2):
+            point = self.biased(role, current, vds or 0.5, vsb)
+            vds = point.vgs
+        self.guesses[name] = vds
+        return point
+
+    def driven(self, role, vgs, vds, vsb=0.0):
+        """The point of `role` at a given gate voltage; its current follows."""
+        device = self.devices[role]
+        values = self._table(role).lookup(device["l_um"], vgs, *self._bounds(role, vds, vsb))
+        return Point(role, device, values["id_w"] * self._width(role), vgs, vds, vsb, values)
+
+    def current(self, role, vgs, vds, vsb=0.0):
+        """Current at voltages that may leave the grid, scaled down linearly below the least |VDS|."""
+        device = self.devices[role]
+        table = self._table(role)
+        grid = table.grid
+        vds_low = grid["vds_v"][0]
+        vgs = min(max(vgs, grid["vgs_v"][0]), grid["vgs_v"][-1])
+        vsb = min(max(vsb, grid["vsb_v"][0]), grid["vsb_v"][-1])
+        scale = 1.0
+        if vds < vds_low:
+            scale, vds = max(vds, 0.0) / vds_low, vds_low
+        vds = min(vds, grid["vds_v"][-1])
+        return scale * table.lookup(device["l_um"], vgs, vds, vsb)["id_w"] * self._width(role)
+
+
+def corner_factors(corner):
+    """Capacitance factor and rppd sheet resistance of a corner name such as ss_1v08_m20c."""
+    process = corner.split("_")[0]
+    return CAP_FACTOR.get(process, 1.0), RES_OHM_SQUARE.get(process, 260.0)
+
+
+def operating_point(record, tables, vdd):
+    """Every device's point and the node voltages of one side, at the output common mode VDD/2."""
+    solve = _Solver(record, tables)
+    currents = record["currents_ua"]
+    reference = currents["reference"] * 1e-6
+    vcm = vdd / 2
+    nodes = {"VBN": 0.4, "VCN": 0.5, "VCP": vdd - 0.7, "TAIL": 0.2, "FA": vdd - 0.2, "SA": 0.15,
+             "GPA": vdd - 0.5, "GNA": 0.45, "ETAIL": 0.15, "VCMFB": vdd - 0.5, "VFN": 0.8, "VFP": 0.3}
+    points = {}
+
+    ref = solve.diode("XMREF", "bias_source", reference)
+    ref = solve.diode("XMREF", "bias_source", reference)
+    nodes["IBIAS"] = vdd - ref.vgs
+    points["XMREF"] = ref
+
+    for _ in range(PASSES):
+        # NMOS bias
+        points["XMBN"] = solve.driven("bias_source", ref.vgs, vdd - nodes["VBN"])
+        points["XMNREF"] = solve.diode("XMNREF", "bias_sink", points["XMBN"].current)
+        nodes["VBN"] = points["XMNREF"].vgs
+        vbn = nodes["VBN"]
+
+        # cascode gates
+        points["XMBCN"] = solve.driven("bias_source", ref.vgs, vdd - nodes["VCN"])
+        points["XMVCN"] = solve.diode("XMVCN", "cascode_bias_n", points["XMBCN"].current)
+        nodes["VCN"] = points["XMVCN"].vgs
+        points["XMBCP"] = solve.driven("bias_sink", vbn, nodes["VCP"])
+        points["XMVCP"] = solve.diode("XMVCP", "cascode_bias_p", points["XMBCP"].current)
+        nodes["VCP"] = vdd - points["XMVCP"].vgs
+
+        # class-AB stacks
+        points["XMSN"] = solve.driven("class_ab_source", ref.vgs, vdd - nodes["VFN"])
+        points["XMRN1"] = solve.diode("XMRN1", "replica_output_n", points["XMSN"].current)
+        points["XMRN2"] = solve.diode("XMRN2", "replica_floating_n", points["XMSN"].current,
+                                       points["XMRN1"].vgs)
+        nodes["VFN"] = points["XMRN1"].vgs + points["XMRN2"].vgs
+        points["XMSP"] = solve.driven("class_ab_sink", vbn, nodes["VFP"])
+        points["XMRP1"] = solve.diode("XMRP1", "replica_output_p", points["XMSP"].current)
+        points["XMRP2"] = solve.diode("XMRP2", "replica_floating_p", points["XMSP"].current)
+        nodes["VFP"] = vdd - points["XMRP1"].vgs - points["XMRP2"].vgs
+
+        # tail and pair
+        points["XMT"] = solve.driven("tail", vbn, nodes["TAIL"])
+        points["XM1A"] = solve.biased("input_pair", points["XMT"].current / 2, nodes["FA"] - nodes["TAIL"],
+                                      nodes["TAIL"])
+        nodes["TAIL"] = vcm - points["XM1A"].vgs
+
+        # summing branch
+        points["XMNA"] = solve.driven("sink", vbn, nodes["SA"])
+        branch = points["XMNA"].current
+        points["XMNCA"] = solve.biased("cascode_n", branch, nodes["GNA"] - nodes["SA"], nodes["SA"])
+        nodes["SA"] = nodes["VCN"] - points["XMNCA"].vgs
+        _class_ab(solve, record, points, nodes, vdd, branch)
+        points["XMPCA"] = solve.biased("cascode_p", branch, nodes["FA"] - nodes["GPA"], vdd - nodes["FA"])
+        nodes["FA"] = nodes["VCP"] + points["XMPCA"].vgs
+
+        # loads and the current the CMFB steers
+        points["XMPFA"] = solve.driven("load_fixed", ref.vgs, vdd - nodes["FA"])
+        # A fixed load above the pair and sink leaves the steered load a trickle,
+        # and the CMFB window then reports the miss.
+        steered = max(points["XM1A"].current + branch - points["XMPFA"].current, 1e-3 * branch)
+        points["XMPSA"] = solve.biased("load_steered", steered, vdd - nodes["FA"])
+        nodes["VCMFB"] = vdd - points["XMPSA"].vgs
+
+        # CMFB error pair
+        points["XMDC"] = solve.driven("error_load", points["XMPSA"].vgs, points["XMPSA"].vgs)
+        points["XMET"] = solve.driven("error_tail", vbn, nodes["ETAIL"])
+        sensed = points["XMDC"].current
+        reference_side = points["XMET"].current - sensed
+        points["XME1"] = solve.biased("error_pair", sensed, nodes["VCMFB"] - nodes["ETAIL"], nodes["ETAIL"])
+        nodes["ETAIL"] = vcm - points["XME1"].vgs
+    nodes["EREF"] = None
+    if reference_side > 0:
+        points["XMDD"] = solve.diode("XMDD", "error_load", reference_side)
+        points["XME2"] = solve.biased("error_pair", reference_side, vdd - points["XMDD"].vgs - nodes["ETAIL"],
+                                      nodes["ETAIL"])
+        nodes["EREF"] = vdd - points["XMDD"].vgs
+    return points, nodes
+
+
+def _class_ab(solve, record, points, nodes, vdd, branch):
+    """Output current at which the floating pair carries the summing branch's current."""
+    vout = vdd / 2
+
+    def floating(current):
+        gpa = vdd - solve.biased("output_p", current, vout).vgs
+        gna = solve.biased("output_n", current, vout).vgs
+        through = (solve.current("floating_p", gpa - nodes["VFP"], gpa - gna)
+                   + solve.current("floating_n", nodes["VFN"] - gna, gpa - gna, gna))
+        return through - branch
+
+    # Secant on log current, kept inside a bracket that halves on failure
+    low, high = math.log(1e-6), math.log(5e-3)
+    x0 = math.log(solve.guesses.get("output", record["currents_ua"]["output"] * 1e-6))
+    x1 = x0 + 0.05
+    f0, f1 = floating(math.exp(x0)), floating(math.exp(x1))
+    for _ in range(30):
+        if f1 == f0:
+            break
+        x2 = x1 - f1 * (x1 - x0) / (f1 - f0)
+        if not low < x2 < high:
+            x2 = (low + high) / 2
+        x0, f0 = x1, f1
+        x1, f1 = x2, floating(math.exp(x2))
+        if f1 > 0:
+            low = max(low, x1)
+        else:
+            high = min(high, x1)
+        if abs(f1) < 1e-4 * branch:
+            break
+    else:
+        raise DryloError("prediction", "output", "the class-AB loop found no output current")
+
+    output = math.exp(x1)
+    solve.guesses["output"] = output
+    points["XMOPA"] = solve.biased("output_p", output, vout)
+    points["XMONA"] = solve.biased("output_n", output, vout)
+    nodes["GPA"] = vdd - points["XMOPA"].vgs
+    nodes["GNA"] = points["XMONA"].vgs
+    gap = nodes["GPA"] - nodes["GNA"]
+    points["XMFPA"] = solve.driven("floating_p", nodes["GPA"] - nodes["VFP"], gap)
+    points["XMFNA"] = solve.driven("floating_n", nodes["VFN"] - nodes["GNA"], gap, nodes["GNA"])
+
+
+# ---------------------------------------------------------------------------
+# Headroom and start-up
+# ---------------------------------------------------------------------------
+# Saturation margin |VDS| - |VDSsat| of every device that is not a diode
+SATURATED = {
+    "tail":                "XMT",
+    "input_pair":          "XM1A",
+    "load_fixed":          "XMPFA",
+    "load_steered":        "XMPSA",
+    "cascode_p":           "XMPCA",
+    "floating_p":          "XMFPA",
+    "floating_n":          "XMFNA",
+    "cascode_n":           "XMNCA",
+    "sink":                "XMNA",
+    "output_p":            "XMOPA",
+    "output_n":            "XMONA",
+    "class_ab_source":     "XMSN",
+    "class_ab_sink":       "XMSP",
+    "error_tail":          "XMET",
+    "error_pair":          "XME1",
+    "bias_mirror_n":       "XMBN",
+    "cascode_bias_source": "XMBCN",
+    "cascode_bias_sink":   "XMBCP",
+}
+
+
+def headroom(points, nodes):
+    """Saturation margin of each stack in V, and the CMFB window; negative is violated."""
+    margins = {name: points[instance].margin for name, instance in SATURATED.items()}
+
+    # The error pair must steer the loads' current with both of its sides on.
+    tail = points["XMET"].current
+    share = points["XMDC"].current / tail
+    margins["cmfb_window"] = min(share, 1 - share) - 0.1
+    return margins
+
+
+BISECTIONS = 12            # a stack's inner node to VDD / 4096
+
+
+class _Branch:
+    """The summing branch's two stacks in the start-up states, the input pair and CMFB off or fully on."""
+
+    def __init__(self, solve, points, nodes, vdd):
+        self.solve, self.vdd = solve, vdd
+        self.vbn, self.vcp, self.vcn = nodes["VBN"], nodes["VCP"], nodes["VCN"]
+        self.gate = points["XMREF"].vgs
+        self.half_tail = points["XMT"].current / 2
+        self.full = solve.diode("full", "error_load", points["XMET"].current).vgs
+        self.gap = nodes["GPA"] - nodes["GNA"]
+
+    def up(self, node, on):
+        """Current of the loads through the PMOS cascode into the PMOS output gate at `node`."""
+        solve, vdd = self.solve, self.vdd
+        low, high = node, vdd
+        cascode = 0.0
+        for _ in range(BISECTIONS):
+            fold = (low + high) / 2
+            load = solve.current("load_fixed", self.gate, vdd - fold)
+            if on:
+                load += solve.current("load_steered", self.full, vdd - fold) - self.half_tail
+            cascode = solve.current("cascode_p", fold - self.vcp, fold - node, vdd - fold)
+            if load > cascode:
+                low = fold
+            else:
+                high = fold
+        return max(cascode, 0.0)
+
+    def down(self, node):
+        """Current of the NMOS cascode and sink out of the NMOS output gate at `node`."""
+        solve = self.solve
+        low, high = 0.0, node
+        sink = 0.0
+        for _ in range(BISECTIONS):
+            source = (low + high) / 2
+            sink = solve.current("sink", self.vbn, source)
+            if solve.current("cascode_n", self.vcn - source, node - source, source) > sink:
+                low = source
+            else:
+                high = source
+        return sink
+
+    def net_off(self, gate_p):
+        """Net current into the branch, pair and CMFB off, PMOS output gate at `gate_p`."""
+        return self.up(gate_p, False) - self.down(gate_p - self.gap)
+
+    def net_on(self, gate_n):
+        """Net current into the branch, pair and CMFB fully on, NMOS output gate at `gate_n`."""
+        return self.up(gate_n + self.gap, True) - self.down(gate_n)
+
+
+def startup(solve, points, nodes, vdd):
+    """Start-up margins in uA at the operating voltage; positive where the branch turns the right way.
+
+    Each stack's current is monotone in the node voltage, the pull-up falling
+    and the pull-down rising as the node rises, so the net current at the
+    operating voltage bounds it over the node's whole range. With the outputs
+    at VSS the pair and the CMFB are off and the sink must win above the
+    operating point. With the outputs at VDD both are fully on and the loads
+    must win below it.
+    """
+    branch = _Branch(solve, points, nodes, vdd)
+    return {"low": -branch.net_off(nodes["GPA"]) * 1e6, "high": branch.net_on(nodes["GNA"]) * 1e6}
+
+
+def startup_sweep(record, tables, vdd, count=12):
+    """Net current into the summing branch over the node's whole range, in uA, in both states.
+
+    Pairs of node voltage and current: from the operating point to VDD with the
+    outputs at VSS, and from VSS to the operating point with the outputs at VDD.
+    """
+    solve = _Solver(record, tables)
+    points, nodes = operating_point(record, tables, vdd)
+    branch = _Branch(solve, points, nodes, vdd)
+    low, high = [], []
+    for step in range(count + 1):
+        above = nodes["GPA"] + (vdd - nodes["GPA"]) * step / count
+        below = nodes["GNA"] * step / count
+        low.append((above, branch.net_off(above) * 1e6))
+        high.append((below, branch.net_on(below) * 1e6))
+    return {"low": low, "high": high}
+
+
+# ---------------------------------------------------------------------------
+# Small-signal figures
+# ---------------------------------------------------------------------------
+def _crossing(magnitudes, phases, frequencies):
+    """Frequency of the 0 dB crossing and the phase there, interpolated on log frequency."""
+    for index in range(1, len(frequencies)):
+        if magnitudes[index] < 1 <= magnitudes[index - 1]:
+            a, b = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
+            fraction = a / (a - b)
+            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            phase = phases[index - 1] + fraction * (phases[index] - phases[index - 1])
+            return math.exp(low + fraction * (high - low)), phase
+    raise DryloError("prediction", "loop", "the loop gain does not cross 0 dB between 100 kHz and 10 GHz")
+
+
+def _miller(omega, gm2, r1, c1, miller, nulling, r2, c2, bridge):
+    """Output voltage per ampere into the first-stage node, nodes solved at each angular frequency.
+
+    The nodes are the first-stage output, the junction of the Miller capacitor
+    and its nulling resistor, and the output; `bridge` is the output devices'
+    gate-drain capacitance and `gm2` the second stage's transconductance, a
+    number or an array over `omega`.
+    """
+    s = 1j * omega
+    admittance = numpy.zeros(omega.shape + (3, 3), complex)
+    admittance[:, 0, 0] = 1 / r1 + s * (c1 + miller + bridge)
+    admittance[:, 0, 1] = -s * miller
+    admittance[:, 0, 2] = -s * bridge
+    admittance[:, 1, 0] = -s * miller
+    admittance[:, 1, 1] = s * miller + 1 / nulling
+    admittance[:, 1, 2] = -1 / nulling
+    admittance[:, 2, 0] = gm2 - s * bridge
+    admittance[:, 2, 1] = -1 / nulling
+    admittance[:, 2, 2] = 1 / r2 + s * c2 + 1 / nulling + s * bridge
+    injected = numpy.zeros(omega.shape + (3, 1), complex)
+    injected[:, 0, 0] = 1
+    return numpy.linalg.solve(admittance, injected)[:, 2, 0]
+
+
+def _loop(gain):
+    """Magnitude and continuous phase in degrees of a loop gain, its low-frequency phase taken as 0."""
+    gain = gain * (1 if gain[0].real > 0 else -1)
+    return numpy.abs(gain).tolist(), numpy.degrees(numpy.unwrap(numpy.angle(gain))).tolist()
+
+
+def predict(record, tables, corner, vdd, plan=None):
+    """Figures of the benches' names, headroom in V and start-up currents in uA at one corner.
+
+    `plan` is the record's floorplan, made here when not given; a study that
+    predicts one record at many corners plans it once.
+    """
+    from drylo.layout.floorplan import floorplan
+
+    kit = get_kit(record["kit"], "record")
+    cap_factor, sheet = corner_factors(corner)
+    points, nodes = operating_point(record, tables, vdd)
+    solve = _Solver(record, tables)
+    plan = plan or floorplan(record)
+    wiring = {net: length * kit.WIRE_FF_PER_UM * 1e-15 for net, length in plan.wires_um.items()}
+
+    # Passives
+    miller = capacitance_ff(kit, record["capacitors"]["miller"]) * 1e-15 * cap_factor
+    lead = capacitance_ff(kit, record["capacitors"]["sense_lead"]) * 1e-15 * cap_factor
+    nulling = resistance_ohm(kit, record["resistors"]["nulling"]) * sheet / kit.RPPD_OHM_PER_SQUARE
+    sense = resistance_ohm(kit, record["resistors"]["sense"]) * sheet / kit.RPPD_OHM_PER_SQUARE
+
+    # First stage
+    pair, fixed, steered = points["XM1A"], points["XMPFA"], points["XMPSA"]
+    cascode_p, cascode_n, sink = points["XMPCA"], points["XMNCA"], points["XMNA"]
+    floating_p, floating_n = points["XMFPA"], points["XMFNA"]
+    output_p, output_n = points["XMOPA"], points["XMONA"]
+    gm1 = pair.gm
+    folding = 1 / (pair.gds + fixed.gds + steered.gds)
+    up = folding * (1 + cascode_p.gm / cascode_p.gds)
+    down = (1 + cascode_n.gm / cascode_n.gds) / sink.gds
+    r1 = up * down / (up + down)
+
+    # Node capacitances
+    c_fold = (pair.capacitance("cdb_w") + fixed.capacitance("cdb_w") + steered.capacitance("cdb_w")
+              + cascode_p.capacitance("cgs_w") + wiring["folding"])
+    c_gna = (output_n.capacitance("cgs_w") + cascode_n.capacitance("cdb_w") + floating_p.capacitance("cdb_w")
+             + floating_n.capacitance("cgs_w") + wiring["first_stage"] / 2)
+    c1 = (output_p.capacitance("cgs_w") + cascode_p.capacitance("cdb_w") + floating_n.capacitance("cdb_w")
+          + floating_n.capacitance("cgd_w") + floating_p.capacitance("cgs_w") + wiring["first_stage"] / 2)
+    c_out = output_p.capacitance("cdb_w") + output_n.capacitance("cdb_w") + wiring["output"]
+
+    # Second stage: the NMOS output gate follows the PMOS one through the
+    # floating pair, which draws no net current from either: its swing is
+    # gm of the floating PMOS over gm of the floating NMOS, and its pole is
+    # the floating NMOS's gm over that gate's capacitance.
+    omega = 2 * math.pi * numpy.asarray(LOOP_FREQUENCIES)
+    fold_pole = cascode_p.gm / c_fold
+    follow = floating_p.gm / floating_n.gm
+    r2 = 1 / (output_p.gds + output_n.gds + 1 / LOAD_OHM + 1 / sense)
+    a2 = (output_p.gm + output_n.gm * follow) * r2
+    gate_pole = floating_n.gm / (c_gna + output_n.capacitance("cgd_w") * (1 + a2))
+    gm2 = output_p.gm + output_n.gm * follow / (1 + 1j * omega / gate_pole)
+    # The folding node shares each signal current between the PMOS cascode's
+    # source and its own conductance and capacitance.
+    folded = cascode_p.gm / (cascode_p.gm + 1 / folding + 1j * omega * c_fold)
+    bridge = output_p.capacitance("cgd_w")
+
+    # Differential loop, unity gain
+    c2 = LOAD_FARAD + c_out + lead + pair.capacitance("cgg_w")
+    loop = gm1 * folded * _miller(omega, gm2, r1, c1, miller, nulling, r2, c2, bridge)
+    magnitudes, phases = _loop(loop)
+    gbw, phase = _crossing(magnitudes, phases, LOOP_FREQUENCIES)
+
+    # Common-mode loop: sense network, error pair, mirror, loads, Miller stage
+    error, error_load = points["XME1"], points["XMDC"]
+    mirror_node = (2 * steered.capacitance("cgg_w") + error_load.capacitance("cgg_w")
+                   + error_load.capacitance("cdb_w") + error.capacitance("cdb_w"))
+    mirror_pole = error_load.gm / mirror_node
+    cms = error.capacitance("cgs_w")
+    lead_zero = 1 / (sense * lead)
+    sense_pole = 1 / (sense / 2 * (2 * lead + cms))
+    steer = error.gm / 2 * steered.gm / error_load.gm
+    sensed = (1 + 1j * omega / lead_zero) / (1 + 1j * omega / sense_pole) / (1 + 1j * omega / mirror_pole)
+    r2_cm = 1 / (output_p.gds + output_n.gds)
+    c2_cm = LOAD_FARAD + c_out
+    forward = folded * _miller(omega, gm2, r1, c1, miller, nulling, r2_cm, c2_cm, bridge)
+    cmfb = steer * sensed * forward
+    magnitudes_cm, phases_cm = _loop(cmfb)
+    ugf_cm, phase_cm = _crossing(magnitudes_cm, phases_cm, LOOP_FREQUENCIES)
+
+    # Return ratio of the pair's own common-mode path with the CMFB closed
+    tail = points["XMT"]
+    tail_cap = tail.capacitance("cdb_w") + 2 * pair.capacitance("cdb_w")
+    pair_cm = gm1 / (1 + 2 * gm1 / (tail.gds + 1j * omega * tail_cap))
+    cmfb = cmfb * (1 if cmfb[0].real > 0 else -1)
+    worst_return = float(numpy.max(numpy.abs(pair_cm * forward / (1 + cmfb))))
+
+    # Noise, one side's drain currents into the summing node
+    side = sum(points[name].noise() for name in ("XM1A", "XMPFA", "XMPSA", "XMNA"))
+    white = sum(points[name].noise("sid_white_w") for name in ("XM1A", "XMPFA", "XMPSA", "XMNA"))
+    noise = math.sqrt(2 * side) / gm1
+
+    # Supply current as the dc bench counts it, the reference twice
+    reference = points["XMREF"].current
+    drawn = (reference + points["XMBN"].current + points["XMBCN"].current + points["XMBCP"].current
+             + points["XMSN"].current + points["XMSP"].current
+             + 2 * (fixed.current + steered.current + output_p.current) + points["XMET"].current)
+
+    figures = {
+        "loopgain.a0_db":   20 * math.log10(gm1 * r1 * (output_p.gm + output_n.gm * follow) * r2),
+        "loopgain.gbw_mhz": gbw / 1e6,
+        "loopgain.pm_deg":  180 + phase,
+        "cmfb.pm_deg":      180 + phase_cm,
+        "cmfb.ugf_mhz":     ugf_cm / 1e6,
+        "cmfb.cm_return":   worst_return,
+        "noise.vn_1mhz_nv": noise * 1e9,
+        "dc.idd_ma":        (drawn + reference) * 1e3,
+        "tia_ota.area_um2": plan.area_um2,
+    }
+    details = {
+        "gm1_ms":          gm1 * 1e3,
+        "gm2_ms":          (output_p.gm + output_n.gm * follow) * 1e3,
+        "first_stage_db":  20 * math.log10(gm1 * r1),
+        "output_ua":       output_p.current * 1e6,
+        "flicker_share":   1 - white / side,
+        "miller_pf":       miller * 1e12,
+        "nulling_ohm":     nulling,
+        "c1_pf":           c1 * 1e12,
+        "c2_pf":           c2 * 1e12,
+        "poles_mhz":       {name: pole / (2 * math.pi * 1e6) for name, pole in
+                            (("folding", fold_pole), ("output_n_gate", gate_pole), ("cmfb_mirror", mirror_pole),
+                             ("cmfb_sense", sense_pole), ("cmfb_lead_zero", lead_zero))},
+    }
+    return {"figures": figures, "headroom_v": headroom(points, nodes),
+            "startup_ua": startup(solve, points, nodes, vdd), "details": details}
+
+
+# ---------------------------------------------------------------------------
+# Sizing variables
+# ---------------------------------------------------------------------------
+class Variable:
+    __slots__ = ("low", "high", "log", "step")
+
+    def __init__(self, low, high, log=False, step=None):
+        self.low, self.high, self.log, self.step = low, high, log, step
+
+    def __repr__(self):
+        return f"Variable({self.low}, {self.high}, log={self.log}, step={self.step})"
+
+
+SIZING_CORNERS = (
+    # name            process  temperature  vdd
+    ("tt",            "tt",     27,         1.2),
+    ("ss_1v08_m20c",  "ss",    -20,         1.08),
+    ("ss_1v08_85c",   "ss",     85,         1.08),
+    ("ff_1v32_m20c",  "ff",    -20,         1.32),
+    ("ff_1v32_85c",   "ff",     85,         1.32),
+    ("sf_1v08_m20c",  "sf",    -20,         1.08),
+    ("fs_1v08_m20c",  "fs",    -20,         1.08),
+)
+
+# Device groups: the roles that share L and current density, the instance
+# whose point reports the group's gm/ID, and the |VDS| and |VSB| at which the
+# density is read from the tt table
+GROUPS = {
+    # group             roles                                                          reported by  vds   vsb
+    "sink_family":     (("bias_sink", "tail", "sink", "class_ab_sink", "error_tail"),  "XMNREF",   0.3,  0.0),
+    "source_family":   (("bias_source", "load_fixed", "class_ab_source"),              "XMREF",    0.3,  0.0),
+    "input_pair":      (("input_pair",),                                               "XM1A",     0.5,  0.15),
+    "load_steered":    (("load_steered", "error_load"),                                "XMPSA",    0.3,  0.0),
+    "cascode_p":       (("cascode_p",),                                                "XMPCA",    0.3,  0.2),
+    "cascode_n":       (("cascode_n",),                                                "XMNCA",    0.3,  0.2),
+    "floating_p":      (("floating_p", "replica_floating_p"),                          "XMFPA",    0.3,  0.0),
+    "floating_n":      (("floating_n", "replica_floating_n"),                          "XMFNA",    0.3,  0.4),
+    "output_p":        (("output_p", "replica_output_p"),                              "XMOPA",    0.5,  0.0),
+    "output_n":        (("output_n", "replica_output_n"),                              "XMONA",    0.5,  0.0),
+    "error_pair":      (("error_pair",),                                               "XME1",     0.4,  0.15),
+    "cascode_bias_n":  (("cascode_bias_n",),                                           "XMVCN",    0.5,  0.0),
+    "cascode_bias_p":  (("cascode_bias_p",),                                           "XMVCP",    0.7,  0.0),
+}
+
+CURRENT_NAMES  = ("tail_ua", "sink_ua", "output_ua", "error_tail_ua", "class_ab_ua")
+PASSIVE_NAMES  = ("miller_pf", "nulling_ohm", "sense_kohm", "lead_ff")
+VARIABLE_NAMES = (CURRENT_NAMES + ("load_fixed_share",) + PASSIVE_NAMES
+                  + tuple(f"{group}_{axis}" for group in GROUPS for axis in ("gm_id", "l_um")))
+
+# The study re-sizes a record: each variable moves within a window around the
+# record's own value, and within the tables and the kit. A study over the whole
+# of every range finds no stack that fits 1.08 V in thousands of trials.
+WINDOW = {
+    # kind          below    above    logarithmic
+    "current":     (1 / 1.5, 1.5,     True),
+    "share":       (1 / 1.5, 1.5,     False),
+    "passive":     (1 / 2,   2,       True),
+    "gm_id":       (-4,      4,       False),
+    "l_um":        (1 / 1.5, 1.5,     True),
+}
+LIMITS = {"gm_id": (4.0, 24.0), "l_um": (0.13, 2.0), "share": (0.1, 0.9)}
+
+
+def _kind(name):
+    if name in CURRENT_NAMES:
+        return "current"
+    if name in PASSIVE_NAMES:
+        return "passive"
+    if name == "load_fixed_share":
+        return "share"
+    return "l_um" if name.endswith("_l_um") else "gm_id"
+
+
+def variables(start):
+    """The sizing variables and their ranges, a window around the values `start`."""
+    ranges = {}
+    for name in VARIABLE_NAMES:
+        kind = _kind(name)
+        below, above, logarithmic = WINDOW[kind]
+        value = start[name]
+        low, high = (value + below, value + above) if kind == "gm_id" else (value * below, value * above)
+        least, most = LIMITS.get(kind, (0, math.inf))
+        ranges[name] = Variable(max(low, least), min(high, most), log=logarithmic)
+    return ranges
+
+
+FINGER_UM  = 5.0        # the tables' finger width, the widest finger the sizer draws
+NULLING_W  = 1.0
+SENSE_W    = 0.5
+SEGMENT_UM = 20.0       # longest rppd segment
+
+
+def _grid(value, step_nm):
+    return round(value * 1000 / step_nm) * step_nm / 1000
+
+
+def _units(total_um, least_um):
+    """Finger width and count of a device of `total_um`, fingers at most FINGER_UM."""
+    count = max(1, math.ceil(total_um / FINGER_UM - 1e-9))
+    return max(_grid(total_um / count, 10), least_um), count
+
+
+def _whole_units(role, units):
+    """Units of a mirror output; a matched group's rows take an even count a side."""
+    if ROLES[role][1]:
+        return max(2, 2 * round(units / 2))
+    return max(1, round(units))
+
+
+def size(values, tables):
+    """The record that the sizing variables `values` make, densities read from the tt tables."""
+    kit = get_kit("ihp-sg13g2", "size")
+    missing = [name for name in VARIABLE_NAMES if name not in values]
+    if missing:
+        raise DryloError("size", missing[0], "missing; expected every sizing variable")
+    typical = tables["tt"]
+    least = (kit.CONT_SIZE + 2 * kit.CONT_IN_ACTIV) / 1000
+    reference = 10.0
+
+    # Densities in uA/um
+    density, length = {}, {}
+    for group, (roles, _, vds, vsb) in GROUPS.items():
+        length[group] = _grid(values[f"{group}_l_um"], 10)
+        kind = ROLES[roles[0]][0]
+        point = typical[kind].lookup_by("gm_id", values[f"{group}_gm_id"], length[group], vds, vsb)
+        density[group] = point["id_w"] * 1e6
+    devices = {}
+
+    def place(role, group, total_um):
+        w, m = _units(total_um, least)
+        if ROLES[role][1] and m % 2:
+            m += 1
+            w = max(_grid(total_um / m, 10), least)
+        devices[role] = {"kind": ROLES[role][0], "w_um": w, "l_um": length[group], "ng": 1, "m": m}
+
+    def family(group, first, first_ua, members):
+        """A mirror family on one unit: its first role at `first_ua`, members as whole units."""
+        finger, count = _units(first_ua / density[group], least)
+        unit = first_ua / count
+        currents = {}
+        for role, current in ((first, first_ua),) + tuple(members.items()):
+            units = count if role == first else _whole_units(role, current / unit)
+            devices[role] = {"kind": ROLES[role][0], "w_um": finger, "l_um": length[group], "ng": 1, "m": units}
+            currents[role] = units * unit
+        return currents
+
+    # Currents on their mirror units
+    sink = family("sink_family", "bias_sink", reference,
+                  {"tail": values["tail_ua"], "sink": values["sink_ua"],
+                   "class_ab_sink": values["class_ab_ua"], "error_tail": values["error_tail_ua"]})
+    source = family("source_family", "bias_source", reference,
+                    {"load_fixed": values["load_fixed_share"] * sink["sink"],
+                     "class_ab_source": values["class_ab_ua"]})
+    steered_ua = sink["tail"] / 2 + sink["sink"] - source["load_fixed"]
+    steered = family("load_steered", "error_load", sink["error_tail"] / 2, {"load_steered": steered_ua})
+
+    # Devices sized by their own current
+    place("input_pair", "input_pair", sink["tail"] / 2 / density["input_pair"])
+    place("cascode_p", "cascode_p", sink["sink"] / density["cascode_p"])
+    place("cascode_n", "cascode_n", sink["sink"] / density["cascode_n"])
+    place("error_pair", "error_pair", sink["error_tail"] / 2 / density["error_pair"])
+    place("cascode_bias_n", "cascode_bias_n", reference / density["cascode_bias_n"])
+    place("cascode_bias_p", "cascode_bias_p", reference / density["cascode_bias_p"])
+    output = values["output_ua"]
+    for main, replica, group, current, replica_current in (
+            ("output_p", "replica_output_p", "output_p", output, source["class_ab_source"]),
+            ("output_n", "replica_output_n", "output_n", output, sink["class_ab_sink"]),
+            ("floating_p", "replica_floating_p", "floating_p", sink["sink"] / 2, sink["class_ab_sink"]),
+            ("floating_n", "replica_floating_n", "floating_n", sink["sink"] / 2, source["class_ab_source"])):
+        place(main, group, current / density[group])
+        place(replica, group, replica_current / density[group])
+
+    # Passives
+    miller_side = max(_grid(math.sqrt(values["miller_pf"] * 1000 / kit.CMIM_FF_PER_UM2), 5),
+                      kit.CMIM_MIN_SIDE / 1000)
+    lead_side = max(_grid(math.sqrt(values["lead_ff"] / kit.CMIM_FF_PER_UM2), 5), kit.CMIM_MIN_SIDE / 1000)
+    resistors = {}
+    for role, ohm, width in (("nulling", values["nulling_ohm"], NULLING_W),
+                             ("sense", values["sense_kohm"] * 1000, SENSE_W)):
+        total = ohm * width / kit.RPPD_OHM_PER_SQUARE
+        segments = max(1, math.ceil(total / SEGMENT_UM - 1e-9))
+        resistors[role] = {"kind": "rppd", "w_um": width, "l_um": max(_grid(total / segments, 5), 0.5),
+                           "segments": segments}
+
+    currents = {
+        "reference":    reference,
+        "tail":         round(sink["tail"], 3),
+        "load_fixed":   round(source["load_fixed"], 3),
+        "load_steered": round(steered["load_steered"], 3),
+        "sink":         round(sink["sink"], 3),
+        "class_ab_n":   round(source["class_ab_source"], 3),
+        "class_ab_p":   round(sink["class_ab_sink"], 3),
+        "error_tail":   round(sink["error_tail"], 3),
+        "output":       round(output, 3),
+    }
+    return {
+        "topology":   NAME,
+        "kit":        kit.NAME,
+        "about":      "sized by drylo size tia_ota",
+        "currents_ua": currents,
+        "devices":    {role: devices[role] for role in ROLES},
+        "capacitors": {"miller":     {"kind": "cap_cmim", "w_um": miller_side, "l_um": miller_side},
+                       "sense_lead": {"kind": "cap_cmim", "w_um": lead_side, "l_um": lead_side}},
+        "resistors":  resistors,
+    }
+
+
+def start_values(record, tables):
+    """The sizing variables of an existing record, its gm/ID read at tt."""
+    kit = get_kit(record["kit"], "record")
+    points, _ = operating_point(record, tables["tt"], 1.2)
+    currents = record["currents_ua"]
+    values = {
+        "tail_ua":          currents["tail"],
+        "sink_ua":          currents["sink"],
+        "load_fixed_share": currents["load_fixed"] / currents["sink"],
+        "output_ua":        currents["output"],
+        "error_tail_ua":    currents["error_tail"],
+        "class_ab_ua":      currents["class_ab_n"],
+        "miller_pf":        capacitance_ff(kit, record["capacitors"]["miller"]) / 1000,
+        "nulling_ohm":      resistance_ohm(kit, record["resistors"]["nulling"]),
+        "sense_kohm":       resistance_ohm(kit, record["resistors"]["sense"]) / 1000,
+        "lead_ff":          capacitance_ff(kit, record["capacitors"]["sense_lead"]),
+    }
+    for group, (roles, instance, _, _) in GROUPS.items():
+        values[f"{group}_gm_id"] = points[instance].values["gm_id"]
+        values[f"{group}_l_um"] = record["devices"][roles[0]]["l_um"]
+    return values

@@ -1,0 +1,195 @@
+# ---------------------------------------------------------------------------
+# test_floorplan.py: the tia_ota box planned without drawing
+# ---------------------------------------------------------------------------
+import copy
+import json
+import random
+import statistics
+import time
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from drylo import netlist
+from drylo.errors import DryloError
+from drylo.kits import get_kit
+from drylo.layout import floorplan, mirror, pair, row
+from drylo.topologies import tia_ota
+
+KIT    = get_kit("ihp-sg13g2")
+ROOT   = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "designs" / "tia_ota.json"
+CELLS  = json.loads((ROOT / "designs" / "cells.json").read_text())["cells"]
+BUILD  = ROOT / "build"
+CASES  = ROOT / "tests" / "cases" / "floorplan"
+HAND   = json.loads(RECORD.read_text())
+
+
+def changed(changes):
+    """The hand record with (table, role, field): value changed."""
+    record = copy.deepcopy(HAND)
+    for (table, role, field), value in changes.items():
+        record[table][role][field] = value
+    return record
+
+
+def size(record):
+    plan = floorplan.floorplan(record)
+    return plan.width_um, plan.height_um, plan.area_um2
+
+
+def at_most(small, large):
+    return all(a <= b + 1e-9 for a, b in zip(small, large))
+
+
+# ---------------------------------------------------------------------------
+# 1. Matched cells: planned box equals drawn box
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("name", list(CELLS))
+def test_planned_box_equals_drawn_box(name):
+    gds, devices = BUILD / name / f"{name}.gds", BUILD / name / "devices.json"
+    assert gds.is_file() and devices.is_file(), f"{gds} or {devices} missing; run make layout-cells first"
+    spec = CELLS[name]
+    (x0, y0), (x1, y1) = gdstk.read_gds(str(gds), unit=1e-9).top_level()[0].bounding_box()
+    assert tuple(floorplan.cell_box(KIT, name, spec)) == (round(x0), round(y0), round(x1), round(y1))
+
+    # the unit that the box is planned from is the PCell's
+    (drawn,) = json.loads(devices.read_text())["cells"].values()
+    planned = row.planned_device(KIT, drawn["kind"], spec["w"], spec["l"])
+    assert {key: planned[key] for key in ("activ", "gates", "terminals")} == {
+        key: drawn[key] for key in ("activ", "gates", "terminals")}
+
+
+# The tia_ota's matched rows are the generators' rows: the input pair a pair
+# row, the fixed load (one gate, two drains, VDD) a mirror row.
+@pytest.mark.parametrize("role, generated", [
+    ("input_pair", lambda units: pair.row("input_pair", units)),
+    ("load_fixed", lambda units: mirror.row("load_fixed", units, units)),
+])
+def test_matched_row_is_the_generators(role, generated):
+    device = HAND["devices"][role]
+    units = device["m"] * device["ng"]
+    expected = row.floorplan(KIT, generated(units), device["kind"], round(device["w_um"] * 1000),
+                             round(device["l_um"] * 1000))
+    (block,) = [block for block in floorplan.floorplan(HAND).blocks if block.name == role]
+    assert (round(block.width_um * 1000), round(block.height_um * 1000)) == (
+        expected[2] - expected[0], expected[3] - expected[1])
+
+
+@pytest.mark.parametrize("units", [2, 4, 10, 30])
+def test_row_length_is_the_generators(units):
+    assert floorplan.row_length("pair", units) == len(pair.sequence(units))
+    assert floorplan.row_length("mirror", units) == len(mirror.sequence(units, units))
+
+
+# ---------------------------------------------------------------------------
+# 2. Hand record: at least its parts, and growing with them
+# ---------------------------------------------------------------------------
+def test_counts_are_the_netlists():
+    _, counts = netlist.render(HAND, RECORD)
+    assert floorplan.counts() == counts
+
+
+def test_hand_box_holds_its_parts():
+    _, counts = netlist.render(HAND, RECORD)
+    plan = floorplan.floorplan(HAND)
+    assert plan.area_um2 >= tia_ota.area_um2(HAND, counts)
+    assert plan.area_um2 == pytest.approx(plan.width_um * plan.height_um)
+    assert all(plan.wires_um[name] > 0 for name in ("output", "first_stage", "folding"))
+    for block in plan.blocks:
+        assert 0 <= block.x_um and block.x_um + block.width_um <= plan.width_um + 1e-9, block
+        assert 0 <= block.y_um and block.y_um + block.height_um <= plan.height_um + 1e-9, block
+
+
+def test_box_grows_with_output_devices():
+    doubled = changed({("devices", role, "m"): 2 * HAND["devices"][role]["m"] for role in ("output_p", "output_n")})
+    assert size(doubled)[2] > size(HAND)[2]
+
+
+def test_box_grows_only_where_miller_is_larger_than_the_devices():
+    width, height, area = size(HAND)
+    smaller = changed({("capacitors", "miller", side): 20 for side in ("w_um", "l_um")})
+    assert size(smaller) == (width, height, area)
+    larger = changed({("capacitors", "miller", side): 70 for side in ("w_um", "l_um")})
+    assert size(larger)[0] > width and size(larger)[2] > area
+
+
+# ---------------------------------------------------------------------------
+# 3. Monotone in each device's m
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("role", list(tia_ota.ROLES))
+def test_box_monotone_in_m(role):
+    m = max(2, HAND["devices"][role]["m"])
+    sizes = [size(changed({("devices", role, "m"): value})) for value in (m - 1, m, m + 1)]
+    assert at_most(sizes[0], sizes[1]) and at_most(sizes[1], sizes[2]), sizes
+
+
+# The widest tier sets the width: the output PMOS row, or the cascode and pair
+# row beside it; each order, the greatest grows the box and the other doesn't shrink it.
+@pytest.mark.parametrize("widest, other", [("output_p", "input_pair"), ("input_pair", "output_p")])
+def test_widest_tier_sets_the_width(widest, other):
+    base = changed({("devices", widest, "m"): 40, ("devices", other, "m"): 8})
+    grown = copy.deepcopy(base)
+    grown["devices"][widest]["m"] = 44
+    assert size(grown)[0] > size(base)[0]
+    grown = copy.deepcopy(base)
+    grown["devices"][other]["m"] = 12
+    assert at_most(size(base), size(grown))
+
+
+# ---------------------------------------------------------------------------
+# 4. Bad records
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("case, field, expected", [
+    ("multiplier_as_string",   "devices.output_p.m",       "'30'; expected a whole number of 1 or more"),
+    ("width_negative",         "devices.tail.w_um",        "-10; expected a number above 0"),
+    ("length_off_grid",        "devices.tail.l_um",        "0.5025 um; expected a multiple of 5 nm"),
+    ("capacitor_side_as_list", "capacitors.miller.w_um",   "[29.5]; expected a number above 0"),
+    ("segments_zero",          "resistors.sense.segments", "0; expected a whole number of 1 or more"),
+    ("kind_wrong",             "devices.input_pair.kind",  "'pmos'; expected 'nmos' for this role"),
+    ("role_missing",           "devices.error_load",       "missing; expected a table"),
+])
+def test_garbled_field_fails_in_one_line(case, field, expected):
+    record = json.loads((CASES / f"{case}.json").read_text())
+    with pytest.raises(DryloError) as error:
+        floorplan.floorplan(record, source=f"{case}.json")
+    assert "\n" not in str(error.value)
+    assert error.value.field == field
+    assert expected in error.value.expected
+    assert str(error.value).startswith(f"{case}.json: {field}: ")
+
+
+def test_not_a_record_fails_in_one_line():
+    with pytest.raises(DryloError) as error:
+        floorplan.floorplan([HAND])
+    assert error.value.field == "record"
+
+
+# ---------------------------------------------------------------------------
+# 5. Time a call
+# ---------------------------------------------------------------------------
+def test_time_a_call(capsys):
+    generator = random.Random(1)
+    records = []
+    for _ in range(300):
+        record = copy.deepcopy(HAND)
+        for device in record["devices"].values():
+            device["m"] = generator.randint(1, 40)
+            device["w_um"] = generator.randrange(50, 2000) / 100
+            device["l_um"] = generator.randrange(26, 400) / 200
+        records.append(record)
+    floorplan.floorplan(HAND)
+
+    def per_call(items):
+        times = []
+        for record in items:
+            start = time.process_time()
+            floorplan.floorplan(record)
+            times.append((time.process_time() - start) * 1000)
+        return statistics.median(times), statistics.mean(times)
+
+    new, repeated = per_call(records), per_call([HAND] * 300)
+    with capsys.disabled():
+        print(f"\nfloorplan: {new[0]:.2f} ms a call (median; mean {new[1]:.2f} ms) over 300 new records, "
+              f"{repeated[0]:.2f} ms (mean {repeated[1]:.2f} ms) over the hand record again; CPU time")
