@@ -39,8 +39,9 @@ plan now carries are listed in the following table.
        ss_1v08_m20c and fs_1v08_m20c is in the hand design of tia_ota (doc/tia_ota.rst, section 3), read from
        the tables by tests/test_tia_ota_hand.py. The PMOS class-AB stack fits with 10 mV to spare at
        ss_1v08_m20c. test_every_device_saturated_at_cold_low_supply of tests/test_tia_ota_schematic.py holds
-       every device saturated at ss_1v08_m20c, fs_1v08_m20c and sf_1v08_m20c. The predictor and its headroom
-       constraints come with the sizer (step 4).
+       every device saturated at ss_1v08_m20c, fs_1v08_m20c and sf_1v08_m20c. The predictor computes the
+       margin of every device that is not a diode and the CMFB window at each of the seven sizing corners, and
+       the sizer holds each at 0 or above (headroom in tests/test_sizer.py, and the doc's section 10).
    * - DR2
      - The table grid ends inside the operating region of the floating class-AB devices (VSB up to 0.62 V, VDS
        below 0.1 V), and an off-grid error inside the objective stops the study on its first trial.
@@ -50,8 +51,10 @@ plan now carries are listed in the following table.
      - The tables hold |VSB| to 0.8 V and |VDS| from 0.05 V. test_floating_class_ab_bias_is_on_the_grid of
        tests/gmid/test_sweep.py interpolates the ss −20 °C NMOS table at VSB = 0.55 V and VDS = 70 mV, and gets a
        miss of 0.1 V at VSB = 0.9 V. tests/gmid/test_table.py holds the off-grid error and the miss that
-       try_lookup and try_lookup_by return instead, for each axis in both directions. A trial scored at
-       VSB = 0.55 V comes with the sizer (step 4).
+       try_lookup and try_lookup_by return instead, for each axis in both directions.
+       test_floating_nmos_at_vsb_055_is_scored of tests/test_tia_ota_predict.py predicts a record whose floating
+       NMOS sits at VSB = 0.575 V. test_off_grid_trial_infeasible_and_study_goes_on of tests/test_sizer.py scores
+       off-grid trials as infeasible, with the distance as their constraint, and the study runs to its count.
    * - DR3
      - Phase margin from a wrapped phase. Three poles at 180 kHz, 25 MHz and 40 MHz with A0 = 562 give
        pm_deg = 348.6 for a true margin of −11.4°.
@@ -88,8 +91,10 @@ plan now carries are listed in the following table.
      - Margins in each row's own unit (a0 + 0.5 dB, pm + 3°, gbw + 10 %, noise − 5 %, idd − 2 %), the current
        split recorded by hand, and the first-stage node capacitance in the second-pole model.
      - The current split of the hand design is recorded in doc/tia_ota.rst, section 4 (output stage 513 µA of
-       0.931 mA at tt). The margins in each row's own unit and the first-stage node in the predictor come with
-       the sizer (step 4).
+       0.931 mA at tt). The sizer's margins are in each row's own unit, and test_margin of tests/test_sizer.py
+       puts a case just past and just inside each. The predictor solves the Miller stage with the first-stage
+       node's capacitance on three nodes, held to its closed form by test_miller_stage_against_its_closed_form
+       of tests/test_tia_ota_predict.py.
    * - DR7
      - CI cannot end within 60 minutes once three blocks land.
      - serious
@@ -107,7 +112,10 @@ plan now carries are listed in the following table.
      - moderate
      - Rounds verify at 3 corners on the binding benches, the final record once at 17 corners, and the time per
        trial is measured.
-     - Not built. Step 4 (verification rounds).
+     - The rounds simulate dc, loopgain and cmfb at tt, ss_1v08_85c and ss_1v08_m20c (drylo/optimize.py), and
+       CI runs the sized record once at 17 corners in `signoff run signoff/tia_ota.toml`. The time per trial,
+       the rounds and their simulations are given in the README, section 6. The sizing run takes longer than
+       the 15 minutes of the budget (Z3).
    * - DR10
      - Six tables of 6468 rows and 15 columns take 6.4 MB to 9.7 MB as CSV.
      - moderate
@@ -245,9 +253,12 @@ are listed in the following table.
      - The predictor requires a negative net current over the node's whole range from VDD − 0.05 V down to the
        operating point, so that no equilibrium lies between. A start-up device is allowed instead, with the
        power-up bench as its proof.
-     - The rule that tia_ota follows is the sign of the summing-branch current at both ends, from the operating
-       currents (test_startup_currents_keep_their_sign). The rule over the node's whole range, with the table
-       lookups that keep clear of the grid's edge, is pending as drylo:build:sizer:startup (step 4).
+     - The predictor takes the net current into the summing branch at its operating voltage in both start-up
+       states. Each stack's current is monotone in the node voltage, so that value bounds the net current over
+       the node's whole range, and a stack below the grid's least |VDS| is scaled down linearly there.
+       test_start_up_bound_holds_over_the_whole_range of tests/test_tia_ota_predict.py holds the bound to a sweep
+       of 13 points on each side, and test_start_up_fails_without_the_pull_down breaks the rule with the sink cut
+       to one unit. The schematic check test_startup_currents_keep_their_sign stays.
    * - V7
      - A fixture or block that forgets the CMS–CMI wire leaves the error-pair gate floating, and ngspice solves
        it at 0 V without an error. LVS passes where the template and the layout omit the wire together.
@@ -355,3 +366,106 @@ The hand design of tia_ota and its benches found the cases listed in the followi
      - minor
      - The dc deck keeps the sum, which errs by 10 µA on the safe side.
      - benches/tia_ota/dc.sp and doc/tia_ota.rst, section 4.
+
+7. Findings of the sizer step
+=============================
+
+The predictor, the floorplan and the sizer found the cases listed in the following table. Z1 to Z4 came from the
+runs of this step. The change that Z4 asked for, a fourth verification corner, was read by one reviewer who had
+only the requirements and the plan, and R1 to R7 are that reader's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A TPE study over the whole range of every variable (gm/ID 6 to 22, L 0.13 µm to 2 µm, currents and
+       passives over a factor of 10) found no feasible trial in 1500. Of 150 random draws, the PMOS class-AB sink
+       was short of headroom in 134, the error tail in 104 and the summing-branch sink in 103.
+     - serious
+     - The variables move in a window around the starting record's values, and the sampler takes the headroom
+       as the sum of every short stack, each scaled to 100 mV, so that a trial with one short stack ranks ahead
+       of one with many.
+     - The sizing run of the README, section 6 (first feasible trial given there).
+       test_sampled_headroom_sums_every_short_stack of tests/test_sizer.py.
+   * - Z2
+     - The predictor's first loop model, a list of real poles and the nulling zero, gave 175 MHz and 84° at tt
+       for a record with Rz at seven times 1/gm2, which simulated at 225 MHz and 72°. A nulling zero below the
+       crossing is not a separate pole and zero.
+     - moderate
+     - The Miller stage is solved on four nodes at each frequency, with the floating pair between the two output
+       gates and the folding node's current division.
+     - test_miller_stage_against_its_closed_form of tests/test_tia_ota_predict.py, and the agreement table of
+       doc/tia_ota.rst, section 10.
+   * - Z3
+     - The sampler's time a trial grows with the study, from 0.18 s at the first trials to 0.7 s at the
+       3000th, so that one study of 3000 trials takes about 21 minutes on 2 cores against 15 minutes for the
+       whole sizing run.
+     - moderate
+     - None in this step. The trial count and the rounds are the plan's. The figures stand in the README,
+       section 6, and the budget row drylo:budget:sizing_run in signoff/pending.
+     - The sizing run of the README, section 6.
+   * - Z4
+     - The predicted phase margin is 5° to 18° high, and more so at a higher crossing. A record accepted by the
+       three verification corners of the plan missed pm at ff_1v32_m20c (48.5°), fs_1v32_m20c (50.6°) and
+       sf_1v32_m20c (53.7°) in the 17-corner run.
+     - serious
+     - ff_1v32_m20c, the corner of the highest crossing, is simulated with the three corners of the plan in
+       every round, so the pm correction is measured where pm is least.
+     - The 17-corner `signoff run` of the sized record (README, section 5). test_simulated_values_and_corrections
+       of tests/test_sizer.py takes pm and idd at ff_1v32_m20c.
+   * - R1
+     - fs_1v32_m20c and sf_1v32_m20c are neither sizing nor verification corners, and a record whose crossing
+       and output pole come from different device types could be worse there than at ff_1v32_m20c.
+     - moderate
+     - None in this step. The seven sizing corners are the plan's, and the 17-corner run lists any miss.
+     - The 17-corner `signoff run` in CI.
+   * - R2
+     - The noise row and the power-up rule have no bench, so the rounds neither correct nor check them.
+     - serious
+     - None needed here. Both stay open in signoff/pending (tia_ota:spec:noise, drylo:build:benches:powerup)
+       until their benches run, so nothing is signed off on the prediction alone.
+     - signoff/pending.
+   * - R3
+     - One ratio is a poor model of a phase error that grows with the crossing. A ratio measured on a slow
+       record and applied to a faster one is optimistic, and rounds can swing between a large safe record and a
+       small failing one.
+     - moderate
+     - The phase margins take an excess pole in place of the ratio, fitted at the corner where the simulated
+       margin is least, and each corner loses atan(crossing/pole) at its own crossing. The first candidate of the
+       sizing run, 44.1° simulated against 62.5° predicted at ff_1v32_m20c, gave a pole at 865 MHz in place of
+       a ratio of 0.705. The other figures keep the plan's ratio.
+     - test_excess_pole_corrects_each_corner_at_its_own_crossing, test_margin_predicted_low_takes_no_excess_pole
+       and test_simulated_values_and_corrections of tests/test_sizer.py, and the sizing run of the README,
+       section 6.
+   * - R4
+     - A ratio of a signed or wrapped figure flips its sense: a negative simulated phase margin over a positive
+       prediction.
+     - moderate
+     - A ratio at or below 0, or not finite, and a simulated margin outside 0° to 180°, end the command with
+       one line. Headroom and start-up are not corrected.
+     - test_negative_simulated_phase_margin_ends_with_one_line of tests/test_sizer.py.
+   * - R5
+     - The ratio is taken at the corner where the simulated figure is worst, not where the prediction is most
+       optimistic, so a corner with a good figure and a large error does not set the correction.
+     - minor
+     - None. The plan's rule is kept, and ff_1v32_m20c is both the worst pm corner and the most optimistic one
+       in every record seen.
+     - The agreement table of doc/tia_ota.rst, section 10.
+   * - R6
+     - A correction that makes the next study infeasible ends the command with nothing written, and the earlier
+       rounds' candidates stay only under build/.
+     - moderate
+     - None in this step. The closest trial is printed with its misses, and build/candidates/N keeps every
+       earlier candidate with its simulations.
+     - test_no_feasible_trial of tests/test_sizer.py.
+   * - R7
+     - A candidate kept with misses after the last round reads as a result.
+     - moderate
+     - Its sizing table lists the misses, and `drylo size` exits with an error that names them.
+     - test_last_round_keeps_its_misses of tests/test_sizer.py.

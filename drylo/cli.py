@@ -58,6 +58,78 @@ def _netlist(args):
     return 0
 
 
+def _size(args):
+    import shlex
+
+    from drylo import optimize
+    from drylo.topologies import get_topology
+
+    topology = get_topology(args.topology, "size")
+    optimize.check_topology(topology)
+    for option in ("trials", "seed", "rounds"):
+        value = getattr(args, option)
+        least = 1 if option == "trials" else 0
+        if value < least:
+            raise DryloError("size", f"--{option}", f"{value}; expected a whole number of {least} or more")
+
+    name = topology.NAME
+    command = ["python", "-m", "drylo", "size", name, "--trials", str(args.trials), "--seed", str(args.seed),
+               "--rounds", str(args.rounds)]
+    for option in ("record", "out", "limits", "config", "netlist", "devices"):
+        if getattr(args, option):
+            command += [f"--{option}", getattr(args, option)]
+    if args.storage:
+        command += ["--storage", optimize.shown_url(args.storage)]
+    record = optimize.size(
+        topology,
+        record=args.record or f"designs/{name}.json",
+        limits=args.limits or f"signoff/{name}.limits.toml",
+        config=args.config or f"signoff/{name}.toml",
+        tables=optimize.open_tables(args.tables, topology.SIZING_CORNERS),
+        trials=args.trials, seed=args.seed, rounds=args.rounds, build=args.build, storage=args.storage,
+        command=shlex.join(command), resume=args.resume)
+    out = args.out or f"designs/{name}.json"
+    optimize.publish(record, name, out, args.netlist or f"netlists/{name}.spice",
+                     args.devices or f"benches/{name}/devices.sp", args.build)
+    rounds = record["sizing"]["rounds"]
+    print(f"size: {out}, {record['sizing']['area_um2']:.0f} um2 from round {len(rounds)}")
+    misses = rounds[-1].get("misses")
+    if misses:
+        print(f"size: {out}: misses {', '.join(miss['row'] for miss in misses)} in simulation after the last "
+              "round; the record keeps them in its sizing table", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _predict(args):
+    from drylo.gmid.table import open_corner
+    from drylo.layout.floorplan import floorplan
+    from drylo.topologies import tia_ota
+
+    record = tia_ota.load(args.record)
+    plan = floorplan(record, args.record)
+    figures = {
+        # figure               column
+        "loopgain.a0_db":     "a0_db",
+        "loopgain.gbw_mhz":   "gbw_mhz",
+        "loopgain.pm_deg":    "pm_deg",
+        "cmfb.pm_deg":        "cmfb_pm_deg",
+        "cmfb.cm_return":     "cm_return",
+        "noise.vn_1mhz_nv":   "noise_nv",
+        "dc.idd_ma":          "idd_ma",
+    }
+    print(f"{args.record}: planned box {plan.width_um:.2f} x {plan.height_um:.2f} um, {plan.area_um2:.0f} um2")
+    print(f"{'corner':14}" + "".join(f"{column:>12}" for column in figures.values())
+          + f"{'headroom_mv':>13}  {'least at':20}{'startup_ua':>12}")
+    for corner, process, temperature, vdd in tia_ota.SIZING_CORNERS:
+        tables = open_corner(args.tables, process, temperature)
+        output = tia_ota.predict(record, tables, corner, vdd, plan)
+        stack, margin = min(output["headroom_v"].items(), key=lambda item: item[1])
+        print(f"{corner:14}" + "".join(f"{output['figures'][name]:12.4g}" for name in figures)
+              + f"{margin * 1000:13.1f}  {stack:20}{min(output['startup_ua'].values()):12.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drylo", description="Drylo op-amp sizing and layout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -99,6 +171,29 @@ def main(argv=None):
     netlist.add_argument("--out", default="netlists/tia_ota.spice")
     netlist.add_argument("--devices", default="benches/tia_ota/devices.sp")
     netlist.set_defaults(run=_netlist)
+
+    predict = commands.add_parser("predict", help="predict a tia_ota record's figures at the sizing corners")
+    predict.add_argument("--record", default="designs/tia_ota.json")
+    predict.add_argument("--tables", default="tests/cases/gmid")
+    predict.set_defaults(run=_predict)
+
+    size = commands.add_parser("size", help="size a topology with Optuna and verify the best by simulation")
+    size.add_argument("topology", help="the topology, such as tia_ota")
+    size.add_argument("--trials", type=int, default=3000, help="trials a round (default: 3000)")
+    size.add_argument("--seed", type=int, default=1, help="sampler seed (default: 1)")
+    size.add_argument("--rounds", type=int, default=4, help="verification rounds; 0 runs no simulation (default: 4)")
+    size.add_argument("--storage", help="database URL shared by workers on many hosts (default: a journal file)")
+    size.add_argument("--resume", action="store_true",
+                      help="keep the journal of an earlier run, whose finished studies of the same inputs are reused")
+    size.add_argument("--record", help="the hand record, whose values are the first trial (default: designs/NAME.json)")
+    size.add_argument("--out", help="the sized record (default: designs/NAME.json)")
+    size.add_argument("--limits", help="locked limits (default: signoff/NAME.limits.toml)")
+    size.add_argument("--config", help="sign-off configuration (default: signoff/NAME.toml)")
+    size.add_argument("--tables", default="tests/cases/gmid")
+    size.add_argument("--build", default="build")
+    size.add_argument("--netlist", help="default: netlists/NAME.spice")
+    size.add_argument("--devices", help="default: benches/NAME/devices.sp")
+    size.set_defaults(run=_size)
 
     args = parser.parse_args(argv)
     try:

@@ -17,7 +17,7 @@ from drylo.topologies import tia_ota
 ROOT   = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "tests" / "cases" / "gmid"
 RECORD = ROOT / "designs" / "tia_ota.json"
-HAND   = ROOT / "tests" / "cases" / "predict" / "hand.json"
+HAND   = ROOT / "designs" / "tia_ota_hand.json"
 AGREE  = 0.02
 
 
@@ -89,11 +89,15 @@ def test_gain_bandwidth_by_hand(tables, hand):
 
 
 def test_miller_stage_against_its_closed_form():
-    # With the nulling resistor near zero and no bridge the stage is exactly
+    # With the nulling resistor near zero, no gate-drain capacitance and the
+    # NMOS output gate cut off, the stage is exactly
     # -r1 a2 (1 - s Cc/gm2) / (1 + b1 s + b2 s^2).
     r1, c1, miller, r2, c2, gm2 = 2e6, 0.3e-12, 1.2e-12, 2e3, 1.5e-12, 6e-3
     omega = 2 * math.pi * numpy.array([1e3, 1e6, 1e8, 3e8, 1e9])
-    solved = tia_ota._miller(omega, gm2, r1, c1, miller, 1e-6, r2, c2, 0.0)
+    stage = {"r_up": r1, "r_down": 1e9, "c_p": c1, "c_n": 1e-15, "miller": miller, "nulling": 1e-6,
+             "gm_p": gm2, "gm_n": 0.0, "gm_fp": 0.0, "gm_fn": 0.0, "gds_f": 0.0, "c_f": 0.0,
+             "cgd_p": 0.0, "cgd_n": 0.0}
+    solved = tia_ota._miller(omega, stage, r2, c2)
     b1 = r1 * (c1 + miller) + r2 * (c2 + miller) + gm2 * r1 * r2 * miller
     b2 = r1 * r2 * (c1 * c2 + miller * (c1 + c2))
     s = 1j * omega

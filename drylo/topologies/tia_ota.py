@@ -623,28 +623,37 @@ def _crossing(magnitudes, phases, frequencies):
     raise DryloError("prediction", "loop", "the loop gain does not cross 0 dB between 100 kHz and 10 GHz")
 
 
-def _miller(omega, gm2, r1, c1, miller, nulling, r2, c2, bridge):
-    """Output voltage per ampere into the first-stage node, nodes solved at each angular frequency.
+def _miller(omega, stage, r2, c2):
+    """Output voltage per ampere into the PMOS output gate, four nodes solved at each angular frequency.
 
-    The nodes are the first-stage output, the junction of the Miller capacitor
-    and its nulling resistor, and the output; `bridge` is the output devices'
-    gate-drain capacitance and `gm2` the second stage's transconductance, a
-    number or an array over `omega`.
+    The nodes are the PMOS output gate, the NMOS output gate, the junction of
+    the Miller capacitor and its nulling resistor, and the output. The
+    floating pair joins the two gates: it takes gm_fp times the PMOS gate's
+    voltage from it and gm_fn times the NMOS gate's voltage back, and gives
+    both to the NMOS gate.
     """
     s = 1j * omega
-    admittance = numpy.zeros(omega.shape + (3, 3), complex)
-    admittance[:, 0, 0] = 1 / r1 + s * (c1 + miller + bridge)
-    admittance[:, 0, 1] = -s * miller
-    admittance[:, 0, 2] = -s * bridge
-    admittance[:, 1, 0] = -s * miller
-    admittance[:, 1, 1] = s * miller + 1 / nulling
-    admittance[:, 1, 2] = -1 / nulling
-    admittance[:, 2, 0] = gm2 - s * bridge
-    admittance[:, 2, 1] = -1 / nulling
-    admittance[:, 2, 2] = 1 / r2 + s * c2 + 1 / nulling + s * bridge
-    injected = numpy.zeros(omega.shape + (3, 1), complex)
+    across = stage["gds_f"] + s * stage["c_f"]
+    gate_p = 1 / stage["r_up"] + s * (stage["c_p"] + stage["miller"] + stage["cgd_p"]) + across
+    gate_n = 1 / stage["r_down"] + s * (stage["c_n"] + stage["cgd_n"]) + across
+    admittance = numpy.zeros(omega.shape + (4, 4), complex)
+    admittance[:, 0, 0] = gate_p + stage["gm_fp"]
+    admittance[:, 0, 1] = -stage["gm_fn"] - across
+    admittance[:, 0, 2] = -s * stage["miller"]
+    admittance[:, 0, 3] = -s * stage["cgd_p"]
+    admittance[:, 1, 0] = -stage["gm_fp"] - across
+    admittance[:, 1, 1] = gate_n + stage["gm_fn"]
+    admittance[:, 1, 3] = -s * stage["cgd_n"]
+    admittance[:, 2, 0] = -s * stage["miller"]
+    admittance[:, 2, 2] = s * stage["miller"] + 1 / stage["nulling"]
+    admittance[:, 2, 3] = -1 / stage["nulling"]
+    admittance[:, 3, 0] = stage["gm_p"] - s * stage["cgd_p"]
+    admittance[:, 3, 1] = stage["gm_n"] - s * stage["cgd_n"]
+    admittance[:, 3, 2] = -1 / stage["nulling"]
+    admittance[:, 3, 3] = 1 / r2 + s * (c2 + stage["cgd_p"] + stage["cgd_n"]) + 1 / stage["nulling"]
+    injected = numpy.zeros(omega.shape + (4, 1), complex)
     injected[:, 0, 0] = 1
-    return numpy.linalg.solve(admittance, injected)[:, 2, 0]
+    return numpy.linalg.solve(admittance, injected)[:, 3, 0]
 
 
 def _loop(gain):
@@ -685,36 +694,54 @@ def predict(record, tables, corner, vdd, plan=None):
     down = (1 + cascode_n.gm / cascode_n.gds) / sink.gds
     r1 = up * down / (up + down)
 
-    # Node capacitances
+    # Node capacitances: every terminal on the node whose other end is at AC
+    # ground; a gate's share to its bulk is cgg - cgs - cgd.
+    def to_bulk(point):
+        return point.capacitance("cgg_w") - point.capacitance("cgs_w") - point.capacitance("cgd_w")
+
     c_fold = (pair.capacitance("cdb_w") + fixed.capacitance("cdb_w") + steered.capacitance("cdb_w")
-              + cascode_p.capacitance("cgs_w") + wiring["folding"])
-    c_gna = (output_n.capacitance("cgs_w") + cascode_n.capacitance("cdb_w") + floating_p.capacitance("cdb_w")
-             + floating_n.capacitance("cgs_w") + wiring["first_stage"] / 2)
-    c1 = (output_p.capacitance("cgs_w") + cascode_p.capacitance("cdb_w") + floating_n.capacitance("cdb_w")
-          + floating_n.capacitance("cgd_w") + floating_p.capacitance("cgs_w") + wiring["first_stage"] / 2)
+              + fixed.capacitance("cgd_w") + steered.capacitance("cgd_w") + cascode_p.capacitance("cgs_w")
+              + wiring["folding"])
+    c_gna = (output_n.capacitance("cgs_w") + to_bulk(output_n) + cascode_n.capacitance("cdb_w")
+             + cascode_n.capacitance("cgd_w") + floating_p.capacitance("cgd_w") + floating_n.capacitance("cgs_w")
+             + wiring["first_stage"] / 2)
+    c1 = (output_p.capacitance("cgs_w") + to_bulk(output_p) + cascode_p.capacitance("cdb_w")
+          + cascode_p.capacitance("cgd_w") + floating_n.capacitance("cdb_w") + floating_n.capacitance("cgd_w")
+          + floating_p.capacitance("cgs_w") + wiring["first_stage"] / 2)
     c_out = output_p.capacitance("cdb_w") + output_n.capacitance("cdb_w") + wiring["output"]
 
-    # Second stage: the NMOS output gate follows the PMOS one through the
-    # floating pair, which draws no net current from either: its swing is
-    # gm of the floating PMOS over gm of the floating NMOS, and its pole is
-    # the floating NMOS's gm over that gate's capacitance.
+    # Second stage
     omega = 2 * math.pi * numpy.asarray(LOOP_FREQUENCIES)
-    fold_pole = cascode_p.gm / c_fold
+    stage = {
+        "r_up":    up,
+        "r_down":  down,
+        "c_p":     c1,
+        "c_n":     c_gna,
+        "miller":  miller,
+        "nulling": nulling,
+        "gm_p":    output_p.gm,
+        "gm_n":    output_n.gm,
+        "gm_fp":   floating_p.gm,
+        "gm_fn":   floating_n.gm,
+        "gds_f":   floating_p.gds + floating_n.gds,
+        "c_f":     floating_p.capacitance("cdb_w"),
+        "cgd_p":   output_p.capacitance("cgd_w"),
+        "cgd_n":   output_n.capacitance("cgd_w"),
+    }
     follow = floating_p.gm / floating_n.gm
     r2 = 1 / (output_p.gds + output_n.gds + 1 / LOAD_OHM + 1 / sense)
-    a2 = (output_p.gm + output_n.gm * follow) * r2
-    gate_pole = floating_n.gm / (c_gna + output_n.capacitance("cgd_w") * (1 + a2))
-    gm2 = output_p.gm + output_n.gm * follow / (1 + 1j * omega / gate_pole)
+    fold_pole = cascode_p.gm / c_fold
+
     # The folding node shares each signal current between the PMOS cascode's
     # source and its own conductance and capacitance.
     folded = cascode_p.gm / (cascode_p.gm + 1 / folding + 1j * omega * c_fold)
-    bridge = output_p.capacitance("cgd_w")
 
     # Differential loop, unity gain
     c2 = LOAD_FARAD + c_out + lead + pair.capacitance("cgg_w")
-    loop = gm1 * folded * _miller(omega, gm2, r1, c1, miller, nulling, r2, c2, bridge)
+    loop = gm1 * folded * _miller(omega, stage, r2, c2)
     magnitudes, phases = _loop(loop)
     gbw, phase = _crossing(magnitudes, phases, LOOP_FREQUENCIES)
+    a0 = abs(gm1 * cascode_p.gm / (cascode_p.gm + 1 / folding) * _miller(numpy.zeros(1), stage, r2, c2)[0])
 
     # Common-mode loop: sense network, error pair, mirror, loads, Miller stage
     error, error_load = points["XME1"], points["XMDC"]
@@ -728,7 +755,7 @@ def predict(record, tables, corner, vdd, plan=None):
     sensed = (1 + 1j * omega / lead_zero) / (1 + 1j * omega / sense_pole) / (1 + 1j * omega / mirror_pole)
     r2_cm = 1 / (output_p.gds + output_n.gds)
     c2_cm = LOAD_FARAD + c_out
-    forward = folded * _miller(omega, gm2, r1, c1, miller, nulling, r2_cm, c2_cm, bridge)
+    forward = folded * _miller(omega, stage, r2_cm, c2_cm)
     cmfb = steer * sensed * forward
     magnitudes_cm, phases_cm = _loop(cmfb)
     ugf_cm, phase_cm = _crossing(magnitudes_cm, phases_cm, LOOP_FREQUENCIES)
@@ -752,7 +779,7 @@ def predict(record, tables, corner, vdd, plan=None):
              + 2 * (fixed.current + steered.current + output_p.current) + points["XMET"].current)
 
     figures = {
-        "loopgain.a0_db":   20 * math.log10(gm1 * r1 * (output_p.gm + output_n.gm * follow) * r2),
+        "loopgain.a0_db":   20 * math.log10(a0),
         "loopgain.gbw_mhz": gbw / 1e6,
         "loopgain.pm_deg":  180 + phase,
         "cmfb.pm_deg":      180 + phase_cm,
@@ -773,7 +800,7 @@ def predict(record, tables, corner, vdd, plan=None):
         "c1_pf":           c1 * 1e12,
         "c2_pf":           c2 * 1e12,
         "poles_mhz":       {name: pole / (2 * math.pi * 1e6) for name, pole in
-                            (("folding", fold_pole), ("output_n_gate", gate_pole), ("cmfb_mirror", mirror_pole),
+                            (("folding", fold_pole), ("cmfb_mirror", mirror_pole),
                              ("cmfb_sense", sense_pole), ("cmfb_lead_zero", lead_zero))},
     }
     return {"figures": figures, "headroom_v": headroom(points, nodes),

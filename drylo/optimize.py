@@ -1,0 +1,882 @@
+# ---------------------------------------------------------------------------
+# optimize.py: the Optuna sizer and its verification rounds
+# ---------------------------------------------------------------------------
+import csv
+import hashlib
+import json
+import math
+import os
+import shlex
+import socket
+import subprocess
+import sys
+import time
+import tomllib
+import warnings
+from collections import namedtuple
+from pathlib import Path
+from urllib.parse import urlsplit, urlunsplit
+
+import optuna
+from optuna.trial import TrialState
+
+from drylo.errors import DryloError
+from drylo.files import write_atomic
+from drylo.gmid.table import OffGrid, open_corner
+
+# Figures that topology.predict gives at each corner
+PREDICTED = ("loopgain.a0_db", "loopgain.gbw_mhz", "loopgain.pm_deg", "cmfb.pm_deg", "cmfb.ugf_mhz", "cmfb.cm_return",
+             "noise.vn_1mhz_nv", "dc.idd_ma")
+
+# Rows held as constraints although the limits mark them stretch
+ALWAYS = ("cmfb_pm",)
+
+# Margin of each row toward its limit, in the row's own unit or in % of the limit
+MARGINS = {
+    # row       amount  unit
+    "a0":      (0.5,    "dB"),
+    "gbw":     (10,     "%"),
+    "pm":      (3,      "deg"),
+    "noise":   (5,      "%"),
+    "idd":     (2,      "%"),
+    "cmfb_pm": (3,      "deg"),
+}
+
+# Constraints besides the rows
+HEADROOM = "headroom"
+STARTUP  = "startup"
+OFF_GRID = "off_grid"
+
+# Optuna refuses NaN as a constraint and takes inf, but TPE ranks the
+# infeasible trials by the sum of their violations, and with inf every
+# off-grid trial would tie. A finite value above any violation the rows can
+# reach keeps the off-grid trials last and in order of their distance.
+UNREACHED = 1e9
+
+# Verification runs
+SIMULATED_BENCHES = ("dc", "loopgain", "cmfb")
+# The phase margin is least where the crossing is highest, at ff_1v32_m20c,
+# and the predictor's phase error grows with the crossing, so that corner is
+# simulated with the three of the plan.
+SIMULATED_CORNERS = ("tt", "ss_1v08_85c", "ss_1v08_m20c", "ff_1v32_m20c")
+SIMULATION_JOBS   = 2
+
+# Sampler
+# Multivariate TPE: with some 40 variables it fits one estimator a trial
+# where the independent sampler fits one a variable, and at trial 3000 it
+# takes about a tenth of the independent sampler's time a trial.
+MULTIVARIATE = True
+SHOWN_EVERY  = 1.0          # seconds between progress lines at the least
+
+# Storage
+STORAGE_ATTEMPTS = 5        # openings of a shared database, one second apart
+
+Row           = namedtuple("Row", "name figure bound limit target unit")
+Specification = namedtuple("Specification", "rows figures")
+
+
+# ---------------------------------------------------------------------------
+# Rows and margins
+# ---------------------------------------------------------------------------
+def read_specification(limits, config, name):
+    """The binding rows that the sizer holds, and the figure of every row by name."""
+    area = area_figure(name)
+    rows = []
+    figures = {}
+    for path, project in ((Path(limits), False), (Path(config), True)):
+        specs = list(_specs(path))
+        if not specs and not project:
+            raise DryloError(path, "spec", "none; expected the locked [[spec]] rows")
+        for where, spec in specs:
+            figures[spec["name"]] = spec["figure"]
+            binding = not spec.get("stretch", False) or spec["name"] in ALWAYS
+            if not binding:
+                continue
+            if spec["figure"] not in PREDICTED and spec["figure"] != area:
+                # The project's rows on benches that the predictor does not
+                # model are left to signoff; a locked row never is.
+                if project:
+                    continue
+                raise DryloError(path, f"{where}.figure", f"'{spec['figure']}' is binding; expected a figure that "
+                                                         f"the sizer predicts ({', '.join(PREDICTED)}) or {area}")
+            rows += _rows_of(path, where, spec)
+
+    names = [row.name for row in rows]
+    for row in rows:
+        if names.count(row.name) > 1:
+            raise DryloError(config, row.name, "a row of this name in both files; expected names that differ")
+    return Specification(tuple(rows), figures)
+
+
+def area_figure(name):
+    return f"{name}.area_um2"
+
+
+def _specs(path):
+    if not path.is_file():
+        raise DryloError(path, "file", "missing; expected the [[spec]] rows of the block")
+    try:
+        document = tomllib.loads(path.read_bytes().decode("utf-8"))
+    except UnicodeDecodeError as error:
+        raise DryloError(path, "text", f"not UTF-8 ({error.reason} at byte {error.start})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DryloError(path, "toml", f"not readable ({error})") from None
+
+    specs = document.get("spec", [])
+    if not isinstance(specs, list) or not all(isinstance(spec, dict) for spec in specs):
+        raise DryloError(path, "spec", "expected [[spec]] tables")
+    for number, spec in enumerate(specs, 1):
+        where = f"spec {number}"
+        for field in ("name", "figure"):
+            if not isinstance(spec.get(field), str) or not spec[field].strip():
+                raise DryloError(path, f"{where}.{field}", f"{spec.get(field)!r}; expected a name")
+        where = f"spec {spec['name']}"
+        if "min" not in spec and "max" not in spec:
+            raise DryloError(path, where, "no min and no max; expected a limit")
+        for bound in ("min", "max"):
+            if bound in spec and (isinstance(spec[bound], bool) or not isinstance(spec[bound], (int, float))
+                                  or not math.isfinite(spec[bound])):
+                raise DryloError(path, f"{where}.{bound}", f"{spec[bound]!r}; expected a number")
+        if not isinstance(spec.get("stretch", False), bool):
+            raise DryloError(path, f"{where}.stretch", f"{spec['stretch']!r}; expected true or false")
+        if not isinstance(spec.get("unit", ""), str):
+            raise DryloError(path, f"{where}.unit", f"{spec['unit']!r}; expected a unit name")
+        yield where, spec
+
+
+def _rows_of(path, where, spec):
+    """One row a bound; a row with both bounds takes NAME.min and NAME.max."""
+    bounds = [bound for bound in ("min", "max") if bound in spec]
+    rows = []
+    for bound in bounds:
+        name = spec["name"] if len(bounds) == 1 else f"{spec['name']}.{bound}"
+        unit = spec.get("unit", "")
+        limit = float(spec[bound])
+        target = limit
+        if spec["name"] in MARGINS:
+            amount, margin_unit = MARGINS[spec["name"]]
+            if margin_unit == "%":
+                amount = abs(limit) * amount / 100
+            elif margin_unit != unit:
+                raise DryloError(path, f"{where}.unit", f"'{unit}'; expected '{margin_unit}', the unit of the "
+                                                       f"sizer's margin for this row")
+            target = limit + amount if bound == "min" else limit - amount
+        rows.append(Row(name, spec["figure"], bound, limit, target, unit))
+    return rows
+
+
+def shortfall(row, value):
+    """How far `value` falls short of the row's target, in the row's unit; 0 or less is met."""
+    return row.target - value if row.bound == "min" else value - row.target
+
+
+# ---------------------------------------------------------------------------
+# Constraints of one trial
+# ---------------------------------------------------------------------------
+# A phase margin's error grows with its loop's crossing, so it is corrected
+# by an excess pole, fitted where the simulated margin is least, rather than
+# by a ratio: each phase figure, its crossing, and the key of its pole.
+PHASES = {
+    # phase figure        crossing figure
+    "loopgain.pm_deg":   "loopgain.gbw_mhz",
+    "cmfb.pm_deg":       "cmfb.ugf_mhz",
+}
+
+
+def excess_key(figure):
+    return f"{figure}.excess_pole_mhz"
+
+
+def corrected(figures, corrections):
+    """Figures of one corner with the corrections: ratios, then the excess phase at the raw crossing."""
+    result = {figure: value * corrections.get(figure, 1.0) for figure, value in figures.items()}
+    for figure, crossing in PHASES.items():
+        pole = corrections.get(excess_key(figure))
+        if pole and figure in result and crossing in figures:
+            result[figure] = figures[figure] - math.degrees(math.atan(figures[crossing] / pole))
+    return result
+
+
+def judge(rows, outputs, corrections, area_um2, area_name):
+    """Corrected figures, and each constraint at its worst corner with where it is.
+
+    `outputs` maps each corner to what topology.predict gave there.
+    """
+    figures = {corner: corrected(output["figures"], corrections) for corner, output in outputs.items()}
+    constraints = {}
+    worst = {}
+    for row in rows:
+        if row.figure == area_name:
+            constraints[row.name], worst[row.name] = shortfall(row, area_um2), "layout"
+            continue
+        corner = max(figures, key=lambda corner: shortfall(row, figures[corner][row.figure]))
+        constraints[row.name], worst[row.name] = shortfall(row, figures[corner][row.figure]), corner
+
+    for name, field in ((HEADROOM, "headroom_v"), (STARTUP, "startup_ua")):
+        corner, item = min(((corner, item) for corner in outputs for item in outputs[corner][field]),
+                           key=lambda place: outputs[place[0]][field][place[1]])
+        constraints[name], worst[name] = -outputs[corner][field][item], f"{corner} {item}"
+    constraints[OFF_GRID] = 0.0
+    return figures, constraints, worst
+
+
+def constraint_names(rows):
+    return tuple(row.name for row in rows) + (HEADROOM, STARTUP, OFF_GRID)
+
+
+# TPE ranks the infeasible trials by the sum of their violations, so the
+# sampler takes each violation over a scale of its own unit: a row's limit,
+# 100 mV of headroom, 10 uA of start-up current.
+SCALES = {HEADROOM: 0.1, STARTUP: 10.0, OFF_GRID: 1.0}
+
+
+def scales(rows):
+    """What each violation is divided by to rank the infeasible trials: the limit, or one unit where it is 0."""
+    scale = {row.name: abs(row.limit) or 1.0 for row in rows}
+    scale.update(SCALES)
+    return scale
+
+
+def sampled(constraints, headroom, scale):
+    """The constraints as the sampler takes them, scaled, with headroom as the sum over every short stack.
+
+    Each stack counts at its worst corner, so that a trial with one short
+    stack ranks ahead of a trial with many.
+    """
+    values = {name: value / scale[name] for name, value in constraints.items()}
+    if headroom:
+        stacks = {}
+        for corner in headroom.values():
+            for stack, margin in corner.items():
+                stacks[stack] = min(stacks.get(stack, margin), margin)
+        values[HEADROOM] = sum(max(-margin, 0.0) for margin in stacks.values()) / scale[HEADROOM]
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Objective
+# ---------------------------------------------------------------------------
+def area(record):
+    """The objective: the planned bounding box in um2."""
+    from drylo.layout.floorplan import floorplan
+
+    return floorplan(record).area_um2
+
+
+class Objective:
+    """One trial: sizing, prediction at every sizing corner, constraints and area."""
+
+    def __init__(self, topology, tables, rows, corrections, variables):
+        self.topology      = topology
+        self.tables        = tables
+        self.rows          = rows
+        self.corrections   = corrections
+        self.names         = constraint_names(rows)
+        self.scale         = scales(rows)
+        self.area_name     = area_figure(topology.NAME)
+        self.distributions = distributions(topology, variables)
+
+    def __call__(self, trial):
+        values = {name: suggest(trial, name, chosen) for name, chosen in self.distributions.items()}
+        label = f"trial {trial.number}"
+        try:
+            record = step(self.topology, "size", label, values, self.tables)
+            outputs = {}
+            for corner, _, _, vdd in self.topology.SIZING_CORNERS:
+                output = step(self.topology, "predict", label, record, self.tables[corner], corner, vdd)
+                outputs[corner] = self._checked(output, corner, label)
+        except OffGrid as miss:
+            return self._off_grid(trial, miss)
+        area_um2 = step(self.topology, "area", label, record)
+
+        figures, constraints, worst = judge(self.rows, outputs, self.corrections, area_um2, self.area_name)
+        trial.set_user_attr("predictions", {corner: output["figures"] for corner, output in outputs.items()})
+        trial.set_user_attr("headroom_v", {corner: output["headroom_v"] for corner, output in outputs.items()})
+        trial.set_user_attr("startup_ua", {corner: output["startup_ua"] for corner, output in outputs.items()})
+        trial.set_user_attr("figures", figures)
+        trial.set_user_attr("constraints", constraints)
+        trial.set_user_attr("worst", worst)
+        headroom = {corner: output["headroom_v"] for corner, output in outputs.items()}
+        for name, value in sampled(constraints, headroom, self.scale).items():
+            trial.set_constraint(name, value)
+        return area_um2
+
+    def _off_grid(self, trial, miss):
+        constraints = {name: UNREACHED for name in self.names}
+        constraints[OFF_GRID] = float(miss.distance)
+        trial.set_user_attr("off_grid", {"source": miss.source, "axis": miss.axis, "distance": float(miss.distance),
+                                         "message": str(miss)})
+        trial.set_user_attr("constraints", constraints)
+        for name, value in sampled(constraints, None, self.scale).items():
+            trial.set_constraint(name, value)
+        return UNREACHED
+
+    def _checked(self, output, corner, label):
+        """The predicted figures, headroom and start-up currents as plain floats.
+
+        Figures other than the predicted ones are left out, and the rest must
+        be finite: a constraint cannot be NaN.
+        """
+        source = f"{self.topology.NAME}.predict"
+        if not isinstance(output, dict):
+            raise DryloError(source, f"{label} at {corner}", "expected a table with figures, headroom_v and "
+                                                             "startup_ua")
+        needed = {row.figure for row in self.rows if row.figure != self.area_name}
+        checked = {}
+        for field, required in (("figures", needed), ("headroom_v", ()), ("startup_ua", ("low", "high"))):
+            table = output.get(field)
+            if not isinstance(table, dict) or not table:
+                raise DryloError(source, f"{field} at {corner}, {label}", "expected a table of numbers")
+            for name in required:
+                if name not in table:
+                    raise DryloError(source, f"{field}.{name} at {corner}, {label}", "missing")
+            kept = [name for name in table if field != "figures" or name in PREDICTED]
+            checked[field] = {}
+            for name in kept:
+                value = table[name]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise DryloError(source, f"{field}.{name} at {corner}, {label}",
+                                     f"{value!r}; expected a finite number")
+                checked[field][name] = float(value)
+        return checked
+
+
+def step(topology, name, label, *arguments):
+    """A step of the topology, with any error other than ours made one line."""
+    function = area if name == "area" else getattr(topology, name)
+    try:
+        return function(*arguments)
+    except DryloError:
+        raise
+    except Exception as error:
+        message = " ".join(str(error).split()) or "no message"
+        raise DryloError(f"{topology.NAME}.{name}", label,
+                         f"{type(error).__name__}: {message}; expected a result or a DryloError") from None
+
+
+def ranges(topology, start):
+    """The variables' ranges: a window around the start where the topology gives one, else its fixed table."""
+    if hasattr(topology, "variables"):
+        return topology.variables(start)
+    return topology.VARIABLES
+
+
+def distributions(topology, variables):
+    """The Optuna distribution of each variable; a stepped range of whole numbers is an integer one."""
+    chosen = {}
+    for name, variable in variables.items():
+        try:
+            low, high, log, stride = variable.low, variable.high, variable.log, variable.step
+            if stride is not None and all(float(value).is_integer() for value in (low, high, stride)):
+                chosen[name] = optuna.distributions.IntDistribution(int(low), int(high), log=log, step=int(stride))
+            else:
+                chosen[name] = optuna.distributions.FloatDistribution(low, high, log=log, step=stride)
+        except (AttributeError, TypeError, ValueError) as error:
+            raise DryloError(f"{topology.NAME}.variables", name,
+                             f"{variable!r} ({error}); expected Variable(low, high, log, step)") from None
+    return chosen
+
+
+def suggest(trial, name, chosen):
+    if isinstance(chosen, optuna.distributions.IntDistribution):
+        return trial.suggest_int(name, chosen.low, chosen.high, step=chosen.step, log=chosen.log)
+    return trial.suggest_float(name, chosen.low, chosen.high, step=chosen.step, log=chosen.log)
+
+
+def checked_start(topology, values, variables):
+    """The hand record's values, each inside its variable's range and on its step."""
+    source = f"{topology.NAME}.start_values"
+    if not isinstance(values, dict):
+        raise DryloError(source, "values", "expected a table of the variables")
+    for name in values:
+        if name not in variables:
+            raise DryloError(source, name, f"not a variable; expected {', '.join(variables)}")
+    start = {}
+    for name, chosen in distributions(topology, variables).items():
+        if name not in values:
+            raise DryloError(source, name, "missing")
+        value = values[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DryloError(source, name, f"{value!r}; expected a number")
+        inside = chosen.low <= value <= chosen.high
+        if chosen.step is not None:
+            steps = (value - chosen.low) / chosen.step
+            inside = inside and abs(steps - round(steps)) < 1e-9
+        if not inside:
+            on_step = f" on a step of {chosen.step:g}" if chosen.step is not None else ""
+            raise DryloError(source, name, f"{value:g}; expected {chosen.low:g} to {chosen.high:g}{on_step}, "
+                                           "the variable's range")
+        start[name] = int(round(value)) if isinstance(chosen, optuna.distributions.IntDistribution) else float(value)
+    return start
+
+
+# ---------------------------------------------------------------------------
+# Storage
+# ---------------------------------------------------------------------------
+def shown_url(url):
+    """The storage URL without its password, as messages and records give it."""
+    parts = urlsplit(url)
+    if parts.password is None:
+        return url
+    host = parts.netloc.rpartition("@")[2]
+    return urlunsplit(parts._replace(netloc=f"{parts.username}:***@{host}"))
+
+
+def journal_path(build, name):
+    return Path(build) / "sizer" / f"{name}.journal"
+
+
+def open_storage(url, build, name, resume=False):
+    """The study storage: a journal file under `build`, fresh unless resumed, or the shared database at `url`."""
+    if url is None:
+        path = journal_path(build, name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if not resume:
+            path.unlink(missing_ok=True)
+            Path(f"{path}.lock").unlink(missing_ok=True)
+        backend = optuna.storages.journal.JournalFileBackend(str(path))
+        return optuna.storages.journal.JournalStorage(backend), str(path)
+
+    # A worker that stops beating for the grace period has its trial failed by
+    # the others, so that nobody waits on it for ever. Workers that start
+    # together on an empty database race to create its tables, and the losers
+    # try again.
+    from sqlalchemy.exc import DBAPIError
+
+    for attempt in range(STORAGE_ATTEMPTS):
+        if attempt:
+            time.sleep(1)
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+                return optuna.storages.RDBStorage(url, heartbeat_interval=60, grace_period=180), shown_url(url)
+        except DBAPIError as error:
+            failure = error
+        except Exception as error:
+            failure = error
+            break
+    message = " ".join(str(failure).split())[:200] or "no message"
+    raise DryloError("--storage", shown_url(url), f"not usable ({type(failure).__name__}: {message}); "
+                                                  "expected a database URL that SQLAlchemy can open")
+
+
+def _fingerprint(topology, specification, corrections, start, variables, seed, trials):
+    inputs = {
+        "topology":    topology.NAME,
+        "source":      hashlib.sha256(Path(topology.__file__).read_bytes()).hexdigest(),
+        "variables":   {name: [variable.low, variable.high, variable.log, variable.step]
+                        for name, variable in variables.items()},
+        "rows":        [list(row) for row in specification.rows],
+        "corrections": corrections,
+        "start":       start,
+        "seed":        seed,
+        "trials":      trials,
+    }
+    return hashlib.sha256(json.dumps(inputs, sort_keys=True).encode()).hexdigest()
+
+
+# ---------------------------------------------------------------------------
+# Study
+# ---------------------------------------------------------------------------
+class Progress:
+    """One line on stderr, rewritten after a trial once a second at the most."""
+
+    def __init__(self, label, total, stream=None):
+        self.label  = label
+        self.total  = total
+        self.stream = stream or sys.stderr
+        self.start  = time.monotonic()
+        self.shown  = None
+        self.width  = 0
+
+    def update(self, done, best, force=False):
+        now = time.monotonic()
+        if not force and self.shown is not None and now - self.shown < SHOWN_EVERY:
+            return
+        self.shown = now
+        elapsed = int(now - self.start)
+        clock = f"{elapsed // 3600}:{elapsed // 60 % 60:02d}:{elapsed % 60:02d}"
+        area_text = f"{best:.0f} um2" if best is not None else "none yet"
+        line = f"{self.label}: trial {done}/{self.total}, best feasible {area_text}, {clock}"
+        self.stream.write("\r" + line.ljust(self.width))
+        self.stream.flush()
+        self.width = len(line)
+
+    def close(self):
+        if self.shown is not None:
+            self.stream.write("\n")
+            self.stream.flush()
+
+
+def feasible(trial):
+    return trial.state == TrialState.COMPLETE and bool(trial.constraints) and \
+        all(value <= 0 for value in trial.constraints.values())
+
+
+def best_trial(trials):
+    """The feasible trial of least area, the earliest on a tie."""
+    return min((trial for trial in trials if feasible(trial)), key=lambda trial: (trial.value, trial.number),
+               default=None)
+
+
+def closest_trial(trials, scale):
+    """The trial of least violation, each violation divided by its row's limit."""
+    def violation(trial):
+        constraints = trial.user_attrs.get("constraints", {})
+        return sum(max(value, 0.0) / scale.get(name, 1.0) for name, value in constraints.items())
+
+    finished = [trial for trial in trials if trial.state == TrialState.COMPLETE and "constraints" in trial.user_attrs]
+    return min(finished, key=lambda trial: (violation(trial), trial.number), default=None)
+
+
+def run_study(topology, tables, specification, corrections, start, variables, *, seed, trials, storage,
+              study_name, shared=False, label="sizer", stale=False):
+    """Run the study until it holds `trials` trials and return them all."""
+    # Optuna logs a failed trial with its traceback before it raises the
+    # error again; the error is reported as one line instead.
+    optuna.logging.set_verbosity(optuna.logging.ERROR)
+
+    # Workers sharing one study each take their own seed, or they would draw
+    # the same trials; such a study is not repeatable.
+    sampler_seed = seed
+    if shared:
+        worker = f"{seed} {socket.gethostname()} {os.getpid()}".encode()
+        sampler_seed = int.from_bytes(hashlib.sha256(worker).digest()[:4], "big")
+    sampler = optuna.samplers.TPESampler(seed=sampler_seed, multivariate=MULTIVARIATE)
+
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+        study = optuna.create_study(storage=storage, study_name=study_name, sampler=sampler, direction="minimize",
+                                    load_if_exists=True)
+        fingerprint = _fingerprint(topology, specification, corrections, start, variables, seed, trials)
+
+        # A resumed journal may hold a round that an earlier run left with
+        # other corrections; only this run uses the file, so it starts afresh.
+        if stale and study.user_attrs.get("inputs", fingerprint) != fingerprint:
+            optuna.delete_study(study_name=study_name, storage=storage)
+            study = optuna.create_study(storage=storage, study_name=study_name, sampler=sampler,
+                                        direction="minimize")
+        if study.user_attrs.setdefault("inputs", fingerprint) != fingerprint:
+            raise DryloError(study_name, "inputs", "the stored study was made from another record, topology, "
+                                                   "rows, corrections, seed or trial count; expected a fresh storage")
+        study.set_user_attr("inputs", fingerprint)
+        study.enqueue_trial(start, skip_if_exists=True)
+
+        objective = Objective(topology, tables, specification.rows, corrections, variables)
+        progress = Progress(label, trials)
+        started = (TrialState.COMPLETE, TrialState.FAIL, TrialState.PRUNED, TrialState.RUNNING)
+        try:
+            while len(study.get_trials(deepcopy=False, states=started)) < trials:
+                study.optimize(objective, n_trials=1)
+                if progress.shown is None or time.monotonic() - progress.shown >= SHOWN_EVERY:
+                    frozen = study.get_trials(deepcopy=False)
+                    candidate = best_trial(frozen)
+                    progress.update(sum(1 for item in frozen if item.state.is_finished()),
+                                    candidate.value if candidate else None)
+            _wait_for_workers(study)
+        finally:
+            finished = study.get_trials(deepcopy=False)
+            candidate = best_trial(finished)
+            progress.update(sum(1 for item in finished if item.state.is_finished()),
+                            candidate.value if candidate else None, force=True)
+            progress.close()
+    return study.get_trials(deepcopy=False)
+
+
+def _wait_for_workers(study):
+    """Wait for the trials that other workers still run, so that every worker picks the same best."""
+    while study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
+        optuna.storages.fail_stale_trials(study)
+        time.sleep(SHOWN_EVERY)
+
+
+# ---------------------------------------------------------------------------
+# Reports
+# ---------------------------------------------------------------------------
+def misses(trial, rows):
+    """Each constraint that the trial misses: name, value, target, short by, unit and where."""
+    attributes = trial.user_attrs
+    constraints = attributes["constraints"]
+    if OFF_GRID in attributes:
+        miss = attributes["off_grid"]
+        return [(OFF_GRID, None, None, miss["distance"], miss["axis"], miss["source"])]
+
+    found = []
+    for row in rows:
+        short = constraints[row.name]
+        if short > 0:
+            where = attributes["worst"][row.name]
+            value = trial.value if where == "layout" else attributes["figures"][where][row.figure]
+            found.append((row.name, value, row.target, short, row.unit, where))
+    for name, unit in ((HEADROOM, "V"), (STARTUP, "uA")):
+        if constraints[name] > 0:
+            found.append((name, -constraints[name], 0.0, constraints[name], unit, attributes["worst"][name]))
+    return found
+
+
+def miss_table(found):
+    """The misses as aligned lines."""
+    lines = [f"  {'row':14} {'value':>14} {'target':>14} {'short by':>14}  at"]
+    for name, value, target, short, unit, where in found:
+        if name == OFF_GRID:
+            lines.append(f"  {name:14} {'':>14} {'':>14} {short:>10.4g} {unit:3}  {where}")
+            continue
+        lines.append(f"  {name:14} {value:>10.4g} {unit:3} {target:>10.4g} {unit:3} {short:>10.4g} {unit:3}  {where}")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Verification by simulation
+# ---------------------------------------------------------------------------
+def simulated_rows(rows):
+    """The rows whose figures the verification benches give."""
+    return tuple(row for row in rows if row.figure.split(".")[0] in SIMULATED_BENCHES)
+
+
+def simulate(record_path, folder, config, name):
+    """Render the candidate into `folder` and run its benches; the path of the values signoff leaves."""
+    from drylo import netlist
+
+    folder = Path(folder)
+    netlist.write(record_path, folder / f"{name}.spice", folder / "devices.sp")
+    command = ["signoff", "sim", str(config), *SIMULATED_BENCHES, "--schematic", "-D", f"netlists={folder}",
+               "--corner", ",".join(SIMULATED_CORNERS), "-j", str(SIMULATION_JOBS), "--out", str(folder / "sim")]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise DryloError("signoff", "PATH", "not found; expected the sign-off command") from None
+    log = folder / "signoff.log"
+    write_atomic(log, f"$ {shlex.join(command)}\n{result.stdout}{result.stderr}")
+    # signoff sim exits 1 where a simulated row misses its limit, which the
+    # rounds judge themselves, and 2 where it cannot run.
+    if result.returncode not in (0, 1):
+        lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+        last = lines[-1].strip() if lines else "no output"
+        raise DryloError(log, "signoff sim", f"exit {result.returncode}: {last}; expected the figures of the "
+                                             f"{', '.join(SIMULATED_BENCHES)} benches")
+    return folder / "sim" / "spec" / "values.csv"
+
+
+def read_values(path, specification, corners=SIMULATED_CORNERS):
+    """The simulated figures by corner from signoff's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise DryloError(path, "file", "missing; expected the values that signoff sim leaves")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DryloError(path, "line 1", f"{','.join(reader.fieldnames or [])}; expected the columns row, "
+                                             "where, value")
+        simulations = {corner: {} for corner in corners}
+        for number, entry in enumerate(reader, 2):
+            if entry["row"] not in specification.figures:
+                raise DryloError(path, f"line {number}", f"row '{entry['row']}'; expected a row of the configuration")
+            if entry["where"] not in simulations:
+                raise DryloError(path, f"line {number}", f"corner '{entry['where']}'; expected one of "
+                                                         f"{', '.join(corners)}")
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                raise DryloError(path, f"line {number}", f"{entry['row']} is '{entry['value']}'; expected a number")
+            simulations[entry["where"]][specification.figures[entry["row"]]] = value
+
+    for row in simulated_rows(specification.rows):
+        for corner in corners:
+            if row.figure not in simulations[corner]:
+                raise DryloError(path, f"{row.name} at {corner}", f"no value; expected {row.figure} from signoff sim")
+    return simulations
+
+
+def simulated_misses(rows, simulations):
+    """Each row with a simulated figure that misses its target at its worst simulated corner."""
+    found = []
+    for row in simulated_rows(rows):
+        corner = max(simulations, key=lambda corner: shortfall(row, simulations[corner][row.figure]))
+        value = simulations[corner][row.figure]
+        if shortfall(row, value) > 0:
+            found.append((row.name, value, row.target, shortfall(row, value), row.unit, corner))
+    return found
+
+
+def corrections_from(rows, simulations, predictions):
+    """Each figure's correction, fitted at the corner where its row is worst in simulation.
+
+    A phase figure takes the excess pole that turns its raw prediction into
+    the simulated margin at the raw crossing; a margin predicted low takes
+    none. Any other figure takes simulated over raw predicted.
+    """
+    factors = {}
+    for row in simulated_rows(rows):
+        if row.figure in factors or excess_key(row.figure) in factors:
+            continue
+        corner = max(simulations, key=lambda corner: shortfall(row, simulations[corner][row.figure]))
+        simulated, predicted = simulations[corner][row.figure], predictions[corner][row.figure]
+        if row.figure in PHASES:
+            if not 0 < simulated < 180:
+                raise DryloError("corrections", row.figure, f"simulated {simulated:.4g} deg at {corner}; expected a "
+                                                            "margin between 0 and 180 deg to fit an excess pole to")
+            excess = predicted - simulated
+            crossing = predictions[corner][PHASES[row.figure]]
+            factors[excess_key(row.figure)] = crossing / math.tan(math.radians(excess)) if excess > 0 else None
+            continue
+        ratio = simulated / predicted if predicted else math.nan
+        if not math.isfinite(ratio) or ratio <= 0:
+            raise DryloError("corrections", row.figure, f"simulated {simulated:.4g} over predicted {predicted:.4g} "
+                                                        f"at {corner}; expected a ratio above 0")
+        factors[row.figure] = ratio
+    return factors
+
+
+# ---------------------------------------------------------------------------
+# Rounds
+# ---------------------------------------------------------------------------
+# What the sizer takes from a topology module
+CONTRACT = {
+    # name             what it is
+    "NAME":           "the topology's name",
+    "variables":      "the table of Variable(low, high, log, step) by name around a record's values",
+    "SIZING_CORNERS": "(corner, process, temperature_c, vdd) of each sizing corner",
+    "load":           "the record loader",
+    "start_values":   "the values of a record",
+    "size":           "a record from values and tables",
+    "predict":        "the figures, headroom and start-up currents of a record at one corner",
+}
+
+
+def check_topology(topology):
+    """Every name that the sizer takes from the topology, in its shape."""
+    source = getattr(topology, "__name__", "topology")
+    for name, what in CONTRACT.items():
+        if name == "variables" and hasattr(topology, "VARIABLES"):
+            continue
+        if not hasattr(topology, name):
+            raise DryloError(source, name, f"missing; expected {what}")
+    corners = topology.SIZING_CORNERS
+    if not corners or not all(isinstance(corner, tuple) and len(corner) == 4 for corner in corners):
+        raise DryloError(source, "SIZING_CORNERS", f"{corners!r}; expected {CONTRACT['SIZING_CORNERS']}")
+
+
+def open_tables(folder, corners):
+    """The gm/ID tables of each sizing corner, by corner name."""
+    return {corner: open_corner(folder, process, temperature) for corner, process, temperature, _ in corners}
+
+
+def size(topology, *, record, limits, config, tables, trials, seed, rounds, build, storage=None, command="",
+         log=None, resume=False):
+    """The best feasible record with its sizing table, verified by simulation for up to `rounds` rounds."""
+    log = log or sys.stderr
+    check_topology(topology)
+    specification = read_specification(limits, config, topology.NAME)
+    hand = topology.load(record)
+    values = step(topology, "start_values", "the record", hand, tables)
+    variables = ranges(topology, values)
+    start = checked_start(topology, values, variables)
+    missing = [corner for corner in SIMULATED_CORNERS if corner not in tables] if rounds else []
+    if missing:
+        raise DryloError(f"{topology.NAME}.SIZING_CORNERS", missing[0], "missing; expected every corner that the "
+                                                                       "verification simulates")
+
+    opened, where = open_storage(storage, build, topology.NAME, resume)
+    corrections = {figure: 1.0 for figure in dict.fromkeys(row.figure for row in specification.rows)
+                   if figure in PREDICTED}
+    history = []
+    for number in range(1, max(rounds, 1) + 1):
+        study_name = f"{topology.NAME}-seed{seed}-round{number}"
+        trials_run = run_study(topology, tables, specification, corrections, start, variables, seed=seed,
+                               trials=trials, storage=opened, study_name=study_name, shared=storage is not None,
+                               label=f"round {number}", stale=resume and storage is None)
+        best = best_trial(trials_run)
+        if best is None:
+            _no_feasible(trials_run, specification.rows, number, log)
+            raise DryloError(where, study_name, f"no feasible trial of {len(trials_run)}; expected one that meets "
+                                                "every row with its margin (the closest is listed above)")
+        chosen = step(topology, "size", f"trial {best.number}", best.params, tables)
+        predictions = predict_all(topology, chosen, tables, f"trial {best.number}")
+        entry = {"round": number, "corrections": dict(corrections), "predictions": predictions,
+                 "constraints": best.user_attrs["constraints"], "simulations": None}
+        history.append(entry)
+        print(f"round {number}: best feasible trial {best.number}, {best.value:.0f} um2", file=log)
+        if not rounds:
+            break
+
+        folder = Path(build) / "candidates" / str(number)
+        record_path = folder / f"{topology.NAME}.json"
+        write_atomic(record_path, format_record(chosen))
+        print(f"round {number}: simulating {folder} at {', '.join(SIMULATED_CORNERS)}", file=log)
+        simulations = read_values(simulate(record_path, folder, config, topology.NAME), specification)
+        entry["simulations"] = simulations
+        found = simulated_misses(specification.rows, simulations)
+        if not found:
+            print(f"round {number}: every simulated row met with its margin", file=log)
+            break
+        print(f"round {number}: simulation misses {', '.join(miss[0] for miss in found)}\n{miss_table(found)}",
+              file=log)
+        # The last candidate is kept with its misses: signoff lists them at every corner.
+        if number == rounds:
+            entry["misses"] = [{"row": name, "value": value, "target": target, "corner": corner}
+                               for name, value, target, _, _, corner in found]
+            print(f"round {number}: last round; the record keeps these misses", file=log)
+            break
+        corrections.update(corrections_from(specification.rows, simulations, predictions))
+        shown = ", ".join(f"{figure} {'none' if factor is None else f'{factor:.4g}'}"
+                          for figure, factor in corrections.items())
+        print(f"round {number}: corrections {shown}", file=log)
+
+    chosen["sizing"] = {"command": command, "seed": seed, "trials": trials, "rounds": history,
+                        "area_um2": best.value}
+    return chosen
+
+
+def predict_all(topology, record, tables, label):
+    """The raw predicted figures of a record at every sizing corner."""
+    return {corner: step(topology, "predict", label, record, tables[corner], corner, vdd)["figures"]
+            for corner, _, _, vdd in topology.SIZING_CORNERS}
+
+
+def _no_feasible(trials, rows, number, log):
+    closest = closest_trial(trials, scales(rows))
+    if closest is None:
+        print(f"round {number}: no trial finished", file=log)
+        return
+    print(f"round {number}: no feasible trial; the closest is trial {closest.number}, which misses:\n"
+          f"{miss_table(misses(closest, rows))}", file=log)
+
+
+# ---------------------------------------------------------------------------
+# Outputs
+# ---------------------------------------------------------------------------
+def format_record(record):
+    """JSON laid out as the hand records are: tables of numbers on one line, keys in columns."""
+    return _json(record, 0) + "\n"
+
+
+def _plain(item):
+    return not isinstance(item, (dict, list))
+
+
+def _json(value, depth):
+    if isinstance(value, dict) and value and (depth < 2 or not all(_plain(item) for item in value.values())):
+        indent = "  " * (depth + 1)
+        width = max(len(json.dumps(key)) for key in value) + 1 if depth else 0
+        items = [f"{indent}{(json.dumps(key) + ':').ljust(width)} {_json(item, depth + 1)}"
+                 for key, item in value.items()]
+        return "{\n" + ",\n".join(items) + "\n" + "  " * depth + "}"
+    if isinstance(value, list) and value and not all(_plain(item) for item in value):
+        indent = "  " * (depth + 1)
+        return "[\n" + ",\n".join(indent + _json(item, depth + 1) for item in value) + "\n" + "  " * depth + "]"
+    return json.dumps(value, separators=(", ", ": "))
+
+
+def publish(record, name, out, netlist_path, devices_path, build):
+    """Check the record by rendering it under `build`, then write it and its netlist."""
+    from drylo import netlist
+
+    text = format_record(record)
+    folder = Path(build) / "sizer"
+    staged = folder / f"{name}.json"
+    write_atomic(staged, text)
+    netlist.write(staged, folder / f"{name}.spice", folder / "devices.sp")
+    write_atomic(out, text)
+    netlist.write(out, netlist_path, devices_path)

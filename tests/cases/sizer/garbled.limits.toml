@@ -1,0 +1,4 @@
+[[spec]]
+name = "a0"
+figure = "loopgain.a0_db
+min = 55
