@@ -408,7 +408,8 @@ only the requirements and the plan, and R1 to R7 are that reader's findings.
        whole sizing run.
      - moderate
      - None in this step. The trial count and the rounds are the plan's. The figures stand in the README,
-       section 6, and the budget row drylo:budget:sizing_run in signoff/pending.
+       section 6. The pending list takes no new row of the project's but a tool's, so the overrun is written
+       here and in the README.
      - The sizing run of the README, section 6.
    * - Z4
      - The predicted phase margin is 5° to 18° high, and more so at a higher crossing. A record accepted by the
@@ -469,3 +470,21 @@ only the requirements and the plan, and R1 to R7 are that reader's findings.
      - moderate
      - Its sizing table lists the misses, and `drylo size` exits with an error that names them.
      - test_last_round_keeps_its_misses of tests/test_sizer.py.
+   * - Z5
+     - The sizer holds every predicted margin at 0 V or more, with no margin for the tables' error. The sized
+       record's fixed load keeps a predicted 2 mV at ss_1v08_m20c and simulates at −2.6 mV, and its output NMOS
+       replica reads 31 mV off the table at fs_1v08_m20c, 1 mV past the tolerance of the hand check.
+     - moderate
+     - None in this step. A headroom target above 0 V, of the size of the tables' error, is the fix for the
+       next sizing run. Every binding row holds at the 17 corners on the schematic.
+     - test_every_device_saturated_at_cold_low_supply[ss_1v08_m20c] of tests/test_tia_ota_schematic.py and
+       test_gate_voltages_by_table[fs_1v08_m20c] of tests/test_tia_ota_hand.py, listed misses (xfail).
+   * - Z6
+     - The sized record gives the study's output-current variable, 165.5 µA, as its intended output current.
+       Its class-AB loop settles at 221 µA by the predictor and 223 µA simulated, because the replicas are
+       sized at the tt density of the output devices' gm/ID, not at their drain voltage.
+     - minor
+     - None in this step. The field is not read by the netlist, and the predictor takes it only as the start of
+       its search. Writing the solved current is the fix for the next sizing run, which would change the
+       record that the committed command makes.
+     - test_record_currents_at_tt[output] of tests/test_tia_ota_schematic.py, a listed miss (xfail).

@@ -550,14 +550,19 @@ ends, the contacted diffusions between the units, the well spacing and the routi
      - width
      - height
      - area
-   * - planned box
+     - devices, MIM and resistor bodies, summed
+   * - hand record
      - 73.84 µm
      - 145.09 µm
      - 10713 µm²
-   * - devices, MIM and resistor bodies, summed
-     -
-     -
      - 3885 µm²
+   * - sized record (section 11)
+     - 80.67 µm
+     - 118.89 µm
+     - 9590 µm²
+     - 3583 µm²
+
+The sized record's box comes from `python -m drylo predict` at 8d13f29 and its sum from `python -m drylo netlist`.
 
 10. Predictor
 =============
@@ -669,6 +674,96 @@ on the safe side. The phase margin is 3° to 7° high, the common-mode margin 9�
 ss_1v08_m20c. tests/test_tia_ota_predict.py holds gm1, the gain-bandwidth of a large Miller capacitor, the noise
 and the supply current to hand figures within 2 %, the nodal solution of the Miller stage to its closed form, and
 the start-up rule, the off-grid errors and the one-line errors of missing and wrong tables.
+
+11. Sized record
+================
+
+designs/tia_ota.json is the sizer's record, made by
+`python -m drylo size tia_ota --trials 3000 --seed 1 --rounds 4 --record designs/tia_ota_hand.json` at 8d13f29,
+with the study of round 1 read back from the journal of an earlier run of the same command and inputs
+(`--resume`). Its sizing table holds each round's corrections, raw predictions and simulations. The rounds are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - round
+     - best planned box
+     - first feasible trial
+     - simulated misses at the four verification corners
+     - corrections for the next round
+   * - 1
+     - 8966 µm²
+     - 1119
+     - pm 44.1° and cmfb pm 46.6° at ff_1v32_m20c
+     - excess poles at 865 MHz (pm) and 324 MHz (cmfb pm), cm_return × 4.05
+   * - 2
+     - 9134 µm²
+     - 1457
+     - gbw 107.7 MHz at ss_1v08_85c, against 110 MHz with its margin
+     - excess poles at 1200 MHz and 492 MHz, gbw × 1.095, cm_return × 2.05
+   * - 3
+     - 9590 µm²
+     - 1789
+     - none
+     -
+
+The record keeps the hand design's topology and currents within a factor of 1.5 of its own. The input pair is
+12 units of 4.54 µm at L = 0.4 µm, the output PMOS 30 units of 4.84 µm at 0.27 µm, the output NMOS 10 of
+4.77 µm at 0.35 µm, and the Miller capacitor 29.25 µm square with a nulling resistor of 3.065 µm. The tail carries
+135 µA and each summing branch 40 µA.
+
+The worst figure of each row at the 17 corners on the schematic is given in the following table, from
+`signoff run signoff/tia_ota.toml` at 8d13f29 with the sized record, beside the hand record's of section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - sized record
+     - at
+     - hand record
+   * - a0
+     - 55 dB
+     - 61.1 dB
+     - ff_1v08_85c
+     - 58.7 dB
+   * - gbw
+     - 100 MHz
+     - 110.3 MHz
+     - ss_1v08_85c
+     - 114.2 MHz
+   * - pm
+     - 55°
+     - 64.1°
+     - ff_1v32_m20c
+     - 57.6°
+   * - idd
+     - 1.5 mA
+     - 1.020 mA
+     - ff_1v32_85c
+     - 1.198 mA
+   * - cmfb_stable, and the stretch row cmfb_pm (50°)
+     - 0°
+     - 61.5°
+     - ff_1v08_85c
+     - 46.1°
+   * - cm_return
+     - 0.5
+     - 0.178
+     - ss_1v32_m20c
+     - 0.325
+   * - planned box
+     - 10000 µm²
+     - 9590 µm²
+     - floorplan
+     - 10713 µm²
+
+Every binding row with a bench holds, and the stretch row cmfb_pm now holds at every corner. The noise row has no
+bench yet, and its prediction is at most 13.7 nV/√Hz. The fixed load of the record runs 2.6 mV into triode at
+ss_1v08_m20c (design review Z5), and the record's intended output current is the study's variable rather than the
+221 µA that its loop settles at (Z6).
 
 12. Known weaknesses
 ====================

@@ -154,6 +154,7 @@ Miller capacitor with an `rppd` nulling resistor, and a resistive CMFB steers mo
 design, its headroom budget at the cold 1.08 V corners, the current split, the pole and zero plan and the figures at
 every corner are in doc/tia_ota.rst.
 
+designs/tia_ota_hand.json is the hand design, and designs/tia_ota.json is the sizer's record of section 6.
 `make netlist` (`python -m drylo netlist`) reads designs/tia_ota.json, checks every field against the kit and
 renders drylo/templates/tia_ota.spice.j2 into netlists/tia_ota.spice. It also writes benches/tia_ota/devices.sp, a
 schematic-only deck that prints each transistor's current, gm and saturation margin. A bad record ends the command
@@ -187,21 +188,22 @@ the schematic and the rows stand in signoff/pending. tests/benches/test_tia_ota_
 linear macro-models against their closed forms, and tests/test_tia_ota_schematic.py and tests/test_tia_ota_hand.py
 check the saturation margins, the start-up currents and the hand figures.
 
-The worst figure of each row on the schematic is given in the following table. It comes from
-`signoff run signoff/tia_ota.toml` on 2026-12-19 at commit e28b241, in a clean clone.
+The worst figure of each row of the sized record on the schematic is given in the following table. It comes from
+`signoff run signoff/tia_ota.toml` on 2026-12-20 at commit 8d13f29 with the sized record. The hand record's
+figures are in doc/tia_ota.rst, section 11.
 
 | row | limit | worst | at |
 |---|---|---|---|
-| a0 | 55 dB | 58.7 dB | ff_1v08_85c |
-| gbw | 100 MHz | 114.2 MHz | ss_1v08_85c |
-| pm | 55° | 57.6° | ff_1v32_m20c |
-| idd | 1.5 mA | 1.198 mA | ff_1v32_85c |
-| cmfb_stable | 0° | 46.1° | ff_1v08_m20c |
-| cm_return | 0.5 | 0.325 | ff_1v32_m20c |
-| cmfb_pm, stretch | 50° | 46.1°, missed at four ff corners | ff_1v08_m20c |
+| a0 | 55 dB | 61.1 dB | ff_1v08_85c |
+| gbw | 100 MHz | 110.3 MHz | ss_1v08_85c |
+| pm | 55° | 64.1° | ff_1v32_m20c |
+| idd | 1.5 mA | 1.020 mA | ff_1v32_85c |
+| cmfb_stable | 0° | 61.5° | ff_1v08_85c |
+| cm_return | 0.5 | 0.178 | ss_1v32_m20c |
+| cmfb_pm, stretch | 50° | 61.5° | ff_1v08_85c |
 
-The noise row waits for its bench. The area row waits for the layout, and the record's device, MIM and resistor
-areas sum to 3885 µm² against 10000 µm².
+The noise row waits for its bench. The area row waits for the layout. The floorplan plans the sized record's box
+at 9590 µm² against 10000 µm², and the hand record's at 10713 µm².
 
 ## 6. Sizer
 
@@ -303,6 +305,23 @@ They are given in the following table.
 | independent | after random trials | 222 ms | 1564 ms | 4612 ms | |
 
 The tia_ota predictor adds about 100 ms a trial for its seven corners, and the journal takes about 25 kB a trial.
+
+The sizing run that made designs/tia_ota.json is given in the following table. It ran the command of
+doc/tia_ota.rst, section 11, at 8d13f29 on two cores (`taskset -c 4,5`). Round 1 ran in an earlier run of the same
+command and inputs, whose journal the last run read back with `--resume`. The time a trial is the wall time of
+100 trials over 100, from the journal.
+
+| round | trials | first feasible | time a trial, first 100 | at trial 1000 | last 100 | study | best box |
+|---|---|---|---|---|---|---|---|
+| 1 | 3000 | 1119 | 0.23 s | 0.37 s | 0.70 s | 22.7 min | 8966 µm² |
+| 2 | 3000 | 1457 | 0.22 s | 0.40 s | 0.71 s | 23.0 min | 9134 µm² |
+| 3 | 3000 | 1789 | 0.22 s | 0.36 s | 0.57 s | 22.8 min | 9590 µm² |
+
+Each round's verification, `signoff sim` of three benches at four corners, took 13 s, three in all. The three rounds
+took about 69 minutes against the 15 minutes of the plan's budget, which it misses (design review Z3). The sized
+record's box is 9590 µm², 0.90 times the hand record's 10713 µm² and 0.96 times the 10000 µm² of the
+specification. A fresh run of the command was not repeated to hold it to the committed record; the seeded study
+is repeatable, as test_same_seed_same_record shows on the stand-in.
 
 ## 7. Faults
 
