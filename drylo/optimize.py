@@ -765,7 +765,7 @@ def open_tables(folder, corners):
 
 def size(topology, *, record, limits, config, tables, trials, seed, rounds, build, storage=None, command="",
          log=None, resume=False):
-    """The best feasible record with its sizing table, verified by simulation for up to `rounds` rounds."""
+    """The best feasible record with its sizing table, simulated at the verification corners in each round."""
     log = log or sys.stderr
     check_topology(topology)
     specification = read_specification(limits, config, topology.NAME)
