@@ -339,7 +339,9 @@ pinned to two cores. It ran 499 unit tests with 5 listed misses, and its tia_ota
 
 `signoff run signoff/tia_ota.toml` at commit e28b241, in a clean clone pinned to two cores (`taskset -c 4,5`), took
 1 min 11 s of wall time for the dc, loopgain and cmfb benches at 17 corners on the schematic, against the block's
-20 minutes.
+20 minutes. The whole `.ci/run` of commit aada67e, with the sized record, in a clean clone from an empty HOME
+pinned to two cores, took 7 min 2 s. It ran 603 unit tests with 8 listed misses, and its tia_ota sign-off spent
+49 s in spec. The sizing run is not part of CI; its time is in section 6.
 
 ## 9. Repository
 
