@@ -145,10 +145,10 @@ def test_widest_tier_sets_the_width(widest, other):
     ("multiplier_as_string",   "devices.output_p.m",       "'30'; expected a whole number of 1 or more"),
     ("width_negative",         "devices.tail.w_um",        "-10; expected a number above 0"),
     ("length_off_grid",        "devices.tail.l_um",        "0.5025 um; expected a multiple of 5 nm"),
-    ("capacitor_side_as_list", "capacitors.miller.w_um",   "[29.5]; expected a number above 0"),
+    ("capacitor_side_as_list", "capacitors.miller.w_um",   "[29.5]; expected a number"),
     ("segments_zero",          "resistors.sense.segments", "0; expected a whole number of 1 or more"),
     ("kind_wrong",             "devices.input_pair.kind",  "'pmos'; expected 'nmos' for this role"),
-    ("role_missing",           "devices.error_load",       "missing; expected a table"),
+    ("role_missing",           "devices.error_load",       "missing"),
 ])
 def test_garbled_field_fails_in_one_line(case, field, expected):
     record = json.loads((CASES / f"{case}.json").read_text())

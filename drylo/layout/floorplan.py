@@ -19,7 +19,6 @@
 # A net's wire is its Metal2 tracks in the rows plus the half perimeter of the
 # smallest box that reaches its pins and, for a port, the block's edge.
 import functools
-import math
 import re
 from dataclasses import dataclass, field
 from types import MappingProxyType
@@ -307,98 +306,21 @@ def _skeleton(kit_name):
 # ---------------------------------------------------------------------------
 # Record
 # ---------------------------------------------------------------------------
-def _table(source, where, table, expected):
-    if not isinstance(table, dict):
-        raise DryloError(source, where, f"expected a table with {', '.join(expected)}")
-    for name in expected:
-        if not isinstance(table.get(name), dict):
-            raise DryloError(source, f"{where}.{name}", "missing; expected a table" if name not in table
-                             else f"{table[name]!r}; expected a table")
-    return table
-
-
-def _nanometres(kit, source, where, value, least):
-    """A length in um as whole nanometres on the grid, at least `least`; or one line that says why not."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-        raise DryloError(source, where, f"{value!r}; expected a number above 0")
-    nm = value * 1000
-    if abs(nm - round(nm)) > 1e-6 or round(nm) % kit.GRID:
-        raise DryloError(source, where, f"{value} um; expected a multiple of {kit.GRID} nm")
-    if round(nm) < least:
-        raise DryloError(source, where, f"{value} um; expected at least {least / 1000:g} um")
-    return round(nm)
-
-
-def _fast_nanometres(grid, value, least):
-    """The same for plain numbers that pass, else None: the checks above run only where one fails."""
-    if (type(value) is float or type(value) is int) and 0 < value < math.inf:
-        nm = value * 1000
-        whole = round(nm)
-        if whole >= least and not whole % grid and abs(nm - whole) <= 1e-6:
-            return whole
-    return None
-
-
-def _whole(source, where, value):
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise DryloError(source, where, f"{value!r}; expected a whole number of 1 or more")
-    return value
-
-
-def _length(kit, source, table, where, field, least):
-    value = table.get(field)
-    return _fast_nanometres(kit.GRID, value, least) or _nanometres(kit, source, f"{where}.{field}", value, least)
-
-
-def _count(source, table, where, field):
-    value = table.get(field)
-    return value if type(value) is int and value >= 1 else _whole(source, f"{where}.{field}", value)
-
-
 def _sizes(record, source):
-    """The kit and the record's sizes in nm: the fields that the floorplan reads, checked."""
+    """The kit and the sizes in nm that the floorplan reads, from a record that the topology checks."""
     from drylo.topologies import tia_ota
 
-    if not isinstance(record, dict):
-        raise DryloError(source, "record", "expected a table with topology, kit, devices, capacitors, resistors")
-    if record.get("topology") != TOPOLOGY:
-        raise DryloError(source, "topology", f"{record.get('topology')!r}; expected '{TOPOLOGY}'")
-    kit = get_kit(record.get("kit"), source)
-    narrowest = row.narrowest_unit(kit)
-
+    tia_ota.check(record, source)
+    kit = get_kit(record["kit"], source)
     devices = {}
-    table = _table(source, "devices", record.get("devices"), tia_ota.ROLES)
-    for role, (kind, group, _) in tia_ota.ROLES.items():
-        device, where = table[role], "devices." + role
-        if device.get("kind") != kind:
-            raise DryloError(source, f"{where}.kind", f"{device.get('kind')!r}; expected '{kind}' for this role")
-        w = _length(kit, source, device, where, "w_um", kit.MOS_MIN_W)
-        l = _length(kit, source, device, where, "l_um", kit.MOS_MIN_L)
-        ng = _count(source, device, where, "ng")
-        m = _count(source, device, where, "m")
-        finger = w // ng
-        if w % ng or finger % kit.FINGER_STEP or finger < kit.MOS_MIN_W:
-            raise DryloError(source, f"{where}.w_um", f"{device['w_um']} um over {ng} fingers; expected fingers "
-                             f"of at least {kit.MOS_MIN_W / 1000:g} um on a {kit.FINGER_STEP} nm step")
-        if group is not None and finger < narrowest:
-            raise DryloError(source, f"{where}.w_um", f"{device['w_um']} um over {ng} fingers; expected units of "
-                             f"at least {narrowest / 1000:g} um for the rows of group {group}")
-        devices[role] = (kind, finger, l, ng * m)
-
-    capacitors = {}
-    table = _table(source, "capacitors", record.get("capacitors"), tia_ota.CAPACITORS)
-    for role in tia_ota.CAPACITORS:
-        where = "capacitors." + role
-        capacitors[role] = (_length(kit, source, table[role], where, "w_um", kit.CMIM_MIN_SIDE),
-                            _length(kit, source, table[role], where, "l_um", kit.CMIM_MIN_SIDE))
-
-    resistors = {}
-    table = _table(source, "resistors", record.get("resistors"), tia_ota.RESISTORS)
-    for role in tia_ota.RESISTORS:
-        where = "resistors." + role
-        resistors[role] = (_length(kit, source, table[role], where, "w_um", kit.RPPD_MIN_W),
-                           _length(kit, source, table[role], where, "l_um", kit.RPPD_MIN_L),
-                           _count(source, table[role], where, "segments"))
+    for role, device in record["devices"].items():
+        units = device["ng"] * device["m"]
+        devices[role] = (device["kind"], round(device["w_um"] * 1000) // device["ng"], round(device["l_um"] * 1000),
+                         units)
+    capacitors = {role: (round(capacitor["w_um"] * 1000), round(capacitor["l_um"] * 1000))
+                  for role, capacitor in record["capacitors"].items()}
+    resistors = {role: (round(resistor["w_um"] * 1000), round(resistor["l_um"] * 1000), resistor["segments"])
+                 for role, resistor in record["resistors"].items()}
     return kit, devices, capacitors, resistors
 
 

@@ -81,7 +81,11 @@ CURRENTS = {
 def load(path):
     """The record at `path`, checked field by field against the kit."""
     path = Path(path)
-    record = read_json(path, "the tia_ota record")
+    return check(read_json(path, "the tia_ota record"), path)
+
+
+def check(record, path="record"):
+    """A record read or made elsewhere, checked field by field against the kit; errors name `path`."""
     if not isinstance(record, dict):
         raise DryloError(path, "record", f"expected a table with {', '.join(RECORD_FIELDS)}")
     _fields(path, "record", record, RECORD_FIELDS, OPTIONAL_FIELDS)
