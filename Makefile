@@ -14,7 +14,7 @@ export PDK_ROOT PDK KLAYOUT_PATH
 CONFIGS      := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 PACKAGES     := $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 
-.PHONY: demo venv tables netlist size layout-cells check-layout test signoff clean
+.PHONY: demo venv tables netlist size mc layout-cells check-layout test signoff clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -46,6 +46,13 @@ netlist: venv
 # ---------------------------------------------------------------------------
 size: venv
 	$(DRYLO) size tia_ota --record designs/tia_ota_hand.json
+
+# ---------------------------------------------------------------------------
+# Mismatch
+# ---------------------------------------------------------------------------
+# The schematic until the full layout is drawn
+mc: netlist
+	$(DRYLO) mc --samples 300 --schematic
 
 # ---------------------------------------------------------------------------
 # Cells

@@ -65,7 +65,9 @@ plan now carries are listed in the following table.
        loopgain_phase_10hz and cmfb_phase_10hz of signoff/tia_ota.toml hold within 5°, and the sweep ratio,
        which loopgain_sweep and cmfb_sweep hold at 10 or more. The three-pole case prints pm_deg = −11.4° and
        fails the pm row in tests/benches/test_tia_ota_benches.py, which also plants a loop with −180° at 10 Hz
-       and a sweep that ends short of ten times the crossing.
+       and a sweep that ends short of ten times the crossing. The no_miller_cap fault of signoff/tia_ota.toml
+       writes both Miller capacitor cards as comments and is caught by spec:pm on the schematic, −15.1° at
+       ff_1v32_m20c (doc/tia_ota.rst, section 12.6).
    * - DR4
      - A device probe (`@m…[gm]`) in a row's deck voids every run on the extracted netlist, where devices are
        renumbered.
@@ -429,9 +431,13 @@ only the requirements and the plan, and R1 to R7 are that reader's findings.
    * - R2
      - The noise row and the power-up rule have no bench, so the rounds neither correct nor check them.
      - serious
-     - None needed here. Both stay open in signoff/pending (tia_ota:spec:noise, drylo:build:benches:powerup)
-       until their benches run, so nothing is signed off on the prediction alone.
-     - signoff/pending.
+     - The noise bench runs in every verification round with the dc, loopgain and cmfb benches, and the noise
+       figure takes the ratio of simulated to predicted at its worst corner, as the others do. The power-up
+       bench is not built and stays open in signoff/pending (drylo:build:benches:powerup).
+     - test_simulated_values_and_corrections of tests/test_sizer.py reads the noise of four corners from
+       signoff's values and takes its ratio at ss_1v08_85c. The sized record was not re-sized, so its sizing
+       table has no simulated noise; the 17-corner run gives 14.01 nV/√Hz at ss_1v08_85c against 13.68 nV/√Hz
+       predicted there (doc/tia_ota.rst, section 11).
    * - R3
      - One ratio is a poor model of a phase error that grows with the crossing. A ratio measured on a slow
        record and applied to a faster one is optimistic, and rounds can swing between a large safe record and a
@@ -488,3 +494,90 @@ only the requirements and the plan, and R1 to R7 are that reader's findings.
        its search. Writing the solved current is the fix for the next sizing run, which would change the
        record that the committed command makes.
      - test_record_currents_at_tt[output] of tests/test_tia_ota_schematic.py, a listed miss (xfail).
+
+8. Findings of the remaining-bench step
+=======================================
+
+The noise, psrr, offset and swing benches, their hand checks, the second estimates and the faults of this step
+found the cases listed in the following table. L3 is the finding of the plan's third review that this step
+covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L3
+     - Dividing the input pair's W by 4 turns its 4.54 µm finger into 1.135 µm, which the field check refuses,
+       so the quartered-pair fault would stop before any noise bench runs.
+     - serious
+     - The fault divides the unit count by 4, 12 units a side to 3, and keeps the finger.
+     - test_quartered_pair_passes_the_field_check_and_reaches_the_noise_bench and
+       test_quartered_finger_is_refused_before_any_bench of tests/test_tia_ota_faults.py. The fault entry
+       quartered_input_pair of signoff/tia_ota.toml is caught by spec:noise on the schematic, 22.95 nV/√Hz at
+       ss_1v08_85c.
+   * - B1
+     - A template that drops both Miller capacitor cards never reaches a bench: `drylo netlist` refuses the
+       record's miller capacitor as not placed, so a fault written that way cannot fail spec:pm.
+     - moderate
+     - Two entries. no_miller_cap writes both cards as comments, so every role renders and the loop runs
+       uncompensated. no_miller_cap_unplaced drops the cards and is caught by the netlister's own message.
+     - The faults of signoff/tia_ota.toml. no_miller_cap is caught by spec:pm on the schematic, −15.1° at
+       ff_1v32_m20c, and no_miller_cap_unplaced by `make netlist`.
+       test_commented_miller_cards_render_and_leave_no_capacitor and
+       test_dropped_miller_cards_are_refused_by_the_netlister of tests/test_tia_ota_faults.py.
+   * - B2
+     - The nominal circuit is balanced, so psrr_vdd and psrr_vss at the 17 corners read a rounding residue of
+       220 dB to 269 dB and cannot fail on the schematic. The rejection of VSS on mismatch samples has no row,
+       and its least of 300 samples is 56.4 dB.
+     - moderate
+     - None to the locked rows. The deck floors the residue at 1e-15 V/V so that a zero does not stop the run,
+       and the design document says what each row holds. psrr_vdd_mismatch holds VDD on the 30 samples.
+     - doc/tia_ota.rst, section 12.2. test_balanced_supply_coupling_reads_the_floor of
+       tests/benches/test_tia_ota_row_benches.py reads the floor. The samples of `make mc` (doc/tia_ota.rst,
+       section 12.5).
+   * - B3
+     - The swing figures are read where the DC transimpedance has fallen 10 %. With the TIA's DC loop gain of
+       about 20, one output held at its rail only halves the loop gain and costs about 5 %, so a clipping macro-model
+       with one output pinned reads its figures only once the second output limits too. A soft limit on one output
+       goes unseen.
+     - minor
+     - None. The 10 % rule is the specification's. The design document says that both distances are read at
+       the first point of 10 % compression and do not tell which rail compresses first.
+     - The swing cases of tests/benches/test_tia_ota_row_benches.py, which read the second output 3 mV to 5 mV
+       inside its clip level (doc/tia_ota.rst, section 12.7).
+   * - B4
+     - A DUT with no gain from the input and no output noise prints vn_1mhz_nv = 0 in the noise deck, which
+       meets the noise row.
+     - minor
+     - None in this step. A real circuit has output noise, and the loopgain rows fail a DUT without gain. A
+       printed source-to-output gain with a row of its own is the fix if a fixture ever breaks that path.
+     - Run of noise.sp on tests/cases/tia_ota_macro/supply_load.cir, which printed 0 nV/√Hz, in the hand-check
+       work of this step; no test holds it.
+   * - B5
+     - The offset derived from the kit's mismatch parameters for the pair, the fixed and steered loads and the
+       branch sinks is 1.510 mV against 1.732 mV over 300 samples, 13 % low. With the kit's dW and dL on each
+       instance it is 1.657 mV. The kit draws dW and dL once for an instance, whatever its m, so on the
+       schematic they do not shrink with the unit count, while a drawn row of m units averages them.
+     - minor
+     - None. The comparison holds within its 30 %. The dW and dL figure is printed for reference.
+     - test_derived_offset_agrees of tests/test_tia_ota_crosscheck.py, and doc/tia_ota.rst, section 13.
+   * - B6
+     - The tests' ngspice runner fails any log line with "failed", so ngspice's warning "Dynamic gmin stepping
+       failed" fails a run that then converged by source stepping. A hard-clipping macro-model tripped it.
+     - minor
+     - None. The clipping model opens its window only once the supply spans it, so its operating point
+       converges by gmin stepping. signoff's own runs are not affected.
+     - tests/cases/tia_ota_macro/clipping_amplifier.cir, and the runner of tests/benches/conftest.py.
+   * - B7
+     - drylo/cellbench.py reads a mismatch parameter with a pattern that would take a garbled value such as
+       3.9m as 3.9.
+     - minor
+     - None in this step; cellbench is unchanged. drylo/crosscheck.py reads the same library with a strict
+       reader that refuses such a value.
+     - test_bad_mismatch_library of tests/test_tia_ota_crosscheck.py for the strict reader; no test holds
+       cellbench's.

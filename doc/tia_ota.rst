@@ -349,8 +349,276 @@ the predictor computes, and the power-up bench come with the sizer and the remai
 7. Figures at the 17 corners
 ============================
 
-The figures of the schematic at every corner are given in the following table. They come from
-`signoff run signoff/tia_ota.toml` on 2026-12-19 at commit e28b241, in a clean clone pinned to two cores.
+The figures of the sized record (section 11) on the schematic at every corner are given in the following two
+tables. They come from `signoff run signoff/tia_ota.toml` on 2026-12-20 at commit dc57d98 with the benches of
+section 12 added and uncommitted. The last line of each table gives the worst value and its corner. The loop
+figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - a0 (dB)
+     - gbw (MHz)
+     - pm (°)
+     - idd (mA)
+     - cmfb pm (°)
+     - cm_return
+   * - tt
+     - 67.8
+     - 177.5
+     - 77.3
+     - 0.812
+     - 68.2
+     - 0.159
+   * - ss_1v08_m20c
+     - 67.5
+     - 152.6
+     - 80.3
+     - 0.603
+     - 72.9
+     - 0.160
+   * - ss_1v08_85c
+     - 63.4
+     - 110.3
+     - 83.6
+     - 0.701
+     - 71.3
+     - 0.141
+   * - ss_1v32_m20c
+     - 71.2
+     - 236.3
+     - 72.6
+     - 0.771
+     - 75.1
+     - 0.178
+   * - ss_1v32_85c
+     - 66.2
+     - 146.3
+     - 84.2
+     - 0.850
+     - 73.0
+     - 0.150
+   * - ff_1v08_m20c
+     - 68.6
+     - 207.5
+     - 69.8
+     - 0.779
+     - 62.9
+     - 0.164
+   * - ff_1v08_85c
+     - 61.1
+     - 148.1
+     - 74.5
+     - 0.868
+     - 61.5
+     - 0.142
+   * - ff_1v32_m20c
+     - 71.5
+     - 279.1
+     - 64.1
+     - 0.954
+     - 63.7
+     - 0.173
+   * - ff_1v32_85c
+     - 63.8
+     - 181.4
+     - 74.4
+     - 1.020
+     - 62.3
+     - 0.146
+   * - sf_1v08_m20c
+     - 68.4
+     - 177.3
+     - 76.2
+     - 0.686
+     - 68.5
+     - 0.162
+   * - sf_1v08_85c
+     - 62.7
+     - 126.6
+     - 80.4
+     - 0.783
+     - 67.0
+     - 0.142
+   * - sf_1v32_m20c
+     - 71.5
+     - 254.7
+     - 69.2
+     - 0.861
+     - 69.8
+     - 0.175
+   * - sf_1v32_85c
+     - 65.3
+     - 160.8
+     - 80.5
+     - 0.935
+     - 68.1
+     - 0.148
+   * - fs_1v08_m20c
+     - 68.0
+     - 180.4
+     - 75.0
+     - 0.692
+     - 68.5
+     - 0.161
+   * - fs_1v08_85c
+     - 62.7
+     - 129.6
+     - 78.8
+     - 0.783
+     - 66.8
+     - 0.140
+   * - fs_1v32_m20c
+     - 71.2
+     - 259.1
+     - 68.0
+     - 0.860
+     - 70.1
+     - 0.176
+   * - fs_1v32_85c
+     - 65.6
+     - 165.1
+     - 78.8
+     - 0.932
+     - 68.1
+     - 0.147
+   * - worst
+     - 61.1 at ff_1v08_85c
+     - 110.3 at ss_1v08_85c
+     - 64.1 at ff_1v32_m20c
+     - 1.020 at ff_1v32_85c
+     - 61.5 at ff_1v08_85c
+     - 0.178 at ss_1v32_m20c
+
+The figures of the benches of section 12 are given in the following table. The PSRR columns are those of the
+nominal circuit, which carry a rounding residue only (section 12.2). The offset and the PSRR on mismatch samples
+are taken at tt and given in section 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - noise at 1 MHz (nV/√Hz)
+     - psrr_vdd (dB)
+     - psrr_vss (dB)
+     - swing_low (V)
+     - swing_high (V)
+   * - tt
+     - 11.33
+     - 234
+     - 229
+     - 0.106
+     - 0.063
+   * - ss_1v08_m20c
+     - 10.42
+     - 232
+     - 251
+     - 0.107
+     - 0.050
+   * - ss_1v08_85c
+     - 14.01
+     - 247
+     - 252
+     - 0.126
+     - 0.069
+   * - ss_1v32_m20c
+     - 9.84
+     - 245
+     - 232
+     - 0.099
+     - 0.055
+   * - ss_1v32_85c
+     - 13.38
+     - 220
+     - 226
+     - 0.118
+     - 0.074
+   * - ff_1v08_m20c
+     - 9.69
+     - 233
+     - 228
+     - 0.099
+     - 0.056
+   * - ff_1v08_85c
+     - 13.12
+     - 230
+     - 235
+     - 0.124
+     - 0.083
+   * - ff_1v32_m20c
+     - 9.24
+     - 242
+     - 245
+     - 0.092
+     - 0.059
+   * - ff_1v32_85c
+     - 12.63
+     - 222
+     - 237
+     - 0.119
+     - 0.088
+   * - sf_1v08_m20c
+     - 10.14
+     - 229
+     - 224
+     - 0.101
+     - 0.053
+   * - sf_1v08_85c
+     - 13.68
+     - 239
+     - 238
+     - 0.121
+     - 0.074
+   * - sf_1v32_m20c
+     - 9.60
+     - 269
+     - 267
+     - 0.094
+     - 0.057
+   * - sf_1v32_85c
+     - 13.09
+     - 237
+     - 232
+     - 0.115
+     - 0.079
+   * - fs_1v08_m20c
+     - 10.00
+     - 233
+     - 228
+     - 0.106
+     - 0.054
+   * - fs_1v08_85c
+     - 13.48
+     - 245
+     - 241
+     - 0.125
+     - 0.075
+   * - fs_1v32_m20c
+     - 9.52
+     - 228
+     - 251
+     - 0.098
+     - 0.058
+   * - fs_1v32_85c
+     - 12.96
+     - 240
+     - 226
+     - 0.119
+     - 0.080
+   * - worst
+     - 14.01 at ss_1v08_85c
+     - 220 at ss_1v32_85c
+     - 224 at sf_1v08_m20c
+     - 0.126 at ss_1v08_85c
+     - 0.088 at ff_1v32_85c
+
+Every binding row holds at every corner, the noise row with 14.01 nV/√Hz against 15 nV/√Hz at ss_1v08_85c. Every
+stretch row with a bench holds on the schematic. The input noise at 10 kHz, which no row holds, runs from
+70.8 nV/√Hz at ff_1v32_m20c to 104.5 nV/√Hz at ss_1v08_85c.
+
+The hand record's figures are given in the following table. They come from `signoff run signoff/tia_ota.toml` on
+2026-12-19 at commit e28b241, in a clean clone pinned to two cores, with the dc, loopgain and cmfb benches.
 
 .. list-table::
    :header-rows: 1
@@ -482,9 +750,9 @@ The figures of the schematic at every corner are given in the following table. T
      - 53.0
      - 0.26
 
-Every binding row holds at every corner. The sizer's margins (a0 + 0.5 dB, gbw + 10 %, pm + 3°, idd − 2 %) hold
-everywhere except pm at ff_1v32_m20c, 57.6° against 58°, where the folding node and the output pole limit the
-phase at the highest crossing. The stretch row cmfb_pm misses at the four ff corners, at best 46.1° at
+Every binding row of the hand record holds at every corner. The sizer's margins (a0 + 0.5 dB, gbw + 10 %, pm + 3°,
+idd − 2 %) hold everywhere except pm at ff_1v32_m20c, 57.6° against 58°, where the folding node and the output pole
+limit the phase at the highest crossing. The stretch row cmfb_pm misses at the four ff corners, at best 46.1° at
 ff_1v08_m20c, where the CMFB mirror node lies closest to the common-mode crossing of 82 MHz to 92 MHz.
 
 8. Sizing steps
@@ -760,12 +1028,418 @@ The worst figure of each row at the 17 corners on the schematic is given in the 
      - floorplan
      - 10713 µm²
 
-Every binding row with a bench holds, and the stretch row cmfb_pm now holds at every corner. The noise row has no
-bench yet, and its prediction is at most 13.7 nV/√Hz. The fixed load of the record runs 2.6 mV into triode at
-ss_1v08_m20c (design review Z5), and the record's intended output current is the study's variable rather than the
-221 µA that its loop settles at (Z6).
+Every binding row with a bench holds, and the stretch row cmfb_pm now holds at every corner. The noise bench of
+section 12 gives 14.01 nV/√Hz at ss_1v08_85c, against the raw prediction of 13.68 nV/√Hz there, 2.5 % low. The fixed
+load of the record runs 2.6 mV into triode at ss_1v08_m20c (design review Z5), and the record's intended output
+current is the study's variable rather than the 221 µA that its loop settles at (Z6).
 
-12. Known weaknesses
+12. Noise, supply rejection, offset and swing
+=============================================
+
+Four more benches in benches/tia_ota/ measure the input noise, the supply rejection, the offset and the output
+swing. Each is a plain ngspice deck that prints `name = value` lines and reads no device parameter.
+signoff/tia_ota.toml runs them at the 17 corners, and the offset and supply benches also on 30 fixed-seed
+mismatch samples at tt. The benches are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - fixture
+     - figures
+     - rows
+   * - noise
+     - unity-gain loop with the test load, one differential source in the feedback wires
+     - vn_1mhz_nv, vn_10khz_nv
+     - noise
+   * - psrr
+     - unity-gain loop with the test load, 1 V of AC on VDD, then on VSS
+     - psrr_vdd_db, psrr_vss_db
+     - psrr_vdd, psrr_vss, psrr_vdd_mismatch
+   * - offset
+     - unity-gain loop with the test load, operating point
+     - vos_mv
+     - offset
+   * - swing
+     - TIA fixture of the specification at DC, input current swept both ways from zero
+     - low_v, high_margin_v
+     - swing_low, swing_high
+
+12.1 Noise
+----------
+
+One AC source drives both feedback wires in antiphase through two ideal halves, so that the noise analysis refers
+V(OUTP, OUTN) to a differential input. The source reaches the output through the same loop as the amplifier's own
+noise, so the input-referred density is the amplifier's whatever the loop gain. Each figure comes from a one-point
+`.noise` run at its frequency. The tail's noise is common mode and does not reach the differential output.
+
+The worst figure is 14.01 nV/√Hz at ss_1v08_85c, against the limit of 15 nV/√Hz (section 7). The density at
+10 kHz is six to eight times that at 1 MHz, from the flicker noise of the pair and the loads.
+
+12.2 Supply rejection
+---------------------
+
+The block's VSS is a node of its own with a zero-volt source, so that VSS carries AC while VCM, the reference
+current and VDD stay on the fixture's ground. The load capacitors return to VSS. Each figure is
+−20·log10 |V(OUTP, OUTN)| per volt of supply at 1 MHz.
+
+The circuit is balanced, so a supply reaches the differential output through mismatch alone. The rows therefore
+hold different things:
+
+- psrr_vdd and psrr_vss run the nominal circuit at the 17 corners. Both halves are equal there, and the
+  differential output carries a rounding residue of 220 dB to 269 dB. The deck floors the residue at 1e-15 V/V,
+  300 dB, so that a zero does not stop the run. On the schematic these rows cannot fail. On the extracted
+  netlist they will hold the asymmetry of the drawn wiring.
+- psrr_vdd_mismatch runs the deck on the 30 mismatch samples at tt, and every sample must give 50 dB. It is the
+  row that holds the rejection of a real die.
+- The rejection of VSS on mismatch samples has no row. The psrr bench prints it on every sample, and signoff
+  gives its range.
+
+12.3 Offset
+-----------
+
+In unity gain the differential output is the input offset times A0/(1 + A0), which is the offset within 0.1 %
+above 60 dB. The offset row is the sigma of vos_mv over the 30 samples at tt. With no mismatch the output
+offset is below 1e-8 mV at every corner (`signoff sim signoff/tia_ota.toml offset --samples 0 --schematic`,
+2026-12-20, at dc57d98 with the benches uncommitted).
+
+12.4 Swing
+----------
+
+The swing bench runs the TIA fixture of the specification at DC, with an ideal current source between the two
+input nodes. Each sweep runs from zero to 200 µA in 0.25 µA steps, once in each direction. The DC transimpedance
+is the slope of V(OUTP, OUTN) over the input current. Where it has fallen 10 % below its value at zero, the deck
+reads the lower output's distance from VSS and the higher output's distance from VDD. Each figure is the larger
+of the two directions, and a sweep that never falls 10 % fails its measure and so the run.
+
+Both distances are read at one point of one sweep, where one output device has left saturation. The figures
+therefore say how far each output is from its rail at the first compression, not which rail compresses first.
+At tt the lower output stands 0.106 V above VSS and the higher 0.063 V below VDD, so the output common mode has
+risen by 22 mV at that point. The worst figures are 0.126 V from VSS at ss_1v08_85c and 0.088 V from VDD at
+ff_1v32_85c (section 7).
+
+12.5 Mismatch samples
+---------------------
+
+`make mc` (`python -m drylo mc --samples 300 --schematic`) runs every row that has samples on 300 fixed-seed
+mismatch samples at tt through `signoff sim`, and prints each row's mean, sigma, worst sample and judged figure.
+A row judged on every sample is worst at its sample nearest to or past the limit, and a row judged on a statistic
+at the sample farthest from the mean. CI keeps the 30 samples of the rows. The results of `make mc` on
+2026-12-20 at dc57d98, with the benches and the command uncommitted, are given in the following table. The run
+took 1 min 42 s with 8 workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - judged on
+     - 30 samples (signoff run)
+     - 300 samples (make mc)
+     - mean of 300
+     - worst of 300
+     - limit
+   * - offset
+     - sigma of vos_mv
+     - 1.626 mV
+     - 1.732 mV
+     - −0.010 mV
+     - 4.82 mV, sample 72
+     - 2 mV
+   * - psrr_vdd_mismatch
+     - every sample of psrr_vdd_db
+     - 65.2 dB, sample 13
+     - 60.6 dB, sample 150
+     - 77.2 dB
+     - 60.6 dB, sample 150
+     - 50 dB
+
+The 300 samples put the offset sigma 6.5 % above the 30 of CI, inside the 13 % standard error of a sigma over 30
+samples. The rejection of VSS on the same 300 samples runs from 56.4 dB to 108.3 dB.
+
+12.6 Faults
+-----------
+
+Three entries of signoff/tia_ota.toml plant faults in a copy of the project and rebuild its netlist with
+`make netlist`. They are given in the following table, with what caught each in `signoff run
+signoff/tia_ota.toml` on 2026-12-20 at dc57d98 with the entries uncommitted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - must fail
+     - caught by
+   * - quartered_input_pair
+     - the record's input pair keeps 3 of its 12 units a side, with the 4.54 µm finger
+     - spec:noise
+     - 22.95 nV/√Hz at ss_1v08_85c, and every corner from 15.59 nV/√Hz up
+   * - no_miller_cap
+     - the template writes both Miller capacitor cards as comments
+     - spec:pm
+     - −15.1° at ff_1v32_m20c, and every corner at −5.9° or below
+   * - no_miller_cap_unplaced
+     - the template drops both Miller capacitor cards
+     - `make netlist`
+     - the netlister refuses the record's miller capacitor, which no card places
+
+A template that drops the cards outright never reaches a bench, because `drylo netlist` refuses a record role
+that the template does not place. The no_miller_cap patch keeps the cards as comments, so that every role renders
+and the loop runs uncompensated. tests/test_tia_ota_faults.py holds that the quartered record passes the field
+check and reaches the noise bench, where it prints more than 1.2 times the nominal figure at tt, and that a pair
+whose finger is divided instead is refused by the field check (design review L3).
+
+12.7 Hand checks
+----------------
+
+tests/benches/test_tia_ota_row_benches.py runs each of the four benches on linear or clipping macro-models in
+tests/cases/tia_ota_macro/ and holds the printed figures to their closed forms. The cases are given in the
+following table, with the figures of the run of `pytest tests/benches` on 2026-12-20 at dc57d98 with the tests
+uncommitted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - macro-model
+     - closed form
+     - printed
+     - tolerance
+   * - noise
+     - ideal amplifier, 10 kΩ with 53 pF at each input
+     - 5.23663 nV/√Hz at 1 MHz, 18.1976 nV/√Hz at 10 kHz
+     - 5.23663, 18.1976
+     - 2 %
+   * - psrr
+     - amplifier with unequal couplings from VDD and VSS into the two outputs
+     - 62.362 dB (VDD), 54.4032 dB (VSS)
+     - 62.362, 54.4032
+     - 2 % of the coupling
+   * - psrr
+     - balanced couplings
+     - 300 dB floor
+     - 300, 299.76
+     - 1 dB
+   * - offset
+     - ideal amplifier of gain 1000 with +1.5 mV and −0.7 mV at INP
+     - 1.4985 mV, −0.699301 mV
+     - 1.4985, −0.699301
+     - 1e-4
+   * - swing
+     - OUTN clipped 0.10 V above VSS and 0.13 V below VDD, OUTP at 0.06 V and 0.09 V, so OUTN sets both
+     - 0.10 V, 0.13 V
+     - 0.100, 0.130
+     - 8 mV, two sweep steps
+   * - swing
+     - OUTP clipped 0.06 V above VSS and 0.13 V below VDD, OUTN at 0.02 V and 0.09 V, so OUTP sets both
+     - 0.06 V, 0.13 V
+     - 0.0643, 0.130
+     - 8 mV
+   * - swing
+     - a shared gain knee before the clips
+     - 0.10 V, 0.13 V
+     - 0.0995, 0.1294
+     - 8 mV
+
+For each of the rows noise, offset, psrr_vdd, psrr_vss, swing_low and swing_high, a case just past the limit
+lands on the failing side and one just inside on the passing side. The swing deck on a linear model that never
+clips fails its measure, and a garbled DUT fails every new bench. An input offset that raises the gate of INP
+gives a positive vos_mv, so a reversed sense is caught.
+
+13. Second estimates of noise and offset
+========================================
+
+The noise and offset rows of the schematic are each checked at tt against a second estimate on the same netlist,
+netlists/tia_ota.spice. The input noise is simulated again in an open loop, and the offset sigma is derived by
+hand from the kit's mismatch parameters. `python -m drylo crosscheck` runs the benches at tt through `signoff sim`,
+makes both estimates and prints them beside the bench figures. tests/test_tia_ota_crosscheck.py runs both
+comparisons and holds each within its tolerance.
+
+13.1 Input noise of the open loop
+---------------------------------
+
+The deck benches/tia_ota/noise_open_loop.sp keeps the fixture of benches/tia_ota/noise.sp. signoff/tia_ota.toml
+names it as the bench noise_open_loop, which no row reads, so that `signoff sim` runs it and `signoff run` leaves
+it out. VDD is
+1.2 V, VCM is 0.6 V, the 10 µA reference is sunk at IBIAS, CMS is joined to CMI, and each output carries 1 pF to
+VSS with 5 kΩ between the outputs. The feedback wires OUTP to INN and OUTN to INP each hold an inductor of 1 kH,
+so the loop is closed at DC only. Each input is held at the AC voltage of a differential source, ±vin/2 about VCM,
+through a capacitor of 1 F. The inductors and capacitors resonate near 5 mHz. The noise analysis then refers
+v(OUTP, OUTN) to the input through the open-loop gain, which is 41.9 dB at 1 MHz, so the loop is open there.
+
+The open-loop figure and the bench figure are given in the following table. The open-loop figure must lie within
+10 % of the bench figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value at tt
+   * - input noise at 1 MHz, open loop
+     - 11.33283 nV/√Hz
+   * - input noise at 1 MHz, noise.sp (vn_1mhz_nv)
+     - 11.33285 nV/√Hz
+   * - ratio, open loop over noise.sp
+     - 1.000
+   * - open-loop gain at 1 MHz
+     - 41.9 dB
+
+The two figures agree to within 2 parts in 10⁶. Both come from the same noise models of the kit, so the
+comparison checks how noise.sp refers the output noise to its input, and not the models themselves.
+
+13.2 Offset derived from the mismatch parameters
+------------------------------------------------
+
+The kit's mismatch library, libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib, sets four parameters of each
+device kind. sg13g2_moslv_mod_mismatch.lib divides delvto and factuo by sqrt(m·l·w·1e12), the root of the gate
+area in µm². delvto is a shift of VT in volts and factuo a factor on the mobility, so delvto is A_VT in V·µm and
+factuo is A_β as a fraction times µm. These are the units that drylo/cellbench.py reads. The parameters are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - sg13_lv_nmos
+     - sg13_lv_pmos
+   * - A_VT (delvto)
+     - 3.9 mV·µm
+     - 2.2 mV·µm
+   * - A_β (factuo)
+     - 0.5 %·µm
+     - 0.33 %·µm
+   * - dW, one sigma of an instance
+     - 4 nm
+     - 4 nm
+   * - dL, one sigma of an instance
+     - 2 nm
+     - 2 nm
+
+Each device x adds (gm,x/gm,1)² · [σ(VT,x)² + (σ(β,x) · ID,x/gm,x)²] to the variance of the input offset, with
+σ(VT) = A_VT/√(W·L·m) and σ(β) = A_β/√(W·L·m). gm,1 is the gm of one input device. The sum runs over both sides
+of each matched group, which gives the factor 2 for a group with equal sides. ID and gm come from the devices
+deck at tt.
+
+The input pair and three first-stage groups are included. The fixed PMOS loads at FA and FB, the PMOS loads that
+the CMFB steers, and the NMOS sinks at SA and SB of the summing branches each set a current into a folding node,
+and their mismatch passes to the output as a signal current would. The devices and their shares are given in the
+following table, one line for each side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - W / L, m
+     - ID
+     - gm
+     - σ(VT)
+     - σ(β)
+     - share a side
+   * - input pair
+     - XM1A, XM1B
+     - 4.54 µm / 0.4 µm, 12
+     - 68.4 µA
+     - 1456 µS
+     - 0.835 mV
+     - 0.107 %
+     - 0.700 mV²
+   * - fixed load
+     - XMPFA, XMPFB
+     - 3.97 µm / 0.74 µm, 2
+     - 9.3 µA
+     - 107 µS
+     - 0.908 mV
+     - 0.136 %
+     - 0.005 mV²
+   * - steered load
+     - XMPSA, XMPSB
+     - 4.42 µm / 0.32 µm, 10
+     - 94.4 µA
+     - 1127 µS
+     - 0.585 mV
+     - 0.088 %
+     - 0.208 mV²
+   * - branch sink
+     - XMNA, XMNB
+     - 3.18 µm / 0.55 µm, 8
+     - 35.3 µA
+     - 664 µS
+     - 1.043 mV
+     - 0.134 %
+     - 0.227 mV²
+
+The input pair gives 61 % of the variance, the branch sinks 20 % and the steered loads 18 %. The fixed loads
+carry 9 µA and add less than 1 %.
+
+The derived sigma and the sigma of the mismatch samples are given in the following table. The derived sigma must
+lie within 30 % of the sigma of the 30 samples that the offset row reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value at tt
+     - derived over figure
+   * - derived sigma
+     - 1.510 mV
+     - the estimate
+   * - sigma of 30 samples, seeds 1 to 30
+     - 1.626 mV
+     - 0.929
+   * - sigma of 300 samples, seeds 1 to 300
+     - 1.732 mV
+     - 0.872
+
+The derived sigma lies within the tolerance of both. The sigma of 30 samples has a spread of about 13 %, one
+sigma, and the sigma of 300 samples about 4 %.
+
+13.3 What the derivation leaves out
+-----------------------------------
+
+The derivation leaves out the following:
+
+- The PMOS cascodes XMPCA and XMPCB and the NMOS cascodes XMNCA and XMNCB. Their own gain divides their mismatch.
+- The floating class-AB devices XMFPA, XMFPB, XMFNA and XMFNB and the output devices. Their mismatch is divided
+  by the gain of the first stage.
+- The tail XMT, the bias devices and the CMFB devices. They set currents that are alike on both sides, and VCMFB
+  drives both steered loads.
+- The rppd and cap_cmim mismatch, which the samples draw from res_typ_mismatch and cap_typ_mismatch.
+- The kit's dW and dL. The model draws W and L once for an instance, so these terms do not shrink with m. Their
+  part in σ(β) raises the derived sigma to 1.657 mV, 0.957 of the 300-sample sigma. That figure is printed for
+  reference and is not the compared figure. The shift of VT that dL causes at short L is not derived.
+
+13.4 Runs
+---------
+
+The runs that made each figure are given in the following table. Every run was made at commit dc57d98 with an
+uncommitted working tree, which held drylo/crosscheck.py, the open-loop deck, noise.sp and offset.sp. PDK was
+ihp-sg13g2 and PDK_ROOT was /opt/pdk. The last two runs went through `signoff sim` and gave the figures of the
+first three again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figures
+     - command
+     - date (UTC)
+   * - noise.sp input noise, sigma of 30 samples
+     - `signoff sim signoff/tia_ota.toml noise offset --corner tt --schematic`
+     - Sun Dec 20 07:57:56 2026
+   * - ID and gm of the devices
+     - `signoff sim signoff/tia_ota.toml devices --corner tt --schematic`
+     - Sun Dec 20 07:58:00 2026
+   * - sigma of 300 samples
+     - `signoff sim signoff/tia_ota.toml offset --corner tt --schematic --samples 300`
+     - Sun Dec 20 07:58:01 2026
+   * - open-loop noise and gain, derived sigma, parameters, device table, ratios to 30 samples
+     - `python -m drylo crosscheck`
+     - Sun Dec 20 08:01 2026
+   * - ratio to 300 samples
+     - `python -m drylo crosscheck --samples 300 --out build/crosscheck300`
+     - Sun Dec 20 08:02:09 2026
+
+14. Known weaknesses
 ====================
 
 - ngspice reaches the operating point of the dc, loopgain and cmfb decks only through its transient fallback at

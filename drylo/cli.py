@@ -130,6 +130,38 @@ def _predict(args):
     return 0
 
 
+def _mc(args):
+    import os
+
+    from drylo import montecarlo
+
+    if args.samples < 2:
+        raise DryloError("mc", "--samples", f"{args.samples}; expected a whole number of 2 or more")
+    jobs = args.jobs or os.cpu_count() or 1
+    if jobs < 1:
+        raise DryloError("mc", "--jobs", f"{jobs}; expected a worker count of 1 or more")
+    summaries = montecarlo.run(args.config, args.samples, args.out, jobs, schematic=args.schematic)
+    binding = [summary.row.name for summary in summaries if not summary.meets and not summary.row.stretch]
+    if binding:
+        print(f"mc: {', '.join(binding)} unmet", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _crosscheck(args):
+    from drylo import crosscheck
+    from drylo.kits import ihp_sg13g2
+
+    if args.samples < 2:
+        raise DryloError("crosscheck", "--samples", f"{args.samples}; expected a whole number of 2 or more")
+    parameters = crosscheck.mismatch_parameters(ihp_sg13g2.mismatch_file())
+    nominal, sampled = crosscheck.simulate(args.config, args.out, args.samples)
+    noise = crosscheck.noise_comparison(nominal)
+    offset = crosscheck.offset_comparison(nominal, sampled, parameters, args.netlist, args.samples)
+    print(crosscheck.report(noise, offset))
+    return 0 if noise["agrees"] and offset["agrees"] else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drylo", description="Drylo op-amp sizing and layout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -194,6 +226,21 @@ def main(argv=None):
     size.add_argument("--netlist", help="default: netlists/NAME.spice")
     size.add_argument("--devices", help="default: benches/NAME/devices.sp")
     size.set_defaults(run=_size)
+
+    mc = commands.add_parser("mc", help="run every row that has samples on many fixed-seed mismatch samples")
+    mc.add_argument("--config", default="signoff/tia_ota.toml")
+    mc.add_argument("--samples", type=int, default=300, help="samples at tt (default: 300)")
+    mc.add_argument("--out", default="build/mc")
+    mc.add_argument("--jobs", type=int, default=0, help="ngspice workers (default: every core)")
+    mc.add_argument("--schematic", action="store_true", help="simulate the schematic, before the layout is drawn")
+    mc.set_defaults(run=_mc)
+
+    check = commands.add_parser("crosscheck", help="hold the tia_ota noise and offset to second estimates at tt")
+    check.add_argument("--samples", type=int, default=30, help="offset samples (default: 30)")
+    check.add_argument("--config", default="signoff/tia_ota.toml")
+    check.add_argument("--netlist", default="netlists/tia_ota.spice")
+    check.add_argument("--out", default="build/crosscheck")
+    check.set_defaults(run=_crosscheck)
 
     args = parser.parse_args(argv)
     try:

@@ -54,7 +54,7 @@ OFF_GRID = "off_grid"
 UNREACHED = 1e9
 
 # Verification runs
-SIMULATED_BENCHES = ("dc", "loopgain", "cmfb")
+SIMULATED_BENCHES = ("dc", "loopgain", "cmfb", "noise")
 # The phase margin is least where the crossing is highest, at ff_1v32_m20c,
 # and the predictor's phase error grows with the crossing, so that corner is
 # simulated with the three of the plan.

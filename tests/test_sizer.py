@@ -332,7 +332,7 @@ def test_simulated_values_and_corrections():
     simulations = optimize.read_values(VALUES, specification)
     assert simulations["ss_1v08_85c"]["loopgain.gbw_mhz"] == 114.1988
     assert simulations["tt"]["cmfb.pm_deg"] == 52.7802
-    assert "noise.vn_1mhz_nv" not in simulations["tt"]
+    assert simulations["ss_1v08_85c"]["noise.vn_1mhz_nv"] == 12.932674818
 
     # Each ratio at the corner where the simulated figure is worst for its row:
     # gbw least at ss_1v08_85c, pm least and idd greatest at ff_1v32_m20c.
@@ -343,6 +343,7 @@ def test_simulated_values_and_corrections():
     predictions["ff_1v32_m20c"]["loopgain.gbw_mhz"] = 300.0
     predictions["ff_1v32_m20c"]["cmfb.ugf_mhz"] = 100.0
     predictions["ff_1v32_m20c"]["dc.idd_ma"] = 1.1099463101 / 1.1
+    predictions["ss_1v08_85c"]["noise.vn_1mhz_nv"] = 12.932674818 / 1.2
     factors = optimize.corrections_from(specification.rows, simulations, predictions)
     assert factors["loopgain.gbw_mhz"] == pytest.approx(0.8)
 
@@ -353,7 +354,8 @@ def test_simulated_values_and_corrections():
     assert factors["cmfb.pm_deg.excess_pole_mhz"] == pytest.approx(100 / math.tan(math.radians(46.979)))
     assert factors["dc.idd_ma"] == pytest.approx(1.1)
     assert factors["loopgain.a0_db"] == pytest.approx(0.5)
-    assert "noise.vn_1mhz_nv" not in factors
+    # noise greatest at ss_1v08_85c, predicted 1.2 times low there
+    assert factors["noise.vn_1mhz_nv"] == pytest.approx(1.2)
     assert [miss[0] for miss in optimize.simulated_misses(specification.rows, simulations)] == ["pm", "cmfb_pm"]
 
 
@@ -423,7 +425,7 @@ def test_last_round_keeps_its_misses(tmp_path, registered, monkeypatch, capsys):
     def simulated(path, specification, corners=optimize.SIMULATED_CORNERS):
         figures = {figure: 200.0 for figure in optimize.PREDICTED}
         figures.update({"loopgain.gbw_mhz": 109.0, "loopgain.pm_deg": 70.0, "cmfb.pm_deg": 70.0,
-                        "cmfb.cm_return": 0.2, "dc.idd_ma": 1.0, "loopgain.a0_db": 70.0})
+                        "cmfb.cm_return": 0.2, "dc.idd_ma": 1.0, "loopgain.a0_db": 70.0, "noise.vn_1mhz_nv": 10.0})
         return {corner: dict(figures) for corner in corners}
 
     monkeypatch.setattr(optimize, "simulate", lambda record, folder, config, name: tmp_path / "values.csv")

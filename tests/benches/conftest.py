@@ -26,6 +26,10 @@ PRINTED = {
     "loopgain": ("a0_db", "gbw_mhz", "pm_deg", "phase_10hz_deg", "sweep_ratio"),
     "cmfb":     ("a0_db", "ugf_mhz", "pm_deg", "phase_10hz_deg", "sweep_ratio", "cm_return"),
     "dc":       ("idd_ma", "vocm_v", "vicm_v"),
+    "noise":    ("vn_1mhz_nv", "vn_10khz_nv"),
+    "psrr":     ("psrr_vdd_db", "psrr_vss_db"),
+    "offset":   ("vos_mv",),
+    "swing":    ("low_v", "high_margin_v"),
 }
 
 

@@ -1,0 +1,6 @@
+[[spec]]
+name = "offset"
+figure = "offset.vos_mv"
+max = 2
+samples = 30
+statistic = "median"

@@ -1,0 +1,9 @@
+* ---------------------------------------------------------------------------
+* noise_past_limit.cir: white input noise of 15.5 nV/rtHz
+* ---------------------------------------------------------------------------
+.include ideal_amplifier.cir
+.subckt tia_ota INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS
+Xamplifier INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS ideal_amplifier
++ noise_resistance        = 7.25e3
++ noise_capacitance       = 0
+.ends tia_ota

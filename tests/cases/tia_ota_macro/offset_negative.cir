@@ -1,0 +1,9 @@
+* ---------------------------------------------------------------------------
+* offset_negative.cir: input offset of -0.7 mV at INP, gain 1000
+* ---------------------------------------------------------------------------
+.include ideal_amplifier.cir
+.subckt tia_ota INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS
+Xamplifier INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS ideal_amplifier
++ gain         = 1e3
++ input_offset = -0.7e-3
+.ends tia_ota

@@ -1,0 +1,11 @@
+* ---------------------------------------------------------------------------
+* swing_outn_worse.cir: OUTN clips farther from both rails than OUTP
+* ---------------------------------------------------------------------------
+.include clipping_amplifier.cir
+.subckt tia_ota INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS
+Xamplifier INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS clipping_amplifier
++ outp_low_v         = 0.06
++ outp_high_margin_v = 0.09
++ outn_low_v         = 0.10
++ outn_high_margin_v = 0.13
+.ends tia_ota

@@ -5,8 +5,8 @@ Drylo sizes, draws and signs off rail-to-rail class-AB op-amps on IHP SG13G2, wi
 is the gate. This release holds the first matched cells of that OTA, an interdigitated NMOS input pair and a
 common-centroid PMOS current mirror, each at three sizes, drawn from the kit's PCells with gdstk and signed off. It
 also holds the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at five corners, through which the sizer will read
-every device, and the hand-sized transistor netlist of the OTA with its dc, loopgain and cmfb testbenches, held to
-the specification on the schematic at all 17 corners.
+every device, and the sized transistor netlist of the OTA with its dc, loopgain, cmfb, noise, psrr, offset and swing
+testbenches, held to the specification on the schematic at all 17 corners and on mismatch samples.
 
 ## 1. Set-up
 
@@ -19,10 +19,10 @@ make test    # draws every cell from source, runs the unit tests and signoff run
 ```
 
 `make tables` sweeps the committed gm/ID tables again, redraws their charts and reruns the finger-width study
-(section 4). Each of these commands
-creates a Python venv from PyPI at `$HOME/.cache/drylo/venv` (override with `VENV=...`). The venv lies outside
-the tree, so that the copies of the project that sign-off makes for its faults share it. `.ci/run` checks the
-machine's tools, builds the venv, runs `make test` and prints the pending list.
+(section 4). `make size` re-sizes tia_ota (section 6), and `make mc` runs its mismatch rows on 300 samples (section
+8). Each of these commands creates a Python venv from PyPI at `$HOME/.cache/drylo/venv` (override with `VENV=...`).
+The venv lies outside the tree, so that the copies of the project that sign-off makes for its faults share it.
+`.ci/run` checks the machine's tools, builds the venv, runs `make test` and prints the pending list.
 
 The Python packages are pinned in pyproject.toml and listed in the following table. All are served by PyPI. numpy
 is pinned at 2.4.6, the newest release for the machine's Python 3.11.
@@ -172,25 +172,36 @@ The ports are given in the following table, in netlist order.
 | IBIAS | input | reference, 10 µA sunk by the fixture; the block draws it from VDD |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
-The testbenches in benches/tia_ota/ are given in the following table. signoff/tia_ota.toml names the first three.
+The testbenches in benches/tia_ota/ are given in the following table. signoff/tia_ota.toml names all but devices.
 
 | bench | fixture | figures |
 |---|---|---|
 | dc | unity-gain feedback with the test load | idd_ma, vocm_v, vicm_v |
 | loopgain | the same, both feedback wires broken by Tian probes driven in antiphase | a0_db, gbw_mhz, pm_deg, phase_10hz_deg, sweep_ratio |
 | cmfb | differential feedback about a held input common mode, Tian probe in the CMS–CMI wire; a second unity-gain fixture probed in common mode | a0_db, ugf_mhz, pm_deg, phase_10hz_deg, sweep_ratio, cm_return |
+| noise | unity-gain feedback with one differential source in the feedback wires | vn_1mhz_nv, vn_10khz_nv, input-referred |
+| psrr | unity-gain feedback, 1 V of AC on VDD, then on VSS | psrr_vdd_db, psrr_vss_db at 1 MHz |
+| offset | unity-gain feedback, operating point | vos_mv = V(OUTP, OUTN) in mV |
+| swing | the TIA fixture at DC with the input current swept both ways | low_v, high_margin_v at 10 % fall of the DC transimpedance |
 | devices | as dc, schematic only | each device's current, gm, gate, drain and saturation voltages, least margin, output current per side |
 
 Besides the locked rows, signoff/tia_ota.toml holds the project's binding rows loopgain_phase_10hz and
 cmfb_phase_10hz (within 5° at 10 Hz), loopgain_sweep and cmfb_sweep (the sweep reaches ten times the crossing) and
 cm_return (0.5 at most). The layout path stays empty until the full layout is drawn, so signoff holds every row on
-the schematic and the rows stand in signoff/pending. tests/benches/test_tia_ota_benches.py runs each bench on
-linear macro-models against their closed forms, and tests/test_tia_ota_schematic.py and tests/test_tia_ota_hand.py
-check the saturation margins, the start-up currents and the hand figures.
+the schematic and the rows stand in signoff/pending. The offset row and psrr_vdd_mismatch run on 30 fixed-seed
+mismatch samples at tt. The nominal circuit is balanced, so psrr_vdd and psrr_vss carry only a rounding residue on
+the schematic, and psrr_vdd_mismatch is the row that holds the rejection of a real die (doc/tia_ota.rst, section
+12). tests/benches/test_tia_ota_benches.py and tests/benches/test_tia_ota_row_benches.py run each bench on linear
+or clipping macro-models against their closed forms, and tests/test_tia_ota_schematic.py and
+tests/test_tia_ota_hand.py check the saturation margins, the start-up currents and the hand figures.
+tests/test_tia_ota_crosscheck.py holds the noise and offset figures to second simulations at tt (doc/tia_ota.rst,
+section 13).
 
-The worst figure of each row of the sized record on the schematic is given in the following table. It comes from
-`signoff run signoff/tia_ota.toml` on 2026-12-20 at commit 8d13f29 with the sized record. The hand record's
-figures are in doc/tia_ota.rst, section 11.
+The worst figure of each row of the sized record on the schematic is given in the following table. The figures
+of the first seven rows come from `signoff run signoff/tia_ota.toml` on 2026-12-20 at commit 8d13f29 with the
+sized record, and those of the noise and stretch rows below them from the same command on 2026-12-20 at dc57d98
+with the new benches uncommitted. The rows of the first run gave the same figures in the second. The hand
+record's figures are in doc/tia_ota.rst, section 11.
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -201,8 +212,15 @@ figures are in doc/tia_ota.rst, section 11.
 | cmfb_stable | 0° | 61.5° | ff_1v08_85c |
 | cm_return | 0.5 | 0.178 | ss_1v32_m20c |
 | cmfb_pm, stretch | 50° | 61.5° | ff_1v08_85c |
+| noise | 15 nV/√Hz | 14.01 nV/√Hz | ss_1v08_85c |
+| offset, stretch | 2 mV | 1.63 mV, sigma of 30 samples | tt |
+| psrr_vdd_mismatch, stretch | 50 dB | 65.2 dB, sample 13 of 30 | tt |
+| psrr_vdd, stretch | 50 dB | 219.6 dB, a rounding residue | ss_1v32_85c |
+| psrr_vss, stretch | 50 dB | 224.0 dB, a rounding residue | sf_1v08_m20c |
+| swing_low, stretch | 0.15 V | 0.126 V | ss_1v08_85c |
+| swing_high, stretch | 0.15 V | 0.088 V | ff_1v32_85c |
 
-The noise row waits for its bench. The area row waits for the layout. The floorplan plans the sized record's box
+The area row waits for the layout. The floorplan plans the sized record's box
 at 9590 µm² against 10000 µm², and the hand record's at 10713 µm².
 
 ## 6. Sizer
@@ -264,18 +282,17 @@ with each violation divided by its limit, with every row that it misses, the cor
 then exits with an error and writes nothing.
 
 After each study the best record is rendered to build/candidates/N/tia_ota.spice and simulated by `signoff sim` with
-the dc, loopgain and cmfb benches at tt, ss_1v08_85c, ss_1v08_m20c and ff_1v32_m20c on the schematic. The fourth
-corner is the one where the phase margin is least and the predictor's phase error greatest (design review Z4). The sizer stops after the
-round whose simulated figures meet every row with its margin. Otherwise each predicted figure is multiplied in the
-next round by the ratio of simulated to predicted at the corner where the simulated figure is worst for its row. A
+the dc, loopgain, cmfb and noise benches at tt, ss_1v08_85c, ss_1v08_m20c and ff_1v32_m20c on the schematic. The
+fourth corner is the one where the phase margin is least and the predictor's phase error greatest (design review
+Z4). The sizer stops after the round whose simulated figures meet every row with its margin. Otherwise each
+predicted figure is multiplied in the next round by the ratio of simulated to predicted at the corner where the
+simulated figure is worst for its row. The noise figure is corrected so, as the others are (design review R2). A
 phase margin takes an excess pole instead, fitted at that corner so that its raw prediction at the raw crossing
 becomes the simulated margin, and each corner then loses atan(crossing/pole) at its own crossing. The predictor's
 phase error grows with the crossing, so one ratio taken at a slow corner would be optimistic at a fast one (design
-review R3). The
-noise row has no bench yet, so its figure is not corrected. A simulation that fails or leaves a figure out ends the
-command with one line. A candidate that still misses a row after the last round is kept, with its misses in the
-sizing table, because `signoff run` then lists every miss at every corner, and the command exits with an error
-that names them.
+review R3). A simulation that fails or leaves a figure out ends the command with one line. A candidate that still
+misses a row after the last round is kept, with its misses in the sizing table, because `signoff run` then lists
+every miss at every corner, and the command exits with an error that names them.
 
 The sized record goes to designs/tia_ota.json with a sizing table, and the netlist and device deck are rendered from
 it as by `make netlist`. The sizing table holds the command, seed and trial count, and for each round the
@@ -317,7 +334,8 @@ command and inputs, whose journal the last run read back with `--resume`. The ti
 | 2 | 3000 | 1457 | 0.22 s | 0.40 s | 0.71 s | 23.0 min | 9134 µm² |
 | 3 | 3000 | 1789 | 0.22 s | 0.36 s | 0.57 s | 22.8 min | 9590 µm² |
 
-Each round's verification, `signoff sim` of three benches at four corners, took 13 s, three in all. The three rounds
+Each round's verification, `signoff sim` of the dc, loopgain and cmfb benches at four corners, took 13 s, three in
+all; the noise bench joined the rounds after this run. The three rounds
 took about 69 minutes against the 15 minutes of the plan's budget, which it misses (design review Z3). The sized
 record's box is 9590 µm², 0.90 times the hand record's 10713 µm² and 0.96 times the 10000 µm² of the
 specification. A fresh run of the command was not repeated to hold it to the committed record; the seeded study
@@ -330,7 +348,26 @@ The kit's DRC deck catches it in all three pair cells by rule LU.b, and `make ch
 `no closed ptap ring`. `make check-layout` is the project's own check that every transistor group lies inside a
 closed ring of its own kind, with contacts on it.
 
-## 8. Run time
+Three fault entries of signoff/tia_ota.toml plant faults in the OTA and rebuild its netlist with `make netlist`.
+They are given in the following table, with what caught each in `signoff run signoff/tia_ota.toml` on 2026-12-20
+at dc57d98 with the entries uncommitted.
+
+| fault | patch in tests/faults/ | must fail | caught by |
+|---|---|---|---|
+| quartered_input_pair | the input pair keeps 3 of its 12 units a side, with its finger | spec:noise | 22.95 nV/√Hz at ss_1v08_85c |
+| no_miller_cap | the template writes both Miller capacitor cards as comments | spec:pm | −15.1° at ff_1v32_m20c |
+| no_miller_cap_unplaced | the template drops both Miller capacitor cards | `make netlist` | the netlister refuses the unplaced capacitor |
+
+## 8. Mismatch samples
+
+`make mc` (`python -m drylo mc --samples 300 --schematic`) runs every row that has samples, offset and
+psrr_vdd_mismatch, on 300 fixed-seed mismatch samples at tt through `signoff sim`. It prints each row's mean,
+sigma, worst sample and judged figure, and exits with an error where a binding row is unmet. CI keeps the 30
+samples that the rows name. On 2026-12-20 at dc57d98, with the command uncommitted, `make mc` took 1 min 42 s
+with 8 workers on this machine and gave an offset sigma of 1.73 mV and a least PSRR from VDD of 60.6 dB (sample
+150). doc/tia_ota.rst, section 12.5, gives the whole table.
+
+## 9. Run time
 
 `signoff run signoff/cells.toml` took 1 min 34 s of wall time pinned to two cores, against a budget of 5 minutes.
 That is the run of section 3, with drc 20 s, lvs 9 s, pex 13 s, spec 45 s and the two faults 48 s. The whole
@@ -343,11 +380,11 @@ pinned to two cores. It ran 499 unit tests with 5 listed misses, and its tia_ota
 pinned to two cores, took 7 min 2 s. It ran 603 unit tests with 8 listed misses, and its tia_ota sign-off spent
 49 s in spec. The sizing run is not part of CI; its time is in section 6.
 
-## 9. Repository
+## 10. Repository
 
 | folder | holds |
 |---|---|
-| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, generators, ring check, floorplan), topologies/ (tia_ota record), optimize.py (sizer), netlist.py, cellbench.py, templates/ |
+| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, generators, ring check, floorplan), topologies/ (tia_ota record), optimize.py (sizer), montecarlo.py (make mc), crosscheck.py (second simulations), netlist.py, cellbench.py, templates/ |
 | designs/ | the records that feed layouts, schematics and benches |
 | netlists/ | tia_ota.spice and cells/, the schematics, generated |
 | benches/ | tia_ota/ (written, and devices.sp generated), cells/ (generated) |
