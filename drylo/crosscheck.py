@@ -3,12 +3,12 @@
 # ---------------------------------------------------------------------------
 import math
 import re
-import subprocess
 from pathlib import Path
 
 from drylo import montecarlo
 from drylo.errors import DryloError
 from drylo.kits import ihp_sg13g2
+from drylo.sim import signoff_sim
 
 CONFIG          = "signoff/tia_ota.toml"
 NETLIST         = "netlists/tia_ota.spice"
@@ -198,24 +198,12 @@ def agreement(name, estimate, bench, tolerance):
 # ---------------------------------------------------------------------------
 # Runs at tt
 # ---------------------------------------------------------------------------
-def _signoff_sim(config, benches, samples, out):
-    command = ["signoff", "sim", str(config), *benches, "--corner", "tt", "--schematic", "--samples", str(samples),
-               "--out", str(out)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise DryloError("signoff", "PATH", "not found; expected the sign-off command") from None
-    # signoff sim exits 1 where a row misses its limit, which is not this check's question.
-    if result.returncode not in (0, 1):
-        lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
-        raise DryloError(out, "signoff sim", f"exit {result.returncode}: {lines[-1] if lines else 'no output'}")
-    return Path(out) / "spec"
-
-
 def simulate(config, out, samples=SAMPLES):
     """The nominal runs and the offset samples at tt through signoff sim; the folder of each."""
-    nominal = _signoff_sim(config, NOMINAL_BENCHES, 0, Path(out) / "nominal")
-    sampled = _signoff_sim(config, ("offset",), samples, Path(out) / "samples")
+    nominal = signoff_sim(config, NOMINAL_BENCHES, Path(out) / "nominal", corners=["tt"], samples=0,
+                          expected=f"the runs of {', '.join(NOMINAL_BENCHES)} at tt")
+    sampled = signoff_sim(config, ["offset"], Path(out) / "samples", corners=["tt"], samples=samples,
+                          expected=f"{samples} offset samples at tt")
     return nominal, sampled
 
 

@@ -3,14 +3,13 @@
 # ---------------------------------------------------------------------------
 import math
 import re
-import shlex
 import statistics
-import subprocess
 import tomllib
 from collections import namedtuple
 from pathlib import Path
 
 from drylo.errors import DryloError
+from drylo.sim import signoff_sim
 
 STATISTICS = ("sigma", "mean", "sigma/mean", "3sigma")
 FIGURE     = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -73,20 +72,8 @@ def sampled_rows(config):
 def simulate(config, rows, samples, out, jobs, schematic=True, corner="tt"):
     """Run every sampled bench through signoff sim; the folder of its runs."""
     benches = sorted({row.figure.split(".")[0] for row in rows})
-    command = ["signoff", "sim", str(config), *benches, "--corner", corner, "--samples", str(samples),
-               "-j", str(jobs), "--out", str(out)]
-    if schematic:
-        command.append("--schematic")
-    print(f"mc: $ {shlex.join(command)}", flush=True)
-    try:
-        result = subprocess.run(command)
-    except FileNotFoundError:
-        raise DryloError("signoff", "PATH", "not found; expected the sign-off command") from None
-    # signoff sim exits 1 where a row misses its limit, which the summary shows.
-    if result.returncode not in (0, 1):
-        raise DryloError(out, "signoff sim", f"exit {result.returncode}; expected the sampled runs of "
-                                             f"{', '.join(benches)}")
-    return Path(out) / "spec"
+    return signoff_sim(config, benches, out, corners=[corner], samples=samples, jobs=jobs, schematic=schematic,
+                       stream=True, expected=f"the sampled runs of {', '.join(benches)}")
 
 
 def read_samples(folder, figure, samples, corner="tt"):

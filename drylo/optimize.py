@@ -6,9 +6,7 @@ import hashlib
 import json
 import math
 import os
-import shlex
 import socket
-import subprocess
 import sys
 import time
 import tomllib
@@ -23,6 +21,7 @@ from optuna.trial import TrialState
 from drylo.errors import DryloError
 from drylo.files import write_atomic
 from drylo.gmid.table import OffGrid, open_corner
+from drylo.sim import signoff_sim
 
 # Figures that topology.predict gives at each corner
 PREDICTED = ("loopgain.a0_db", "loopgain.gbw_mhz", "loopgain.pm_deg", "cmfb.pm_deg", "cmfb.ugf_mhz", "cmfb.cm_return",
@@ -639,22 +638,10 @@ def simulate(record_path, folder, config, name):
 
     folder = Path(folder)
     netlist.write(record_path, folder / f"{name}.spice", folder / "devices.sp")
-    command = ["signoff", "sim", str(config), *SIMULATED_BENCHES, "--schematic", "-D", f"netlists={folder}",
-               "--corner", ",".join(SIMULATED_CORNERS), "-j", str(SIMULATION_JOBS), "--out", str(folder / "sim")]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise DryloError("signoff", "PATH", "not found; expected the sign-off command") from None
-    log = folder / "signoff.log"
-    write_atomic(log, f"$ {shlex.join(command)}\n{result.stdout}{result.stderr}")
-    # signoff sim exits 1 where a simulated row misses its limit, which the
-    # rounds judge themselves, and 2 where it cannot run.
-    if result.returncode not in (0, 1):
-        lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
-        last = lines[-1].strip() if lines else "no output"
-        raise DryloError(log, "signoff sim", f"exit {result.returncode}: {last}; expected the figures of the "
-                                             f"{', '.join(SIMULATED_BENCHES)} benches")
-    return folder / "sim" / "spec" / "values.csv"
+    spec = signoff_sim(config, SIMULATED_BENCHES, folder / "sim", corners=SIMULATED_CORNERS, jobs=SIMULATION_JOBS,
+                       defines=[f"netlists={folder}"], log=folder / "signoff.log",
+                       expected=f"the figures of the {', '.join(SIMULATED_BENCHES)} benches")
+    return spec / "values.csv"
 
 
 def read_values(path, specification, corners=SIMULATED_CORNERS):

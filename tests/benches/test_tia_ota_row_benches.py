@@ -155,7 +155,7 @@ def test_balanced_supply_coupling_reads_the_floor(tia_ota_bench):
 # ---------------------------------------------------------------------------
 # Offset
 # ---------------------------------------------------------------------------
-# An offset that raises INP's gate above INP gives a positive V(OUTP,OUTN).
+# An offset that puts the internal gate of INP above the pin gives a positive V(OUTP,OUTN).
 @pytest.mark.parametrize("name, sign", [
     ("offset_positive", 1),
     ("offset_negative", -1),
