@@ -350,8 +350,8 @@ the predictor computes, and the power-up bench come with the sizer and the remai
 ============================
 
 The figures of the sized record (section 11) on the schematic at every corner are given in the following two
-tables. They come from `signoff run signoff/tia_ota.toml` on 2026-12-20 at commit dc57d98 with the benches of
-section 12 added and uncommitted. The last line of each table gives the worst value and its corner. The loop
+tables. They come from `signoff run signoff/tia_ota.toml` in the clean-clone `.ci/run` of commit b914854 on
+2026-12-20, pinned to two cores. The last line of each table gives the worst value and its corner. The loop
 figures are given in the following table.
 
 .. list-table::
@@ -1074,7 +1074,7 @@ noise, so the input-referred density is the amplifier's whatever the loop gain. 
 `.noise` run at its frequency. The tail's noise is common mode and does not reach the differential output.
 
 The worst figure is 14.01 nV/√Hz at ss_1v08_85c, against the limit of 15 nV/√Hz (section 7). The density at
-10 kHz is six to eight times that at 1 MHz, from the flicker noise of the pair and the loads.
+10 kHz is about 7.5 times that at 1 MHz at every corner, where flicker noise takes over.
 
 12.2 Supply rejection
 ---------------------
@@ -1101,7 +1101,7 @@ hold different things:
 In unity gain the differential output is the input offset times A0/(1 + A0), which is the offset within 0.1 %
 above 60 dB. The offset row is the sigma of vos_mv over the 30 samples at tt. With no mismatch the output
 offset is below 1e-8 mV at every corner (`signoff sim signoff/tia_ota.toml offset --samples 0 --schematic`,
-2026-12-20, at dc57d98 with the benches uncommitted).
+2026-12-20, at commit ae0e96c).
 
 12.4 Swing
 ----------
@@ -1115,7 +1115,7 @@ of the two directions, and a sweep that never falls 10 % fails its measure and s
 Both distances are read at one point of one sweep, where one output device has left saturation. The figures
 therefore say how far each output is from its rail at the first compression, not which rail compresses first.
 At tt the lower output stands 0.106 V above VSS and the higher 0.063 V below VDD, so the output common mode has
-risen by 22 mV at that point. The worst figures are 0.126 V from VSS at ss_1v08_85c and 0.088 V from VDD at
+risen by about 21 mV at that point. The worst figures are 0.126 V from VSS at ss_1v08_85c and 0.088 V from VDD at
 ff_1v32_85c (section 7).
 
 12.5 Mismatch samples
@@ -1125,8 +1125,7 @@ ff_1v32_85c (section 7).
 mismatch samples at tt through `signoff sim`, and prints each row's mean, sigma, worst sample and judged figure.
 A row judged on every sample is worst at its sample nearest to or past the limit, and a row judged on a statistic
 at the sample farthest from the mean. CI keeps the 30 samples of the rows. The results of `make mc` on
-2026-12-20 at dc57d98, with the benches and the command uncommitted, are given in the following table. The run
-took 1 min 42 s with 8 workers.
+2026-12-20 at commit ae0e96c are given in the following table. The run took 1 min 23 s with 8 workers.
 
 .. list-table::
    :header-rows: 1
@@ -1161,7 +1160,7 @@ samples. The rejection of VSS on the same 300 samples runs from 56.4 dB to 108.3
 
 Three entries of signoff/tia_ota.toml plant faults in a copy of the project and rebuild its netlist with
 `make netlist`. They are given in the following table, with what caught each in `signoff run
-signoff/tia_ota.toml` on 2026-12-20 at dc57d98 with the entries uncommitted.
+signoff/tia_ota.toml` in the clean-clone `.ci/run` of commit b914854 on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -1412,32 +1411,22 @@ The derivation leaves out the following:
 13.4 Runs
 ---------
 
-The runs that made each figure are given in the following table. Every run was made at commit dc57d98 with an
-uncommitted working tree, which held drylo/crosscheck.py, the open-loop deck, noise.sp and offset.sp. PDK was
-ihp-sg13g2 and PDK_ROOT was /opt/pdk. The last two runs went through `signoff sim` and gave the figures of the
-first three again.
+The runs that made each figure are given in the following table. Each ran at commit ae0e96c on 2026-12-20, with
+PDK set to ihp-sg13g2 and PDK_ROOT to /opt/pdk. Both runs go through `signoff sim`, and give the bench figures of
+the 17-corner run of section 7 and of `make mc` (section 12.5) again.
 
 .. list-table::
    :header-rows: 1
 
    * - figures
      - command
-     - date (UTC)
-   * - noise.sp input noise, sigma of 30 samples
-     - `signoff sim signoff/tia_ota.toml noise offset --corner tt --schematic`
-     - Sun Dec 20 07:57:56 2026
-   * - ID and gm of the devices
-     - `signoff sim signoff/tia_ota.toml devices --corner tt --schematic`
-     - Sun Dec 20 07:58:00 2026
-   * - sigma of 300 samples
-     - `signoff sim signoff/tia_ota.toml offset --corner tt --schematic --samples 300`
-     - Sun Dec 20 07:58:01 2026
-   * - open-loop noise and gain, derived sigma, parameters, device table, ratios to 30 samples
+     - time (UTC)
+   * - open-loop noise and gain, noise.sp at tt, derived sigma, parameters, device table, sigma of 30 samples
      - `python -m drylo crosscheck`
-     - Sun Dec 20 08:01 2026
-   * - ratio to 300 samples
+     - 08:17:31
+   * - sigma of 300 samples
      - `python -m drylo crosscheck --samples 300 --out build/crosscheck300`
-     - Sun Dec 20 08:02:09 2026
+     - 08:17:38
 
 14. Known weaknesses
 ====================

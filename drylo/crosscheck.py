@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import re
+import statistics
 from pathlib import Path
 
 from drylo import montecarlo
@@ -183,8 +184,7 @@ def sample_sigma(values, source):
     """Sigma about the mean with n - 1, as signoff states a sigma row."""
     if len(values) < 2:
         raise DryloError(source, "samples", f"{len(values)}; expected 2 or more")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return statistics.stdev(values)
 
 
 def agreement(name, estimate, bench, tolerance):

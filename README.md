@@ -199,8 +199,9 @@ section 13).
 
 The worst figure of each row of the sized record on the schematic is given in the following table. The figures
 of the first seven rows come from `signoff run signoff/tia_ota.toml` on 2026-12-20 at commit 8d13f29 with the
-sized record, and those of the noise and stretch rows below them from the same command on 2026-12-20 at dc57d98
-with the new benches uncommitted. The rows of the first run gave the same figures in the second. The hand
+sized record, and those of the noise and stretch rows below them from the same command in the clean-clone
+`.ci/run` of commit b914854 on 2026-12-20, pinned to two cores. The rows of the first run gave the same figures in
+the second. The hand
 record's figures are in doc/tia_ota.rst, section 11.
 
 | row | limit | worst | at |
@@ -350,7 +351,7 @@ closed ring of its own kind, with contacts on it.
 
 Three fault entries of signoff/tia_ota.toml plant faults in the OTA and rebuild its netlist with `make netlist`.
 They are given in the following table, with what caught each in `signoff run signoff/tia_ota.toml` on 2026-12-20
-at dc57d98 with the entries uncommitted.
+in the clean-clone `.ci/run` of commit b914854.
 
 | fault | patch in tests/faults/ | must fail | caught by |
 |---|---|---|---|
@@ -361,11 +362,11 @@ at dc57d98 with the entries uncommitted.
 ## 8. Mismatch samples
 
 `make mc` (`python -m drylo mc --samples 300 --schematic`) runs every row that has samples, offset and
-psrr_vdd_mismatch, on 300 fixed-seed mismatch samples at tt through `signoff sim`. It prints each row's mean,
-sigma, worst sample and judged figure, and exits with an error where a binding row is unmet. CI keeps the 30
-samples that the rows name. On 2026-12-20 at dc57d98, with the command uncommitted, `make mc` took 1 min 42 s
-with 8 workers on this machine and gave an offset sigma of 1.73 mV and a least PSRR from VDD of 60.6 dB (sample
-150). doc/tia_ota.rst, section 12.5, gives the whole table.
+psrr_vdd_mismatch, on 300 fixed-seed mismatch samples at tt through `signoff sim`. It prints each row's mean, sigma,
+worst sample and judged figure, and exits with an error where a binding row is unmet. CI keeps the 30 samples that
+the rows name. On 2026-12-20 at commit ae0e96c, `make mc` took 1 min 23 s with 8 workers on this machine, and
+`python -m drylo mc --samples 300 --schematic --jobs 2` pinned to two cores took 4 min 50 s. Both gave an offset sigma of 1.73 mV and a least
+PSRR from VDD of 60.6 dB (sample 150). doc/tia_ota.rst, section 12.5, gives the whole table.
 
 ## 9. Run time
 
@@ -379,6 +380,12 @@ pinned to two cores. It ran 499 unit tests with 5 listed misses, and its tia_ota
 20 minutes. The whole `.ci/run` of commit aada67e, with the sized record, in a clean clone from an empty HOME
 pinned to two cores, took 7 min 2 s. It ran 603 unit tests with 8 listed misses, and its tia_ota sign-off spent
 49 s in spec. The sizing run is not part of CI; its time is in section 6.
+
+With the noise, psrr, offset and swing benches, the 30 mismatch samples of the offset and psrr_vdd_mismatch rows
+and the three faults, `signoff run signoff/tia_ota.toml` at commit b914854, in a clean clone pinned to two cores,
+took 2 min 11 s of wall time against the block's 20 minutes, with spec 107 s and the faults 23 s. The whole
+`.ci/run` of b914854 in a clean clone from an empty HOME, pinned to two cores, took 8 min 6 s. It ran 696 unit tests
+with 8 listed misses. cells ended in SIGNOFF PASS and tia_ota in SIGNOFF OPEN.
 
 ## 10. Repository
 
