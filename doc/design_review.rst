@@ -574,10 +574,9 @@ covers.
        converges by gmin stepping. signoff's own runs are not affected.
      - tests/cases/tia_ota_macro/clipping_amplifier.cir, and the runner of tests/benches/conftest.py.
    * - B7
-     - drylo/cellbench.py reads a mismatch parameter with a pattern that would take a garbled value such as
-       3.9m as 3.9.
+     - drylo/cellbench.py read a mismatch parameter with a pattern that would take a garbled value such as 3.9m
+       as 3.9, and the second estimates first carried a reader of their own for the same library.
      - minor
-     - None in this step; cellbench is unchanged. drylo/crosscheck.py reads the same library with a strict
-       reader that refuses such a value.
-     - test_bad_mismatch_library of tests/test_tia_ota_crosscheck.py for the strict reader; no test holds
-       cellbench's.
+     - One strict reader, mismatch_parameters of drylo/kits/ihp_sg13g2.py, serves cellbench and the second
+       estimates. It refuses a value that is not a plain number. signoff/cells.rows.toml is written unchanged.
+     - test_bad_mismatch_library of tests/test_tia_ota_crosscheck.py, and the cells' sign-off in CI.

@@ -2,7 +2,6 @@
 # cellbench.py: testbenches and rows of the matched cells
 # ---------------------------------------------------------------------------
 import math
-import re
 from pathlib import Path
 
 import jinja2
@@ -36,26 +35,9 @@ AREA_ALLOWANCE     = 1.02     # drawn box over the floorplan
 # ---------------------------------------------------------------------------
 # Kit mismatch parameters
 # ---------------------------------------------------------------------------
-def mismatch_parameters(kit, device):
-    path = kit.mismatch_file()
-    if not path.is_file():
-        raise DryloError(path, "file", "missing; expected the kit's MOS mismatch parameters")
-    values = {}
-    for match in re.finditer(r"^\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)", path.read_text(), re.MULTILINE):
-        values[match.group(1)] = float(match.group(2))
-    prefix = kit.MISMATCH_PREFIX[device]
-    found = {}
-    for key in ("delvto", "factuo", "dw", "dl"):
-        name = f"{prefix}_{key}_mm"
-        if name not in values:
-            raise DryloError(path, name, "not found; expected a .param line of the kit's mismatch library")
-        found[key] = values[name]
-    return found
-
-
 def pair_offset(kit, spec):
     """Offset sigma of a pair from the kit's mismatch parameters, with its limit."""
-    mm = mismatch_parameters(kit, "nmos")
+    mm = kit.mismatch_parameters()["nmos"]
     n, w_um, l_um = spec["units"], spec["w"] / 1000, spec["l"] / 1000
     area = n * w_um * l_um
     sigma_vt_mv = mm["delvto"] * 1000 / math.sqrt(area)

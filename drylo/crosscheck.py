@@ -39,7 +39,6 @@ MATCHED = {
 }
 INPUT_PAIR = MATCHED["input pair"]
 
-PARAMETER = re.compile(r"^[ \t]*\.param[ \t]+(\w+)[ \t]*=[ \t]*(.*?)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 INSTANCE  = re.compile(r"^[ \t]*XM(\w+)[ \t]+(?:\S+[ \t]+){4}(\S+)((?:[ \t]+\w+=\S+)*)[ \t]*$",
                        re.IGNORECASE | re.MULTILINE)
 FIGURE    = re.compile(r"^[ \t]*(\w+)[ \t]*=[ \t]*([-+0-9.eE]+)[ \t]*$", re.MULTILINE)
@@ -49,35 +48,14 @@ MICRONS   = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 # ---------------------------------------------------------------------------
 # Kit mismatch parameters
 # ---------------------------------------------------------------------------
-def mismatch_parameters(path, prefixes=ihp_sg13g2.MISMATCH_PREFIX):
+def mismatch_parameters(path):
     """A_VT in mV·um, A_beta in %·um, and dW and dL in nm, by device kind."""
-    path = Path(path)
-    if not path.is_file():
-        raise DryloError(path, "file", "missing; expected the kit's MOS mismatch library")
-    lines = {match.group(1).lower(): match.group(2) for match in PARAMETER.finditer(path.read_text())}
-
     # The model divides delvto (in V) and factuo (a factor on mobility) by
     # sqrt(m*l*w*1e12), the root of the area in um2. delvto is then A_VT in
     # V*um and factuo is A_beta as a fraction times um.
-    units = (("delvto", "avt_mv_um", 1e3), ("factuo", "abeta_pct_um", 1e2),
-             ("dw", "dw_nm", 1e9), ("dl", "dl_nm", 1e9))
-    parameters = {}
-    for kind, prefix in prefixes.items():
-        values = {}
-        for key, name, scale in units:
-            field = f"{prefix}_{key}_mm"
-            if field.lower() not in lines:
-                raise DryloError(path, field, "not found; expected a .param line of the kit's mismatch library")
-            text = lines[field.lower()]
-            try:
-                value = float(text)
-            except ValueError:
-                raise DryloError(path, field, f"'{text}'; expected a plain number") from None
-            if not math.isfinite(value) or value < 0:
-                raise DryloError(path, field, f"'{text}'; expected a number of 0 or more")
-            values[name] = value * scale
-        parameters[kind] = values
-    return parameters
+    units = (("delvto", "avt_mv_um", 1e3), ("factuo", "abeta_pct_um", 1e2), ("dw", "dw_nm", 1e9), ("dl", "dl_nm", 1e9))
+    return {kind: {name: values[key] * scale for key, name, scale in units}
+            for kind, values in ihp_sg13g2.mismatch_parameters(path).items()}
 
 
 # ---------------------------------------------------------------------------

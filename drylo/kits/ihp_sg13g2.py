@@ -4,7 +4,9 @@
 # Every length is in integer nanometres. The rule names are those of the kit's
 # KLayout DRC deck (libs.tech/klayout/tech/drc).
 
+import math
 import os
+import re
 from pathlib import Path
 
 NAME = "ihp-sg13g2"
@@ -76,6 +78,35 @@ def root():
 
 def mismatch_file():
     return root() / MISMATCH_LIBRARY
+
+
+def mismatch_parameters(path=None):
+    """delvto, factuo, dw and dl of each device kind, as the mismatch library writes them."""
+    from drylo.errors import DryloError
+
+    path = Path(path) if path else mismatch_file()
+    if not path.is_file():
+        raise DryloError(path, "file", "missing; expected the kit's MOS mismatch library")
+    pattern = re.compile(r"^[ \t]*\.param[ \t]+(\w+)[ \t]*=[ \t]*(.*?)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+    lines = {match.group(1).lower(): match.group(2) for match in pattern.finditer(path.read_text())}
+
+    parameters = {}
+    for kind, prefix in MISMATCH_PREFIX.items():
+        values = {}
+        for key in ("delvto", "factuo", "dw", "dl"):
+            field = f"{prefix}_{key}_mm"
+            if field.lower() not in lines:
+                raise DryloError(path, field, "not found; expected a .param line of the kit's mismatch library")
+            text = lines[field.lower()]
+            try:
+                value = float(text)
+            except ValueError:
+                raise DryloError(path, field, f"'{text}'; expected a plain number") from None
+            if not math.isfinite(value) or value < 0:
+                raise DryloError(path, field, f"'{text}'; expected a number of 0 or more")
+            values[key] = value
+        parameters[kind] = values
+    return parameters
 
 
 def spiceinit():
