@@ -14,7 +14,7 @@ export PDK_ROOT PDK KLAYOUT_PATH
 CONFIGS      := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 PACKAGES     := $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 
-.PHONY: demo venv tables netlist size mc layout-cells check-layout test signoff clean
+.PHONY: demo venv tables netlist size mc layout-cells check-layout check-prediction test signoff clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -65,6 +65,12 @@ check-layout: venv
 	$(DRYLO) check-layout
 
 # ---------------------------------------------------------------------------
+# Predictions against simulation and drawing
+# ---------------------------------------------------------------------------
+check-prediction: layout-cells netlist
+	$(DRYLO) check-prediction
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 demo: layout-cells check-layout
@@ -72,6 +78,7 @@ demo: layout-cells check-layout
 
 test: layout-cells check-layout netlist
 	$(PYTHON) -m pytest -q
+	$(DRYLO) check-prediction
 	$(MAKE) --no-print-directory signoff
 
 signoff:

@@ -162,6 +162,13 @@ def _crosscheck(args):
     return 0 if noise["agrees"] and offset["agrees"] else 1
 
 
+def _check_prediction(args):
+    from drylo import agreement
+
+    passed = agreement.check(args.out, args.record, args.tables, args.build, args.config)
+    return 0 if passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drylo", description="Drylo op-amp sizing and layout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -241,6 +248,15 @@ def main(argv=None):
     check.add_argument("--netlist", default="netlists/tia_ota.spice")
     check.add_argument("--out", default="build/crosscheck")
     check.set_defaults(run=_crosscheck)
+
+    agree = commands.add_parser("check-prediction",
+                                help="hold the raw predictions of gm, GBW, noise and area to simulation and drawing")
+    agree.add_argument("--record", default="designs/tia_ota.json")
+    agree.add_argument("--tables", default="tests/cases/gmid")
+    agree.add_argument("--config", default="signoff/tia_ota.toml")
+    agree.add_argument("--build", default="build", help="where make layout-cells drew the matched cells")
+    agree.add_argument("--out", default="build/check_prediction")
+    agree.set_defaults(run=_check_prediction)
 
     args = parser.parse_args(argv)
     try:

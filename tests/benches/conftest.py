@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,8 +16,11 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 ROOT    = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "tia_ota"
+SIGNOFF = ROOT / "signoff" / "tia_ota.toml"
 FIGURE  = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 FAULT   = re.compile(r"\berror\b|\bfailed\b", re.IGNORECASE)
+# a node and its voltage, as the transient's initial solution lists them
+NODE_VALUE = re.compile(r"^\s*[\w.#\[\]]+\s+[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?\s*$")
 TIA_OTA = re.compile(r"^\s*\.subckt\s+tia_ota\s", re.IGNORECASE | re.MULTILINE)
 
 SUPPLY_V  = 1.2
@@ -30,6 +34,9 @@ PRINTED = {
     "psrr":     ("psrr_vdd_db", "psrr_vss_db"),
     "offset":   ("vos_mv",),
     "swing":    ("low_v", "high_margin_v"),
+    "tia":       ("zt_1mhz_kohm", "iin_ua", "thd_db", "hd2_db", "hd3_db", "vout_vppd"),
+    "cmfb_step": ("ugf_mhz", "step_ratio", "final_change_mv", "rise_ns"),
+    "powerup":   ("cm_peak_mv", "dm_peak_mv", "peak_mv"),
 }
 
 
@@ -40,6 +47,37 @@ class BenchFailure(AssertionError):
 # ---------------------------------------------------------------------------
 # Running a bench
 # ---------------------------------------------------------------------------
+def post_command(bench):
+    """The bench's post script in the sign-off configuration, or None."""
+    for entry in tomllib.loads(SIGNOFF.read_text()).get("bench", []):
+        if entry.get("name") == bench:
+            return entry.get("post")
+    return None
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run_post(folder, bench, command, name):
+    """The figures that a bench's post script prints, run from the project's root as sign-off runs it."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    try:
+        result = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=environment,
+                                capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchFailure(f"{bench} on {name}: the post script ran past {TIMEOUT_S} s") from None
+    if result.returncode != 0:
+        raise BenchFailure(f"{bench} on {name}: post script exit {result.returncode}: "
+                           f"{(result.stdout + result.stderr).strip()[-2000:]}")
+    return figures_of(result.stdout)
+
+
 def run_bench(folder, bench, dut):
     """The figures that one bench prints for one DUT file, as sign-off would run it."""
     dut = Path(dut).resolve()
@@ -65,20 +103,19 @@ def run_bench(folder, bench, dut):
         raise BenchFailure(f"{bench} on {dut.name}: ngspice ran past {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
 
-    faults = [line.strip() for line in log.splitlines() if FAULT.search(line)]
+    faults = [line.strip() for line in log.splitlines() if FAULT.search(line) and not NODE_VALUE.match(line)]
     if result.returncode != 0 or faults:
         raise BenchFailure(f"{bench} on {dut.name}: ngspice exit {result.returncode}, "
                            f"{faults[:5]}\n{log[-3000:]}")
 
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = figures_of(result.stdout)
+    post = post_command(bench)
+    if post:
+        figures.update(run_post(folder, bench, post, dut.name))
     missing = [name for name in PRINTED[bench] if name not in figures]
     if missing:
         raise BenchFailure(f"{bench} on {dut.name}: no figure {missing}\n{log[-3000:]}")
-    return {name: figures[name] for name in PRINTED[bench]}
+    return figures
 
 
 # Runs are kept for the session, since several tests read one run.

@@ -1,0 +1,9 @@
+* ---------------------------------------------------------------------------
+* cubic_amplitude_inside_limit.cir: fundamental compressed to 1.374 V
+* ---------------------------------------------------------------------------
+.include cubic_amplifier.cir
+.subckt tia_ota INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS
+Xamplifier INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS cubic_amplifier
++ linear_gain = 10
++ cubic_gain  = -60
+.ends tia_ota

@@ -1,0 +1,10 @@
+* ---------------------------------------------------------------------------
+* step_below_unity.cir: one-pole CMFB loop of DC gain 0.5
+* ---------------------------------------------------------------------------
+.include step_amplifier.cir
+
+.subckt tia_ota INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS
+Xamplifier INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS step_amplifier
++ loop_gain         = 0.5
++ first_pole        = 5e6
+.ends tia_ota
