@@ -128,8 +128,8 @@ def harmonics(waveform, fundamental, periods):
 
     # rectangular window on whole periods, so that harmonic k sits in bin k*periods
     window = waveform.value[-length:]
-    spectrum = numpy.abs(numpy.fft.rfft(window)) * 2 / length
-    amplitudes = {k: float(spectrum[k * periods]) for k in (1, *HARMONICS)}
+    bins = numpy.abs(numpy.fft.rfft(window)) * 2 / length
+    amplitudes = {k: float(bins[k * periods]) for k in (1, *HARMONICS)}
     if amplitudes[1] == 0:
         raise DryloError(waveform.source, "fundamental", f"0 at {fundamental:g} Hz; expected a sine")
 
@@ -138,16 +138,27 @@ def harmonics(waveform, fundamental, periods):
     return amplitudes, float(change) / amplitudes[1]
 
 
-def figures(waveform, fundamental, periods):
+def settled_harmonics(waveform, fundamental, periods):
     amplitudes, change = harmonics(waveform, fundamental, periods)
     if change > PERIODIC_REL:
         raise DryloError(waveform.source, "waveform", f"its periods differ from the last by {change:.3g} of the "
                          f"fundamental; expected at most {PERIODIC_REL:g}, periodic at {fundamental:g} Hz "
                          "(not coherent or not settled)")
+    return amplitudes
 
-    def level(ratio):
-        return 20 * math.log10(ratio + FLOOR)
 
+def level(ratio):
+    return 20 * math.log10(ratio + FLOOR)
+
+
+def spectrum(waveform, fundamental, periods):
+    """The fundamental's amplitude in V and each harmonic in dB below it."""
+    amplitudes = settled_harmonics(waveform, fundamental, periods)
+    return amplitudes[1], {k: level(amplitudes[k] / amplitudes[1]) for k in HARMONICS}
+
+
+def figures(waveform, fundamental, periods):
+    amplitudes = settled_harmonics(waveform, fundamental, periods)
     distortion = math.sqrt(sum(amplitudes[k] ** 2 for k in HARMONICS))
     return {
         "thd_db":    level(distortion / amplitudes[1]),
@@ -169,6 +180,7 @@ def main(argv=None):
     parser = _Parser(prog="python3 -m drylo.thd", description="THD of a periodic waveform written by a deck")
     parser.add_argument("--fundamental", type=float, required=True, help="fundamental frequency in Hz")
     parser.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record")
+    parser.add_argument("--spectrum", action="store_true", help="print each harmonic in dB below the fundamental")
     parser.add_argument("file", help="time and waveform, relative to $SIGNOFF_DIR when that is set")
     try:
         args = parser.parse_args(argv)
@@ -178,10 +190,20 @@ def main(argv=None):
             raise DryloError("drylo.thd", "--periods", f"{args.periods}; expected 2 or more, "
                              "so that periods can be compared")
         path = Path(os.environ.get("SIGNOFF_DIR") or ".") / args.file
-        results = figures(read_waveform(path), args.fundamental, args.periods)
+        waveform = read_waveform(path)
+        if args.spectrum:
+            fundamental, levels = spectrum(waveform, args.fundamental, args.periods)
+        else:
+            results = figures(waveform, args.fundamental, args.periods)
     except DryloError as error:
         print(error, file=sys.stderr)
         return 1
+
+    if args.spectrum:
+        print(f"h1 = {fundamental:.6g} V")
+        for k, value in levels.items():
+            print(f"h{k} = {value:.2f} dBc")
+        return 0
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

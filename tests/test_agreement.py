@@ -104,7 +104,7 @@ def test_bad_values_file_fails_with_one_line(name, message):
 
 
 def test_log_figures_are_read():
-    assert agreement.read_log_figures(CASES / "devices.log", ("gm_1a_us", "gm_1b_us")) == \
+    assert agreement.read_log_figures(CASES / "devices.txt", ("gm_1a_us", "gm_1b_us")) == \
         {"gm_1a_us": 1456.0, "gm_1b_us": 1456.0}
 
 

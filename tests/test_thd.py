@@ -330,3 +330,28 @@ def test_without_signoff_dir_the_file_is_read_from_the_working_folder(tmp_path, 
 
     assert thd.main(command_line("tia_wave.txt")) == 0
     assert "vout_vppd = 1.4" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# Spectrum
+# ---------------------------------------------------------------------------
+def test_spectrum_prints_each_harmonic_below_the_fundamental(tmp_path, capsys):
+    time = record_time()
+    write(tmp_path, time, sine(time, HARMONIC_LEVELS.items()))
+    assert thd.main(["--fundamental", "1e6", "--periods", "8", "--spectrum", str(tmp_path / "tia_wave.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["h1"].split()[0]) == pytest.approx(AMPLITUDE_V, rel=LINEAR)
+    for k in range(2, 10):
+        read = float(printed[f"h{k}"].split()[0])
+        if k in HARMONIC_LEVELS:
+            assert read == pytest.approx(HARMONIC_LEVELS[k][0], abs=LEVEL_DB)
+        else:
+            assert read < -120     # the nine digits of the record
+
+
+def test_spectrum_of_an_unsettled_record_fails(tmp_path, capsys):
+    time = record_time()
+    value = sine(time) + 0.01 * numpy.exp(-(time - START_S) / 2e-6)
+    write(tmp_path, time, value)
+    assert thd.main(["--fundamental", "1e6", "--periods", "8", "--spectrum", str(tmp_path / "tia_wave.txt")]) == 1
+    assert "not settled" in capsys.readouterr().err
