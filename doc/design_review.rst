@@ -35,7 +35,7 @@ plan now carries are listed in the following table.
      - The tables exist at tt 27 °C and at ss and ff at −20 °C and 85 °C (tests/cases/gmid, made by
        `python -m drylo tables` on 2026-12-19). test_dr1_case_is_in_the_cold_table of
        tests/gmid/test_sweep.py reads the failing case back from them: VSG = 0.550 V at ss −20 °C and 0.456 V
-       at ss 85 °C for L = 0.25 µm, gm/ID = 15 and |VDS| = 0.6 V. The hand budget of every stack at
+       at ss 85 °C for L = 0.25 µm, gm/ID = 15 and \|VDS\| = 0.6 V. The hand budget of every stack at
        ss_1v08_m20c and fs_1v08_m20c is in the hand design of tia_ota (doc/tia_ota.rst, section 3), read from
        the tables by tests/test_tia_ota_hand.py. The PMOS class-AB stack fits with 10 mV to spare at
        ss_1v08_m20c. test_every_device_saturated_at_cold_low_supply of tests/test_tia_ota_schematic.py holds
@@ -46,9 +46,9 @@ plan now carries are listed in the following table.
      - The table grid ends inside the operating region of the floating class-AB devices (VSB up to 0.62 V, VDS
        below 0.1 V), and an off-grid error inside the objective stops the study on its first trial.
      - serious
-     - Grid to |VSB| = 0.8 V and |VDS| from 0.05 V. An off-grid lookup makes the trial infeasible, with the
+     - Grid to \|VSB\| = 0.8 V and \|VDS\| from 0.05 V. An off-grid lookup makes the trial infeasible, with the
        axis and distance as the constraint value.
-     - The tables hold |VSB| to 0.8 V and |VDS| from 0.05 V. test_floating_class_ab_bias_is_on_the_grid of
+     - The tables hold \|VSB\| to 0.8 V and \|VDS\| from 0.05 V. test_floating_class_ab_bias_is_on_the_grid of
        tests/gmid/test_sweep.py interpolates the ss −20 °C NMOS table at VSB = 0.55 V and VDS = 70 mV, and gets a
        miss of 0.1 V at VSB = 0.9 V. tests/gmid/test_table.py holds the off-grid error and the miss that
        try_lookup and try_lookup_by return instead, for each axis in both directions.
@@ -108,7 +108,11 @@ plan now carries are listed in the following table.
      - The TIA fixture's loop gain is 1.8 at 1 MHz, so a bandwidth row of 1/(2π·Rf·Cf) is out of reach.
      - serious
      - The fixture is kept, the tia rows are derived from the loop, and the thd row is noted as hard.
-     - Not built. Step 4 (tia bench) and step 9 (tia rows).
+     - benches/tia_ota/tia.sp runs the fixture as written. tests/benches/test_tia_bench.py holds its
+       transimpedance to 2·Zp·a1/(1 + a1·k) and a cubic's HD3 to its closed form with the loop's k at 3 MHz
+       (doc/tia_ota.rst, section 13.4). The thd row holds at every corner on the schematic, worst −53.71 dB at
+       ss_1v08_m20c, where the output stage sets the limit (doc/tia_ota.rst, section 13.1). The rows of the
+       programmable TIA come with step 9.
    * - DR9
      - Four rounds of a 17-corner sweep take about 24 minutes on 2 cores.
      - moderate
@@ -166,8 +170,8 @@ here on the shortest model that shows them. They are listed in the following tab
      - Macro-model run of all three methods in tests/benches/test_cmfb_loop_formula.py (deck
        tests/cases/cmfb_loop/cmfb_loop.cir). benches/tia_ota/cmfb.sp breaks the CMS–CMI wire with a Tian
        probe, and tests/benches/test_tia_ota_benches.py runs it on the same macro-model, where it prints
-       −6.1° within 0.01° of the closed form, and on the ideal sense divider. The step check (V2) is pending as
-       drylo:build:benches:cmfb_probe (step 5).
+       −6.1° within 0.01° of the closed form, and on the ideal sense divider. The step check (V2) is
+       benches/tia_ota/cmfb_step.sp.
    * - S2
      - Power-up latch. With the inputs following the outputs from 0 V, the NMOS input pair is off, the PMOS
        loads hold the first-stage nodes high and both outputs stay at VSS. The CMFB can only lower the load
@@ -178,9 +182,11 @@ here on the shortest model that shows them. They are listed in the following tab
      - tia_ota has a sink on each summing branch larger than the fixed part of its load, and a CMFB that
        steers no current while the outputs are low (doc/tia_ota.rst, section 6).
        test_startup_currents_keep_their_sign of tests/test_tia_ota_schematic.py checks both signs from the
-       operating currents at every corner, and fails where the pull-down is removed. The power-up bench and the
-       rule over the node's whole range are pending as drylo:build:benches:powerup and
-       drylo:build:sizer:startup (steps 4 and 5).
+       operating currents at every corner, and fails where the pull-down is removed. The rule over the node's
+       whole range is V6. benches/tia_ota/powerup.sp and its binding row powerup run both fixtures from VSS and
+       from VDD and with a late bias, and read 23.17 mV to 31.29 mV at the row's five corners, the block's own
+       settled common-mode error (doc/tia_ota.rst, section 13.3). tests/benches/test_powerup_bench.py fails the
+       row on a macro-model whose input pair closes a positive common-mode loop and latches at a rail.
 
 4. Findings on the fixes of the second review
 =============================================
@@ -222,21 +228,29 @@ are listed in the following table.
      - The step fails where the deviation over the last quarter exceeds 10 % of the step, or where the final
        common-mode change is not 10 mV ± 30 %. The window is at least 50 periods of the measured ugf, with
        method = trap and tmax at most 1/(20·ugf).
-     - Pending as drylo:build:benches:cmfb_probe (step 5).
+     - benches/tia_ota/cmfb_step.sp with the binding rows cmfb_step_ratio and cmfb_step_final, trapezoidal
+       integration, tmax 1/(50·ugf) and a window of 50/ugf, the ratio read peak to peak over the last quarter.
+       tests/benches/test_cmfb_step_bench.py: the −6.1° loop of S1 fails both rows, a rail-limited limit cycle
+       fails the ratio row, and a runaway to the rail reads −600 mV and fails the final-change row. The
+       schematic reads a ratio of 7.3e-8 at most and a final change of 9.68 mV to 9.83 mV (doc/tia_ota.rst,
+       section 13.2).
    * - V3
      - In the TIA fixture with its 150 Ω source the input common mode stays at 0.982·VCM with both outputs at
        0 V, so that run cannot latch. The real case is the mixer off, where the inputs follow the outputs
        through 8 kΩ.
      - moderate
      - The TIA power-up run leaves the source resistance open.
-     - Pending as drylo:build:benches:powerup (step 5).
+     - The TIA fixture of benches/tia_ota/powerup.sp has no source resistors and keeps the 20 pF shunts.
+       test_powerup_bench.py reads both fixtures and picks the greater peak in both orders.
    * - V4
      - A 20 mV limit on the common-mode error mixes accuracy with latch detection. A healthy design at
        ss_1v08_m20c could exceed it, and a reading at one instant can fall on a zero crossing of a limit cycle.
      - moderate
-     - The power-up row holds the peak of |V(OCM) − V(VCM)| over the last 5 µs to 100 mV, which a latch
+     - The power-up row holds the peak of \|V(OCM) − V(VCM)\| over the last 5 µs to 100 mV, which a latch
        (about 540 mV) exceeds and a healthy loop does not, and the differential output to 100 mV likewise.
-     - Pending as drylo:build:benches:powerup (step 5).
+     - The row powerup reads the greatest of twelve peaks over the last 5 µs, taken from the samples with a
+       mask, so that a zero difference is a valid reading. test_powerup_bench.py holds cases of 99 mV and
+       101 mV in common mode and in difference to their sides of the row.
    * - V5
      - Other stuck states. With inputs and outputs near VDD the tail's VDS rises and the pair may draw more
        than the loads can supply, so the outputs stay high. An ideal ramped IBIAS has no compliance and forces
@@ -246,8 +260,10 @@ are listed in the following table.
        20 µs after VDD.
      - The high-side rule of tia_ota: with inputs and outputs high, the whole error tail runs through the
        steered loads, which outweigh half the tail and the sink (doc/tia_ota.rst, section 6, checked at every
-       corner by test_startup_currents_keep_their_sign). The bench runs are pending as
-       drylo:build:benches:powerup (step 5).
+       corner by test_startup_currents_keep_their_sign). powerup.sp runs outputs clamped to VDD, and one run
+       with IBIAS and VCM 20 µs after the ramp, with a reference sink that cannot pull IBIAS below VSS.
+       test_powerup_bench.py fails a model latched at VDD in the high run only, and a model that starts only
+       with its bias present in the late run only.
    * - V6
      - The net current into a first-stage node is zero at a latched equilibrium by definition. Evaluated there,
        the loads and tail sit at VDS near 0 V, off the table grid, so every trial would be infeasible.
@@ -257,7 +273,7 @@ are listed in the following table.
        power-up bench as its proof.
      - The predictor takes the net current into the summing branch at its operating voltage in both start-up
        states. Each stack's current is monotone in the node voltage, so that value bounds the net current over
-       the node's whole range, and a stack below the grid's least |VDS| is scaled down linearly there.
+       the node's whole range, and a stack below the grid's least \|VDS\| is scaled down linearly there.
        test_start_up_bound_holds_over_the_whole_range of tests/test_tia_ota_predict.py holds the bound to a sweep
        of 13 points on each side, and test_start_up_fails_without_the_pull_down breaks the rule with the sink cut
        to one unit. The schematic check test_startup_currents_keep_their_sign stays.
@@ -277,16 +293,17 @@ are listed in the following table.
      - moderate
      - None needed in the specification. A project row of signoff/tia_ota.toml that is not marked stretch is
        binding in sign-off, and it is never listed with out_of_reach.
-     - The powerup row comes with its bench (step 5). The project rows of signoff/tia_ota.toml written so far
-       (loopgain_phase_10hz, loopgain_sweep, cmfb_phase_10hz, cmfb_sweep, cm_return) are binding.
+     - The project rows of signoff/tia_ota.toml (loopgain_phase_10hz, loopgain_sweep, cmfb_phase_10hz,
+       cmfb_sweep, cm_return, tia_amplitude, cmfb_step_ratio, cmfb_step_final, powerup) are binding, and none
+       carries out_of_reach.
    * - V9
      - cmfb_stable is binding at 17 corners and 30 samples, so a step transient on every run and a 60 µs
        power-up at every corner may exceed tia_ota's 20 minutes on 2 cores.
      - moderate
      - The power-up bench runs 10 µs after the ramp at tt and the four 1.08 V, −20 °C corners, with a coarse
        tmax. The step check runs at the corners only, not on mismatch samples.
-     - `signoff run signoff/tia_ota.toml` with the dc, loopgain and cmfb benches is timed in the README. The
-       step and power-up benches are timed when they land (step 5).
+     - The powerup row names its five corners with their reason, and no row with samples reads cmfb_step.
+       `signoff run signoff/tia_ota.toml` with every bench and fault is timed in the README, section 9.
 
 5. Findings of the table step
 =============================
@@ -307,8 +324,8 @@ It is listed in the following table.
      - The per-micron columns are taken on one 5 µm finger, but the model's current per micron depends on the
        finger width. At L = 0.5 µm, VGS = 0.6 V, VDS = 0.6 V and VSB = 0.2 V, a single 1 µm NMOS finger carries
        16 % less current than the table gives and a single 20 µm finger 28 % more (20 µm is past the model's
-       stated range of 10 µm). Four 5 µm fingers scale exactly. At equal gm/ID, over |VDS| 0.1 V to 1.32 V,
-       |VSB| 0 V to 0.8 V and gm/ID 5 to 20, a 1 µm finger's current density is 0.83 to 0.97 times the table's
+       stated range of 10 µm). Four 5 µm fingers scale exactly. At equal gm/ID, over \|VDS\| 0.1 V to 1.32 V,
+       \|VSB\| 0 V to 0.8 V and gm/ID 5 to 20, a 1 µm finger's current density is 0.83 to 0.97 times the table's
        for NMOS and 0.92 to 1.12 times for PMOS, and its VGS is up to 36 mV higher (NMOS at ss −20 °C). A 0.3 µm
        finger spreads from 0.68 to 1.31 times. The predictor would size narrow units with the wrong current and
        too little headroom.
@@ -565,7 +582,7 @@ covers.
        schematic they do not shrink with the unit count, while a drawn row of m units averages them.
      - minor
      - None. The comparison holds within its 30 %. The dW and dL figure is printed for reference.
-     - test_derived_offset_agrees of tests/test_tia_ota_crosscheck.py, and doc/tia_ota.rst, section 13.
+     - test_derived_offset_agrees of tests/test_tia_ota_crosscheck.py, and doc/tia_ota.rst, section 14.
    * - B6
      - The tests' ngspice runner fails any log line with "failed", so ngspice's warning "Dynamic gmin stepping
        failed" fails a run that then converged by source stepping. A hard-clipping macro-model tripped it.
@@ -580,3 +597,78 @@ covers.
      - One strict reader, mismatch_parameters of drylo/kits/ihp_sg13g2.py, serves cellbench and the second
        estimates. It refuses a value that is not a plain number. signoff/cells.rows.toml is written unchanged.
      - test_bad_mismatch_library of tests/test_tia_ota_crosscheck.py, and the cells' sign-off in CI.
+
+9. Findings of the distortion, step and power-up step
+=====================================================
+
+The tia, cmfb_step and powerup benches, their hand checks and the prediction agreement check of this step found
+the cases listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The thd row reads THD at whatever level the run reaches. A tia deck whose amplitude is never set runs the
+       sine at its default 1 µA, about 28 mVppd, where every block passes.
+     - moderate
+     - A binding project row, tia_amplitude, holds the fundamental's level vout_vppd to 1.37 V to 1.43 V.
+     - test_deck_without_its_amplitude_fails_the_level_row and
+       test_output_level_near_its_limit_lands_on_its_side of tests/benches/test_tia_bench.py. The schematic
+       reads 1.4004 V to 1.4037 V.
+   * - P2
+     - At the plan's largest step of 1/(20·ugf), the step ratio of a lightly damped loop reads 3.7 % to 4.6 %
+       high, and Gear integration reads 0.083 for a ratio of 0.090.
+     - minor
+     - The step deck takes 1/(50·ugf) with the trapezoidal rule.
+     - The two ratio cases near 0.1 of tests/benches/test_cmfb_step_bench.py, within 2 % of the analytic step
+       response.
+   * - P3
+     - A step ratio read as the largest \|V(OCM)(t) − V(OCM)(end)\| over the last quarter depends on where in a ring
+       the window ends.
+     - minor
+     - The ratio is read peak to peak over the last quarter, which bounds that figure from above.
+     - The same ratio cases, and the limit-cycle case.
+   * - P4
+     - The power-up clamps hold each output with 1 S, against which the block drives 13 mA to 23 mA. At release
+       the outputs sit about 13 mV above VSS and 23 mV below VDD, and the loops have wound up, which is a harder
+       start than a free ramp. One macro-model version latched from the wind-up alone.
+     - moderate
+     - None in this step. The clamp is how the bench sets a rail start. The block starts from it at every corner
+       of the row.
+     - doc/tia_ota.rst, sections 13.3 and 16.
+   * - P5
+     - The macro-models show that the bench catches a latch, but the block latches at no corner, so nothing yet
+       showed it on transistors.
+     - moderate
+     - The fault weak_pull_down keeps 1 of the 8 sink units a side, so that the sink no longer outweighs the
+       fixed load with the pair off. From VSS both fixtures then stay at the rail, WPDFIGURE, while the run from
+       VDD starts. The dc bench's operating point also settles in the latched
+       state with this patch, so the fault is not one that only a power-up sees.
+     - test_weak_pull_down_latches_from_vss_and_fails_the_powerup_row of tests/test_tia_ota_faults.py, and the
+       fault weak_pull_down of signoff/tia_ota.toml, which spec:powerup catches.
+   * - P6
+     - The tests' runner failed a run whose transient listed a macro-model node named error with its voltage.
+     - minor
+     - The runner takes a line of one name and one number for a node listing, not a fault.
+     - tests/benches/test_runner.py.
+   * - P7
+     - The swapped-tables patch never reaches the agreement lines, because the predictor refuses a table under
+       the other device's name, so `make check-prediction` fails before comparing.
+     - minor
+     - None needed, since the check fails. A test relabels the swapped tables so that the predictor accepts
+       them, and then gm, GBW and noise read 0.70, 0.24 and 1.48 of the measured figures.
+     - test_swapped_tables_fail_make_check_prediction and
+       test_swapped_tables_under_the_right_labels_break_the_agreement of tests/test_agreement.py, and the fault
+       swapped_tables of signoff/tia_ota.toml.
+   * - P8
+     - Until the tia_ota layout is drawn, the agreement check's area line can compare only rows that the
+       floorplan plans with the generators' own geometry, so it agrees exactly and does not see routing.
+     - moderate
+     - drylo:proof:agreement stays in signoff/pending until the whole box is drawn (step 7).
+     - `make check-prediction`, whose report names the undrawn box.

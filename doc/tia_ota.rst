@@ -123,9 +123,9 @@ VSG = 507 mV + 459 mV and leaves 114 mV to the sink, 10 mV more than it needs (s
 3. Headroom budget
 ==================
 
-The budget of every stack at the two cold low-supply corners is given in the following tables. Each |VGS| is
-taken from the gm/ID tables at the device's simulated current density, |VDS| and |VSB|, and printed beside the
-simulated value. The margin is |VDS| − |VDSsat| of the simulation. The figures come from a run of
+The budget of every stack at the two cold low-supply corners is given in the following tables. Each \|VGS\| is
+taken from the gm/ID tables at the device's simulated current density, \|VDS\| and \|VSB\|, and printed beside the
+simulated value. The margin is \|VDS\| − \|VDSsat\| of the simulation. The figures come from a run of
 `pytest -s tests/test_tia_ota_hand.py` on 2026-12-19 at commit e28b241, in which fs is read from the ff NMOS and
 ss PMOS tables. Every gate voltage agrees within 25 mV at ss_1v08_m20c and 27 mV at fs_1v08_m20c.
 
@@ -343,8 +343,8 @@ With the input pair off and both outputs low, the CMFB steers no current, and on
 each summing branch against the sink of 44 µA. The branch is pulled low, the PMOS output turns on, and the outputs
 rise until the pair conducts. With inputs and outputs high, the whole error tail flows through the steered loads,
 which then outweigh half the tail and the sink, and the branch is pulled high. tests/test_tia_ota_schematic.py
-checks both signs from the currents of the devices deck at every corner. The rule over the node's whole range, which
-the predictor computes, and the power-up bench come with the sizer and the remaining benches.
+checks both signs from the currents of the devices deck at every corner. The predictor holds the same rule over the
+node's whole range, and the power-up bench of section 13.3 runs both start-ups in transient.
 
 7. Figures at the 17 corners
 ============================
@@ -843,8 +843,8 @@ prints them at the seven sizing corners.
 The operating point follows the circuit's own current paths. Each gate voltage comes from its diode or stack at
 the diode's current density, each mirror output's current from the table at its own drain voltage, and three
 passes settle the drain voltages. The output current is the one at which the floating pair, between the two
-output gates, carries the summing branch's current. A device squeezed below the grid's least |VDS| is read at
-50 mV and keeps its own |VDS| for its margin, so that a stack that does not fit scores how far it misses.
+output gates, carries the summing branch's current. A device squeezed below the grid's least \|VDS\| is read at
+50 mV and keeps its own \|VDS\| for its margin, so that a stack that does not fit scores how far it misses.
 
 The loop gain is solved at each frequency on three nodes: the PMOS output gate, the junction of Cc and Rz, and the
 output. The model holds the following parts:
@@ -864,7 +864,7 @@ cm_return is the largest ratio of the input pair's own common-mode loop to one p
 noise at 1 MHz is the noise current of the pair, both loads and the sink of one side, doubled and divided by gm1
 squared. The tail's noise is common mode and drops out. idd_ma counts the reference twice, as the dc bench does.
 
-Every device that is not a diode has a headroom of |VDS| − |VDSsat|, and the CMFB window asks for at least 10 % of
+Every device that is not a diode has a headroom of \|VDS\| − \|VDSsat\|, and the CMFB window asks for at least 10 % of
 the error tail on each side of the error pair. The start-up rule takes the summing branch in two states. With the
 outputs at VSS the pair and the CMFB are off, and the sink must pull the branch down above the operating point.
 With the outputs at VDD both are fully on, and the loads must pull it up below the operating point. Each stack's
@@ -974,7 +974,7 @@ given in the following table.
      - 9590 µm²
      - 1789
      - none
-     -
+     - the row's side
 
 The record keeps the hand design's topology and currents within a factor of 1.5 of its own. The input pair is
 12 units of 4.54 µm at L = 0.4 µm, the output PMOS 30 units of 4.84 µm at 0.27 µm, the output NMOS 10 of
@@ -1081,7 +1081,7 @@ The worst figure is 14.01 nV/√Hz at ss_1v08_85c, against the limit of 15 nV/�
 
 The block's VSS is a node of its own with a zero-volt source, so that VSS carries AC while VCM, the reference
 current and VDD stay on the fixture's ground. The load capacitors return to VSS. Each figure is
-−20·log10 |V(OUTP, OUTN)| per volt of supply at 1 MHz.
+−20·log10 \|V(OUTP, OUTN)\| per volt of supply at 1 MHz.
 
 The circuit is balanced, so a supply reaches the differential output through mismatch alone. The rows therefore
 hold different things:
@@ -1158,9 +1158,10 @@ samples. The rejection of VSS on the same 300 samples runs from 56.4 dB to 108.3
 12.6 Faults
 -----------
 
-Three entries of signoff/tia_ota.toml plant faults in a copy of the project and rebuild its netlist with
-`make netlist`. They are given in the following table, with what caught each in `signoff run
-signoff/tia_ota.toml` in the clean-clone `.ci/run` of commit b914854 on 2026-12-20.
+Five entries of signoff/tia_ota.toml plant faults in a copy of the project. Four rebuild its netlist with
+`make netlist`, and swapped_tables runs `make check-prediction`. They are given in the following table, with what
+caught each in `signoff run signoff/tia_ota.toml` in the clean-clone `.ci/run` of commit b914854 on 2026-12-20 for
+the first three, of commit cf8777c for swapped_tables, and of commit WPDREV for weak_pull_down.
 
 .. list-table::
    :header-rows: 1
@@ -1181,6 +1182,14 @@ signoff/tia_ota.toml` in the clean-clone `.ci/run` of commit b914854 on 2026-12-
      - the template drops both Miller capacitor cards
      - `make netlist`
      - the netlister refuses the record's miller capacitor, which no card places
+   * - weak_pull_down
+     - the summing-branch sink keeps 1 of its 8 units a side
+     - spec:powerup
+     - WPDFIGURE
+   * - swapped_tables
+     - the table loader reads the PMOS tables for NMOS and back
+     - `make check-prediction`
+     - the predictor refuses the NMOS table under the PMOS name (section 15)
 
 A template that drops the cards outright never reaches a bench, because `drylo netlist` refuses a record role
 that the template does not place. The no_miller_cap patch keeps the cards as comments, so that every role renders
@@ -1245,7 +1254,493 @@ lands on the failing side and one just inside on the passing side. The swing dec
 clips fails its measure, and a garbled DUT fails every new bench. An input offset that raises the gate of INP
 gives a positive vos_mv, so a reversed sense is caught.
 
-13. Second estimates of noise and offset
+13. Distortion, common-mode step and power-up
+=============================================
+
+Three more benches in benches/tia_ota/ close the list of the specification. The tia bench measures the closed-loop
+distortion of the TIA fixture, the cmfb_step bench the common-mode loop's response to a step on VCM, and the
+powerup bench whether the block starts from a supply ramp with its outputs at a rail. Each is a plain ngspice deck
+that reads no device parameter. signoff/tia_ota.toml runs tia and cmfb_step at the 17 corners, and powerup at tt
+and the four 1.08 V, −20 °C corners. The benches and their rows are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - fixture
+     - figures
+     - rows
+   * - tia
+     - TIA fixture of the specification, 1 MHz sine input current scaled by an AC run to 1.4 Vppd
+     - zt_1mhz_kohm, iin_ua, thd_db, hd2_db, hd3_db, vout_vppd
+     - thd (stretch), tia_amplitude
+   * - cmfb_step
+     - fixture one of the cmfb bench, 10 mV step on VCM
+     - ugf_mhz, step_ratio, final_change_mv, rise_ns
+     - cmfb_step_ratio, cmfb_step_final
+   * - powerup
+     - unity-gain fixture and TIA fixture with its source open, VDD ramped from 0 V with the outputs clamped to a
+       rail, three runs
+     - twelve peaks, one for each run, fixture and kind, and cm_peak_mv, dm_peak_mv, peak_mv
+     - powerup
+
+The project's rows of these benches are binding, except thd, and are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - corners
+   * - tia_amplitude
+     - tia.vout_vppd
+     - 1.37 V to 1.43 V
+     - 17
+   * - cmfb_step_ratio
+     - cmfb_step.step_ratio
+     - 0.1 at most
+     - 17
+   * - cmfb_step_final
+     - cmfb_step.final_change_mv
+     - 7 mV to 13 mV
+     - 17
+   * - powerup
+     - powerup.peak_mv
+     - 100 mV at most
+     - tt and the four 1.08 V, −20 °C corners
+
+The tia_amplitude row holds the THD run to the level that the thd row names. Without it, a deck whose amplitude
+was never set would measure THD at about 28 mVppd and pass.
+
+13.1 Distortion
+---------------
+
+An AC run at 1 MHz gives the transimpedance \|V(OUTP, OUTN)\| per ampere of the differential input current, and
+`alterparam` with `reset` then sets the sine's amplitude to 0.7 V differential peak. The transient starts from the
+operating point and runs ten periods with a 4 ns step. The first two periods settle, and the last eight are
+written at 250 samples a period by `linearize` and `wrdata`. The post script `python3 -m drylo.thd` reads that
+record. It refuses a record whose time step is not uniform or does not give a whole number of samples a period,
+one shorter than eight periods, and one in which any period differs from the last by more than 1e-3 of the
+fundamental, which is a record that is not coherent or not settled. It takes a rectangular window on the last
+eight periods, so that harmonic k falls in bin 8k, and prints THD from H2 to H9, HD2, HD3 and the fundamental's
+peak-to-peak level. Every failure is one line and a non-zero exit, which voids the run.
+
+The figures at the 17 corners are given in the following table, from `signoff run signoff/tia_ota.toml` in the
+clean-clone `.ci/run` of commit cf8777c on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Zt at 1 MHz (kΩ)
+     - iin peak (µA)
+     - vout_vppd (V)
+     - thd_db
+     - hd3_db
+   * - tt
+     - 14.094
+     - 49.67
+     - 1.4015
+     - −62.33
+     - −62.68
+   * - ss_1v08_m20c
+     - 13.711
+     - 51.05
+     - 1.4037
+     - −53.71
+     - −54.06
+   * - ss_1v08_85c
+     - 12.849
+     - 54.48
+     - 1.4030
+     - −59.57
+     - −65.43
+   * - ss_1v32_m20c
+     - 14.262
+     - 49.08
+     - 1.4013
+     - −59.49
+     - −59.54
+   * - ss_1v32_85c
+     - 13.449
+     - 52.05
+     - 1.4018
+     - −60.88
+     - −60.99
+   * - ff_1v08_m20c
+     - 14.548
+     - 48.12
+     - 1.4010
+     - −66.48
+     - −71.81
+   * - ff_1v08_85c
+     - 13.696
+     - 51.11
+     - 1.4010
+     - −59.80
+     - −62.83
+   * - ff_1v32_m20c
+     - 14.858
+     - 47.11
+     - 1.4004
+     - −69.85
+     - −70.07
+   * - ff_1v32_85c
+     - 14.115
+     - 49.59
+     - 1.4010
+     - −71.57
+     - −72.24
+   * - sf_1v08_m20c
+     - 14.135
+     - 49.52
+     - 1.4019
+     - −60.29
+     - −61.38
+   * - sf_1v08_85c
+     - 13.300
+     - 52.63
+     - 1.4017
+     - −61.67
+     - −70.53
+   * - sf_1v32_m20c
+     - 14.555
+     - 48.09
+     - 1.4007
+     - −64.80
+     - −64.90
+   * - sf_1v32_85c
+     - 13.791
+     - 50.76
+     - 1.4013
+     - −66.55
+     - −66.81
+   * - fs_1v08_m20c
+     - 14.208
+     - 49.27
+     - 1.4021
+     - −59.06
+     - −59.98
+   * - fs_1v08_85c
+     - 13.398
+     - 52.25
+     - 1.4019
+     - −61.40
+     - −74.35
+   * - fs_1v32_m20c
+     - 14.615
+     - 47.90
+     - 1.4009
+     - −63.40
+     - −63.48
+   * - fs_1v32_85c
+     - 13.883
+     - 50.42
+     - 1.4013
+     - −64.93
+     - −65.13
+
+The thd row holds at every corner. The worst figure is −53.71 dB at ss_1v08_m20c, 3.7 dB inside the limit, and
+the best −71.57 dB at ff_1v32_85c. HD2 lies near −150 dB at every corner, which is the numerical floor of the
+record, because the circuit and the fixture are balanced. The spectrum at four corners is given in the following
+table, each harmonic in dB below the fundamental, from `python3 -m drylo.thd --fundamental 1e6 --periods 8
+--spectrum` on the waveforms of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - H1 (V peak)
+     - H3
+     - H5
+     - H7
+     - H9
+     - even harmonics
+   * - tt
+     - 0.7007
+     - −62.68
+     - −73.47
+     - −93.27
+     - −105.73
+     - −151 or below
+   * - ss_1v08_m20c
+     - 0.7019
+     - −54.06
+     - −64.87
+     - −83.46
+     - −92.79
+     - −150 or below
+   * - ss_1v08_85c
+     - 0.7015
+     - −65.43
+     - −61.04
+     - −75.13
+     - −87.59
+     - −149 or below
+   * - ff_1v32_85c
+     - 0.7005
+     - −72.24
+     - −80.03
+     - −99.70
+     - −115.57
+     - −152 or below
+
+The third harmonic is the largest at 15 corners. At 1.08 V and 85 °C the fifth comes close to it or passes it.
+The fixture's loop gain is about 1.8 at 1 MHz (design review DR8), so the loop suppresses the block's own
+distortion only by a few dB, and the figure is close to the open-loop distortion of the output stage. The input
+pair sees about 5.8 mV of differential peak, so it adds little. Two probes on modified copies of the netlist at
+ss_1v08_m20c, run by hand and not kept in the project, point at the class-AB output stage driving the load:
+without the 5 kΩ load HD3 fell by 8 dB, and at half the amplitude by 6.6 dB, as for a smooth cubic rather than a
+clipping rail. A larger output current would buy margin there at the cost of supply current.
+
+13.2 Common-mode step
+---------------------
+
+The step bench keeps fixture one of the cmfb bench, where the differential output is fed back about VCM through
+ideal sources, so that the input common mode follows VCM. The probe's sources carry no transient, so the
+common-mode loop is closed. An AC run of the probe first gives the loop's unity-gain frequency f_u. The transient
+then runs with the trapezoidal rule and a largest step of 1/(50·f_u), with the 10 mV step after 20 steps and a
+window of 50/f_u after it. Gear integration damps a ring numerically, and at 1/(20·f_u) the ratio of a lightly
+damped macro-model read 4 % high, so the deck takes the smaller step.
+
+The figures are read from V(OCM) = (V(OUTP) + V(OUTN))/2. final_change_mv is V(OCM) at the end less its mean
+before the step. step_ratio is the largest less the smallest V(OCM) over the last quarter of the window, over the
+10 mV step. Read peak to peak, it does not depend on where in a ring the window ends. A limit cycle fails the ratio
+row, and a runaway to a rail, whose last quarter is flat, fails the final-change row.
+
+The figures at the 17 corners are given in the following table, from the same run. The unity-gain frequency that
+the step bench measures equals the cmfb bench's at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ugf_mhz
+     - final_change_mv
+     - step_ratio
+     - rise_ns
+   * - tt
+     - 63.38
+     - 9.784
+     - 6.5e-08
+     - 2.80
+   * - ss_1v08_m20c
+     - 51.62
+     - 9.729
+     - 7.1e-08
+     - 3.74
+   * - ss_1v08_85c
+     - 46.81
+     - 9.682
+     - 6.8e-08
+     - 3.98
+   * - ss_1v32_m20c
+     - 62.91
+     - 9.810
+     - 6.6e-08
+     - 3.04
+   * - ss_1v32_85c
+     - 54.13
+     - 9.769
+     - 6.8e-08
+     - 3.45
+   * - ff_1v08_m20c
+     - 72.75
+     - 9.801
+     - 5.8e-08
+     - 2.38
+   * - ff_1v08_85c
+     - 63.93
+     - 9.760
+     - 6.8e-08
+     - 2.71
+   * - ff_1v32_m20c
+     - 84.68
+     - 9.831
+     - 4.1e-08
+     - 2.06
+   * - ff_1v32_85c
+     - 71.59
+     - 9.797
+     - 6.2e-08
+     - 2.44
+   * - sf_1v08_m20c
+     - 60.84
+     - 9.766
+     - 6.8e-08
+     - 2.95
+   * - sf_1v08_85c
+     - 54.28
+     - 9.714
+     - 6.8e-08
+     - 3.28
+   * - sf_1v32_m20c
+     - 72.21
+     - 9.813
+     - 5.7e-08
+     - 2.49
+   * - sf_1v32_85c
+     - 61.60
+     - 9.774
+     - 6.6e-08
+     - 2.91
+   * - fs_1v08_m20c
+     - 61.79
+     - 9.793
+     - 7.1e-08
+     - 2.87
+   * - fs_1v08_85c
+     - 55.18
+     - 9.751
+     - 7.3e-08
+     - 3.19
+   * - fs_1v32_m20c
+     - 73.83
+     - 9.826
+     - 5.7e-08
+     - 2.39
+   * - fs_1v32_85c
+     - 62.88
+     - 9.792
+     - 6.9e-08
+     - 2.80
+
+The output common mode settles to 9.68 mV to 9.83 mV of the 10 mV step. The common-mode loop gain alone would
+give about 9.998 mV. The remaining 2 % is not traced. The input pair's common-mode path, through which the inputs
+follow VCM in this fixture, is the likely cause, and no macro-model case has that path. At tt the output common
+mode overshoots to about 10.06 mV some 9 ns after the step and settles within about 50 ns.
+
+13.3 Power-up
+-------------
+
+The power-up bench holds two fixtures, each with its own block and reference: the unity-gain fixture, and the
+TIA fixture with its 150 Ω source left open, so that the inputs follow the outputs through 8 kΩ (design review
+V3). VDD ramps from 0 V over 10 µs, and VCM follows VDD/2. During the ramp each output is clamped to VSS, or to
+VDD, through 1 S, and the clamp then falls off by six decades over 1 µs to exactly zero. The reference sink's
+current is scaled by tanh(V(IBIAS)/50 mV), so that, like a transistor sink, it cannot pull IBIAS below VSS while
+VDD is still too low for the reference diode (V5). Three transients run: outputs clamped low, outputs clamped
+high, and outputs clamped low with IBIAS and VCM arriving 20 µs after the end of the ramp. Each runs 10 µs past
+the ramp or past the late bias, with Gear integration and a largest step of 100 ns. Each peak of \|V(OCM) − V(VCM)\|
+and of \|V(OUTP, OUTN)\| is taken over the last 5 µs from the samples, so that a difference of exactly zero is a
+valid reading, and a run that stops early prints no figures and so fails (V4).
+
+The figures at the row's five corners are given in the following table, from the same run. The common-mode peak
+is equal in all six runs and fixtures of a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - common-mode peak, every run (mV)
+     - dm_peak_mv
+     - dc bench, V(OCM) − V(VCM) (mV)
+   * - tt
+     - 23.17
+     - 5.6e-08
+     - 23.17
+   * - ss_1v08_m20c
+     - 31.29
+     - 3.4e-08
+     - 31.29
+   * - ff_1v08_m20c
+     - 23.31
+     - 4.3e-08
+     - 23.31
+   * - sf_1v08_m20c
+     - 26.23
+     - 4.3e-08
+     - 26.23
+   * - fs_1v08_m20c
+     - 28.11
+     - 3.4e-08
+     - 28.11
+
+No run latches. The common-mode peak equals the settled common-mode error that the dc bench reads at the same
+corner, so every run ends at the block's own operating point. The worst is 31.29 mV at ss_1v08_m20c, against the
+limit of 100 mV and a latch's 540 mV or more.
+
+13.4 Hand checks
+----------------
+
+Each of the three benches runs on macro-models in tests/cases/tia_ota_macro/ whose figures have a closed form. The
+cases are given in the following table, from `pytest tests/benches tests/test_thd.py` on 2026-12-20 at commit
+cf8777c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - macro-model
+     - closed form or expected result
+     - tolerance
+   * - tia
+     - ideal differential amplifier y = a1·x with a1 = 100
+     - transimpedance 2·Zp·a1/(1 + a1·k), with Zp the source parallel to the feedback impedance and k = Zp/Zf
+       per side; THD below −100 dB
+     - 0.1 %
+   * - tia
+     - y = a1·x + a3·x³ with a1 = 100, a3 = −1.3e4
+     - HD3 = \|a3\|·Y1²/(4·a1³·\|1 + a1·k(3ω)\|), to first order in a3
+     - 0.5 dB
+   * - tia
+     - a1 = 10 with a3 = −26 and −36
+     - THD −51.26 dB and −48.39 dB, on each side of the thd row
+     - 0.5 dB
+   * - tia
+     - a1 = 10 with a3 = −60 and −80
+     - the fundamental compressed to 1.3737 V and 1.3648 V by describing function, on each side of the
+       tia_amplitude row
+     - 0.05 %
+   * - tia
+     - the linear model with the deck's alterparam line removed
+     - vout_vppd about 0.028 V, which fails the tia_amplitude row
+     - the row's side
+   * - drylo.thd
+     - synthetic records with H2, H3 and H5 at −55, −48 and −63 dB
+     - THD, HD2, HD3 and each line of the spectrum
+     - 0.1 dB
+   * - cmfb_step
+     - first-order common-mode loop, DC gain A = 10, pole 5 MHz
+     - f_u = fp·√(A² − 1), final change 10 mV·A/(1 + A), rise time ln 9/(2π·fp·(1 + A))
+     - 2 %, 0.1 %, 2 %
+   * - cmfb_step
+     - A = 2.4 and 2.2, and a loaded sense divider of ratio 0.773 and 0.762
+     - final change 7.059 mV and 6.875 mV, 12.924 mV and 13.108 mV, on each side of the cmfb_step_final row
+     - 0.1 %
+   * - cmfb_step
+     - two-pole loop with a second pole at 265 kHz and 230 kHz
+     - step_ratio 0.0902 and 0.1108 from the analytic step response, on each side of the cmfb_step_ratio row
+     - 2 %
+   * - cmfb_step
+     - the negative-margin loop of design review S1 (−6.1°), a rail-limited loop of −23° margin, a positive loop
+       limited at the rails
+     - both rows fail; the limit cycle fails the ratio row; the runaway reads −600 mV and fails the final-change row
+     - the row's side
+   * - powerup
+     - behavioural block with rail-limited outputs, CMFB of 1 mS against the input pair's own common-mode path of
+       0.5 mS
+     - common-mode error gm_e·Vos/(gm_e − gm_p + 1/R), every peak under 25 mV
+     - 0.05 mV
+   * - powerup
+     - the input pair's path at 2 mS, above the CMFB
+     - both outputs at a rail, 600 mV in every run, which fails the row
+     - the row's side
+   * - powerup
+     - latches at VSS only, at VDD only, a start that needs the bias with VDD, a start-up before the reference
+       conducts
+     - each fails in its own runs only; the last fails only with the sink's compliance
+     - the row's side
+   * - powerup
+     - common-mode and differential offsets of 99 mV and 101 mV
+     - each on its side of the row, with the greater peak picked in both orders and in each run and fixture
+     - 0.05 mV
+
+Each deck was also broken on purpose while the tests were written, for example with Gear integration in the step
+deck, a ratio read as a maximum only, or a sink without compliance in the power-up deck, and a test failed each
+time. Those edits were not kept.
+
+14. Second estimates of noise and offset
 ========================================
 
 The noise and offset rows of the schematic are each checked at tt against a second estimate on the same netlist,
@@ -1254,7 +1749,7 @@ hand from the kit's mismatch parameters. `python -m drylo crosscheck` runs the b
 makes both estimates and prints them beside the bench figures. tests/test_tia_ota_crosscheck.py runs both
 comparisons and holds each within its tolerance.
 
-13.1 Input noise of the open loop
+14.1 Input noise of the open loop
 ---------------------------------
 
 The deck benches/tia_ota/noise_open_loop.sp keeps the fixture of benches/tia_ota/noise.sp. signoff/tia_ota.toml
@@ -1286,7 +1781,7 @@ The open-loop figure and the bench figure are given in the following table. The 
 The two figures agree to within 2 parts in 10⁶. Both come from the same noise models of the kit, so the
 comparison checks how noise.sp refers the output noise to its input, and not the models themselves.
 
-13.2 Offset derived from the mismatch parameters
+14.2 Offset derived from the mismatch parameters
 ------------------------------------------------
 
 The kit's mismatch library, libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib, sets four parameters of each
@@ -1393,7 +1888,7 @@ lie within 30 % of the sigma of the 30 samples that the offset row reads.
 The derived sigma lies within the tolerance of both. The sigma of 30 samples has a spread of about 13 %, one
 sigma, and the sigma of 300 samples about 4 %.
 
-13.3 What the derivation leaves out
+14.3 What the derivation leaves out
 -----------------------------------
 
 The derivation leaves out the following:
@@ -1408,7 +1903,7 @@ The derivation leaves out the following:
   part in σ(β) raises the derived sigma to 1.657 mV, 0.957 of the 300-sample sigma. That figure is printed for
   reference and is not the compared figure. The shift of VT that dL causes at short L is not derived.
 
-13.4 Runs
+14.4 Runs
 ---------
 
 The runs that made each figure are given in the following table. Each ran at commit ae0e96c on 2026-12-20, with
@@ -1428,7 +1923,89 @@ the 17-corner run of section 7 and of `make mc` (section 12.5) again.
      - `python -m drylo crosscheck --samples 300 --out build/crosscheck300`
      - 08:17:38
 
-14. Known weaknesses
+15. Predictions against simulation
+==================================
+
+`make check-prediction` (`python -m drylo check-prediction`), which `make test` runs, holds the predictor's raw
+figures of the sized record at tt, without the sizer's corrections, to simulation and to drawing. It runs the
+devices, loopgain and noise benches at tt through `signoff sim --schematic`, and draws the record's input pair row
+with the matched-cell generator at the record's sizes, 12 units a side of 4.54 µm by 0.4 µm. A line agrees where
+the ratio of the predicted to the measured figure lies within 25 % of 1, and the command fails where any line does
+not. A missing, truncated or garbled values file or run log ends it with one line. The lines are given in the
+following table, from the check in the clean-clone `.ci/run` of commit cf8777c on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - predicted
+     - measured
+     - ratio
+   * - input pair gm, side A (µS)
+     - 1444.76
+     - 1456.09
+     - 0.992
+   * - input pair gm, side B (µS)
+     - 1444.76
+     - 1456.09
+     - 0.992
+   * - GBW (MHz)
+     - 156.43
+     - 177.50
+     - 0.881
+   * - input noise at 1 MHz (nV/√Hz)
+     - 11.120
+     - 11.333
+     - 0.981
+   * - area, input_pair row (µm²)
+     - 305.8
+     - 305.8
+     - 1.000
+   * - area, matched cell pair_s (µm²)
+     - 67.2
+     - 67.2
+     - 1.000
+   * - area, matched cell pair_m (µm²)
+     - 164.0
+     - 164.0
+     - 1.000
+   * - area, matched cell pair_l (µm²)
+     - 1213.9
+     - 1213.9
+     - 1.000
+   * - area, matched cell mirror_s (µm²)
+     - 45.0
+     - 45.0
+     - 1.000
+   * - area, matched cell mirror_m (µm²)
+     - 79.8
+     - 79.8
+     - 1.000
+   * - area, matched cell mirror_l (µm²)
+     - 342.4
+     - 342.4
+     - 1.000
+   * - area, tia_ota box (µm²)
+     - 9590
+     - not drawn
+     - open
+
+The tia_ota box is planned at 9590 µm² and not drawn, so its line stays open. Until the full layout exists, the
+area lines hold the planned box of each drawn cell to its drawn box: the record's input pair row and the six
+matched cells of designs/cells.json. The floorplan plans these rows with the generators' own geometry, so they
+agree exactly, and they say nothing yet of the routing that the whole box will carry. drylo:proof:agreement stays
+in signoff/pending until then. The GBW line is the loosest, with the prediction 12 % under the simulation at tt.
+The sizer's rounds correct it by ratio (section 8).
+
+The fault swapped_tables of signoff/tia_ota.toml plants tests/faults/swapped_tables.patch, with which the table
+loader reads the PMOS tables for NMOS and back. The predictor refuses a table under the other device's name, so
+`make check-prediction` ends with `tables.nmos: a table of 'sg13_lv_pmos'; expected sg13_lv_nmos` before any line
+is compared. tests/test_agreement.py applies the patch to a copy of the project and runs the command there. A
+second test gives the swapped tables the labels that the predictor expects. The lines then read gm at 0.70, GBW at
+0.24 and noise at 1.48 of the measured figures, each outside the band, so the lines would catch the swap without
+the label check.
+
+16. Known weaknesses
 ====================
 
 - ngspice reaches the operating point of the dc, loopgain and cmfb decks only through its transient fallback at
@@ -1440,3 +2017,10 @@ the 17-corner run of section 7 and of `make mc` (section 12.5) again.
 - The output current spread of 2.04 (section 4).
 - The fingers of the cascode bias diodes are 1 µm wide, so the tables read their gate voltage 30 mV to 45 mV off
   (design review T1).
+- The thd row holds with 3.7 dB to spare at ss_1v08_m20c, and the output stage sets it (section 13.1).
+- The power-up clamps hold each output with 1 S, so the loops wind up against them and start from about 13 mV
+  above VSS or 23 mV below VDD, which is a harder start than a free ramp. Before a late bias arrives the outputs
+  float with no bias and VCM at 0 V, so that run's start state rests on leakage (design review P4).
+- The common-mode step settles 2 % short of the loop gain's figure, and the cause is not traced (section 13.2).
+- The post script of the tia bench runs under the machine's python3, not the project's venv, so `.ci/run` checks
+  that python3 has numpy.

@@ -41,18 +41,22 @@ def planted(tmp_path, patch):
     return copy, rendered
 
 
-def noise_at_tt(netlists, out):
+def figures_at_tt(bench, netlists, out):
     signoff = shutil.which("signoff")
     assert signoff, "signoff is not on PATH"
-    command = [signoff, "sim", "signoff/tia_ota.toml", "noise", "--schematic", "--corner", "tt",
+    command = [signoff, "sim", "signoff/tia_ota.toml", bench, "--schematic", "--corner", "tt",
                "-D", f"netlists={netlists}", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode in (0, 1), result.stdout + result.stderr
-    log = out / "spec" / "noise" / "tt" / "run.log"
-    assert log.is_file(), f"{log}: missing; expected the noise run at tt"
-    figures = {match.group(1): float(match.group(2))
-               for match in map(FIGURE.match, log.read_text().splitlines()) if match}
-    assert "vn_1mhz_nv" in figures, f"{log}: no vn_1mhz_nv printed"
+    log = out / "spec" / bench / "tt" / "run.log"
+    assert log.is_file(), f"{log}: missing; expected the {bench} run at tt"
+    return {match.group(1): float(match.group(2))
+            for match in map(FIGURE.match, log.read_text().splitlines()) if match}
+
+
+def noise_at_tt(netlists, out):
+    figures = figures_at_tt("noise", netlists, out)
+    assert "vn_1mhz_nv" in figures, f"{out}: no vn_1mhz_nv printed"
     return figures["vn_1mhz_nv"]
 
 
@@ -72,6 +76,7 @@ def test_fault_rows_are_the_specification_rows():
     fails = {entry["name"]: entry.get("fails") for entry in fault_entries()}
     assert fails["quartered_input_pair"] == "spec:noise"
     assert fails["no_miller_cap"] == "spec:pm"
+    assert fails["weak_pull_down"] == "spec:powerup"
 
 
 # ---------------------------------------------------------------------------
@@ -118,3 +123,19 @@ def test_dropped_miller_cards_are_refused_by_the_netlister(tmp_path):
     assert rendered.returncode != 0
     assert rendered.stderr.strip().splitlines() == [
         "drylo: designs/tia_ota.json: capacitors.miller: not placed by the template tia_ota.spice.j2"]
+
+
+# ---------------------------------------------------------------------------
+# Pull-down of the summing branch
+# ---------------------------------------------------------------------------
+def test_weak_pull_down_latches_from_vss_and_fails_the_powerup_row(tmp_path):
+    copy, rendered = planted(tmp_path, "weak_pull_down.patch")
+    assert rendered.returncode == 0, rendered.stderr
+    netlist = (copy / "out" / "tia_ota.spice").read_text()
+    assert re.search(r"^XMNA .* m=1$", netlist, re.MULTILINE)
+
+    figures = figures_at_tt("powerup", copy / "out", tmp_path / "sim")
+    # from VSS both fixtures stay at the rail; from VDD the block still starts
+    assert figures["ug_low_cm_mv"] > 500 and figures["tia_low_cm_mv"] > 500
+    assert figures["ug_high_cm_mv"] < 100
+    assert figures["peak_mv"] > 100

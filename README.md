@@ -5,8 +5,9 @@ Drylo sizes, draws and signs off rail-to-rail class-AB op-amps on IHP SG13G2, wi
 is the gate. This release holds the first matched cells of that OTA, an interdigitated NMOS input pair and a
 common-centroid PMOS current mirror, each at three sizes, drawn from the kit's PCells with gdstk and signed off. It
 also holds the gm/ID tables of `sg13_lv_nmos` and `sg13_lv_pmos` at five corners, through which the sizer will read
-every device, and the sized transistor netlist of the OTA with its dc, loopgain, cmfb, noise, psrr, offset and swing
-testbenches, held to the specification on the schematic at all 17 corners and on mismatch samples.
+every device, and the sized transistor netlist of the OTA with its dc, loopgain, cmfb, cmfb_step, powerup, noise,
+psrr, offset, swing and tia testbenches, held to the specification on the schematic at all 17 corners and on
+mismatch samples.
 
 ## 1. Set-up
 
@@ -15,7 +16,7 @@ Drylo runs on a machine that has KLayout 0.30, ngspice 45, Magic, Netgen, the IH
 
 ```
 make demo    # builds the venv, draws the cells, checks their rings and signs them off
-make test    # draws every cell from source, runs the unit tests and signoff run on every configuration
+make test    # draws every cell from source, runs the unit tests, make check-prediction and signoff run on every configuration
 ```
 
 `make tables` sweeps the committed gm/ID tables again, redraws their charts and reruns the finger-width study
@@ -183,11 +184,16 @@ The testbenches in benches/tia_ota/ are given in the following table. signoff/ti
 | psrr | unity-gain feedback, 1 V of AC on VDD, then on VSS | psrr_vdd_db, psrr_vss_db at 1 MHz |
 | offset | unity-gain feedback, operating point | vos_mv = V(OUTP, OUTN) in mV |
 | swing | the TIA fixture at DC with the input current swept both ways | low_v, high_margin_v at 10 % fall of the DC transimpedance |
+| tia | the TIA fixture, 1 MHz sine input current set by an AC run to 1.4 Vppd, with the post script `python3 -m drylo.thd` | zt_1mhz_kohm, iin_ua, thd_db (H2 to H9), hd2_db, hd3_db, vout_vppd |
+| cmfb_step | the cmfb bench's first fixture with a 10 mV step on VCM, trapezoidal rule, tmax 1/(50·ugf), window 50/ugf | ugf_mhz, step_ratio, final_change_mv, rise_ns |
+| powerup | the unity-gain fixture and the TIA fixture with its source open, VDD ramped from 0 V with the outputs clamped to VSS, then to VDD, then with IBIAS and VCM 20 µs late | twelve peaks of the common mode and the difference over the last 5 µs, cm_peak_mv, dm_peak_mv, peak_mv |
 | devices | as dc, schematic only | each device's current, gm, gate, drain and saturation voltages, least margin, output current per side |
 
 Besides the locked rows, signoff/tia_ota.toml holds the project's binding rows loopgain_phase_10hz and
-cmfb_phase_10hz (within 5° at 10 Hz), loopgain_sweep and cmfb_sweep (the sweep reaches ten times the crossing) and
-cm_return (0.5 at most). The layout path stays empty until the full layout is drawn, so signoff holds every row on
+cmfb_phase_10hz (within 5° at 10 Hz), loopgain_sweep and cmfb_sweep (the sweep reaches ten times the crossing),
+cm_return (0.5 at most), tia_amplitude (the THD run's fundamental at 1.37 V to 1.43 V), cmfb_step_ratio (0.1 at
+most) and cmfb_step_final (7 mV to 13 mV), and powerup (100 mV at most, at tt and the four 1.08 V, −20 °C
+corners). The layout path stays empty until the full layout is drawn, so signoff holds every row on
 the schematic and the rows stand in signoff/pending. The offset row and psrr_vdd_mismatch run on 30 fixed-seed
 mismatch samples at tt. The nominal circuit is balanced, so psrr_vdd and psrr_vss carry only a rounding residue on
 the schematic, and psrr_vdd_mismatch is the row that holds the rejection of a real die (doc/tia_ota.rst, section
@@ -195,13 +201,22 @@ the schematic, and psrr_vdd_mismatch is the row that holds the rejection of a re
 or clipping macro-models against their closed forms, and tests/test_tia_ota_schematic.py and
 tests/test_tia_ota_hand.py check the saturation margins, the start-up currents and the hand figures.
 tests/test_tia_ota_crosscheck.py holds the noise and offset figures to second simulations at tt (doc/tia_ota.rst,
+section 14). tests/benches/test_tia_bench.py, test_cmfb_step_bench.py and test_powerup_bench.py, and
+tests/test_thd.py for the post script, hold the three newer benches to their closed forms (doc/tia_ota.rst,
 section 13).
+
+`make check-prediction` (`python -m drylo check-prediction`), which `make test` runs, holds the predictor's raw
+figures of the sized record at tt to simulation and drawing. It runs the devices, loopgain and noise benches
+through `signoff sim --schematic`, draws the record's input pair row with the matched-cell generator, and prints
+the predicted and measured figure and their ratio for the pair's gm on each side, the GBW, the input noise at
+1 MHz and the areas drawn so far. A line agrees where the ratio lies within 25 % of 1, and the command fails
+where any line does not. The tia_ota box is printed as planned and not drawn (doc/tia_ota.rst, section 15).
 
 The worst figure of each row of the sized record on the schematic is given in the following table. The figures
 of the first seven rows come from `signoff run signoff/tia_ota.toml` on 2026-12-20 at commit 8d13f29 with the
-sized record, and those of the noise and stretch rows below them from the same command in the clean-clone
-`.ci/run` of commit b914854 on 2026-12-20, pinned to two cores. The rows of the first run gave the same figures in
-the second. The hand
+sized record, those of the noise and stretch rows below them from the same command in the clean-clone
+`.ci/run` of commit b914854 on 2026-12-20, pinned to two cores, and the last five from the clean-clone `.ci/run`
+of commit cf8777c on 2026-12-20. The rows of each run gave the same figures in the later ones. The hand
 record's figures are in doc/tia_ota.rst, section 11.
 
 | row | limit | worst | at |
@@ -220,6 +235,11 @@ record's figures are in doc/tia_ota.rst, section 11.
 | psrr_vss, stretch | 50 dB | 224.0 dB, a rounding residue | sf_1v08_m20c |
 | swing_low, stretch | 0.15 V | 0.126 V | ss_1v08_85c |
 | swing_high, stretch | 0.15 V | 0.088 V | ff_1v32_85c |
+| tia_amplitude | 1.37 V to 1.43 V | 1.4037 V | ss_1v08_m20c |
+| thd, stretch | −50 dB | −53.71 dB | ss_1v08_m20c |
+| cmfb_step_ratio | 0.1 | 7.3e-8 | fs_1v08_85c |
+| cmfb_step_final | 7 mV to 13 mV | 9.68 mV | ss_1v08_85c |
+| powerup | 100 mV | 31.29 mV | ss_1v08_m20c |
 
 The area row waits for the layout. The floorplan plans the sized record's box
 at 9590 µm² against 10000 µm², and the hand record's at 10713 µm².
@@ -349,15 +369,18 @@ The kit's DRC deck catches it in all three pair cells by rule LU.b, and `make ch
 `no closed ptap ring`. `make check-layout` is the project's own check that every transistor group lies inside a
 closed ring of its own kind, with contacts on it.
 
-Three fault entries of signoff/tia_ota.toml plant faults in the OTA and rebuild its netlist with `make netlist`.
-They are given in the following table, with what caught each in `signoff run signoff/tia_ota.toml` on 2026-12-20
-in the clean-clone `.ci/run` of commit b914854.
+Five fault entries of signoff/tia_ota.toml plant faults in the OTA. Four rebuild its netlist with `make netlist`,
+and swapped_tables runs `make check-prediction`. They are given in the following table, with what caught each in
+`signoff run signoff/tia_ota.toml` on 2026-12-20 in the clean-clone `.ci/run` of commit b914854 for the first
+three, of commit cf8777c for swapped_tables, and of commit WPDREV for weak_pull_down.
 
 | fault | patch in tests/faults/ | must fail | caught by |
 |---|---|---|---|
 | quartered_input_pair | the input pair keeps 3 of its 12 units a side, with its finger | spec:noise | 22.95 nV/√Hz at ss_1v08_85c |
 | no_miller_cap | the template writes both Miller capacitor cards as comments | spec:pm | −15.1° at ff_1v32_m20c |
 | no_miller_cap_unplaced | the template drops both Miller capacitor cards | `make netlist` | the netlister refuses the unplaced capacitor |
+| weak_pull_down | the summing-branch sink keeps 1 of its 8 units a side | spec:powerup | WPDFIGURE |
+| swapped_tables | the table loader reads the PMOS tables for NMOS and back | `make check-prediction` | the predictor refuses the NMOS table under the PMOS name |
 
 ## 8. Mismatch samples
 
@@ -391,7 +414,7 @@ with 8 listed misses. cells ended in SIGNOFF PASS and tia_ota in SIGNOFF OPEN.
 
 | folder | holds |
 |---|---|
-| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, generators, ring check, floorplan), topologies/ (tia_ota record), optimize.py (sizer), montecarlo.py (make mc), crosscheck.py (second simulations), netlist.py, cellbench.py, templates/ |
+| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, generators, ring check, floorplan), topologies/ (tia_ota record), optimize.py (sizer), montecarlo.py (make mc), crosscheck.py (second simulations), agreement.py (make check-prediction), thd.py (the tia bench's post script), netlist.py, cellbench.py, templates/ |
 | designs/ | the records that feed layouts, schematics and benches |
 | netlists/ | tia_ota.spice and cells/, the schematics, generated |
 | benches/ | tia_ota/ (written, and devices.sp generated), cells/ (generated) |
