@@ -647,9 +647,11 @@ the cases listed in the following table.
        showed it on transistors.
      - moderate
      - The fault weak_pull_down keeps 1 of the 8 sink units a side, so that the sink no longer outweighs the
-       fixed load with the pair off. From VSS both fixtures then stay at the rail, WPDFIGURE, while the run from
-       VDD starts. The dc bench's operating point also settles in the latched
-       state with this patch, so the fault is not one that only a power-up sees.
+       fixed load with the pair off. From VSS both fixtures then stay at the rail, 600.0 mV at tt and 540 mV at
+       the four 1.08 V corners of the row in the fault run of commit 3933352, while the run from VDD starts.
+       The dc bench's operating point also settles in the latched state with this patch, with V(OCM) below
+       1 µV at tt and ss_1v08_m20c in `signoff sim signoff/tia_ota.toml dc powerup --schematic` on the
+       netlist with the sink at one unit a side on 2026-12-20, so the fault is not one that only a power-up sees.
      - test_weak_pull_down_latches_from_vss_and_fails_the_powerup_row of tests/test_tia_ota_faults.py, and the
        fault weak_pull_down of signoff/tia_ota.toml, which spec:powerup catches.
    * - P6

@@ -1161,7 +1161,7 @@ samples. The rejection of VSS on the same 300 samples runs from 56.4 dB to 108.3
 Five entries of signoff/tia_ota.toml plant faults in a copy of the project. Four rebuild its netlist with
 `make netlist`, and swapped_tables runs `make check-prediction`. They are given in the following table, with what
 caught each in `signoff run signoff/tia_ota.toml` in the clean-clone `.ci/run` of commit b914854 on 2026-12-20 for
-the first three, of commit cf8777c for swapped_tables, and of commit WPDREV for weak_pull_down.
+the first three, of commit cf8777c for swapped_tables, and of commit 3933352 for weak_pull_down.
 
 .. list-table::
    :header-rows: 1
@@ -1185,7 +1185,7 @@ the first three, of commit cf8777c for swapped_tables, and of commit WPDREV for 
    * - weak_pull_down
      - the summing-branch sink keeps 1 of its 8 units a side
      - spec:powerup
-     - WPDFIGURE
+     - 600.0 mV at tt and 540 mV at the four 1.08 V corners, half the supply
    * - swapped_tables
      - the table loader reads the PMOS tables for NMOS and back
      - `make check-prediction`

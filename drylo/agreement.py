@@ -161,7 +161,6 @@ def draw_pair(record, out):
 
 def cell_lines(build, record_path=CELLS):
     """The matched cells' planned boxes against the ones that `make layout-cells` drew in build/."""
-    from drylo.kits import get_kit
     from drylo.layout import cells
     from drylo.layout.floorplan import cell_box
 
@@ -169,7 +168,7 @@ def cell_lines(build, record_path=CELLS):
     lines = []
     for name, spec in specs.items():
         gds = cells.gds_path(build, name)
-        x0, y0, x1, y1 = cell_box(get_kit(kit.NAME), name, spec)
+        x0, y0, x1, y1 = cell_box(kit, name, spec)
         lines.append(line(f"area, cell {name}", "um2", (x1 - x0) * (y1 - y0) / 1e6, drawn_area_um2(gds), gds))
     return lines
 

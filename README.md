@@ -372,14 +372,14 @@ closed ring of its own kind, with contacts on it.
 Five fault entries of signoff/tia_ota.toml plant faults in the OTA. Four rebuild its netlist with `make netlist`,
 and swapped_tables runs `make check-prediction`. They are given in the following table, with what caught each in
 `signoff run signoff/tia_ota.toml` on 2026-12-20 in the clean-clone `.ci/run` of commit b914854 for the first
-three, of commit cf8777c for swapped_tables, and of commit WPDREV for weak_pull_down.
+three, of commit cf8777c for swapped_tables, and of commit 3933352 for weak_pull_down.
 
 | fault | patch in tests/faults/ | must fail | caught by |
 |---|---|---|---|
 | quartered_input_pair | the input pair keeps 3 of its 12 units a side, with its finger | spec:noise | 22.95 nV/√Hz at ss_1v08_85c |
 | no_miller_cap | the template writes both Miller capacitor cards as comments | spec:pm | −15.1° at ff_1v32_m20c |
 | no_miller_cap_unplaced | the template drops both Miller capacitor cards | `make netlist` | the netlister refuses the unplaced capacitor |
-| weak_pull_down | the summing-branch sink keeps 1 of its 8 units a side | spec:powerup | WPDFIGURE |
+| weak_pull_down | the summing-branch sink keeps 1 of its 8 units a side | spec:powerup | 600.0 mV at tt and 540 mV at the four 1.08 V corners, half the supply |
 | swapped_tables | the table loader reads the PMOS tables for NMOS and back | `make check-prediction` | the predictor refuses the NMOS table under the PMOS name |
 
 ## 8. Mismatch samples
@@ -409,6 +409,12 @@ and the three faults, `signoff run signoff/tia_ota.toml` at commit b914854, in a
 took 2 min 11 s of wall time against the block's 20 minutes, with spec 107 s and the faults 23 s. The whole
 `.ci/run` of b914854 in a clean clone from an empty HOME, pinned to two cores, took 8 min 6 s. It ran 696 unit tests
 with 8 listed misses. cells ended in SIGNOFF PASS and tia_ota in SIGNOFF OPEN.
+
+With the tia, cmfb_step and powerup benches and five faults, `signoff run signoff/tia_ota.toml` at commit 3933352,
+in a clean clone pinned to two cores, took 5 min 37 s of wall time against the block's 20 minutes, with spec 248 s
+and the faults 87 s. The whole `.ci/run` of 3933352 in a clean clone from an empty HOME, pinned to two cores, took
+12 min 37 s. It ran 819 unit tests with 8 listed misses and `make check-prediction`. cells ended in SIGNOFF PASS
+and tia_ota in SIGNOFF OPEN.
 
 ## 10. Repository
 
