@@ -7,6 +7,7 @@ import math
 from pathlib import Path
 from typing import NamedTuple
 
+from drylo import crosscheck
 from drylo.errors import DryloError
 from drylo.files import write_atomic
 from drylo.sim import signoff_sim
@@ -30,20 +31,14 @@ PAIR_BLOCK  = "input_pair"
 
 
 class Line(NamedTuple):
-    """One comparison; measured is None where nothing is drawn yet."""
+    """One comparison; measured and ratio are None where nothing is drawn yet."""
     name: str
     unit: str
     predicted: float
     measured: float | None
     source: str
-
-    @property
-    def ratio(self):
-        return None if self.measured is None else self.predicted / self.measured
-
-    @property
-    def agrees(self):
-        return self.ratio is not None and abs(self.ratio - 1) <= TOLERANCE
+    ratio: float | None
+    agrees: bool
 
 
 # ---------------------------------------------------------------------------
@@ -55,7 +50,10 @@ def line(name, unit, predicted, measured, source):
             continue
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise DryloError(source, name, f"{label} value {value!r}; expected a positive number")
-    return Line(name, unit, float(predicted), None if measured is None else float(measured), source)
+    if measured is None:
+        return Line(name, unit, float(predicted), None, source, None, False)
+    ratio, agrees = crosscheck.agreement(name, float(predicted), float(measured), TOLERANCE)
+    return Line(name, unit, float(predicted), float(measured), source, ratio, agrees)
 
 
 def worst(lines):
@@ -95,25 +93,6 @@ def read_rows(path, rows, where="tt"):
     for row in rows:
         if row not in found:
             raise DryloError(path, f"{row} at {where}", "no value; expected it from signoff sim")
-    return found
-
-
-def read_log_figures(path, names):
-    """Figures printed as 'name = number' in one run's log."""
-    path = Path(path)
-    if not path.is_file():
-        raise DryloError(path, "file", "missing; expected the run's log")
-    found = {}
-    for line_text in path.read_text(errors="replace").splitlines():
-        name, equals, value = line_text.partition("=")
-        if equals and name.strip() in names:
-            try:
-                found[name.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise DryloError(path, name.strip(), f"{value.strip()!r}; expected a number") from None
-    for name in names:
-        if name not in found:
-            raise DryloError(path, name, "not printed; expected it from the devices deck")
     return found
 
 
@@ -195,12 +174,16 @@ def predictions(record, tables):
     }
 
 
+def pair_lines(gm_us, spec):
+    """The input pair's predicted gm against the devices deck's, a line for each side."""
+    log, printed = crosscheck.run_figures(spec, "devices", CORNER[0])
+    return [line(f"input pair gm, side {side}", "uS", gm_us, crosscheck.figure(printed, name, log), log)
+            for side, name in PAIR_SIDES.items()]
+
+
 def compare(predicted, spec, pair_gds, cells_built):
     """Every line: the pair's gm a side, GBW, noise, and the areas drawn so far."""
-    log = Path(spec) / "devices" / CORNER[0] / "run.log"
-    gm = read_log_figures(log, tuple(PAIR_SIDES.values()))
-    lines = [line(f"input pair gm, side {side}", "uS", predicted["gm_us"], gm[name], log)
-             for side, name in PAIR_SIDES.items()]
+    lines = pair_lines(predicted["gm_us"], spec)
     values = Path(spec) / "values.csv"
     rows = read_rows(values, tuple(row for _, row, _ in ROW_FIGURES.values()))
     lines += [line(label, unit, predicted[name], rows[row], values)

@@ -103,28 +103,33 @@ def test_bad_values_file_fails_with_one_line(name, message):
     assert "\n" not in str(raised.value)
 
 
-def test_log_figures_are_read():
-    assert agreement.read_log_figures(CASES / "devices.txt", ("gm_1a_us", "gm_1b_us")) == \
-        {"gm_1a_us": 1456.0, "gm_1b_us": 1456.0}
+def run_folder(tmp_path, text):
+    log = tmp_path / "devices" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+    return tmp_path
 
 
-def test_log_without_the_pair_fails(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("gm_1a_us = 1.456e+03\n")
-    with pytest.raises(DryloError, match="gm_1b_us: not printed"):
-        agreement.read_log_figures(log, ("gm_1a_us", "gm_1b_us"))
+def test_devices_log_gives_a_line_a_side(tmp_path):
+    folder = run_folder(tmp_path, (CASES / "devices.txt").read_text())
+    lines = agreement.pair_lines(1445.0, folder)
+    assert [item.measured for item in lines] == [1456.0, 1456.0]
+    assert all(item.agrees for item in lines)
 
 
-def test_garbled_log_figure_fails(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("gm_1a_us = nonsense\ngm_1b_us = 1.456e+03\n")
-    with pytest.raises(DryloError, match="gm_1a_us: 'nonsense'; expected a number"):
-        agreement.read_log_figures(log, ("gm_1a_us", "gm_1b_us"))
+@pytest.mark.parametrize("text", [
+    "gm_1a_us = 1.456e+03\n",
+    "gm_1a_us = 1.456e+03\ngm_1b_us = nonsense\n",
+])
+def test_devices_log_without_side_b_fails(tmp_path, text):
+    with pytest.raises(DryloError, match="gm_1b_us: not printed") as raised:
+        agreement.pair_lines(1445.0, run_folder(tmp_path, text))
+    assert "\n" not in str(raised.value)
 
 
-def test_missing_log_fails(tmp_path):
-    with pytest.raises(DryloError, match="missing; expected the run's log"):
-        agreement.read_log_figures(tmp_path / "run.log", ("gm_1a_us",))
+def test_missing_devices_log_fails(tmp_path):
+    with pytest.raises(DryloError, match="missing; expected the devices run at tt"):
+        agreement.pair_lines(1445.0, tmp_path)
 
 
 # ---------------------------------------------------------------------------

@@ -97,21 +97,6 @@ def test_cubic_model_reads_its_third_harmonic(tia_ota_bench):
     assert_output_level(figures)
 
 
-@pytest.mark.parametrize("name, passes", [
-    ("cubic_thd_inside_limit", True),
-    ("cubic_thd_past_limit",   False),
-])
-def test_thd_near_the_limit_lands_on_its_side(tia_ota_bench, name, passes):
-    figures  = tia_ota_bench("tia", MACROS / f"{name}.cir")
-    expected = third_harmonic_db(parameters(name))
-
-    assert ROWS["thd"]["figure"] == "tia.thd_db"
-    assert meets("thd", expected) == passes
-    assert figures["thd_db"] == pytest.approx(expected, abs=HD3_DB)
-    assert meets("thd", figures["thd_db"]) == passes
-    assert_output_level(figures)
-
-
 # ---------------------------------------------------------------------------
 # Output level
 # ---------------------------------------------------------------------------
@@ -131,18 +116,30 @@ def compressed_vppd(values, frequency=FUNDAMENTAL_HZ):
     return 2 * abs(output)
 
 
-@pytest.mark.parametrize("name, passes", [
-    ("cubic_amplitude_inside_limit", True),
-    ("cubic_amplitude_past_limit",   False),
-])
-def test_output_level_near_its_limit_lands_on_its_side(tia_ota_bench, name, passes):
-    figures  = tia_ota_bench("tia", MACROS / f"{name}.cir")
-    expected = compressed_vppd(parameters(name))
+# row: (figure, closed form, tolerance)
+NEAR_LIMIT = {
+    "thd":           ("thd_db",    third_harmonic_db, {"abs": HD3_DB}),
+    "tia_amplitude": ("vout_vppd", compressed_vppd,   {"rel": 5e-4}),
+}
 
-    assert ROWS["tia_amplitude"]["figure"] == "tia.vout_vppd"
-    assert meets("tia_amplitude", expected) == passes
-    assert figures["vout_vppd"] == pytest.approx(expected, rel=5e-4)
-    assert meets("tia_amplitude", figures["vout_vppd"]) == passes
+
+@pytest.mark.parametrize("name, row, passes", [
+    ("cubic_thd_inside_limit",       "thd",           True),
+    ("cubic_thd_past_limit",         "thd",           False),
+    ("cubic_amplitude_inside_limit", "tia_amplitude", True),
+    ("cubic_amplitude_past_limit",   "tia_amplitude", False),
+])
+def test_figure_near_a_limit_lands_on_its_side(tia_ota_bench, name, row, passes):
+    figure, closed_form, tolerance = NEAR_LIMIT[row]
+    figures  = tia_ota_bench("tia", MACROS / f"{name}.cir")
+    expected = closed_form(parameters(name))
+
+    assert ROWS[row]["figure"] == f"tia.{figure}"
+    assert meets(row, expected) == passes
+    assert figures[figure] == pytest.approx(expected, **tolerance)
+    assert meets(row, figures[figure]) == passes
+    if row == "thd":
+        assert_output_level(figures)
 
 
 def test_deck_without_its_amplitude_fails_the_level_row(tia_ota_bench, tmp_path, monkeypatch):
