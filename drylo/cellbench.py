@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # cellbench.py: testbenches and rows of the matched cells
 # ---------------------------------------------------------------------------
+import importlib
 import math
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import jinja2
 
 from drylo.errors import DryloError
 from drylo.files import write_atomic
-from drylo.layout import cells, row
+from drylo.layout import cells
 
 GENERATOR = "drylo.cellbench"
 TEMPLATES = Path(__file__).parent / "templates"
@@ -58,7 +59,7 @@ def pair_offset(kit, spec):
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-def _environment():
+def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True)
 
@@ -70,7 +71,7 @@ def pair_deck(kit, name, spec, record):
                   tail_ua=2 * PAIR_CURRENT_PER_SQUARE_UA * squares,
                   current_per_square_ua=PAIR_CURRENT_PER_SQUARE_UA,
                   drain_drop=PAIR_DRAIN_DROP_V, sweep_mv=PAIR_SWEEP_MV)
-    return _environment().get_template("pair_offset.sp.j2").render(values), values
+    return environment().get_template("pair_offset.sp.j2").render(values), values
 
 
 def mirror_deck(kit, name, spec, record):
@@ -79,52 +80,56 @@ def mirror_deck(kit, name, spec, record):
                   reference_ua=MIRROR_CURRENT_PER_SQUARE_UA * squares,
                   current_per_square_ua=MIRROR_CURRENT_PER_SQUARE_UA,
                   ratio=f"{spec['outputs'] / spec['inputs']:g}")
-    return _environment().get_template("mirror_ratio.sp.j2").render(values), values
+    return environment().get_template("mirror_ratio.sp.j2").render(values), values
 
 
 # ---------------------------------------------------------------------------
 # Rows
 # ---------------------------------------------------------------------------
-def _toml(value):
+def toml_value(value):
     if isinstance(value, str):
         return f'"{value}"'
     if isinstance(value, list):
-        return "[" + ", ".join(_toml(item) for item in value) + "]"
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     return f"{value:g}"
 
 
-def _table(kind, **fields):
-    return "\n".join([f"[[{kind}]]"] + [f"{key} = {_toml(value)}" for key, value in fields.items()])
+def table(kind, **fields):
+    return "\n".join([f"[[{kind}]]"] + [f"{key} = {toml_value(value)}" for key, value in fields.items()])
 
 
 def rows_and_decks(record_path):
     kit, specs = cells.load(record_path)
     decks, blocks = {}, []
     for name, spec in specs.items():
-        device = cells.KINDS[spec["kind"]]["device"]
-        box = row.floorplan(kit, cells.row_of(name, spec), device, spec["w"], spec["l"])
+        box = cells.box_of(kit, name, spec)
         planned = (box[2] - box[0]) * (box[3] - box[1]) / 1e6
-        blocks.append(_table("spec", name=f"{name}_area", figure=f"{name}.area_um2",
+        blocks.append(table("spec", name=f"{name}_area", figure=f"{name}.area_um2",
                              max=math.ceil(planned * AREA_ALLOWANCE * 10) / 10, unit="um2",
                              about=f"bounding box, planned {planned:.1f} um2"))
 
-        if spec["kind"] == "pair":
+        if spec["kind"] in cells.GENERATORS:
+            module = importlib.import_module(f"drylo.cellbenches.{cells.GENERATORS[spec['kind']]}")
+            own_decks, own_blocks = module.bench(kit, name, spec, record_path)
+            decks.update(own_decks)
+            blocks += own_blocks
+        elif spec["kind"] == "pair":
             bench = f"{name}_offset"
             decks[bench], values = pair_deck(kit, name, spec, record_path)
             # The systematic offset is microvolts against a limit in millivolts, which signoff
             # would otherwise take for a missing unit prefix.
-            blocks.append(_table("bench", name=bench, deck=f"benches/cells/{bench}.sp", as_printed=["vos_abs_mv"]))
-            blocks.append(_table("spec", name=f"{name}_offset_sigma", figure=f"{bench}.vos_mv",
+            blocks.append(table("bench", name=bench, deck=f"benches/cells/{bench}.sp", as_printed=["vos_abs_mv"]))
+            blocks.append(table("spec", name=f"{name}_offset_sigma", figure=f"{bench}.vos_mv",
                                  max=values["limit_mv"], unit="mV",
                                  about=f"input offset sigma, derived {values['sigma_mv']:.2f} mV",
                                  samples=SAMPLES, statistic="sigma"))
-            blocks.append(_table("spec", name=f"{name}_offset_systematic", figure=f"{bench}.vos_abs_mv",
+            blocks.append(table("spec", name=f"{name}_offset_systematic", figure=f"{bench}.vos_abs_mv",
                                  max=SYSTEMATIC_MV, unit="mV", about="input offset with no mismatch"))
         else:
             bench = f"{name}_ratio"
             decks[bench], _ = mirror_deck(kit, name, spec, record_path)
-            blocks.append(_table("bench", name=bench, deck=f"benches/cells/{bench}.sp"))
-            blocks.append(_table("spec", name=f"{name}_ratio_error", figure=f"{bench}.ratio_error_abs_pct",
+            blocks.append(table("bench", name=bench, deck=f"benches/cells/{bench}.sp"))
+            blocks.append(table("spec", name=f"{name}_ratio_error", figure=f"{bench}.ratio_error_abs_pct",
                                  max=RATIO_ERROR_PCT, unit="%", about="current ratio error, OUT at V(IN)"))
 
     header = (f"# signoff/cells.rows.toml: generated by {GENERATOR} from {record_path} and the kit's mismatch\n"

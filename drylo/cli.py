@@ -27,7 +27,8 @@ def _check_layout(args):
     paths = args.gds
     if not paths:
         _, specs = cells.load(args.record)
-        paths = [str(cells.gds_path(args.build, name)) for name in specs]
+        paths = [str(cells.gds_path(args.build, name)) for name, spec in specs.items()
+                 if cells.holds_transistors(spec)]
     return check.main(paths)
 
 

@@ -33,14 +33,24 @@ LAYERS = {
     "Substrate": (40, 0),
     "Via3":      (49, 0),
     "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "MIM":       (36, 0),
+    "Vmim":      (129, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+    "SalBlock":  (28, 0),
+    "PolyRes":   (128, 0),
+    "EXTBlock":  (111, 0),
 }
 
 # Pins and labels sit on the metal's own layer number.
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+# Canvas.via draws Via1 to Via4, which share one size; TopVia1 is larger and drawn by its own generator.
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 
 # ---------------------------------------------------------------------------
 # Device sizes accepted by the SG13_dev PCells

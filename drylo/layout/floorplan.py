@@ -464,9 +464,7 @@ def counts():
 # Matched cells
 # ---------------------------------------------------------------------------
 def cell_box(kit, name, spec):
-    """A matched cell's box in nm, planned as the tia_ota rows are: row.outline of the planned unit."""
+    """A cell's box in nm, planned as the tia_ota blocks are, without drawing."""
     from drylo.layout import cells
 
-    the_row = cells.row_of(name, spec)
-    device = row.planned_device(kit, cells.KINDS[spec["kind"]]["device"], spec["w"], spec["l"])
-    return row.outline(kit, the_row, device)["box"]
+    return cells.box_of(kit, name, spec)

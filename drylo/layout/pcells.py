@@ -13,8 +13,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-MOS_KINDS = ("nmos", "pmos")
-TAP_KINDS = ("ptap1", "ntap1")
+MOS_KINDS     = ("nmos", "pmos")
+TAP_KINDS     = ("ptap1", "ntap1")
+PASSIVE_KINDS = ("cmim", "rppd")
 
 
 # ---------------------------------------------------------------------------
@@ -36,8 +37,21 @@ def check_device(device, kit, source, where):
     if not isinstance(name, str) or not name.replace("_", "").isalnum():
         raise DryloError(source, f"{where}.name", f"{name!r} is not a cell name of letters, digits and _")
     kind = device.get("kind")
-    if kind not in MOS_KINDS + TAP_KINDS:
-        raise DryloError(source, f"{where}.kind", f"{kind!r}; expected one of {', '.join(MOS_KINDS + TAP_KINDS)}")
+    kinds = MOS_KINDS + TAP_KINDS + PASSIVE_KINDS
+    if kind not in kinds:
+        raise DryloError(source, f"{where}.kind", f"{kind!r}; expected one of {', '.join(kinds)}")
+
+    if kind in PASSIVE_KINDS:
+        least = kit.CMIM_MIN_SIDE if kind == "cmim" else kit.RPPD_MIN_W
+        most = kit.CMIM_MAX_SIDE if kind == "cmim" else kit.RPPD_MAX_SIDE
+        for field in ("w", "l"):
+            value = _whole(device.get(field), source, f"{where}.{field}")
+            floor = least if kind == "cmim" or field == "w" else kit.RPPD_MIN_L
+            if value < floor or value > most:
+                raise DryloError(source, f"{where}.{field}", f"{value} nm; expected {floor} nm to {most} nm")
+            if value % kit.GRID:
+                raise DryloError(source, f"{where}.{field}", f"{value} nm; expected a multiple of {kit.GRID} nm")
+        return
 
     if kind in TAP_KINDS:
         for field in ("w", "l"):
@@ -145,7 +159,23 @@ def _parameters(device):
     um = lambda nm: f"{nm / 1000:g}u"
     if device["kind"] in MOS_KINDS:
         return {"w": um(device["w"]), "l": um(device["l"]), "ng": str(device["ng"])}
+    if device["kind"] == "rppd":
+        # one straight body: no bends, the kit's least head spacing
+        return {"w": um(device["w"]), "l": um(device["l"]), "b": "0", "ps": "0.18u"}
     return {"w": um(device["w"]), "l": um(device["l"])}
+
+
+def _layer_boxes(pya, layout, cell, layers):
+    """The bounding box of each merged polygon, by layer name, for every kit layer the cell draws on."""
+    found = {}
+    for name, (number, datatype) in layers.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        region = pya.Region(cell.begin_shapes_rec(index)).merged()
+        if not region.is_empty():
+            found[name] = sorted(_box(polygon.bbox()) for polygon in region.each())
+    return found
 
 
 def _terminals(pya, layout, cell, layers):
@@ -197,7 +227,8 @@ def _draw(root, request_path, gds_path, json_path):
         cell.copy_tree(proxy)
         terminals, gates, activ = _terminals(pya, layout, cell, kit.LAYERS)
         report["cells"][device["name"]] = dict(
-            device, box=_box(cell.bbox()), activ=activ, gates=gates, terminals=terminals)
+            device, box=_box(cell.bbox()), activ=activ, gates=gates, terminals=terminals,
+            layers=_layer_boxes(pya, layout, cell, kit.LAYERS))
 
     keep = {layout.cell(name).cell_index() for name in report["cells"]}
     for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() not in keep]:
