@@ -131,6 +131,21 @@ def _predict(args):
     return 0
 
 
+def _floorplan(args):
+    from drylo.layout.floorplan import floorplan, report
+    from drylo.topologies import tia_ota
+
+    record = tia_ota.load(args.record)
+    plan = floorplan(record, args.record)
+    print(f"{args.record}: planned {report(plan)}")
+    if args.blocks:
+        print(f"{'block':24}{'x um':>9}{'y um':>9}{'w um':>9}{'h um':>9}  holds")
+        for block in plan.blocks:
+            print(f"{block.name:24}{block.x_um:9.2f}{block.y_um:9.2f}{block.width_um:9.2f}{block.height_um:9.2f}"
+                  f"  {block.holds}")
+    return 0
+
+
 def _mc(args):
     import os
 
@@ -211,6 +226,11 @@ def main(argv=None):
     netlist.add_argument("--out", default="netlists/tia_ota.spice")
     netlist.add_argument("--devices", default="benches/tia_ota/devices.sp")
     netlist.set_defaults(run=_netlist)
+
+    plan = commands.add_parser("floorplan", help="plan a tia_ota record's box and print its area by share")
+    plan.add_argument("--record", default="designs/tia_ota.json")
+    plan.add_argument("--blocks", action="store_true", help="print every placed block too")
+    plan.set_defaults(run=_floorplan)
 
     predict = commands.add_parser("predict", help="predict a tia_ota record's figures at the sizing corners")
     predict.add_argument("--record", default="designs/tia_ota.json")

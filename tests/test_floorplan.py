@@ -53,6 +53,8 @@ def test_planned_box_equals_drawn_box(name):
     spec = CELLS[name]
     (x0, y0), (x1, y1) = gdstk.read_gds(str(gds), unit=1e-9).top_level()[0].bounding_box()
     assert tuple(floorplan.cell_box(KIT, name, spec)) == (round(x0), round(y0), round(x1), round(y1))
+    if spec["kind"] not in ("pair", "mirror"):
+        return
 
     # the unit that the box is planned from is the PCell's
     (drawn,) = json.loads(devices.read_text())["cells"].values()
@@ -61,17 +63,34 @@ def test_planned_box_equals_drawn_box(name):
         key: drawn[key] for key in ("activ", "gates", "terminals")}
 
 
+# The new cells are the sized record's blocks, so the plan holds their drawn boxes.
+def test_cells_are_the_records_blocks():
+    derived = floorplan.record_cells(HAND)
+    assert {name: CELLS[name] for name in derived} == derived
+    plan = floorplan.floorplan(HAND)
+    for name, block in (("miller_pair", "miller"), ("sense_pair", "sense")):
+        (placed,) = [item for item in plan.blocks if item.name == block]
+        x0, y0, x1, y1 = floorplan.cell_box(KIT, name, CELLS[name])
+        assert (round(placed.width_um * 1000), round(placed.height_um * 1000)) == (x1 - x0, y1 - y0)
+    (bottom,) = [item for item in plan.blocks if item.name.startswith("tail")]
+    x0, y0, x1, y1 = floorplan.cell_box(KIT, "tier_n", CELLS["tier_n"])
+    margin = floorplan.ring_margin(KIT, "ptap")
+    assert (round(bottom.width_um * 1000), round(bottom.height_um * 1000)) == (x1 - x0 - 2 * margin,
+                                                                               y1 - y0 - 2 * margin)
+
+
 # The tia_ota's matched rows are the generators' rows: the input pair a pair
-# row, the fixed load (one gate, two drains, VDD) a mirror row.
-@pytest.mark.parametrize("role, generated", [
-    ("input_pair", lambda units: pair.row("input_pair", units)),
-    ("load_fixed", lambda units: mirror.row("load_fixed", units, units)),
+# row in its own ring, the fixed load (one gate, two drains, VDD) a mirror row
+# inside the ring that it shares with the steered load.
+@pytest.mark.parametrize("role, generated, part", [
+    ("input_pair", lambda units: pair.row("input_pair", units), "box"),
+    ("load_fixed", lambda units: mirror.row("load_fixed", units, units), "inner"),
 ])
-def test_matched_row_is_the_generators(role, generated):
+def test_matched_row_is_the_generators(role, generated, part):
     device = HAND["devices"][role]
     units = device["m"] * device["ng"]
-    expected = row.floorplan(KIT, generated(units), device["kind"], round(device["w_um"] * 1000),
-                             round(device["l_um"] * 1000))
+    planned = row.planned_device(KIT, device["kind"], round(device["w_um"] * 1000), round(device["l_um"] * 1000))
+    expected = row.outline(KIT, generated(units), planned)[part]
     (block,) = [block for block in floorplan.floorplan(HAND).blocks if block.name == role]
     assert (round(block.width_um * 1000), round(block.height_um * 1000)) == (
         expected[2] - expected[0], expected[3] - expected[1])
@@ -107,12 +126,44 @@ def test_box_grows_with_output_devices():
     assert size(doubled)[2] > size(HAND)[2]
 
 
-def test_box_grows_only_where_miller_is_larger_than_the_devices():
+# The sized record's Miller array with its Metal4 lanes is a little wider than
+# the tiers; a smaller array lies within them, and a larger one widens the box.
+def test_box_grows_only_where_miller_and_lanes_are_larger_than_the_devices():
     width, height, area = size(HAND)
-    smaller = changed({("capacitors", "miller", side): 20 for side in ("w_um", "l_um")})
-    assert size(smaller) == (width, height, area)
+    assert floorplan.floorplan(HAND).shares_um2["MIM lanes"] > 0
+    smaller = floorplan.floorplan(changed({("capacitors", "miller", side): 20 for side in ("w_um", "l_um")}))
+    assert smaller.shares_um2["MIM beyond the rows"] == 0 and smaller.shares_um2["MIM lanes"] == 0
+    assert smaller.width_um < width and smaller.height_um == height
     larger = changed({("capacitors", "miller", side): 70 for side in ("w_um", "l_um")})
     assert size(larger)[0] > width and size(larger)[2] > area
+
+
+# ---------------------------------------------------------------------------
+# Area by share
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("changes", [{}, {("capacitors", "miller", "w_um"): 70, ("capacitors", "miller", "l_um"): 70},
+                                     {("devices", "output_p", "m"): 8}, {("devices", "tail", "m"): 60}])
+def test_shares_sum_to_the_box(changes):
+    plan = floorplan.floorplan(changed(changes))
+    assert set(plan.shares_nm2) <= set(floorplan.SHARES)
+    assert all(value >= 0 for value in plan.shares_nm2.values()), plan.shares_nm2
+    assert sum(plan.shares_nm2.values()) == round(plan.width_um * 1000) * round(plan.height_um * 1000)
+
+
+def test_report_prints_every_share_and_their_sum():
+    text = floorplan.report(floorplan.floorplan(HAND))
+    lines = text.splitlines()
+    assert [line[:28].strip() for line in lines[2:-1]] == list(floorplan.SHARES)
+    total = sum(float(line[28:38]) for line in lines[2:-1])
+    assert float(lines[-1][28:38]) == pytest.approx(total, abs=0.6)
+    assert lines[-1].split()[-1] == "100.0"
+
+
+def test_lanes_count_the_signal_nets_under_the_band():
+    plan = floorplan.floorplan(HAND)
+    assert plan.lanes > 0
+    smaller = floorplan.floorplan(changed({("capacitors", "miller", side): 5 for side in ("w_um", "l_um")}))
+    assert smaller.lanes <= plan.lanes
 
 
 # ---------------------------------------------------------------------------

@@ -24,6 +24,7 @@ NARROW_SPEC  = json.loads(NARROW.read_text())["cells"]["pair_narrow"]
 SPECS        = json.loads(RECORD.read_text())["cells"]
 PAIRS        = [name for name, spec in SPECS.items() if spec["kind"] == "pair"]
 MIRRORS      = [name for name, spec in SPECS.items() if spec["kind"] == "mirror"]
+MATCHED      = PAIRS + MIRRORS      # the generator cells have tests of their own kinds
 
 
 # ---------------------------------------------------------------------------
@@ -84,14 +85,17 @@ def boxes(cell, layer):
 # ---------------------------------------------------------------------------
 # Grid
 # ---------------------------------------------------------------------------
-def off_grid(library):
+def off_grid(library, labels=True):
+    """Off-grid points; the labels of the top cell only when `labels`: the rppd PCell centres a text
+    label on its body, off the grid, and a label draws no shape."""
     misses = []
+    tops = {cell.name for cell in library.top_level()}
     for cell in library.cells:
         points = [("polygon", point) for polygon in cell.polygons for point in polygon.points]
         points += [("path", point) for path in cell.paths
                    for polygon in path.to_polygons() for point in polygon.points]
         points += [("reference", reference.origin) for reference in cell.references]
-        points += [("label", label.origin) for label in cell.labels]
+        points += [("label", label.origin) for label in cell.labels if labels and cell.name in tops]
         for what, (x, y) in points:
             for value in (x, y):
                 if abs(value - round(value)) > 1e-6 or round(value) % KIT.GRID:
@@ -103,9 +107,10 @@ def off_grid(library):
 @pytest.mark.parametrize("name", list(SPECS))
 def test_every_coordinate_on_grid(built, name):
     library = read(built / name / f"{name}.gds")
-    assert {cell.name for cell in library.cells} == {name, f"{name}_unit"}
+    devices_ = {device["name"] for device in cells.devices_of(name, SPECS[name])}
+    assert {cell.name for cell in library.cells} == {name} | devices_
     assert off_grid(library) == []
-    assert off_grid(read(built / name / "devices.gds")) == []
+    assert off_grid(read(built / name / "devices.gds"), labels=False) == []
 
 
 # ---------------------------------------------------------------------------
@@ -257,7 +262,7 @@ def unreached_drains(path, device):
     return sorted(missed)
 
 
-@pytest.mark.parametrize("name", list(SPECS))
+@pytest.mark.parametrize("name", MATCHED)
 def test_drain_stubs_reach_units(built, name):
     assert unreached_drains(built / name / f"{name}.gds", unit(built, name)) == []
 
@@ -275,7 +280,7 @@ def test_pair_wires_equal(built, name):
         assert abs(length_a - length_b) <= 0.01 * max(length_a, length_b), (net_a, length_a, net_b, length_b)
 
 
-@pytest.mark.parametrize("name", list(SPECS))
+@pytest.mark.parametrize("name", MATCHED)
 def test_ring_closed(built, name):
     groups = check.check_file(built / name / f"{name}.gds")
     assert [(group.describe(), group.reason) for group in groups if group.reason] == []
@@ -284,7 +289,7 @@ def test_ring_closed(built, name):
         (cells.KINDS[spec["kind"]]["device"], len(cells.row_of(name, spec).sequence))]
 
 
-@pytest.mark.parametrize("name", list(SPECS))
+@pytest.mark.parametrize("name", MATCHED)
 def test_floorplan_equals_drawn_box(built, name):
     spec = SPECS[name]
     kind = cells.KINDS[spec["kind"]]["device"]
@@ -293,7 +298,7 @@ def test_floorplan_equals_drawn_box(built, name):
     assert tuple(planned) == (round(x0), round(y0), round(x1), round(y1))
 
 
-@pytest.mark.parametrize("name", list(SPECS))
+@pytest.mark.parametrize("name", MATCHED)
 def test_planned_device_equals_pcell(built, name):
     spec = SPECS[name]
     kind = cells.KINDS[spec["kind"]]["device"]

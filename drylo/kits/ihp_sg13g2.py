@@ -224,6 +224,12 @@ TOPVIA1_IN_TM1 = 420        # TV1.d, TopMetal1 enclosure of TopVia1
 MIM_SPACE = 600             # MIM.b
 TM1_SPACE = 1640            # TM1.b
 M5_WIDE_SPACE = 600         # M5.f, Metal5 lines wider than 10 um over a parallel run above 10 um
+M5_WIDTH = 200              # M5.a
+TM1_WIDTH = 1640            # TM1.a
+TM1_TO_MIM = 600            # MIM.e, TopMetal1 space to MIM
+TOPVIA1_SIZE = 420          # TV1.a
+CMIM_VMIM_SPACE = 840       # the cmim PCell's Vmim space, wider than TV1.b
+CMIM_MAX_AREA = 5625000000  # MIM.g, in nm2
 
 # An rppd segment is its body, w by l, with a contact head at each end: the
 # SalBlock keeps Rppd.c from the head's contacts, the GatPoly encloses them by
@@ -233,6 +239,8 @@ RPPD_SALBLOCK_TO_CONT = 200  # Rppd.c, SalBlock space to Cont, minimum and maxim
 RPPD_PSD_ENCLOSURE = 180    # Rppd.b, pSD enclosure of GatPoly
 SALBLOCK_OVER_POLY = 200    # Sal.c, SalBlock extension over GatPoly
 SALBLOCK_SPACE = 420        # Sal.b
+SALBLOCK_TO_ACTIV = 200     # Sal.d, SalBlock space to unrelated Activ or GatPoly
+EXTBLOCK_TO_PSD = 310       # EXTB.c, EXTBlock space to pSD
 
 # ---------------------------------------------------------------------------
 # Wire capacitance

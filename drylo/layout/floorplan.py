@@ -2,19 +2,27 @@
 # floorplan.py: the tia_ota block's bounding box, planned without drawing
 # ---------------------------------------------------------------------------
 # The plan is mirrored about the centre line x = 0 and stacks the tiers of
-# TIERS from the bottom up. It is computed in whole nanometres from the row
+# TIERS from the bottom up. It is computed in whole nanometres from the
 # generators' own geometry and the kit's rules, without KLayout or files, so
 # that every trial of a sizing study can afford it.
+#
+# In a tier, neighbouring blocks of one tie kind and net share one ring: the
+# matched rows by their row outlines, the unmatched devices as the multi-finger
+# devices of units.py. The input pair keeps a ptap ring of its own. A
+# resistor pair is one block of resistors.py, centred in its tier, and the
+# capacitor pairs are cap_cmim arrays of caps.py over the tiers.
 #
 # An odd unit count a side can't be drawn about a common centroid; such a row
 # is planned at the same length and marked in its block's text.
 #
 # Spacings and the rules that set them
 #   beside blocks      rule_gap: NW.b, NW.b1, NW.f less pSD.c1, pSD.b
-#   between tiers      that rule, or a Metal4 channel of one track pitch for
-#                      each net that crosses the tier, whichever is larger
-#   cap_cmim plates    M5.f, which keeps MIM.b and TM1.b
-#   rppd segments      Sal.b
+#   between tiers      that rule, or a channel of one track pitch for each
+#                      net that goes on from the tier below to a higher tier,
+#                      whichever is larger; a net passes the tiers between on
+#                      Metal4, so that the channel follows the template alone
+#   beside the MIM     a Metal4 lane of one track pitch for each signal net
+#                      whose tiers lie on both sides of a tier edge under it
 #
 # A net's wire is its Metal2 tracks in the rows plus the half perimeter of the
 # smallest box that reaches its pins and, for a port, the block's edge.
@@ -26,23 +34,25 @@ from typing import NamedTuple
 
 from drylo.errors import DryloError
 from drylo.kits import get_kit
-from drylo.layout import guard, row
+from drylo.layout import caps, guard, resistors, row, units
 
-# Bottom to top. A sided tier lists side A's blocks from the centre line outwards.
+# Bottom to top. A sided tier lists side A's blocks from the centre line
+# outwards; its resistor pair stands on the centre line.
 TIERS = (
-    ("shared", ("tail", "error_tail", "bias_sink", "cascode_bias_n")),
-    ("shared", ("error_pair", "class_ab_sink", "replica_output_n", "replica_floating_n")),
+    ("shared", ("tail", "error_tail", "bias_sink", "cascode_bias_n", "nulling")),
+    ("shared", ("error_pair", "class_ab_sink", "replica_output_n", "replica_floating_n", "output_n")),
     ("shared", ("sink", "cascode_n")),
-    ("shared", ("output_n",)),
-    ("sided",  ("floating_n", "nulling")),
-    ("sided",  ("floating_p", "sense")),
+    ("sided",  ("floating_n", "floating_p", "sense")),
     ("shared", ("output_p",)),
-    ("shared", ("cascode_p", "input_pair")),
-    ("shared", ("load_steered", "load_fixed")),
-    ("shared", ("bias_source", "cascode_bias_p", "class_ab_source", "replica_output_p", "replica_floating_p",
-                "error_load")),
+    ("shared", ("error_load", "cascode_p", "input_pair", "cascode_bias_p")),
+    ("shared", ("replica_floating_p", "replica_output_p", "load_steered", "load_fixed", "bias_source",
+                "class_ab_source")),
 )
-MIM_COLUMN = ("miller", "sense_lead")       # capacitor roles, bottom to top in each side's column
+OWN_RING   = ("input_pair",)                # keeps its own ring, so a deleted ring is seen in it alone
+MIM_COLUMN = ("miller", "sense_lead")       # capacitor arrays, bottom to top over the tiers
+CAP_UNITS       = 4                         # cap_cmim units a side, ABBA over BAAB
+CAP_LEAST_SPLIT = 10000                     # nm, the least unit side of a four-unit split
+LEAST_FINGER = 1000                         # nm, the narrowest finger that units.py draws
 
 # Wire estimates, side A: the nets whose lengths are summed
 WIRES = {
@@ -52,8 +62,11 @@ WIRES = {
 }
 SUPPLIES = ("VDD", "VSS")
 TOPOLOGY = "tia_ota"
-CMIM_HOLDS = "{}: cap_cmim {:g} x {:g} um over the devices"
 CARD = re.compile(r"^X(\w+)\s+(.*?)\s*@(device|capacitor|resistor) (\w+)\s*$")
+
+# Area shares, in the order printed
+SHARES = ("gates", "diffusion and contacts", "dummies", "rings and well spacing", "routing channels",
+          "resistor strings", "MIM", "spacing", "unfilled", "MIM beyond the rows", "MIM lanes")
 
 
 # ---------------------------------------------------------------------------
@@ -77,6 +90,8 @@ class Floorplan:
     area_um2: float
     wires_um: MappingProxyType = field(hash=False)     # output, first_stage, folding; one side each
     placed_nm: tuple = field(repr=False)                # (name, box in nm from the box's corner, holds unformatted)
+    shares_nm2: MappingProxyType = field(hash=False, repr=False, default_factory=lambda: MappingProxyType({}))
+    lanes: int = 0                                      # Metal4 lanes beside the MIM band
 
     @functools.cached_property
     def blocks(self):
@@ -84,12 +99,16 @@ class Floorplan:
         return tuple(Block(name, x0 / 1000, y0 / 1000, (x1 - x0) / 1000, (y1 - y0) / 1000, text.format(*values))
                      for name, (x0, y0, x1, y1), (text, values) in self.placed_nm)
 
+    @property
+    def shares_um2(self):
+        return {name: self.shares_nm2.get(name, 0) / 1e6 for name in SHARES}
+
 
 # ---------------------------------------------------------------------------
 # Rules
 # ---------------------------------------------------------------------------
 def rule_gap(kit, face, other):
-    """Least space between two blocks by their outer layers: (ptap or ntap, ring net) or (rppd, '')."""
+    """Least space between two blocks by their outer layers: (ptap or ntap, ring net)."""
     kinds = {face[0], other[0]}
     if kinds == {"ntap"}:
         return kit.NWELL_SPACE if face[1] == other[1] else kit.NWELL_SPACE_OTHER_NET    # NW.b, NW.b1
@@ -105,18 +124,9 @@ def mim_gap(kit):
                kit.TM1_SPACE - 2 * (kit.MIM_IN_METAL5 - topmetal_beyond_mim))
 
 
-def rppd_head(kit):
-    """An rppd segment's box beyond its body at each end: Rppd.c, the contact, Cnt.d and Rppd.b."""
-    return kit.RPPD_SALBLOCK_TO_CONT + kit.CONT_SIZE + kit.CONT_IN_GATE + kit.RPPD_PSD_ENCLOSURE
-
-
-def rppd_width(kit, w, segments):
-    """An rppd string's width: segments with their SalBlock (Sal.c) each side, Sal.b apart."""
-    return segments * (w + 2 * kit.SALBLOCK_OVER_POLY) + (segments - 1) * kit.SALBLOCK_SPACE
-
-
-def cmim_side(kit, side):
-    return side + 2 * kit.MIM_IN_METAL5
+def ring_margin(kit, ring):
+    """From a ring's inner edge to the edge of its block: the tie and its implant or well."""
+    return guard.ring_width(kit) + guard.margin(kit, ring)
 
 
 def _up(value, grid):
@@ -129,25 +139,33 @@ def _up(value, grid):
 @dataclass(frozen=True, eq=False)          # one of each, kept by the skeleton: hashed by identity
 class _Spec:
     name: str
-    card: str           # row or resistor
+    card: str           # row, units or resistor
     role: str
     side: str           # A, B, or empty for a block that serves both
-    style: str          # rows: pair, mirror or units
-    face: tuple         # (ptap or ntap, ring net), or (rppd, '')
-    instances: int
+    style: str          # rows: pair or mirror
+    face: tuple         # (ptap or ntap, ring net)
+    instances: tuple    # units: (name, d, g, s, b) of each instance
     nets: frozenset
-    ends: tuple         # resistor: first and last node
     wired: bool         # holds a net of WIRES
     holds: str          # what it holds, to be formatted with its sizes
     row: object         # rows: its tracks and ring, as row.Row without units
 
 
 @dataclass(frozen=True)
+class _Group:
+    specs: tuple        # left to right, or from the centre out
+    face: tuple         # (ptap or ntap, ring net) of its first ring
+    end: tuple          # of its last ring: a foreign-bulk well stands at the end
+    own: bool           # a block of its own: the input pair, a resistor pair, foreign-bulk devices
+
+
+@dataclass(frozen=True)
 class _Tier:
     sided: bool
-    specs: tuple        # shared blocks left to right; sided: A's from the centre out, then B's
-    gaps: tuple         # between neighbours in specs order; sided: A's, and the centre gap first
-    above: int          # to the next tier
+    groups: tuple       # shared: left to right; sided: A's from the centre out, the centre block first
+    centre: object      # sided: the resistor pair's group on the centre line, or None
+    gaps: tuple         # between neighbours in groups order; sided: the centre gap first
+    above: int          # least space to the next tier by the rules
 
 
 @dataclass(frozen=True)
@@ -155,7 +173,9 @@ class _Skeleton:
     tiers: tuple
     counts: dict
     ports: dict         # net: side of the edge where its port leaves
-    capacitors: dict    # (role, side): plus and minus nets
+    capacitors: dict    # role: nets of both sides
+    net_tiers: dict     # signal net: indices of the tiers that hold it
+    jogs: tuple         # tracks in the channel above each tier
 
 
 def _instances(tia_ota, netlist):
@@ -186,36 +206,50 @@ def _instances(tia_ota, netlist):
     return [tuple(item) for item in found]
 
 
-def _row_spec(tia_ota, name, role, side, members):
-    kind, group, _ = tia_ota.ROLES[role]
+def _face(kind, bulk):
+    return ("ptap" if kind == "nmos" else "ntap", bulk)
+
+
+def _row_spec(tia_ota, role, members):
+    kind, _, _ = tia_ota.ROLES[role]
     bulks = {nets[3] for _, _, _, nets, _ in members}
     if len(bulks) != 1:
-        raise DryloError(tia_ota.TEMPLATE, role, f"bulks {', '.join(sorted(bulks))}; expected one ring net a block")
-    face = ("ptap" if kind == "nmos" else "ntap", bulks.pop())
+        raise DryloError(tia_ota.TEMPLATE, role, f"bulks {', '.join(sorted(bulks))}; expected one ring net a row")
+    face = _face(kind, bulks.pop())
     drains, gates, sources = ([nets[index] for _, _, _, nets, _ in members] for index in range(3))
-    if group is not None:
-        if [item[4] for item in members] != ["A", "B"]:
-            raise DryloError(tia_ota.TEMPLATE, role, "expected one instance a side, A then B, for a matched row")
-        style = "mirror" if gates[0] == gates[1] else "pair"
-        if style == "mirror":           # as mirror.row: the gate above, the drains below
-            top, bottom = (gates[0],), tuple(drains)
-        else:                           # as pair.row: each side's gate and drain on opposite sides
-            top, bottom = (drains[0], gates[1]), (drains[1], gates[0])
-    else:
-        style = "units"
-        top, bottom = tuple(dict.fromkeys(gates)), tuple(dict.fromkeys(drains))
+    if [item[4] for item in members] != ["A", "B"]:
+        raise DryloError(tia_ota.TEMPLATE, role, "expected one instance a side, A then B, for a matched row")
+    style = "mirror" if gates[0] == gates[1] else "pair"
+    if style == "mirror":           # as mirror.row: the gate above, the drains below
+        top, bottom = (gates[0],), tuple(drains)
+    else:                           # as pair.row: each side's gate and drain on opposite sides
+        top, bottom = (drains[0], gates[1]), (drains[1], gates[0])
     top += tuple(net for net in dict.fromkeys(sources) if net != sources[0])
     nets = frozenset(net for _, _, _, item, _ in members for net in item)
-    count = "{} a side" if style != "units" else "{}"
-    holds = (f"{role}: {count} {kind} units {{:g}} x {{:g}} um, {style} row with 2 dummies{{}}, "
+    holds = (f"{role}: {{}} a side {kind} units {{:g}} x {{:g}} um, {style} row with 2 dummies{{}}, "
              f"{face[0]} ring on {face[1]}")
-    the_row = row.Row(name, "", {}, sources[0], top, bottom, face[0], face[1], ())
-    return _Spec(name, "row", role, side, style, face, len(members), nets, (), _wired(nets), holds, the_row)
+    the_row = row.Row(role, "", {}, sources[0], top, bottom, face[0], face[1], ())
+    return _Spec(role, "row", role, "", style, face, (), nets, _wired(nets), holds, the_row)
 
 
-def _resistor_spec(name, role, side, nets):
-    return _Spec(name, "resistor", role, side, "", ("rppd", ""), 1, frozenset(nets), nets, _wired(nets),
-                 f"{role}: rppd string of {{}} segment(s) {{:g}} x {{:g}} um", None)
+def _units_spec(tia_ota, name, role, side, members):
+    kind, _, _ = tia_ota.ROLES[role]
+    instances = tuple((item[0], *item[3]) for item in members)
+    face = _face(kind, "VSS" if kind == "nmos" else "VDD")
+    nets = frozenset(net for item in instances for net in item[1:])
+    holds = f"{role}: {{}} x {kind} of {{}} fingers {{:g}} x {{:g}} um, multi-finger"
+    return _Spec(name, "units", role, side, "", face, instances, nets, _wired(nets), holds, None)
+
+
+def _resistor_spec(role, members):
+    if [item[4] for item in members] != ["A", "B"]:
+        raise DryloError("template", role, "expected one resistor a side, A then B")
+    ends = tuple(item[3] for item in members)
+    nets = frozenset(net for pair in ends for net in pair)
+    joined = ends[0][1] == ends[1][1]
+    holds = f"{role}: rppd pair of {{}} segment(s) a side {{:g}} x {{:g}} um, interleaved"
+    return _Spec(role, "resistor", role, "", "joined" if joined else "", ("ptap", "VSS"), ends, nets,
+                 _wired(nets), holds, None)
 
 
 def _wired(nets):
@@ -223,25 +257,49 @@ def _wired(nets):
 
 
 def _specs(tia_ota, instances, role, sided):
+    """A role's specs: one row or units block, or one a side in a sided tier; a resistor pair is one."""
     members = [item for item in instances if item[2] == role]
     if not members:
         raise DryloError(tia_ota.TEMPLATE, role, "not placed by the template; expected by the floorplan")
     card = members[0][1]
+    if card == "resistor":
+        return [_resistor_spec(role, members)]
+    if tia_ota.ROLES[role][1] is not None:
+        if sided:
+            raise DryloError("floorplan", role, "a matched row is placed in a shared tier")
+        return [_row_spec(tia_ota, role, members)]
     if not sided:
-        if card == "device":
-            return [_row_spec(tia_ota, role, role, "", members)]
-        return [_resistor_spec(f"{role} {item[0]}", role, "", item[3]) for item in members]
+        return [_units_spec(tia_ota, role, role, "", members)]
     specs = []
     for side in "AB":
         own = [item for item in members if item[4] == side]
         if len(own) != len(members) // 2 or len(members) % 2:
             raise DryloError(tia_ota.TEMPLATE, role, "expected as many instances on side A as on side B")
-        if card == "device":
-            specs.append(_row_spec(tia_ota, f"{role} {side}", role, side, own))
-        else:
-            (item,) = own
-            specs.append(_resistor_spec(f"{role} {side}", role, side, item[3]))
+        specs.append(_units_spec(tia_ota, f"{role} {side}", role, side, own))
     return specs
+
+
+def _foreign(spec):
+    """Bulk nets of a units block's devices that are not its ring's, in the order units.py places them."""
+    return tuple(dict.fromkeys(item[4] for item in spec.instances if item[4] != spec.face[1]))
+
+
+def _groups(specs):
+    """Neighbours of one tie kind and net share a ring; the input pair, resistor pairs and devices
+    with a foreign bulk stand alone, the last in wells of their own at the end of their block."""
+    groups = []
+    for spec in specs:
+        foreign = _foreign(spec) if spec.card == "units" else ()
+        own = spec.card == "resistor" or spec.role in OWN_RING or bool(foreign)
+        if groups and not own and not groups[-1].own and groups[-1].face == spec.face:
+            groups[-1] = _Group(groups[-1].specs + (spec,), spec.face, spec.face, False)
+            continue
+        face = spec.face
+        if foreign and len(foreign) == len({item[0] for item in spec.instances}):
+            face = (spec.face[0], foreign[0])
+        end = (spec.face[0], foreign[-1]) if foreign else spec.face
+        groups.append(_Group((spec,), face, end, own))
+    return groups
 
 
 @functools.cache
@@ -257,7 +315,7 @@ def _skeleton(kit_name):
     for _, card, role, _, _ in instances:
         counts[card, role] = counts.get((card, role), 0) + 1
     placed = [role for _, roles in TIERS for role in roles] + list(MIM_COLUMN)
-    for table, card in ((tia_ota.ROLES, "device"), (tia_ota.CAPACITORS, "capacitor"), (tia_ota.RESISTORS, "resistor")):
+    for table in (tia_ota.ROLES, tia_ota.CAPACITORS, tia_ota.RESISTORS):
         for role in table:
             if placed.count(role) != 1:
                 raise DryloError("floorplan", role, f"placed {placed.count(role)} times; expected once")
@@ -265,31 +323,39 @@ def _skeleton(kit_name):
         if [item[4] for item in instances if item[2] == role] != ["A", "B"]:
             raise DryloError(tia_ota.TEMPLATE, role, "expected one capacitor a side, A then B")
 
-    # specs and the nets of each tier
+    # groups and the nets of each tier
     built, tier_nets = [], []
     for kind, roles in TIERS:
-        specs = [spec for role in roles for spec in _specs(tia_ota, instances, role, kind == "sided")]
-        if kind == "sided":
-            specs = [spec for spec in specs if spec.side == "A"] + [spec for spec in specs if spec.side == "B"]
-            half = len(specs) // 2
-            gaps = [rule_gap(kit, specs[0].face, specs[half].face)]
-            gaps += [rule_gap(kit, a.face, b.face) for a, b in zip(specs[:half], specs[1:half])]
+        sided = kind == "sided"
+        specs = [spec for role in roles for spec in _specs(tia_ota, instances, role, sided)]
+        centre = None
+        if sided:
+            centres = [spec for spec in specs if spec.card == "resistor"]
+            if len(centres) > 1:
+                raise DryloError("floorplan", centres[1].role, "a second centre block in one sided tier")
+            centre = _Group((centres[0],), centres[0].face, centres[0].face, True) if centres else None
+            groups = _groups([spec for spec in specs if spec.side == "A"])
+            groups += _groups([spec for spec in specs if spec.side == "B"])
+            half = len(groups) // 2
+            inner = groups[0] if centre is None else centre
+            gaps = [rule_gap(kit, inner.face, groups[half].face if centre is None else groups[0].face)]
+            gaps += [rule_gap(kit, a.end, b.face) for a, b in zip(groups[:half], groups[1:half])]
         else:
-            gaps = [rule_gap(kit, a.face, b.face) for a, b in zip(specs, specs[1:])]
-        built.append((kind == "sided", tuple(specs), tuple(gaps)))
+            groups = _groups(specs)
+            gaps = [rule_gap(kit, a.end, b.face) for a, b in zip(groups, groups[1:])]
+        built.append((sided, tuple(groups), centre, tuple(gaps)))
         tier_nets.append({net for spec in specs for net in spec.nets} - set(SUPPLIES))
 
     tiers = []
-    for index, (sided, specs, gaps) in enumerate(built):
+    for index, (sided, groups, centre, gaps) in enumerate(built):
         above = 0
         if index + 1 < len(built):
-            below_nets = set().union(*tier_nets[:index + 1])
-            above_nets = set().union(*tier_nets[index + 1:])
-            leaving = (tier_nets[index] | tier_nets[index + 1]) & below_nets & above_nets
-            channel = len(leaving) * row.TRACK_PITCH
-            rules = max(rule_gap(kit, a.face, b.face) for a in specs for b in built[index + 1][1])
-            above = max(rules, channel)
-        tiers.append(_Tier(sided, specs, gaps, above))
+            faces = [face for group in groups for face in (group.face, group.end)] + (
+                [centre.face] if centre else [])
+            next_faces = [face for group in built[index + 1][1] for face in (group.face, group.end)] + (
+                [built[index + 1][2].face] if built[index + 1][2] else [])
+            above = max(rule_gap(kit, a, b) for a in faces for b in next_faces)
+        tiers.append(_Tier(sided, groups, centre, gaps, above))
 
     ports = {}
     for nets in WIRES.values():
@@ -299,8 +365,20 @@ def _skeleton(kit_name):
                 raise DryloError(tia_ota.TEMPLATE, net, "no instance on this net; expected by the wire estimates")
             if net in tia_ota.PORTS and len(sides) == 1 and sides != {""}:
                 ports[net] = sides.pop()
-    capacitors = {(role, side): nets for _, card, role, nets, side in instances if card == "capacitor"}
-    return _Skeleton(tuple(tiers), counts, ports, capacitors)
+    capacitors = {}
+    for _, card, role, nets, side in instances:
+        if card == "capacitor":
+            capacitors.setdefault(role, []).append(nets)
+    net_tiers = {}
+    for index, nets in enumerate(tier_nets):
+        for net in nets:
+            net_tiers.setdefault(net, set()).add(index)
+    jogs = [0] * len(tiers)
+    for found in net_tiers.values():
+        for lower in sorted(found)[:-1]:
+            jogs[lower] += 1
+    return _Skeleton(tuple(tiers), counts, ports, {role: tuple(nets) for role, nets in capacitors.items()},
+                     {net: frozenset(found) for net, found in net_tiers.items()}, tuple(jogs))
 
 
 # ---------------------------------------------------------------------------
@@ -314,24 +392,24 @@ def _sizes(record, source):
     kit = get_kit(record["kit"], source)
     devices = {}
     for role, device in record["devices"].items():
-        units = device["ng"] * device["m"]
+        fingers = device["ng"] * device["m"]
         devices[role] = (device["kind"], round(device["w_um"] * 1000) // device["ng"], round(device["l_um"] * 1000),
-                         units)
+                         fingers)
     capacitors = {role: (round(capacitor["w_um"] * 1000), round(capacitor["l_um"] * 1000))
                   for role, capacitor in record["capacitors"].items()}
-    resistors = {role: (round(resistor["w_um"] * 1000), round(resistor["l_um"] * 1000), resistor["segments"])
-                 for role, resistor in record["resistors"].items()}
-    return kit, devices, capacitors, resistors
+    resistors_ = {role: (round(resistor["w_um"] * 1000), round(resistor["l_um"] * 1000), resistor["segments"])
+                  for role, resistor in record["resistors"].items()}
+    return kit, devices, capacitors, resistors_
 
 
 # ---------------------------------------------------------------------------
 # Blocks
 # ---------------------------------------------------------------------------
-# A shape is (width, height, holds, pins), its pins (net, x0, x1, y0, y1, drawn
-# length) from its lower left corner; in a sided tier x runs from the centre out.
-def row_length(style, units):
+# A member is (width, height, holds, pins, shares): its content inside a ring,
+# pins (net, x0, x1, y0, y1, drawn length) from its lower left corner.
+def row_length(style, count):
     """Units in a row with a dummy at each end: 2 u + 2 for u a side of a pair or mirror row."""
-    return units + 2 if style == "units" else 2 * units + 2
+    return count + 2 if style == "units" else 2 * count + 2
 
 
 @functools.lru_cache(maxsize=1 << 12)
@@ -342,106 +420,312 @@ def _unit(kit, kind, finger, l):
     return row.unit_pitch(kit, device), activ[3] - activ[1], activ[2] - activ[0]
 
 
+def _add(shares, name, value):
+    shares[name] = shares.get(name, 0) + value
+
+
 @functools.lru_cache(maxsize=1 << 12)
-def _row_shape(kit, spec, device):
-    """A row's shape, from row.frame as row.outline makes it. A study meets its sizes again and again."""
-    kind, finger, l, units = device
-    per_row = units if spec.style != "units" else units * spec.instances
-    plan = row.frame(kit, spec.row, row_length(spec.style, per_row), *_unit(kit, kind, finger, l))
-    x0, y0, x1, y1 = plan["box"]
+def _row_plan(kit, spec, device):
+    """A matched row's frame: its ring's inner box and outer box, tracks and shares of the inner box."""
+    kind, finger, l, count = device
+    length = row_length(spec.style, count)
+    pitch, height, width = _unit(kit, kind, finger, l)
+    plan = row.frame(kit, spec.row, length, pitch, height, width)
+    x0, y0, x1, y1 = plan["inner"]
+    working = length - 2
+    gate = max(finger, row.narrowest_unit(kit)) * l
+    shares = {"gates": working * gate, "diffusion and contacts": working * (width * height - gate),
+              "dummies": 2 * width * height}
+    band = (x1 - x0) * height
+    shares["routing channels"] = (x1 - x0) * (y1 - y0) - band
+    shares["spacing"] = band - length * width * height
+    odd = ", odd: not common-centroid" if count % 2 else ""
+    holds = (spec.holds, (count, finger / 1000, l / 1000, odd))
+    return plan, shares, holds
+
+
+def _row_member(kit, spec, device):
+    plan, shares, holds = _row_plan(kit, spec, device)
+    x0, y0, x1, y1 = plan["inner"]
     pins = ()
     if spec.wired:
+        pins = tuple((net, 0, x1 - x0, y - y0, y - y0, x1 - x0) for (_, net), y in plan["tracks"].items())
+    return x1 - x0, y1 - y0, holds, pins, shares
+
+
+def units_cell(parts):
+    """The units.py tier of unmatched devices, from (spec, sizes) of each role; a finger under 1 um is planned at 1 um."""
+    spec = parts[0][0]
+    devices = []
+    for part, (kind, finger, l, fingers) in parts:
+        devices += [{"name": name, "kind": kind, "w": max(finger, LEAST_FINGER), "l": l, "fingers": fingers,
+                     "d": d, "g": g, "s": s, "b": b} for name, d, g, s, b in part.instances]
+    return {"kind": "tier", "ring": spec.face[0], "ring_net": spec.face[1], "devices": devices}
+
+
+def _units_holds(parts):
+    text = "; ".join(spec.holds for spec, _ in parts)
+    values = tuple(value for spec, (kind, finger, l, count) in parts
+                   for value in (len(spec.instances), count, finger / 1000, l / 1000))
+    return text, values
+
+
+@functools.lru_cache(maxsize=1 << 12)
+def _units_member(kit, parts):
+    """Neighbouring unmatched devices as one units.py tier, without the ring that the group draws."""
+    request = units_cell(parts)
+    name = ", ".join(spec.name for spec, _ in parts)
+    x0, y0, x1, y1 = units.box(kit, name, request)
+    shares = dict(units.shares(kit, name, request))
+    margin = ring_margin(kit, parts[0][0].face[0])
+    shares.pop("rings and well spacing", None)
+    width, height = x1 - x0 - 2 * margin, y1 - y0 - 2 * margin
+    # what units.py counts as ring beyond its own tie (a foreign-bulk well) stays in the member
+    inside = width * height - sum(shares.values())
+    if inside:
+        _add(shares, "rings and well spacing", inside)
+    middle = height // 2
+    pins = tuple((net, 0, width, middle, middle, width) for spec, _ in parts if spec.wired
+                 for net in sorted(spec.nets) if net not in SUPPLIES)
+    return name, (width, height, _units_holds(parts), pins, shares)
+
+
+def _group_block(kit, group, devices):
+    """A ring group's box from its lower left corner, the members' places, pins and shares."""
+    members, run = [], []
+    for spec in group.specs + (None,):
+        if spec is not None and spec.card == "units":
+            run.append((spec, devices[spec.role]))
+            continue
+        if run:
+            members.append(_units_member(kit, tuple(run)))
+            run = []
+        if spec is not None:
+            members.append((spec.name, _row_member(kit, spec, devices[spec.role])))
+    margin = ring_margin(kit, group.face[0])
+    height = max(member[1] for _, member in members)
+    x = margin
+    placed, pins, shares = [], [], {}
+    for name, (width, member_height, holds, member_pins, member_shares) in members:
+        y = margin + (height - member_height) // 2 // kit.GRID * kit.GRID
+        placed.append((name, (x, y, x + width, y + member_height), holds))
+        pins += [(net, x + a, x + b, y + c, y + d, length) for net, a, b, c, d, length in member_pins]
+        for name, value in member_shares.items():
+            _add(shares, name, value)
+        _add(shares, "spacing", (height - member_height) * width)
+        x += width
+    box = (0, 0, x + margin, height + 2 * margin)
+    _add(shares, "rings and well spacing", box[2] * box[3] - (x - margin) * height)
+    return box, placed, pins, shares
+
+
+def _own_row_block(kit, spec, device):
+    """A matched row in a ring of its own, as row.frame draws it."""
+    plan, inner_shares, holds = _row_plan(kit, spec, device)
+    x0, y0, x1, y1 = plan["box"]
+    shares = dict(inner_shares)
+    ix0, iy0, ix1, iy1 = plan["inner"]
+    _add(shares, "rings and well spacing", (x1 - x0) * (y1 - y0) - (ix1 - ix0) * (iy1 - iy0))
+    pins = []
+    if spec.wired:
         left, right = plan["outer"][0] - x0, plan["outer"][2] - x0
-        pins = tuple((net, left, right, y - y0, y - y0, right - left) for (_, net), y in plan["tracks"].items())
-    odd = ", odd: not common-centroid" if spec.style != "units" and units % 2 else ""
-    return x1 - x0, y1 - y0, (spec.holds, (per_row, finger / 1000, l / 1000, odd)), pins
+        pins = [(net, left, right, y - y0, y - y0, right - left) for (_, net), y in plan["tracks"].items()]
+    return (0, 0, x1 - x0, y1 - y0), [(spec.name, (0, 0, x1 - x0, y1 - y0), holds)], pins, shares
 
 
-def _resistor_shape(kit, spec, resistor):
+def resistor_cell(spec, resistor):
     w, l, segments = resistor
-    head = rppd_head(kit)
-    width, height = rppd_width(kit, w, segments), l + 2 * head
-    pitch = w + 2 * kit.SALBLOCK_OVER_POLY + kit.SALBLOCK_SPACE
-    last = (segments - 1) * pitch
-    last_y = (height - head, height) if segments % 2 else (0, head)
-    pins = ((spec.ends[0], 0, pitch - kit.SALBLOCK_SPACE, 0, head, 0),
-            (spec.ends[1], last, last + pitch - kit.SALBLOCK_SPACE, *last_y, 0))
-    return width, height, (spec.holds, (segments, w / 1000, l / 1000)), pins
+    return {"kind": "res_pair", "w": w, "l": l, "segments": segments, "joined": 1 if spec.style == "joined" else 0}
+
+
+@functools.lru_cache(maxsize=1 << 10)
+def _resistor_block(kit, spec, resistor):
+    cell = resistor_cell(spec, resistor)
+    x0, y0, x1, y1 = resistors.box(kit, spec.name, cell)
+    shares = dict(resistors.shares(kit, spec.name, cell))
+    box = (0, 0, x1 - x0, y1 - y0)
+    w, l, segments = resistor
+    holds = (spec.holds, (segments, w / 1000, l / 1000))
+    middle = box[3] // 2
+    pins = [(net, 0, box[2], middle, middle, 0) for net in sorted(spec.nets) if spec.wired]
+    return box, [(spec.name, box, holds)], pins, shares
+
+
+def capacitor_cell(kit, capacitor, joined):
+    """A record's capacitor a side as equal units on the grid, as caps.py draws the pair: four units
+    of half its sides, or two of its sides over the square root of 2 where a half side is under
+    CAP_LEAST_SPLIT, since the units' edges then add more than the value's tolerance."""
+    w, l = capacitor
+    units_ = CAP_UNITS if min(w, l) >= 2 * CAP_LEAST_SPLIT else 2
+    unit_w, unit_l = (round(side / units_ ** 0.5 / kit.GRID) * kit.GRID for side in (w, l))
+    return {"kind": "cap_pair", "w": unit_w, "l": unit_l, "units": units_, "columns": units_,
+            "joined": joined}
+
+
+@functools.lru_cache(maxsize=1 << 10)
+def _capacitor_array(kit, role, capacitor, joined):
+    cell = capacitor_cell(kit, capacitor, joined)
+    x0, y0, x1, y1 = caps.box(kit, role, cell)
+    return x1 - x0, y1 - y0, cell
+
+
+@functools.lru_cache(maxsize=1 << 12)
+def _units_block(kit, spec, device):
+    """Unmatched devices with a foreign bulk: the units.py tier itself, its wells at the end."""
+    request = units_cell(((spec, device),))
+    x0, y0, x1, y1 = units.box(kit, spec.name, request)
+    box = (0, 0, x1 - x0, y1 - y0)
+    holds = _units_holds(((spec, device),))
+    pins = ()
+    if spec.wired:
+        middle = box[3] // 2
+        pins = tuple((net, 0, box[2], middle, middle, box[2]) for net in sorted(spec.nets) if net not in SUPPLIES)
+    return box, [(spec.name, box, holds)], pins, dict(units.shares(kit, spec.name, request))
+
+
+def _block(kit, group, devices, resistors_):
+    spec = group.specs[0]
+    if spec.card == "resistor":
+        return _resistor_block(kit, spec, resistors_[spec.role])
+    if spec.card == "units" and group.own:
+        return _units_block(kit, spec, devices[spec.role])
+    if group.own:
+        return _own_row_block(kit, spec, devices[spec.role])
+    return _group_block(kit, group, devices)
 
 
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
 def floorplan(record, source="record"):
-    """The tia_ota block's bounding box, blocks and wire estimates for a record (a table, as loaded)."""
-    kit, devices, capacitors, resistors = _sizes(record, source)
+    """The tia_ota block's bounding box, blocks, shares and wire estimates for a record (a table, as loaded)."""
+    kit, devices, capacitors, resistors_ = _sizes(record, source)
     skeleton = _skeleton(kit.NAME)
     grid = kit.GRID
 
     placed = []         # (name, box, holds)
-    pins = {net: [] for nets in WIRES.values() for net in nets}
-    y = 0
+    pins = []           # (net, x0, x1, y0, y1, drawn length)
+    shares = {}
+
+    # tiers across: each block's place
+    rows_across = []
     for tier in skeleton.tiers:
-        shapes = [_row_shape(kit, spec, devices[spec.role]) if spec.card == "row"
-                  else _resistor_shape(kit, spec, resistors[spec.role]) for spec in tier.specs]
-        height = max(shape[1] for shape in shapes)
+        blocks = [_block(kit, group, devices, resistors_) for group in tier.groups]
+        centre = _block(kit, tier.centre, devices, resistors_) if tier.centre else None
+        height = max([block[0][3] for block in blocks] + ([centre[0][3]] if centre else []))
+
+        spots = []      # (block, x of its lower left corner, flipped about its own centre line)
         if tier.sided:
-            half = len(shapes) // 2
-            x = _up(tier.gaps[0], 2 * grid) // 2
-            spots = []
+            half = len(blocks) // 2
+            if centre:
+                x = -(centre[0][2] // 2 // grid * grid)
+                spots.append((centre, x, False))
+                x = x + centre[0][2] + tier.gaps[0]
+            else:
+                x = _up(tier.gaps[0], 2 * grid) // 2
             for index in range(half):
-                spots += [(index, -x, -1), (half + index, x, 1)]
+                width = blocks[index][0][2]
+                spots += [(blocks[index], -x - width, True), (blocks[half + index], x, False)]
                 if index + 1 < half:
-                    x += shapes[index][0] + tier.gaps[index + 1]
+                    x += width + tier.gaps[index + 1]
+            left = min(spot[1] for spot in spots)
+            right = max(spot[1] + spot[0][0][2] for spot in spots)
         else:
-            x = -((sum(shape[0] for shape in shapes) + sum(tier.gaps)) // 2 // grid * grid)
-            spots = []
-            for index, shape in enumerate(shapes):
-                spots.append((index, x, 1))
-                x += shape[0] + (tier.gaps[index] if index < len(tier.gaps) else 0)
-        for index, x, direction in spots:
-            width, block_height, holds, block_pins = shapes[index]
+            total = sum(block[0][2] for block in blocks) + sum(tier.gaps)
+            x = -(total // 2 // grid * grid)
+            left = x
+            for index, block in enumerate(blocks):
+                spots.append((block, x, False))
+                x += block[0][2] + (tier.gaps[index] if index < len(tier.gaps) else 0)
+            right = x
+        rows_across.append((spots, height, left, right))
+
+    # channels: a jog track above a tier for each net that goes on to a higher
+    # tier; a net passes the tiers between on Metal4
+    jogs = skeleton.jogs
+    channels = [max(tier.above, jogs[index] * row.TRACK_PITCH) if index + 1 < len(skeleton.tiers) else 0
+                for index, tier in enumerate(skeleton.tiers)]
+
+    # tiers up
+    tier_spans = []     # (bottom, top) of each tier
+    y = 0
+    for (spots, height, left, right), channel in zip(rows_across, channels):
+        used = 0
+        for (box, inner, block_pins, block_shares), x, flipped in spots:
+            width, block_height = box[2], box[3]
             bottom = y + (height - block_height) // 2 // grid * grid
-            left = x if direction > 0 else x - width
-            placed.append((tier.specs[index].name, (left, bottom, left + width, bottom + block_height), holds))
-            for net, px0, px1, py0, py1, length in block_pins:
-                if net in pins:
-                    a, b = (x + px0, x + px1) if direction > 0 else (x - px1, x - px0)
-                    pins[net].append((a, b, bottom + py0, bottom + py1, length))
-        y += height + tier.above
+            for name, (a, c, b, d), holds in inner:
+                if flipped:
+                    a, b = width - b, width - a
+                placed.append((name, (x + a, bottom + c, x + b, bottom + d), holds))
+            for net, a, b, c, d, length in block_pins:
+                if flipped:
+                    a, b = width - b, width - a
+                pins.append((net, x + a, x + b, bottom + c, bottom + d, length))
+            for name, value in block_shares.items():
+                _add(shares, name, value)
+            _add(shares, "unfilled", (height - block_height) * width)
+            used += width
+        _add(shares, "rings and well spacing", (right - left - used) * height)
+        tier_spans.append((y, y + height))
+        y += height + channel
 
-    devices_box = (min(p[1][0] for p in placed), min(p[1][1] for p in placed),
-                   max(p[1][2] for p in placed), max(p[1][3] for p in placed))
+    devices_box = (min(row_[2] for row_ in rows_across), 0, max(row_[3] for row_ in rows_across), tier_spans[-1][1])
+    width = devices_box[2] - devices_box[0]
+    for (_, _, left, right), (bottom, top), tier, channel, jog in zip(
+            rows_across, tier_spans, skeleton.tiers, channels, jogs):
+        _add(shares, "unfilled", (width - (right - left)) * (top - bottom))
+        _add(shares, "routing channels" if jog * row.TRACK_PITCH >= tier.above else "rings and well spacing",
+             channel * width)
 
-    # MIM columns over the devices, centred on them
+    # MIM band over the devices, centred on them
     gap = mim_gap(kit)
-    sides = [(cmim_side(kit, capacitors[role][0]), cmim_side(kit, capacitors[role][1])) for role in MIM_COLUMN]
-    column_width = max(w for w, _ in sides)
-    column_height = sum(h for _, h in sides) + gap * (len(sides) - 1)
-    y = (devices_box[1] + devices_box[3] - column_height) // 2 // grid * grid
-    middle = _up(gap, 2 * grid) // 2
-    mim_box = (-middle - column_width, y, middle + column_width, y + column_height)
-    for role, (w, h) in zip(MIM_COLUMN, sides):
-        holds = (CMIM_HOLDS, (role, capacitors[role][0] / 1000, capacitors[role][1] / 1000))
-        for side, x0, x1 in (("A", -middle - w, -middle), ("B", middle, middle + w)):
-            placed.append((f"{role} {side}", (x0, y, x1, y + h), holds))
-            for net in skeleton.capacitors[role, side]:
-                if net in pins:
-                    pins[net].append((x0, x1, y, y + h, 0))
-        y += h + gap
+    arrays = [(role, *_capacitor_array(kit, role, capacitors[role], _joined(skeleton, role))) for role in MIM_COLUMN]
+    band_width = max(array[1] for array in arrays)
+    band_height = sum(array[2] for array in arrays) + gap * (len(arrays) - 1)
+    band_bottom = (devices_box[1] + devices_box[3] - band_height) // 2 // grid * grid
+    centre_x = (devices_box[0] + devices_box[2]) // 2 // grid * grid
+    band_left = centre_x - band_width // 2 // grid * grid
+    band = (band_left, band_bottom, band_left + band_width, band_bottom + band_height)
+    cy = band_bottom
+    for role, array_width, array_height, cell in arrays:
+        x0 = centre_x - array_width // 2 // grid * grid
+        holds = ("{}: cap_cmim pair of {} units a side {:g} x {:g} um over the devices",
+                 (role, cell["units"], cell["w"] / 1000, cell["l"] / 1000))
+        placed.append((role, (x0, cy, x0 + array_width, cy + array_height), holds))
+        for nets in skeleton.capacitors[role]:
+            for net in nets:
+                pins.append((net, x0, x0 + array_width, cy, cy + array_height, 0))
+        cy += array_height + gap
 
-    box = (min(devices_box[0], mim_box[0]), min(devices_box[1], mim_box[1]),
-           max(devices_box[2], mim_box[2]), max(devices_box[3], mim_box[3]))
+    # Metal4 lanes beside the band for the signal nets that cross it
+    edges = [top + channel / 2 for (_, top), channel in zip(tier_spans[:-1], channels)]
+    crossing = [index for index, edge in enumerate(edges) if band[1] <= edge <= band[3]]
+    lanes = sorted(net for net, found in skeleton.net_tiers.items()
+                   if any(min(found) <= index < max(found) for index in crossing))
+    lanes_width = _up(len(lanes) * row.TRACK_PITCH, 2 * grid)
+    beyond = (min(devices_box[0], band[0]), min(devices_box[1], band[1]),
+              max(devices_box[2], band[2]), max(devices_box[3], band[3]))
+    half_lanes = lanes_width // 2
+    box = (min(beyond[0], band[0] - half_lanes), beyond[1], max(beyond[2], band[2] + half_lanes), beyond[3])
+    device_area = (devices_box[2] - devices_box[0]) * (devices_box[3] - devices_box[1])
+    beyond_area = (beyond[2] - beyond[0]) * (beyond[3] - beyond[1])
+    _add(shares, "MIM beyond the rows", beyond_area - device_area)
+    _add(shares, "MIM lanes", (box[2] - box[0]) * (box[3] - box[1]) - beyond_area)
 
     # wires: drawn tracks and the half perimeter that reaches every pin
+    by_net = {net: [] for nets in WIRES.values() for net in nets}
+    for net, a, b, c, d, length in pins:
+        if net in by_net:
+            by_net[net].append((a, b, c, d, length))
     for net, side in skeleton.ports.items():
         edge = box[0] if side == "A" else box[2]
-        pins[net].append((edge, edge, box[1], box[3], 0))
+        by_net[net].append((edge, edge, box[1], box[3], 0))
     wires = {}
     for name, nets in WIRES.items():
         total = 0
         for net in nets:
-            found = pins[net]
+            found = by_net[net]
             total += (sum(pin[4] for pin in found)
                       + max(0, max(pin[0] for pin in found) - min(pin[1] for pin in found))
                       + max(0, max(pin[2] for pin in found) - min(pin[3] for pin in found)))
@@ -450,7 +734,14 @@ def floorplan(record, source="record"):
     x0, y0 = box[0], box[1]
     placed = tuple((name, (b[0] - x0, b[1] - y0, b[2] - x0, b[3] - y0), holds) for name, b, holds in placed)
     width, height = box[2] - x0, box[3] - y0
-    return Floorplan(width / 1000, height / 1000, width * height / 1e6, MappingProxyType(wires), placed)
+    return Floorplan(width / 1000, height / 1000, width * height / 1e6, MappingProxyType(wires), placed,
+                     MappingProxyType(shares), len(lanes))
+
+
+def _joined(skeleton, role):
+    """1 when the pair's two capacitors share their second plate (the sense-lead pair at CMS)."""
+    (a_plus, a_minus), (b_plus, b_minus) = skeleton.capacitors[role]
+    return 1 if a_minus == b_minus else 0
 
 
 def counts():
@@ -460,9 +751,35 @@ def counts():
     return dict(_skeleton(ihp_sg13g2.NAME).counts)
 
 
+def report(plan):
+    """The box, its shares and the lanes, as printed by `drylo floorplan`."""
+    area = plan.width_um * plan.height_um
+    lines = [f"box {plan.width_um:.2f} x {plan.height_um:.2f} um = {area:.1f} um2, "
+             f"{plan.lanes} Metal4 lane(s) beside the MIM band",
+             f"{'share':28}{'um2':>10}{'%':>7}"]
+    for name, value in plan.shares_um2.items():
+        lines.append(f"{name:28}{value:10.1f}{100 * value / area:7.1f}")
+    lines.append(f"{'sum':28}{sum(plan.shares_um2.values()):10.1f}{100.0:7.1f}")
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------------------
-# Matched cells
+# Cells
 # ---------------------------------------------------------------------------
+def record_cells(record, source="record"):
+    """The signed-off cells that hold a record's blocks: the bottom tier, the Miller and sense pairs."""
+    kit, devices, capacitors, resistors_ = _sizes(record, source)
+    skeleton = _skeleton(kit.NAME)
+    group = skeleton.tiers[0].groups[0]
+    (sense,) = [tier_group.specs[0] for tier in skeleton.tiers for tier_group in tier.groups + (
+        (tier.centre,) if tier.centre else ()) if tier_group.specs[0].role == "sense"]
+    return {
+        "tier_n":      units_cell(tuple((spec, devices[spec.role]) for spec in group.specs)),
+        "miller_pair": capacitor_cell(kit, capacitors["miller"], _joined(skeleton, "miller")),
+        "sense_pair":  resistor_cell(sense, resistors_["sense"]),
+    }
+
+
 def cell_box(kit, name, spec):
     """A cell's box in nm, planned as the tia_ota blocks are, without drawing."""
     from drylo.layout import cells

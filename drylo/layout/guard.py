@@ -72,3 +72,47 @@ def ntap_ring(canvas, inner, net="VDD"):
     well = ring_box(canvas.kit, inner, "ntap")
     canvas.rect("NWell", *well)
     return well
+
+
+
+# ---------------------------------------------------------------------------
+# Shared rings of a tier
+# ---------------------------------------------------------------------------
+def reach(kit, ring):
+    """From a ring's inner edge to the outer edge of all that it draws."""
+    return ring_width(kit) + margin(kit, ring)
+
+
+def well_pitch(kit):
+    """Between the inner boxes of neighbouring ntap rings on different nets, their wells NW.b1 apart."""
+    return 2 * reach(kit, "ntap") + kit.NWELL_SPACE_OTHER_NET
+
+
+def rings_in_line(kit, widths, x0, y0, y1):
+    """Inner boxes of rings of the given inner widths, left to right from x0, one well pitch apart."""
+    boxes = []
+    for width in widths:
+        boxes.append((x0, y0, x0 + width, y1))
+        x0 += width + well_pitch(kit)
+    return boxes
+
+
+def tier_box(kit, inners, ring):
+    """The box of all that the rings around `inners` draw."""
+    boxes = [ring_box(kit, inner, ring) for inner in inners]
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
+def side_centres(kit, inner):
+    """The x of the middle of a ring's left and right sides, where vias land."""
+    width = ring_width(kit)
+    return inner[0] - width + width // 2, inner[2] + width - width // 2
+
+
+def tie_ring(canvas, inner, ring, net):
+    """A ptap or ntap ring around `inner` on `net`; returns the outer box of its tie."""
+    if ring == "ptap":
+        return ptap_ring(canvas, inner, net)
+    ntap_ring(canvas, inner, net)
+    return tie_box(canvas.kit, inner)
