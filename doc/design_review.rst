@@ -674,3 +674,115 @@ the cases listed in the following table.
      - moderate
      - drylo:proof:agreement stays in signoff/pending until the whole box is drawn (step 7).
      - `make check-prediction`, whose report names the undrawn box.
+
+10. Findings of the layout generator step
+=========================================
+
+The generators of this step, their cells and the dense floorplan found the cases listed in the following table.
+The cases F1 to F8 come from one review of the floorplan's plan, which had only the requirements, the plan and the
+printed floorplan, and worked each case in numbers. The cases G1 to G7 came up while the generators were drawn and
+signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the MIM band centred on the box, its edges moved with every tier's height. A tier 2.74 µm lower put
+       the band over one more channel, whose 7 nets each took a lane, so a smaller device could give a larger box.
+     - serious
+     - The band stands on the bottom of one tier (MIM_TIER), or lower where the tiers end below its top. The
+       floorplan prints the band's height and its place against the tiers. The lanes still follow the tier edges
+       under the band, so the box is not monotone in every size by construction.
+     - test_box_grows_with_width_and_resistor_length, test_box_monotone_in_m and
+       test_report_prints_each_tier_and_the_band of tests/test_floorplan.py.
+   * - F2
+     - A net that reaches a block from a Metal4 lane, or from a tier not next to it, had no horizontal track to
+       the block: CMS from the sense pair to the error pair, the floating NMOS gate bias and TAIL.
+     - serious
+     - Each channel also takes a track for every net that reaches the tier above from a tier not next to it.
+       The box of the sized record grew by 6.5 µm of height, and a new order of the tiers took back 1.9 µm of it.
+     - The channel counts of the skeleton in drylo/layout/floorplan.py, printed by `python -m drylo floorplan`.
+   * - F3
+     - The share print did not show what holds the box: the sense tier stands 11.3 µm higher than its other
+       blocks, and the lanes, not the tiers, set the width.
+     - moderate
+     - The print gives each tier's height, width, the area beside it, the channel above it with its tracks and
+       its tallest block, and the band's size and place.
+     - test_report_prints_each_tier_and_the_band of tests/test_floorplan.py, and doc/tia_ota.rst, section 9.2.
+   * - F4
+     - Shared rows off the centre line make the A and B wires unequal: GPB runs about 24.5 µm further than GPA,
+       about 2.5 % of the output NMOS gate's capacitance on GNA.
+     - moderate
+     - None in this step, which draws no routing. The router of the full layout (step 7) must match each A and
+       B pair's length or centre the rows that meet the sided tier.
+     - Not yet covered. The extracted benches of step 8 will see it.
+   * - F5
+     - The Miller and sense-lead arrays stood 0.6 µm apart, below TM1.b where a TopMetal1 strap runs along an
+       array's edge.
+     - moderate
+     - The arrays stand TM1.b (1.64 µm) apart.
+     - mim_gap of drylo/layout/floorplan.py. No cell holds two arrays at that spacing yet.
+   * - F6
+     - The CMFB error pair and its load are matched, yet are drawn as unmatched multi-finger devices.
+     - minor
+     - None in this step. The template does not name their sides A and B, which the matched rows need. Their
+       mismatch is in the offset of the output common mode, which no row measures.
+     - Not covered.
+   * - F7
+     - The MIM arrays couple to the rows under them.
+     - minor
+     - None needed: about 0.5 fF or less against 1.29 pF a side, by the review's estimate.
+     - Not covered.
+   * - F8
+     - The print rounded positions to 10 nm on a 5 nm grid, and a finger under 1 µm is planned at 1 µm while
+       units.py refuses it.
+     - minor
+     - The block print gives three decimals. A record with such a finger is still planned, so that a sizing
+       trial is not stopped; the finger-width correction of the sizer (step 6, re-sizing) is to keep fingers at
+       1 µm or more.
+     - test_units.py refuses a 990 nm finger. The sizer's side is not covered yet.
+   * - G1
+     - The cmim PCell at its least side of 1.14 µm draws a top plate 1.26 µm wide, below TM1.a.
+     - moderate
+     - caps.py refuses a unit side under 2.4 µm, the least whose top plate meets TM1.a.
+     - The field cases side_at_kit_minimum and side_below_drawable_minimum of tests/test_caps.py.
+   * - G2
+     - In the Miller pair, side A's straps take two outer channels and the spine, and B's one, so PA couples
+       10.8 fF to MB against 5.1 fF from PB to MA, about 0.4 % to 0.8 % of C between the two halves.
+     - moderate
+     - None in this step. The testbench measures each side's own plates and cannot see it.
+     - Not covered. The extracted benches of the full block will see it.
+   * - G3
+     - The sense-lead capacitor split into four units of 5.15 µm measured 2.33 % above the formula, past the
+       value row's 2 %, because the unit edges add more than the formula's perimeter term holds.
+     - moderate
+     - A capacitor under 20 µm a side is split into two units.
+     - capacitor_cell of drylo/layout/floorplan.py. The sense-lead pair is not a signed-off cell.
+   * - G4
+     - Short, wide rppd segments measure above the formula after extraction, because the extraction adds contact
+       and wire resistance: 6.09 % for three segments of 2.005 µm by 1.5 µm.
+     - moderate
+     - None needed for the record's resistors: the sense pair reads 0.33 % and the nulling pair 0.12 %.
+     - The value row of sense_pair in signoff/cells.toml.
+   * - G5
+     - A tier whose sources joined on one 260 nm Metal2 track missed the 0.5 % ratio row with 0.77 % to 1.02 %.
+     - serious
+     - The sources join on a wide Metal2 band over the diffusion, with via stacks into the ring.
+     - The ratio row of tier_n in signoff/cells.toml.
+   * - G6
+     - The ratio rows of the capacitor and resistor pairs run with no mismatch, so they see the layout's own
+       asymmetry and say nothing about matching.
+     - minor
+     - None in this step.
+     - Not covered.
+   * - G7
+     - The rppd PCell centres a text label on its body off the 5 nm grid.
+     - minor
+     - None needed: a label draws no shape. The grid test reads the labels of the top cell only.
+     - test_every_coordinate_on_grid of tests/test_layout_cells.py.

@@ -799,38 +799,93 @@ The record was reached in the steps listed in the following table. Each ran the 
 9. Area
 =======
 
-The devices, the MIM capacitors and the resistor bodies of the record sum to 3885 µm², as
+The devices, the MIM capacitors and the resistor bodies of the sized record sum to 3583 µm², as
 `python -m drylo netlist` prints it. That sum leaves out spacing, wells, rings and routing, and puts no MIM over a
-device group. The two Miller capacitors take 1741 µm² of it. The area row stays open until the layout is drawn.
+device group. The two Miller capacitors take 1711 µm² of it. The area row stays open until the layout is drawn.
 
-The floorplan (drylo/layout/floorplan.py) plans the bounding box without drawing. Each device role is a row of
-one-finger units in its guard ring, with the row generators' pitch, tracks and ring clearance. The rows stand in
-tiers mirrored about the centre line, with Metal4 channels between the tiers. The rppd strings stand beside the
-floating pair. The MIM capacitors stand over the rows and grow the box only where they are larger. The planned box
-of the hand record is given in the following table. It was printed by `floorplan(record)` at 3caf9ba with the
-floorplan module as first written. The box is 2.8 times the sum of the parts. The rings, the dummies at the row
-ends, the contacted diffusions between the units, the well spacing and the routing channels take the rest.
+9.1 Blocks
+----------
+
+The floorplan (drylo/layout/floorplan.py) plans the bounding box without drawing, from the geometry of the
+generators that will draw it. It places the blocks in seven tiers, mirrored about the centre line, in the order of
+the following table, from the bottom up.
 
 .. list-table::
    :header-rows: 1
 
-   * -
-     - width
-     - height
-     - area
-     - devices, MIM and resistor bodies, summed
-   * - hand record
-     - 73.84 µm
-     - 145.09 µm
-     - 10713 µm²
-     - 3885 µm²
-   * - sized record (section 11)
-     - 80.67 µm
-     - 118.89 µm
-     - 9590 µm²
-     - 3583 µm²
+   * - tier
+     - blocks, left to right or from the centre out
+   * - 0
+     - the output PMOS row
+   * - 1
+     - the sense resistor pair on the centre line, then each side's floating NMOS and floating PMOS
+   * - 2
+     - error pair, class-AB sink and the two NMOS replicas, and the output NMOS row, all in one ptap ring
+   * - 3
+     - the sink and NMOS cascode rows in one ptap ring; the nulling resistor pair
+   * - 4
+     - tail, error tail, bias sinks and NMOS cascode bias diode in one ptap ring; the reference, the class-AB
+       source and the PMOS cascode bias diode in one ntap ring
+   * - 5
+     - error load and PMOS cascode row in one ntap ring; the input pair
+   * - 6
+     - the floating PMOS replica in its own well; the PMOS replica and both load rows in one ntap ring
 
-The sized record's box comes from `python -m drylo predict` at 8d13f29 and its sum from `python -m drylo netlist`.
+The blocks are drawn as follows:
+
+- A matched row is a row of one-finger units with a dummy at each end, as row.py draws it, with its Metal2 track
+  bands above and below the units.
+- Unmatched devices are multi-finger devices with shared diffusion, one SG13_dev PCell each, as units.py draws
+  them. Every finger is at least 1 µm wide.
+- Neighbouring blocks of one tie kind and net share one closed ring. The input pair keeps a ptap ring of its own,
+  so a deleted ring is seen in it alone. A PMOS whose bulk is not VDD stands at the end of its block in its own
+  NWell and ring, NW.b1 from the shared well.
+- A resistor pair is one block of resistors.py, with its two strings interleaved, a dummy segment at each end and
+  its own ptap ring.
+- The Miller pair and, 1.64 µm (TM1.b) above it, the sense-lead pair are cap_cmim arrays of caps.py. They stand
+  over the tiers, centred across them, from the bottom of tier 0 up. A capacitor of 20 µm a side or more is split
+  into four units of half its sides, a smaller one into two.
+
+Between two tiers the floorplan keeps the larger of two spaces. One is the rule space between the facing rings. The
+other is a channel of one track pitch for each net that leaves the lower tier for a higher one, and for each net
+that reaches the upper tier from a tier not next to it. A net passes the tiers between on Metal4 over the rows.
+Only supplies may run on Metal4 under a MIM array, so every signal net whose tiers lie on both sides of a tier edge
+under the band takes a Metal4 lane of one track pitch beside it. The box widens where the band and its lanes are
+wider than the tiers. The order of the tiers came from planning the sized record in all 5040 orders of these seven
+tiers, each with the band on tier 0, 1 or 2, and taking the least area. That search ran once in this step, and its
+script is not kept.
+
+9.2 Planned box and its shares
+------------------------------
+
+`python -m drylo floorplan` prints the box and its area by share, and `--blocks` adds every placed block. The
+shares of the sized record are given in the following table. They were printed at commit SHA9 on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - µm²
+     - of the box
+     - what it holds
+SHARETABLE
+
+The box is 74.68 µm by 86.80 µm, 6482 µm², with 14 Metal4 lanes beside the MIM band. The first plan of the same
+record, with a ring for every role and one-finger units throughout, was 80.67 µm by 118.89 µm, 9590 µm².
+
+The plan stays 482 µm² above the stretch row's 6000 µm². Two shares hold it there. The unfilled area, 1335 µm², is
+left where a tier is narrower than the output PMOS row, which is 72.9 µm long and sets the width. The routing
+channels between the tiers take 1077 µm². The tracks inside the blocks take 1220 µm² more, and of the devices
+themselves the gates and their diffusions take 1452 µm².
+
+9.3 Cells held to the plan
+--------------------------
+
+The cells miller_pair, sense_pair and tier_n of designs/cells.json are the sized record's Miller pair, sense pair
+and bottom tier, as `floorplan.record_cells` derives them from the record, and a test holds them equal. Each is
+signed off by signoff/cells.toml (README, section 3.1). The floorplan plans each block with the generator's own
+geometry, so its planned box equals the drawn one exactly: 2642.8 µm², 318.2 µm² and 271.6 µm². `make
+check-prediction` compares each of them, and the six matched cells, with the drawn GDS.
 
 10. Predictor
 =============

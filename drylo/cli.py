@@ -139,10 +139,9 @@ def _floorplan(args):
     plan = floorplan(record, args.record)
     print(f"{args.record}: planned {report(plan)}")
     if args.blocks:
-        print(f"{'block':24}{'x um':>9}{'y um':>9}{'w um':>9}{'h um':>9}  holds")
+        print(f"{'x um':>9}{'y um':>9}{'w um':>9}{'h um':>9}  holds")
         for block in plan.blocks:
-            print(f"{block.name:24}{block.x_um:9.2f}{block.y_um:9.2f}{block.width_um:9.2f}{block.height_um:9.2f}"
-                  f"  {block.holds}")
+            print(f"{block.x_um:9.3f}{block.y_um:9.3f}{block.width_um:9.3f}{block.height_um:9.3f}  {block.holds}")
     return 0
 
 

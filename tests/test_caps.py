@@ -201,8 +201,9 @@ def test_schematic_has_a_card_a_unit_with_the_top_plate_first():
 def test_formula_reads_the_kit(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(PDK_ROOT))
     found = bench.formula(KIT, MILLER)
-    side = 14.625
-    assert found["capacitor_ff"] == pytest.approx(4 * (1.5 * side * side + 0.04 * 4 * side), rel=1e-9)
+    side = MILLER["w"] / 1000
+    assert MILLER["w"] == MILLER["l"]
+    assert found["capacitor_ff"] == pytest.approx(MILLER["units"] * (1.5 * side * side + 0.04 * 4 * side), rel=1e-9)
 
 
 @pytest.mark.parametrize("corner, model, field", [
@@ -222,6 +223,8 @@ def test_deck_and_rows(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(PDK_ROOT))
     decks, blocks = bench.bench(KIT, "miller_pair", MILLER, "designs/cells.json")
     deck = decks["miller_pair_match"]
-    assert "1292.7" in deck and "Xside_a   pa   ma   0    0    miller_pair" in deck
+    side = MILLER["w"] / 1000
+    formula = f"{MILLER['units'] * (1.5 * side * side + 0.04 * 4 * side):.1f}"
+    assert formula in deck and "Xside_a   pa   ma   0    0    miller_pair" in deck
     assert any('corners = ["tt"]' in block and "value_error" in block for block in blocks)
     assert any("max = 0.5" in block and "ratio_error" in block for block in blocks)

@@ -14,7 +14,7 @@ import pytest
 from drylo import netlist
 from drylo.errors import DryloError
 from drylo.kits import get_kit
-from drylo.layout import floorplan, mirror, pair, row
+from drylo.layout import fingers, floorplan, mirror, pair, row
 from drylo.topologies import tia_ota
 
 KIT    = get_kit("ihp-sg13g2")
@@ -68,29 +68,40 @@ def test_cells_are_the_records_blocks():
     derived = floorplan.record_cells(HAND)
     assert {name: CELLS[name] for name in derived} == derived
     plan = floorplan.floorplan(HAND)
-    for name, block in (("miller_pair", "miller"), ("sense_pair", "sense")):
+    for name, block in (("miller_pair", "miller"), ("sense_pair", "sense"), ("input_pair_rows", "input_pair")):
         (placed,) = [item for item in plan.blocks if item.name == block]
         x0, y0, x1, y1 = floorplan.cell_box(KIT, name, CELLS[name])
         assert (round(placed.width_um * 1000), round(placed.height_um * 1000)) == (x1 - x0, y1 - y0)
-    (bottom,) = [item for item in plan.blocks if item.name.startswith("tail")]
-    x0, y0, x1, y1 = floorplan.cell_box(KIT, "tier_n", CELLS["tier_n"])
-    margin = floorplan.ring_margin(KIT, "ptap")
-    assert (round(bottom.width_um * 1000), round(bottom.height_um * 1000)) == (x1 - x0 - 2 * margin,
-                                                                               y1 - y0 - 2 * margin)
+    # blocks in a shared ring: the cell less its own ring
+    for name, block, ring in (("tier_n", "tail", "ptap"), ("load_steered_rows", "load_steered", "ntap")):
+        (placed,) = [item for item in plan.blocks if item.name.startswith(block)]
+        x0, y0, x1, y1 = floorplan.cell_box(KIT, name, CELLS[name])
+        margin = floorplan.ring_margin(KIT, ring)
+        assert (round(placed.width_um * 1000), round(placed.height_um * 1000)) == (x1 - x0 - 2 * margin,
+                                                                                   y1 - y0 - 2 * margin)
 
 
-# The tia_ota's matched rows are the generators' rows: the input pair a pair
-# row in its own ring, the fixed load (one gate, two drains, VDD) a mirror row
-# inside the ring that it shares with the steered load.
-@pytest.mark.parametrize("role, generated, part", [
-    ("input_pair", lambda units: pair.row("input_pair", units), "box"),
-    ("load_fixed", lambda units: mirror.row("load_fixed", units, units), "inner"),
+# The tia_ota's matched rows are the generators' rows. A row whose sides share
+# one source stands on one diffusion as fingers.py draws it: the input pair in
+# its own ring, the fixed load (one gate, two drains, VDD) inside the ring that
+# it shares with the steered load.
+def shared(role, units):
+    device = HAND["devices"][role]
+    cell = {"kind": "finger_row", "style": "pair" if role == "input_pair" else "mirror",
+            "w": round(device["w_um"] * 1000), "l": round(device["l_um"] * 1000), "fingers": 2 if units % 4 == 0 else 1}
+    count = units // cell["fingers"]
+    cell.update({"units": count} if role == "input_pair" else {"inputs": count, "outputs": count})
+    return fingers.plan(KIT, role, cell)
+
+
+@pytest.mark.parametrize("role, plan, part", [
+    ("input_pair", shared, "box"),
+    ("load_fixed", shared, "inner"),
 ])
-def test_matched_row_is_the_generators(role, generated, part):
+def test_matched_row_is_the_generators(role, plan, part):
     device = HAND["devices"][role]
     units = device["m"] * device["ng"]
-    planned = row.planned_device(KIT, device["kind"], round(device["w_um"] * 1000), round(device["l_um"] * 1000))
-    expected = row.outline(KIT, generated(units), planned)[part]
+    expected = plan(role, units)[part]
     (block,) = [block for block in floorplan.floorplan(HAND).blocks if block.name == role]
     assert (round(block.width_um * 1000), round(block.height_um * 1000)) == (
         expected[2] - expected[0], expected[3] - expected[1])
@@ -126,16 +137,16 @@ def test_box_grows_with_output_devices():
     assert size(doubled)[2] > size(HAND)[2]
 
 
-# The sized record's Miller array with its Metal4 lanes is a little wider than
-# the tiers; a smaller array lies within them, and a larger one widens the box.
+# The sized record's MIM band with its Metal4 lanes lies within the tiers; a
+# smaller array leaves the box as it is, and a larger one widens it.
 def test_box_grows_only_where_miller_and_lanes_are_larger_than_the_devices():
     width, height, area = size(HAND)
-    assert floorplan.floorplan(HAND).shares_um2["MIM lanes"] > 0
-    smaller = floorplan.floorplan(changed({("capacitors", "miller", side): 20 for side in ("w_um", "l_um")}))
-    assert smaller.shares_um2["MIM beyond the rows"] == 0 and smaller.shares_um2["MIM lanes"] == 0
-    assert smaller.width_um < width and smaller.height_um == height
-    larger = changed({("capacitors", "miller", side): 70 for side in ("w_um", "l_um")})
-    assert size(larger)[0] > width and size(larger)[2] > area
+    plan = floorplan.floorplan(HAND)
+    assert plan.shares_um2["MIM beyond the rows"] == 0 and plan.shares_um2["MIM lanes"] == 0
+    assert size(changed({("capacitors", "miller", side): 20 for side in ("w_um", "l_um")})) == (width, height, area)
+    larger = floorplan.floorplan(changed({("capacitors", "miller", side): 70 for side in ("w_um", "l_um")}))
+    assert larger.width_um > width and larger.area_um2 > area
+    assert larger.shares_um2["MIM beyond the rows"] + larger.shares_um2["MIM lanes"] > 0
 
 
 # ---------------------------------------------------------------------------
@@ -151,12 +162,23 @@ def test_shares_sum_to_the_box(changes):
 
 
 def test_report_prints_every_share_and_their_sum():
-    text = floorplan.report(floorplan.floorplan(HAND))
+    text = floorplan.report(floorplan.floorplan(HAND), tiers=False)
     lines = text.splitlines()
     assert [line[:28].strip() for line in lines[2:-1]] == list(floorplan.SHARES)
     total = sum(float(line[28:38]) for line in lines[2:-1])
     assert float(lines[-1][28:38]) == pytest.approx(total, abs=0.6)
     assert lines[-1].split()[-1] == "100.0"
+
+
+def test_report_prints_each_tier_and_the_band():
+    plan = floorplan.floorplan(HAND)
+    lines = floorplan.report(plan).splitlines()
+    rows = lines[len(floorplan.SHARES) + 4:-1]
+    assert len(rows) == len(floorplan.TIERS)
+    heights = sum(float(row.split()[1]) + float(row.split()[4]) for row in rows)
+    assert heights == pytest.approx(plan.height_um, abs=0.01)
+    width, band_height, bottom = plan.band_nm
+    assert lines[-1].startswith(f"MIM band {width / 1000:.3f} x {band_height / 1000:.3f} um from y = ")
 
 
 def test_lanes_count_the_signal_nets_under_the_band():
@@ -176,13 +198,26 @@ def test_box_monotone_in_m(role):
     assert at_most(sizes[0], sizes[1]) and at_most(sizes[1], sizes[2]), sizes
 
 
+# The lanes follow the tier edges under the MIM band, so a taller tier may free a lane; over these steps of W and
+# of resistor length the box still grows, though nothing in the plan makes that hold for every step.
+@pytest.mark.parametrize("table, role, field", [("devices", role, "w_um") for role in tia_ota.ROLES]
+                         + [("resistors", role, "l_um") for role in tia_ota.RESISTORS])
+def test_box_grows_with_width_and_resistor_length(table, role, field):
+    base = HAND[table][role][field]
+    sizes = []
+    for factor in (0.9, 1.0, 1.1, 1.2):
+        value = round(base * factor / 0.01) * 0.01 if field == "w_um" else round(base * factor / 0.005) * 0.005
+        sizes.append(size(changed({(table, role, field): round(value, 3)})))
+    assert all(at_most(a, b) for a, b in zip(sizes, sizes[1:])), sizes
+
+
 # The widest tier sets the width: the output PMOS row, or the cascode and pair
 # row beside it; each order, the greatest grows the box and the other doesn't shrink it.
 @pytest.mark.parametrize("widest, other", [("output_p", "input_pair"), ("input_pair", "output_p")])
 def test_widest_tier_sets_the_width(widest, other):
-    base = changed({("devices", widest, "m"): 40, ("devices", other, "m"): 8})
+    base = changed({("devices", widest, "m"): 64, ("devices", other, "m"): 8})
     grown = copy.deepcopy(base)
-    grown["devices"][widest]["m"] = 44
+    grown["devices"][widest]["m"] = 68
     assert size(grown)[0] > size(base)[0]
     grown = copy.deepcopy(base)
     grown["devices"][other]["m"] = 12

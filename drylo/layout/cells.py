@@ -19,9 +19,10 @@ KINDS = {
 # Kinds drawn by a generator module of drylo.layout, each with FIELDS, check,
 # devices, box, draw and schematic (see caps.py for the calls).
 GENERATORS = {
-    "cap_pair": "caps",
-    "res_pair": "resistors",
-    "tier":     "units",
+    "cap_pair":   "caps",
+    "res_pair":   "resistors",
+    "tier":       "units",
+    "finger_row": "fingers",
 }
 GENERATOR = "drylo.layout.cells"
 

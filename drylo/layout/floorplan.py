@@ -9,8 +9,9 @@
 # In a tier, neighbouring blocks of one tie kind and net share one ring: the
 # matched rows by their row outlines, the unmatched devices as the multi-finger
 # devices of units.py. The input pair keeps a ptap ring of its own. A
-# resistor pair is one block of resistors.py, centred in its tier, and the
-# capacitor pairs are cap_cmim arrays of caps.py over the tiers.
+# resistor pair is one block of resistors.py, and the capacitor pairs are
+# cap_cmim arrays of caps.py in a band over the tiers that stands on the
+# bottom of MIM_TIER, or lower where the tiers end below its top.
 #
 # An odd unit count a side can't be drawn about a common centroid; such a row
 # is planned at the same length and marked in its block's text.
@@ -18,9 +19,11 @@
 # Spacings and the rules that set them
 #   beside blocks      rule_gap: NW.b, NW.b1, NW.f less pSD.c1, pSD.b
 #   between tiers      that rule, or a channel of one track pitch for each
-#                      net that goes on from the tier below to a higher tier,
-#                      whichever is larger; a net passes the tiers between on
-#                      Metal4, so that the channel follows the template alone
+#                      net that goes on from the tier below to a higher tier
+#                      and for each net that reaches the tier above from one
+#                      not next to it, whichever is larger; a net passes the
+#                      tiers between on Metal4 or in a lane beside the MIM, so
+#                      that the channel follows the template alone
 #   beside the MIM     a Metal4 lane of one track pitch for each signal net
 #                      whose tiers lie on both sides of a tier edge under it
 #
@@ -34,25 +37,26 @@ from typing import NamedTuple
 
 from drylo.errors import DryloError
 from drylo.kits import get_kit
-from drylo.layout import caps, guard, resistors, row, units
+from drylo.layout import caps, fingers, guard, mirror, pair, resistors, row, units
 
 # Bottom to top. A sided tier lists side A's blocks from the centre line
 # outwards; its resistor pair stands on the centre line.
 TIERS = (
-    ("shared", ("tail", "error_tail", "bias_sink", "cascode_bias_n", "nulling")),
-    ("shared", ("error_pair", "class_ab_sink", "replica_output_n", "replica_floating_n", "output_n")),
-    ("shared", ("sink", "cascode_n")),
-    ("sided",  ("floating_n", "floating_p", "sense")),
     ("shared", ("output_p",)),
-    ("shared", ("error_load", "cascode_p", "input_pair", "cascode_bias_p")),
-    ("shared", ("replica_floating_p", "replica_output_p", "load_steered", "load_fixed", "bias_source",
-                "class_ab_source")),
+    ("sided",  ("floating_n", "floating_p", "sense")),
+    ("shared", ("error_pair", "class_ab_sink", "replica_output_n", "replica_floating_n", "output_n")),
+    ("shared", ("sink", "cascode_n", "nulling")),
+    ("shared", ("tail", "error_tail", "bias_sink", "cascode_bias_n", "bias_source", "class_ab_source",
+                "cascode_bias_p")),
+    ("shared", ("error_load", "cascode_p", "input_pair")),
+    ("shared", ("replica_floating_p", "replica_output_p", "load_steered", "load_fixed")),
 )
-OWN_RING   = ("input_pair",)                # keeps its own ring, so a deleted ring is seen in it alone
-MIM_COLUMN = ("miller", "sense_lead")       # capacitor arrays, bottom to top over the tiers
-CAP_UNITS       = 4                         # cap_cmim units a side, ABBA over BAAB
-CAP_LEAST_SPLIT = 10000                     # nm, the least unit side of a four-unit split
-LEAST_FINGER = 1000                         # nm, the narrowest finger that units.py draws
+MIM_TIER        = 0                         # the tier on which the MIM band stands
+OWN_RING        = ("input_pair",)           # keeps its own ring, so a deleted ring is seen in it alone
+MIM_COLUMN      = ("miller", "sense_lead")  # capacitor arrays, bottom to top over the tiers
+CAP_SPLITS      = ((8, 4), (4, 4), (2, 2))  # cap_cmim units a side and columns of the pair's array
+CAP_LEAST_SPLIT = 10000                     # nm, the least unit side of a split but the last
+LEAST_FINGER    = 1000                      # nm, the narrowest finger that units.py draws
 
 # Wire estimates, side A: the nets whose lengths are summed
 WIRES = {
@@ -65,8 +69,9 @@ TOPOLOGY = "tia_ota"
 CARD = re.compile(r"^X(\w+)\s+(.*?)\s*@(device|capacitor|resistor) (\w+)\s*$")
 
 # Area shares, in the order printed
-SHARES = ("gates", "diffusion and contacts", "dummies", "rings and well spacing", "routing channels",
-          "resistor strings", "MIM", "spacing", "unfilled", "MIM beyond the rows", "MIM lanes")
+SHARES = ("gates", "diffusion and contacts", "dummies", "rings and well spacing", "tracks in the blocks",
+          "routing channels", "resistor strings", "spacing", "unfilled", "MIM beyond the rows", "MIM lanes")
+IN_BLOCKS = {"routing channels": "tracks in the blocks"}      # a generator's bands of tracks
 
 
 # ---------------------------------------------------------------------------
@@ -92,6 +97,8 @@ class Floorplan:
     placed_nm: tuple = field(repr=False)                # (name, box in nm from the box's corner, holds unformatted)
     shares_nm2: MappingProxyType = field(hash=False, repr=False, default_factory=lambda: MappingProxyType({}))
     lanes: int = 0                                      # Metal4 lanes beside the MIM band
+    tiers_nm: tuple = field(default=(), repr=False)     # (height, width, tallest block, channel above, its tracks)
+    band_nm: tuple = field(default=(), repr=False)      # the MIM band: width, height, bottom
 
     @functools.cached_property
     def blocks(self):
@@ -118,10 +125,9 @@ def rule_gap(kit, face, other):
 
 
 def mim_gap(kit):
-    """Space between cap_cmim Metal5 plates: M5.f, and enough for MIM.b and TM1.b between their plates."""
-    topmetal_beyond_mim = kit.TOPVIA1_IN_TM1 - kit.MIM_OVER_TOPVIA1
-    return max(kit.M5_WIDE_SPACE, kit.MIM_SPACE - 2 * kit.MIM_IN_METAL5,
-               kit.TM1_SPACE - 2 * (kit.MIM_IN_METAL5 - topmetal_beyond_mim))
+    """Space between two cap_cmim arrays: TM1.b, since a TopMetal1 strap may run along an array's edge,
+    which also keeps M5.f and MIM.b."""
+    return max(kit.TM1_SPACE, kit.M5_WIDE_SPACE, kit.MIM_SPACE)
 
 
 def ring_margin(kit, ring):
@@ -229,7 +235,9 @@ def _row_spec(tia_ota, role, members):
     holds = (f"{role}: {{}} a side {kind} units {{:g}} x {{:g}} um, {style} row with 2 dummies{{}}, "
              f"{face[0]} ring on {face[1]}")
     the_row = row.Row(role, "", {}, sources[0], top, bottom, face[0], face[1], ())
-    return _Spec(role, "row", role, "", style, face, (), nets, _wired(nets), holds, the_row)
+    # A row whose two sides have one source net can stand on one diffusion (fingers.py).
+    shared = (sources[0],) if sources[0] == sources[1] else ()
+    return _Spec(role, "row", role, "", style, face, shared, nets, _wired(nets), holds, the_row)
 
 
 def _units_spec(tia_ota, name, role, side, members):
@@ -373,10 +381,15 @@ def _skeleton(kit_name):
     for index, nets in enumerate(tier_nets):
         for net in nets:
             net_tiers.setdefault(net, set()).add(index)
+    # a track above each tier that a net leaves upwards, and one below each tier
+    # that it reaches from a tier not next to it, which a net from a lane needs
     jogs = [0] * len(tiers)
     for found in net_tiers.values():
-        for lower in sorted(found)[:-1]:
+        found = sorted(found)
+        for lower, upper in zip(found, found[1:]):
             jogs[lower] += 1
+            if upper > lower + 1:
+                jogs[upper - 1] += 1
     return _Skeleton(tuple(tiers), counts, ports, {role: tuple(nets) for role, nets in capacitors.items()},
                      {net: frozenset(found) for net, found in net_tiers.items()}, tuple(jogs))
 
@@ -441,7 +454,49 @@ def _row_plan(kit, spec, device):
     shares["spacing"] = band - length * width * height
     odd = ", odd: not common-centroid" if count % 2 else ""
     holds = (spec.holds, (count, finger / 1000, l / 1000, odd))
+    if spec.instances and finger >= LEAST_FINGER:
+        shared = _shared_row_plan(kit, spec, device)
+        if shared and shared[0]["inner"][2] - shared[0]["inner"][0] < x1 - x0:
+            return shared
     return plan, shares, holds
+
+
+def shared_row_cell(kit, spec, device):
+    """The fingers.py row of a matched row on one diffusion, with units of 2 fingers where their count allows
+    and of 1 where not; None where neither order keeps unlike drains apart."""
+    kind, finger, l, count = device
+    for fingers_ in (2, 1):
+        if count % fingers_:
+            continue
+        units_ = count // fingers_
+        sizes = {"units": units_} if spec.style == "pair" else {"inputs": units_, "outputs": units_}
+        cell = {"kind": "finger_row", "style": spec.style, "w": finger, "l": l, "fingers": fingers_, **sizes}
+        try:
+            fingers.shared_row_plan(kit, fingers.row_of(spec.role, cell), kind, finger, l, fingers_)
+        except DryloError:
+            continue
+        return cell
+    return None
+
+
+def _shared_row_plan(kit, spec, device):
+    """The row on one diffusion, as fingers.py draws it, or None where it can't be drawn so. An odd unit
+    count a side is planned at the next even count, which keeps the box growing with the count."""
+    kind, finger, l, count = device
+    cell = shared_row_cell(kit, spec, (kind, finger, l, count + count % 2))
+    if cell is not None:
+        fingers_ = cell["fingers"]
+        model = fingers.row_of(spec.role, cell)
+        plan = fingers.shared_row_plan(kit, model, kind, finger, l, fingers_)
+        names = dict(zip(model.top + model.bottom, spec.row.top + spec.row.bottom))
+        names[model.source] = spec.row.source
+        tracks = {(side, names[net]): y for (side, net), y in plan["tracks"].items()}
+        odd = f", odd: planned at {count + 1}" if count % 2 else ""
+        holds = (f"{spec.role}: {{}} a side {kind} fingers {{:g}} x {{:g}} um, {spec.style} row on one "
+                 f"diffusion, units of {fingers_} finger(s){odd}, {spec.face[0]} ring on {spec.face[1]}",
+                 (count, finger / 1000, l / 1000))
+        return dict(plan, tracks=tracks), dict(plan["shares"]), holds
+    return None
 
 
 def _row_member(kit, spec, device):
@@ -552,13 +607,15 @@ def _resistor_block(kit, spec, resistor):
 
 
 def capacitor_cell(kit, capacitor, joined):
-    """A record's capacitor a side as equal units on the grid, as caps.py draws the pair: four units
-    of half its sides, or two of its sides over the square root of 2 where a half side is under
-    CAP_LEAST_SPLIT, since the units' edges then add more than the value's tolerance."""
+    """A record's capacitor a side as equal units on the grid, as caps.py draws the pair: the first split of
+    CAP_SPLITS whose unit side is CAP_LEAST_SPLIT or more, else the last. Smaller units add more edge than the
+    value row's tolerance holds."""
     w, l = capacitor
-    units_ = CAP_UNITS if min(w, l) >= 2 * CAP_LEAST_SPLIT else 2
-    unit_w, unit_l = (round(side / units_ ** 0.5 / kit.GRID) * kit.GRID for side in (w, l))
-    return {"kind": "cap_pair", "w": unit_w, "l": unit_l, "units": units_, "columns": units_,
+    for units_, columns in CAP_SPLITS:
+        unit_w, unit_l = (round(side / units_ ** 0.5 / kit.GRID) * kit.GRID for side in (w, l))
+        if min(unit_w, unit_l) >= CAP_LEAST_SPLIT:
+            break
+    return {"kind": "cap_pair", "w": unit_w, "l": unit_l, "units": units_, "columns": columns,
             "joined": joined}
 
 
@@ -638,7 +695,8 @@ def floorplan(record, source="record"):
                 spots.append((block, x, False))
                 x += block[0][2] + (tier.gaps[index] if index < len(tier.gaps) else 0)
             right = x
-        rows_across.append((spots, height, left, right))
+        tallest = max(spots, key=lambda spot: spot[0][0][3])[0][1][0][0]
+        rows_across.append((spots, height, left, right, tallest))
 
     # channels: a jog track above a tier for each net that goes on to a higher
     # tier; a net passes the tiers between on Metal4
@@ -649,7 +707,7 @@ def floorplan(record, source="record"):
     # tiers up
     tier_spans = []     # (bottom, top) of each tier
     y = 0
-    for (spots, height, left, right), channel in zip(rows_across, channels):
+    for (spots, height, left, right, _), channel in zip(rows_across, channels):
         used = 0
         for (box, inner, block_pins, block_shares), x, flipped in spots:
             width, block_height = box[2], box[3]
@@ -663,7 +721,7 @@ def floorplan(record, source="record"):
                     a, b = width - b, width - a
                 pins.append((net, x + a, x + b, bottom + c, bottom + d, length))
             for name, value in block_shares.items():
-                _add(shares, name, value)
+                _add(shares, IN_BLOCKS.get(name, name), value)
             _add(shares, "unfilled", (height - block_height) * width)
             used += width
         _add(shares, "rings and well spacing", (right - left - used) * height)
@@ -672,18 +730,18 @@ def floorplan(record, source="record"):
 
     devices_box = (min(row_[2] for row_ in rows_across), 0, max(row_[3] for row_ in rows_across), tier_spans[-1][1])
     width = devices_box[2] - devices_box[0]
-    for (_, _, left, right), (bottom, top), tier, channel, jog in zip(
+    for (_, _, left, right, _), (bottom, top), tier, channel, jog in zip(
             rows_across, tier_spans, skeleton.tiers, channels, jogs):
         _add(shares, "unfilled", (width - (right - left)) * (top - bottom))
         _add(shares, "routing channels" if jog * row.TRACK_PITCH >= tier.above else "rings and well spacing",
              channel * width)
 
-    # MIM band over the devices, centred on them
+    # MIM band over the devices, standing on MIM_TIER, and lower where the tiers end below its top
     gap = mim_gap(kit)
     arrays = [(role, *_capacitor_array(kit, role, capacitors[role], _joined(skeleton, role))) for role in MIM_COLUMN]
     band_width = max(array[1] for array in arrays)
     band_height = sum(array[2] for array in arrays) + gap * (len(arrays) - 1)
-    band_bottom = (devices_box[1] + devices_box[3] - band_height) // 2 // grid * grid
+    band_bottom = max(0, min(tier_spans[MIM_TIER][0], devices_box[3] - band_height))
     centre_x = (devices_box[0] + devices_box[2]) // 2 // grid * grid
     band_left = centre_x - band_width // 2 // grid * grid
     band = (band_left, band_bottom, band_left + band_width, band_bottom + band_height)
@@ -734,8 +792,11 @@ def floorplan(record, source="record"):
     x0, y0 = box[0], box[1]
     placed = tuple((name, (b[0] - x0, b[1] - y0, b[2] - x0, b[3] - y0), holds) for name, b, holds in placed)
     width, height = box[2] - x0, box[3] - y0
+    tiers = tuple((top - bottom, right - left, tallest, channel, jog)
+                  for (_, _, left, right, tallest), (bottom, top), channel, jog in zip(
+                      rows_across, tier_spans, channels, jogs))
     return Floorplan(width / 1000, height / 1000, width * height / 1e6, MappingProxyType(wires), placed,
-                     MappingProxyType(shares), len(lanes))
+                     MappingProxyType(shares), len(lanes), tiers, (band_width, band_height, band[1] - y0))
 
 
 def _joined(skeleton, role):
@@ -751,8 +812,8 @@ def counts():
     return dict(_skeleton(ihp_sg13g2.NAME).counts)
 
 
-def report(plan):
-    """The box, its shares and the lanes, as printed by `drylo floorplan`."""
+def report(plan, tiers=True):
+    """The box, its shares and the lanes, and each tier with the MIM band, as printed by `drylo floorplan`."""
     area = plan.width_um * plan.height_um
     lines = [f"box {plan.width_um:.2f} x {plan.height_um:.2f} um = {area:.1f} um2, "
              f"{plan.lanes} Metal4 lane(s) beside the MIM band",
@@ -760,6 +821,16 @@ def report(plan):
     for name, value in plan.shares_um2.items():
         lines.append(f"{name:28}{value:10.1f}{100 * value / area:7.1f}")
     lines.append(f"{'sum':28}{sum(plan.shares_um2.values()):10.1f}{100.0:7.1f}")
+    if tiers:
+        lines.append(f"{'tier':>4}{'height um':>11}{'width um':>10}{'beside um2':>14}{'channel um':>12}"
+                     f"{'tracks':>8}  tallest block")
+        for index, (height, across, tallest, channel, tracks) in enumerate(plan.tiers_nm):
+            beside = (round(plan.width_um * 1000) - across) * height / 1e6
+            lines.append(f"{index:4}{height / 1000:11.3f}{across / 1000:10.3f}{beside:14.1f}"
+                         f"{channel / 1000:12.3f}{tracks:8}  {tallest}")
+        width, height, bottom = plan.band_nm
+        lines.append(f"MIM band {width / 1000:.3f} x {height / 1000:.3f} um from y = {bottom / 1000:.3f} um, "
+                     f"tiers {plan.height_um:.3f} um high")
     return "\n".join(lines)
 
 
@@ -767,16 +838,19 @@ def report(plan):
 # Cells
 # ---------------------------------------------------------------------------
 def record_cells(record, source="record"):
-    """The signed-off cells that hold a record's blocks: the bottom tier, the Miller and sense pairs."""
+    """The signed-off cells that hold a record's blocks: the tail's ring group, the Miller and sense pairs."""
     kit, devices, capacitors, resistors_ = _sizes(record, source)
     skeleton = _skeleton(kit.NAME)
-    group = skeleton.tiers[0].groups[0]
-    (sense,) = [tier_group.specs[0] for tier in skeleton.tiers for tier_group in tier.groups + (
-        (tier.centre,) if tier.centre else ()) if tier_group.specs[0].role == "sense"]
+    groups = [group for tier in skeleton.tiers for group in tier.groups + ((tier.centre,) if tier.centre else ())]
+    (group,) = [group for group in groups if group.specs[0].role == "tail"]
+    (sense,) = [group.specs[0] for group in groups if group.specs[0].role == "sense"]
+    rows = {spec.role: spec for group in groups for spec in group.specs if spec.card == "row"}
     return {
-        "tier_n":      units_cell(tuple((spec, devices[spec.role]) for spec in group.specs)),
-        "miller_pair": capacitor_cell(kit, capacitors["miller"], _joined(skeleton, "miller")),
-        "sense_pair":  resistor_cell(sense, resistors_["sense"]),
+        "tier_n":            units_cell(tuple((spec, devices[spec.role]) for spec in group.specs)),
+        "miller_pair":       capacitor_cell(kit, capacitors["miller"], _joined(skeleton, "miller")),
+        "sense_pair":        resistor_cell(sense, resistors_["sense"]),
+        "input_pair_rows":   shared_row_cell(kit, rows["input_pair"], devices["input_pair"]),
+        "load_steered_rows": shared_row_cell(kit, rows["load_steered"], devices["load_steered"]),
     }
 
 

@@ -320,7 +320,7 @@ def finger_row(kit, the_row, kind, finger, l, fingers):
 # ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
-def _matches(kit, device, report):
+def matches(kit, device, report):
     """Raise unless the PCell drew the planned diffusion, gates and columns."""
     expected = [0, 0, device["width"], device["height"]]
     gates = [(gate[0], gate[2]) for gate in report["gates"]]
@@ -371,7 +371,7 @@ def via_rows(kit, band, height):
     return list(range(first, last + 1, pitch)) or [first]
 
 
-def _via_column(canvas, x, rows, net):
+def via_column(canvas, x, rows, net):
     """Vias up a Metal1 column, on a strip as wide as their landings so that no notch is left between them."""
     kit = canvas.kit
     half = kit.VIA_SIZE // 2 + kit.VIA_ENCLOSURE
@@ -388,7 +388,7 @@ def _columns(canvas, device, tracks, band):
     for offset, net in zip(device["columns"], column_nets(device)):
         centre = device["x"] + offset
         if net == device["ring_net"]:
-            _via_column(canvas, centre, rows, net)
+            via_column(canvas, centre, rows, net)
             continue
         y = device["local"].get(net, tracks.get(("top", net)))
         if y > device["height"]:
@@ -414,7 +414,7 @@ def draw(canvas, name, spec, device_cells, device_reports):
     # devices
     for device in layout["devices"]:
         cell = device_cell(name, device)
-        _matches(kit, device, device_reports[cell])
+        matches(kit, device, device_reports[cell])
         canvas.place(device_cells[cell], device["x"], 0)
         _gates(canvas, device, tracks)
         _columns(canvas, device, tracks, band)
@@ -427,7 +427,7 @@ def draw(canvas, name, spec, device_cells, device_reports):
         outer = block["outer"]
         canvas.rect("Metal2", outer[0], band[0], outer[2], band[1], net=block["net"])
         for x in guard.side_centres(kit, block["inner"]):
-            _via_column(canvas, x, via_rows(kit, band, band[1]), block["net"])
+            via_column(canvas, x, via_rows(kit, band, band[1]), block["net"])
 
     # tracks across the tier, joined to the rings of their net
     left, right = layout["blocks"][0]["outer"][0], layout["blocks"][-1]["outer"][2]

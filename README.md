@@ -85,6 +85,37 @@ The area limit is the box that the floorplan predicts from the kit's rules alone
 over 30 mismatch samples at tt, and its limit is 1.5 times the σ derived from the kit's mismatch parameters, as each
 bench's header works out. The systematic offset and the mirror's ratio error hold at every corner with no mismatch.
 
+### 3.1 Generated cells
+
+Three more cells hold blocks of the sized tia_ota record at its sizes, each drawn by its own generator. The
+floorplan plans each of them exactly as it is drawn. They are given in the following table.
+
+| cell | generator | what it holds | ports |
+|---|---|---|---|
+| miller_pair | caps.py | the two Miller capacitors, each 4 cap_cmim units of 14.625 µm, ABBA over BAAB | PA MA PB MB |
+| sense_pair | resistors.py | the two CMFB sense resistors, each 5 rppd segments of 0.5 µm by 16.175 µm, interleaved, a dummy segment at each end, joined at M | A B M VSS |
+| tier_n | units.py | the bottom NMOS tier: tail, error tail, both bias sinks and the NMOS cascode bias diode, each one multi-finger device, in one ptap ring | TAIL VBN ETAIL VCP VCN VSS |
+
+Each capacitor array joins a side's top plates on TopMetal1 and its bottom plates on Metal5, and draws nothing on
+Metal4 or below. Each resistor string joins its segments on Metal1 and Metal2 links at alternating ends. Each
+device of a tier is one SG13_dev PCell with shared diffusion, its gates contacted below the diffusion and its
+sources on a wide Metal2 band.
+
+The value rows hold a cell's extracted value at tt to a second calculation from the kit's own parameters, read from
+its model files when the bench is written: C = units (CJ w l + CJSW 2 (w + l)) for cap_cmim, and
+R = segments (rsh leff / (weff + xw) + 2 rzspec / w) for rppd. Each bench's header works the figure out. The same
+formulas against a simulation of the schematic, with one kit card a unit or segment, agree within 0.00002 % for
+the Miller pair and 0.16 ppm for the sense pair. The ratio rows hold the two sides to each other at every corner
+with no mismatch, so they see the layout's asymmetry only. The tier's ratio row holds the 27-finger tail against
+the 2-finger reference diode, whose ratio is 13.5. The figures below come from the `.ci/run` of commit 58632eb in a
+clean clone, pinned to two cores. That run ended in SIGNOFF PASS.
+
+| cell | area | limit | value error at tt | limit | ratio error, worst corner | limit |
+|---|---|---|---|---|---|---|
+| miller_pair | 2642.8 µm² | 2695.7 µm² | 0.405 % (1297.9 fF against 1292.7 fF) | 2 % | 0.0197 % | 0.5 % |
+| sense_pair | 318.2 µm² | 324.6 µm² | 0.327 % (41906 Ω against 41769 Ω) | 2 % | 1.8e-10 % | 0.5 % |
+| tier_n | 271.6 µm² | 277.1 µm² | | | 0.077 % | 0.5 % |
+
 ## 4. gm/ID tables
 
 `make tables` (`python -m drylo tables`, then `--plot` and `--fingers`) sweeps each device in batch
