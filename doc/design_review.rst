@@ -680,7 +680,7 @@ the cases listed in the following table.
 
 The generators of this step, their cells and the dense floorplan found the cases listed in the following table.
 The cases F1 to F8 come from one review of the floorplan's plan, which had only the requirements, the plan and the
-printed floorplan, and worked each case in numbers. The cases G1 to G7 came up while the generators were drawn and
+printed floorplan, and worked each case in numbers. The cases G1 to G9 came up while the generators were drawn and
 signed off.
 
 .. list-table::
@@ -786,3 +786,18 @@ signed off.
      - minor
      - None needed: a label draws no shape. The grid test reads the labels of the top cell only.
      - test_every_coordinate_on_grid of tests/test_layout_cells.py.
+   * - G8
+     - A pair row on one diffusion with one-finger units ends in drain columns, so both dummies sit on DA. That
+       loads DA with a little capacitance and DB with none, which unbalances the drains at high frequency.
+     - minor
+     - A row takes two-finger units where its count allows, whose end columns are the source: the input pair
+       (6 units a side) and the sink do. The output rows (30 and 10 a side) still take one-finger units.
+     - test_cells_are_the_records_blocks of tests/test_floorplan.py holds input_pair_rows at two fingers a
+       unit. The output rows are not covered.
+   * - G9
+     - A mirror row of one-finger units on one diffusion can't keep mirror.sequence's order, which would put IN
+       and OUT on one drain column.
+     - minor
+     - fingers.py takes a mirror-symmetric order of its own, common-centroid, with the dummies on IN.
+     - The common-centroid and drain tests of tests/test_finger_rows.py, and the ratio row of
+       load_steered_rows in signoff/cells.toml.

@@ -833,8 +833,7 @@ the following table, from the bottom up.
 
 The blocks are drawn as follows:
 
-- A matched row is a row of one-finger units with a dummy at each end, as row.py draws it, with its Metal2 track
-  bands above and below the units.
+- A matched row has a dummy at each end and its Metal2 track bands above and below the units.
 - Unmatched devices are multi-finger devices with shared diffusion, one SG13_dev PCell each, as units.py draws
   them. Every finger is at least 1 µm wide.
 - Neighbouring blocks of one tie kind and net share one closed ring. The input pair keeps a ptap ring of its own,
@@ -843,8 +842,14 @@ The blocks are drawn as follows:
 - A resistor pair is one block of resistors.py, with its two strings interleaved, a dummy segment at each end and
   its own ptap ring.
 - The Miller pair and, 1.64 µm (TM1.b) above it, the sense-lead pair are cap_cmim arrays of caps.py. They stand
-  over the tiers, centred across them, from the bottom of tier 0 up. A capacitor of 20 µm a side or more is split
-  into four units of half its sides, a smaller one into two.
+  over the tiers, centred across them, from the bottom of tier 0 up. A capacitor is split into 8, 4 or 2 equal
+  units a side, the most whose side is still 10 µm or more, else 2. Units of 5.15 µm measured 2.33 % above the
+  kit's formula after extraction, past the 2 % of the value row, while units of 14.625 µm and 10.34 µm measured
+  0.41 % and 0.70 %.
+- A matched row whose two sides share one source net (the input pair, the output rows, the loads and the sink)
+  stands on one diffusion, as fingers.py draws it, with units of two fingers where the count allows and of one
+  where not. An odd count a side is planned at the next even one. The cascode rows, whose sides have sources of
+  their own, are rows of one-finger units.
 
 Between two tiers the floorplan keeps the larger of two spaces. One is the rule space between the facing rings. The
 other is a channel of one track pitch for each net that leaves the lower tier for a higher one, and for each net
@@ -852,14 +857,15 @@ that reaches the upper tier from a tier not next to it. A net passes the tiers b
 Only supplies may run on Metal4 under a MIM array, so every signal net whose tiers lie on both sides of a tier edge
 under the band takes a Metal4 lane of one track pitch beside it. The box widens where the band and its lanes are
 wider than the tiers. The order of the tiers came from planning the sized record in all 5040 orders of these seven
-tiers, each with the band on tier 0, 1 or 2, and taking the least area. That search ran once in this step, and its
-script is not kept.
+tiers, each with the band on tier 0, 1, 2 or 3 and the Miller pair in eight units a side, and taking the least
+area. That search ran once in this step, and its script is not kept.
 
 9.2 Planned box and its shares
 ------------------------------
 
-`python -m drylo floorplan` prints the box and its area by share, and `--blocks` adds every placed block. The
-shares of the sized record are given in the following table. They were printed at commit SHA9 on 2026-12-20.
+`python -m drylo floorplan` prints the box, its area by share and each tier, and `--blocks` adds every placed
+block. The shares of the sized record are given in the following table. They were printed at commit b1a8eaf on
+2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -868,24 +874,124 @@ shares of the sized record are given in the following table. They were printed a
      - µm²
      - of the box
      - what it holds
-SHARETABLE
+   * - gates
+     - 560.0
+     - 9.7 %
+     - gate areas of the working fingers
+   * - diffusion and contacts
+     - 578.8
+     - 10.1 %
+     - the working devices' diffusion less their gates
+   * - dummies
+     - 110.7
+     - 1.9 %
+     - dummy fingers and units at the row ends
+   * - rings and well spacing
+     - 435.8
+     - 7.6 %
+     - tie rings, their implant and well margins, and the rule spaces beside blocks
+   * - tracks in the blocks
+     - 971.8
+     - 16.9 %
+     - the Metal2 track bands of the rows and tiers
+   * - routing channels
+     - 1244.5
+     - 21.6 %
+     - the channels between the tiers
+   * - resistor strings
+     - 168.6
+     - 2.9 %
+     - the working rppd segments with their heads
+   * - spacing
+     - 337.9
+     - 5.9 %
+     - what is left inside the blocks
+   * - unfilled
+     - 1348.8
+     - 23.4 %
+     - beside a tier narrower than the box, and above or below a block lower than its tier
+   * - MIM beyond the rows
+     - 0.0
+     - 0.0 %
+     - the MIM band where it reaches past the tiers
+   * - MIM lanes
+     - 0.0
+     - 0.0 %
+     - the Metal4 lanes where they reach past the tiers
 
-The box is 74.68 µm by 86.80 µm, 6482 µm², with 14 Metal4 lanes beside the MIM band. The first plan of the same
-record, with a ring for every role and one-finger units throughout, was 80.67 µm by 118.89 µm, 9590 µm².
+The box is 62.98 µm by 91.41 µm, 5757 µm², 243 µm² under the stretch row's 6000 µm², with the channels between the
+tiers planned but no routing drawn. The MIM band is 53.06 µm by 87.37 µm and stands within the tiers, with 18
+Metal4 lanes beside it. The first plan of the same record, with a ring for every role and one-finger units
+throughout, was 80.67 µm by 118.89 µm, 9590 µm².
 
-The plan stays 482 µm² above the stretch row's 6000 µm². Two shares hold it there. The unfilled area, 1335 µm², is
-left where a tier is narrower than the output PMOS row, which is 72.9 µm long and sets the width. The routing
-channels between the tiers take 1077 µm². The tracks inside the blocks take 1220 µm² more, and of the devices
-themselves the gates and their diffusions take 1452 µm².
+The tiers are given in the following table, from the same print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tier
+     - height
+     - width
+     - area beside it
+     - channel above it
+     - tallest block
+   * - 0
+     - 9.410 µm
+     - 42.880 µm
+     - 189.1 µm²
+     - 2.080 µm, 4 tracks
+     - output PMOS row
+   * - 1
+     - 18.985 µm
+     - 54.960 µm
+     - 152.3 µm²
+     - 4.160 µm, 8 tracks
+     - sense resistor pair
+   * - 2
+     - 9.670 µm
+     - 41.870 µm
+     - 204.1 µm²
+     - 5.200 µm, 10 tracks
+     - error pair, class-AB sink and NMOS replicas
+   * - 3
+     - 9.100 µm
+     - 62.980 µm
+     - 0.0 µm²
+     - 2.080 µm, 4 tracks
+     - sink row
+   * - 4
+     - 7.320 µm
+     - 62.920 µm
+     - 0.4 µm²
+     - 3.640 µm, 7 tracks
+     - reference, class-AB source and PMOS cascode bias diode
+   * - 5
+     - 8.690 µm
+     - 50.640 µm
+     - 107.2 µm²
+     - 2.600 µm, 5 tracks
+     - input pair
+   * - 6
+     - 8.470 µm
+     - 43.250 µm
+     - 167.1 µm²
+     - none
+     - PMOS replica
+
+The unfilled area and the channels between the tiers are the largest shares. The sense resistor pair makes tier 1
+about 11 µm higher than its floating devices, which leaves 434 µm² inside that tier unfilled, and its 16.175 µm
+segments come from the sized record. The channels count a track for every net that leaves a tier upwards and for
+every net that reaches a tier from one not next to it, which the router of the full layout is to hold to.
 
 9.3 Cells held to the plan
 --------------------------
 
-The cells miller_pair, sense_pair and tier_n of designs/cells.json are the sized record's Miller pair, sense pair
-and bottom tier, as `floorplan.record_cells` derives them from the record, and a test holds them equal. Each is
-signed off by signoff/cells.toml (README, section 3.1). The floorplan plans each block with the generator's own
-geometry, so its planned box equals the drawn one exactly: 2642.8 µm², 318.2 µm² and 271.6 µm². `make
-check-prediction` compares each of them, and the six matched cells, with the drawn GDS.
+The cells miller_pair, sense_pair, input_pair_rows, load_steered_rows and tier_n of designs/cells.json are the sized
+record's Miller pair, sense pair, input pair, steered load and NMOS tail group, as `floorplan.record_cells` derives
+them from the record, and a test holds them equal. Each is signed off by signoff/cells.toml (README, section 3.1).
+The floorplan plans each block with the generator's own geometry, so its planned box equals the drawn one exactly.
+A block that shares a ring with its neighbours is the cell less its own ring. `make check-prediction` compares each
+of them, and the six matched cells, with the drawn GDS.
 
 10. Predictor
 =============
@@ -2079,3 +2185,10 @@ the label check.
 - The common-mode step settles 2 % short of the loop gain's figure, and the cause is not traced (section 13.2).
 - The post script of the tia bench runs under the machine's python3, not the project's venv, so `.ci/run` checks
   that python3 has numpy.
+- The floorplan puts shared rows off the centre line, so the A and B wires between the tiers differ unless the
+  router of the full layout matches them, by about 2.5 % of the output NMOS gate's capacitance on GNA by the
+  review's estimate (design review F4).
+- The CMFB error pair and its load are drawn as unmatched multi-finger devices (design review F6).
+- The output rows on one diffusion take one-finger units, so their dummies sit on one side's drain (design review
+  G8).
+- The sense resistor's 16.175 µm segments set the height of tier 1 (section 9.2).

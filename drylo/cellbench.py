@@ -7,7 +7,6 @@ from pathlib import Path
 
 import jinja2
 
-from drylo.errors import DryloError
 from drylo.files import write_atomic
 from drylo.layout import cells
 

@@ -12,7 +12,7 @@ import pytest
 from drylo.cellbenches import units as bench
 from drylo.errors import DryloError
 from drylo.kits import get_kit
-from drylo.layout import cells, check, guard, pair, row, units
+from drylo.layout import cells, check, guard, units
 
 KIT          = get_kit("ihp-sg13g2")
 ROOT         = Path(__file__).resolve().parents[1]
@@ -118,29 +118,6 @@ def test_ratio_deck_holds_the_output_at_the_diode():
     assert "Vsense      force tail" in text
     assert "Evcp        vcp 0 vbn 0" in text and "Eetail      etail 0 vbn 0" in text
     assert "Ivcn        vdd vcn" in text
-
-
-@pytest.mark.parametrize("fingers", [2, 4])
-def test_finger_row_shares_sum_to_its_box(fingers):
-    box, shares = units.finger_row(KIT, pair.row("pair", 4), "nmos", 2000, 500, fingers)
-    assert sum(shares.values()) == (box[2] - box[0]) * (box[3] - box[1])
-    assert shares["gates"] == 8 * fingers * 2000 * 500
-
-
-def test_finger_row_keeps_the_single_finger_frame():
-    """Two fingers a unit on the same tracks and ring: only the pitch and unit width differ."""
-    the_row = pair.row("pair", 4)
-    box, _ = units.finger_row(KIT, the_row, "nmos", 2000, 500, 2)
-    single = row.floorplan(KIT, the_row, "nmos", 2000, 500)
-    assert (box[1], box[3]) == (single[1], single[3])
-    assert box[2] - box[0] > single[2] - single[0]
-
-
-@pytest.mark.parametrize("finger, fingers, field", [(2000, 1, "fingers"), (990, 2, "w")])
-def test_finger_row_refuses_single_or_narrow_fingers(finger, fingers, field):
-    with pytest.raises(DryloError) as caught:
-        units.finger_row(KIT, pair.row("pair", 4), "nmos", finger, 500, fingers)
-    assert caught.value.field == field
 
 
 # ---------------------------------------------------------------------------

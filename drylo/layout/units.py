@@ -287,37 +287,6 @@ def shares(kit, name, spec):
 
 
 # ---------------------------------------------------------------------------
-# Matched rows of multi-finger units, planned only
-# ---------------------------------------------------------------------------
-# A pair or mirror row as row.frame outlines it, with each unit (and each dummy)
-# one multi-finger device at the tier's device gap, so that a floorplan can
-# weigh it against the single-finger row that row.py draws. Nothing draws it.
-def finger_row(kit, the_row, kind, finger, l, fingers):
-    """The box and shares of `the_row` (pair.row or mirror.row) with units of `fingers` fingers."""
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2:
-        raise DryloError(the_row.name, "fingers", f"{fingers!r}; expected 2 or more fingers a unit")
-    if finger < NARROWEST_FINGER:
-        raise DryloError(the_row.name, "w", f"{finger} nm; expected a finger width of at least {NARROWEST_FINGER} nm")
-    unit = finger_device(kit, fingers, finger, l)
-    width, height = unit["width"], unit["height"]
-    length = len(the_row.sequence)
-    outline = row.frame(kit, the_row, length, width + DEVICE_GAP, height, width)
-
-    x0, y0, x1, y1 = outline["box"]
-    ix0, iy0, ix1, iy1 = outline["inner"]
-    working = length - the_row.sequence.count("D")
-    gates = working * fingers * l * height
-    band = (ix1 - ix0) * height
-    shares = {"gates": gates,
-              "diffusion and contacts": working * width * height - gates,
-              "dummies": (length - working) * width * height,
-              "rings and well spacing": (x1 - x0) * (y1 - y0) - (ix1 - ix0) * (iy1 - iy0),
-              "routing channels": (ix1 - ix0) * (iy1 - iy0) - band,
-              "spacing": band - length * width * height}
-    return outline["box"], shares
-
-
-# ---------------------------------------------------------------------------
 # Drawing
 # ---------------------------------------------------------------------------
 def matches(kit, device, report):

@@ -87,34 +87,43 @@ bench's header works out. The systematic offset and the mirror's ratio error hol
 
 ### 3.1 Generated cells
 
-Three more cells hold blocks of the sized tia_ota record at its sizes, each drawn by its own generator. The
+Five more cells hold blocks of the sized tia_ota record at its sizes, each drawn by its own generator. The
 floorplan plans each of them exactly as it is drawn. They are given in the following table.
 
 | cell | generator | what it holds | ports |
 |---|---|---|---|
-| miller_pair | caps.py | the two Miller capacitors, each 4 cap_cmim units of 14.625 µm, ABBA over BAAB | PA MA PB MB |
+| miller_pair | caps.py | the two Miller capacitors, each 8 cap_cmim units of 10.34 µm, in 4 rows of 4 about a common centroid | PA MA PB MB |
 | sense_pair | resistors.py | the two CMFB sense resistors, each 5 rppd segments of 0.5 µm by 16.175 µm, interleaved, a dummy segment at each end, joined at M | A B M VSS |
-| tier_n | units.py | the bottom NMOS tier: tail, error tail, both bias sinks and the NMOS cascode bias diode, each one multi-finger device, in one ptap ring | TAIL VBN ETAIL VCP VCN VSS |
+| input_pair_rows | fingers.py | the input pair, 6 units a side of 2 fingers of 4.54 µm by 0.4 µm, ABBA on one diffusion | GA GB DA DB S VSS |
+| load_steered_rows | fingers.py | the steered load, a 10:10 PMOS mirror of one-finger units of 4.42 µm by 0.32 µm on one diffusion | IN OUT VDD |
+| tier_n | units.py | the NMOS tail group: tail, error tail, both bias sinks and the NMOS cascode bias diode, each one multi-finger device, in one ptap ring | TAIL VBN ETAIL VCP VCN VSS |
 
 Each capacitor array joins a side's top plates on TopMetal1 and its bottom plates on Metal5, and draws nothing on
-Metal4 or below. Each resistor string joins its segments on Metal1 and Metal2 links at alternating ends. Each
-device of a tier is one SG13_dev PCell with shared diffusion, its gates contacted below the diffusion and its
-sources on a wide Metal2 band.
+Metal4 or below. Each resistor string joins its segments on Metal1 and Metal2 links at alternating ends. A row on
+one diffusion is one SG13_dev PCell with a dummy finger at each end, whose neighbouring units share their source
+column. Each device of a tier is one SG13_dev PCell with shared diffusion. Rows and tiers contact their gates
+outside the diffusion and join their sources on a wide Metal2 band.
 
 The value rows hold a cell's extracted value at tt to a second calculation from the kit's own parameters, read from
 its model files when the bench is written: C = units (CJ w l + CJSW 2 (w + l)) for cap_cmim, and
 R = segments (rsh leff / (weff + xw) + 2 rzspec / w) for rppd. Each bench's header works the figure out. The same
-formulas against a simulation of the schematic, with one kit card a unit or segment, agree within 0.00002 % for
-the Miller pair and 0.16 ppm for the sense pair. The ratio rows hold the two sides to each other at every corner
-with no mismatch, so they see the layout's asymmetry only. The tier's ratio row holds the 27-finger tail against
-the 2-finger reference diode, whose ratio is 13.5. The figures below come from the `.ci/run` of commit 58632eb in a
-clean clone, pinned to two cores. That run ended in SIGNOFF PASS.
+formulas against a simulation of the schematic, with one kit card a unit or segment, agreed within 0.00002 % for
+the Miller pair drawn in four units a side, and within 0.16 ppm for the sense pair. The ratio rows hold the two
+sides to each other at every corner with no mismatch, so they see the layout's asymmetry only. The tier's ratio row
+holds the 27-finger tail against the 2-finger reference diode, whose ratio is 13.5. The rows on one diffusion take
+the pair's and the mirror's rows of section 3. The figures below come from `signoff run signoff/cells.toml` on the
+tree of commit b1a8eaf, pinned to two cores (`taskset -c 6,7`). That run ended in SIGNOFF PASS.
 
-| cell | area | limit | value error at tt | limit | ratio error, worst corner | limit |
-|---|---|---|---|---|---|---|
-| miller_pair | 2642.8 µm² | 2695.7 µm² | 0.405 % (1297.9 fF against 1292.7 fF) | 2 % | 0.0197 % | 0.5 % |
-| sense_pair | 318.2 µm² | 324.6 µm² | 0.327 % (41906 Ω against 41769 Ω) | 2 % | 1.8e-10 % | 0.5 % |
-| tier_n | 271.6 µm² | 277.1 µm² | | | 0.077 % | 0.5 % |
+| cell | area | limit | figure | limit |
+|---|---|---|---|---|
+| miller_pair | 3270.6 µm² | 3336.1 µm² | value error 0.697 % at tt (1305.1 fF against 1296.2 fF), ratio error 0.0152 % | 2 %, 0.5 % |
+| sense_pair | 318.2 µm² | 324.6 µm² | value error 0.327 % at tt (41906 Ω against 41769 Ω), ratio error 1.8e-10 % | 2 %, 0.5 % |
+| input_pair_rows | 195.0 µm² | 199.0 µm² | offset σ 1.38 mV, systematic 0.007 mV | 1.8 mV, 0.1 mV |
+| load_steered_rows | 152.3 µm² | 155.4 µm² | ratio error 0.0107 % | 0.5 % |
+| tier_n | 271.6 µm² | 277.1 µm² | ratio error 0.077 % | 0.5 % |
+
+The same input pair and steered load drawn as rows of one-finger units, each on its own diffusion, plan at
+305.8 µm² and 243.0 µm².
 
 ## 4. gm/ID tables
 
@@ -425,7 +434,9 @@ PSRR from VDD of 60.6 dB (sample 150). doc/tia_ota.rst, section 12.5, gives the 
 ## 9. Run time
 
 `signoff run signoff/cells.toml` took 1 min 34 s of wall time pinned to two cores, against a budget of 5 minutes.
-That is the run of section 3, with drc 20 s, lvs 9 s, pex 13 s, spec 45 s and the two faults 48 s. The whole
+That is the run of section 3, with drc 20 s, lvs 9 s, pex 13 s, spec 45 s and the two faults 48 s. With the five
+generated cells of section 3.1 the run of section 3.1 took 2 min 31 s, with drc 32 s, lvs 16 s, pex 23 s, spec
+67 s and the two faults 82 s. The whole
 `.ci/run` of commit eecbe31 in a clean clone, from an empty HOME and with the venv built from PyPI, took 6 min 37 s
 pinned to two cores. It ran 499 unit tests with 5 listed misses, and its tia_ota sign-off spent 82 s in spec.
 
