@@ -19,33 +19,22 @@ CASES        = ROOT / "tests" / "cases" / "caps"
 DRAWN        = CASES / "drawn.json"
 SPECS        = json.loads(DRAWN.read_text())["cells"]
 PDK_ROOT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 MILLER       = SPECS["miller_pair"]
 SIDES        = (1140, 2000, 5150, 7285, 14625, 14630, 30000, 73000)
-
-
-def kit_environment(patch):
-    patch.setenv("PDK_ROOT", str(PDK_ROOT))
-    patch.setenv("PDK", "ihp-sg13g2")
-    patch.setenv("KLAYOUT_PATH", str(KLAYOUT_PATH))
 
 
 # ---------------------------------------------------------------------------
 # Built once
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def built(klayout_ready, tmp_path_factory):
+def built(build_cells):
     """The Miller and sense-lead pairs, drawn into a temporary folder."""
-    folder = tmp_path_factory.mktemp("caps")
-    with pytest.MonkeyPatch.context() as patch:
-        kit_environment(patch)
-        cells.build(DRAWN, folder / "build", folder / "netlists", log=lambda line: None)
-    return folder
+    return build_cells(DRAWN, "caps")
 
 
 @pytest.fixture(scope="module")
-def units(klayout_ready, tmp_path_factory):
+def units(klayout_ready, kit_environment, tmp_path_factory):
     """The cmim PCell's report for square units of several sides."""
     folder = tmp_path_factory.mktemp("cmim")
     requests = [{"name": f"unit_{side}", "kind": "cmim", "w": side, "l": side} for side in SIDES]

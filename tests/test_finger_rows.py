@@ -2,7 +2,6 @@
 # test_finger_rows.py: matched rows of multi-finger units on one diffusion
 # ---------------------------------------------------------------------------
 import json
-import os
 from pathlib import Path
 
 import gdstk
@@ -18,23 +17,15 @@ ROOT         = Path(__file__).resolve().parents[1]
 CASES        = ROOT / "tests" / "cases" / "fingers"
 ROWS         = CASES / "rows.json"
 SPECS        = json.loads(ROWS.read_text())["cells"]
-PDK_ROOT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 
 # ---------------------------------------------------------------------------
 # Built rows
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def built(klayout_ready, tmp_path_factory):
+def built(build_cells):
     """input_pair_rows and load_steered_rows, built once."""
-    folder = tmp_path_factory.mktemp("fingers")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("PDK_ROOT", str(PDK_ROOT))
-        patch.setenv("PDK", "ihp-sg13g2")
-        patch.setenv("KLAYOUT_PATH", str(KLAYOUT_PATH))
-        cells.build(ROWS, folder / "build", folder / "netlists", log=lambda line: None)
-    return folder
+    return build_cells(ROWS, "fingers")
 
 
 def top_cell(path):
@@ -75,19 +66,14 @@ def test_finger_at_minimum_passes():
     ("field_unknown",        "inputs",  "unknown field"),
     ("units_odd",            "inputs",  "3; expected an even number of units"),
 ])
-def test_bad_field_fails_with_one_line(case, field, words):
-    with pytest.raises(DryloError) as caught:
-        cells.load(CASES / f"{case}.json")
-    assert caught.value.field == f"cells.row_a.{field}"
-    assert words in caught.value.expected
-    assert "\n" not in str(caught.value)
+def test_bad_field_fails_with_one_line(load_error, case, field, words):
+    error = load_error(CASES / f"{case}.json")
+    assert error.field == f"cells.row_a.{field}"
+    assert words in error.expected
 
 
-def test_garbled_record_fails_with_one_line():
-    with pytest.raises(DryloError) as caught:
-        cells.load(CASES / "garbled.json")
-    assert caught.value.field == "json"
-    assert "\n" not in str(caught.value)
+def test_garbled_record_fails_with_one_line(load_error):
+    assert load_error(CASES / "garbled.json").field == "json"
 
 
 def test_rows_pass_the_check():

@@ -2,7 +2,6 @@
 # test_layout_cells.py: matched cells read back from their drawn GDS
 # ---------------------------------------------------------------------------
 import json
-import os
 from fractions import Fraction
 from pathlib import Path
 
@@ -15,8 +14,6 @@ from drylo.layout import cells, check, mirror, pair, row
 KIT          = get_kit("ihp-sg13g2")
 ROOT         = Path(__file__).resolve().parents[1]
 RECORD       = ROOT / "designs" / "cells.json"
-PDK_ROOT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 NARROW       = ROOT / "tests" / "cases" / "cells" / "width_at_row_minimum.json"
 NARROW_SPEC  = json.loads(NARROW.read_text())["cells"]["pair_narrow"]
@@ -30,26 +27,16 @@ MATCHED      = PAIRS + MIRRORS      # the generator cells have tests of their ow
 # ---------------------------------------------------------------------------
 # Built cells
 # ---------------------------------------------------------------------------
-def build_record(tmp_path_factory, record):
-    folder = tmp_path_factory.mktemp(record.stem)
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("PDK_ROOT", str(PDK_ROOT))
-        patch.setenv("PDK", "ihp-sg13g2")
-        patch.setenv("KLAYOUT_PATH", str(KLAYOUT_PATH))
-        cells.build(record, folder / "build", folder / "netlists", log=lambda line: None)
-    return folder / "build"
-
-
 @pytest.fixture(scope="session")
-def built(klayout_ready, tmp_path_factory):
+def built(build_cells):
     """Every cell of the record, built once into a temporary folder."""
-    return build_record(tmp_path_factory, RECORD)
+    return build_cells(RECORD, RECORD.stem) / "build"
 
 
 @pytest.fixture(scope="session")
-def narrow(klayout_ready, tmp_path_factory):
+def narrow(build_cells):
     """The pair at the smallest unit width that a row accepts."""
-    return build_record(tmp_path_factory, NARROW)
+    return build_cells(NARROW, NARROW.stem) / "build"
 
 
 def devices(built, name):

@@ -2,7 +2,6 @@
 # test_resistors.py: rppd string pairs, their plan, drawing and formula
 # ---------------------------------------------------------------------------
 import json
-import os
 import re
 from pathlib import Path
 
@@ -19,8 +18,6 @@ ROOT         = Path(__file__).resolve().parents[1]
 CASES        = ROOT / "tests" / "cases" / "resistors"
 PAIRS        = CASES / "pairs.json"
 SPECS        = json.loads(PAIRS.read_text())["cells"]
-PDK_ROOT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 SENSE        = SPECS["sense_pair"]
 SEGMENT_OHM  = 260 * 16.175 / (0.5 + 0.006 + 0.006) + 2 * 35e-6 / 0.5e-6     # rsh * l / (w + 2 * 6 nm) + 2 * rz
@@ -40,19 +37,14 @@ SEGMENT_OHM  = 260 * 16.175 / (0.5 + 0.006 + 0.006) + 2 * 35e-6 / 0.5e-6     # r
     ("width_as_string",      "w",        "expected a whole number"),
     ("field_unknown",        "bends",    "unknown field"),
 ])
-def test_bad_field_fails_with_one_line(case, field, words):
-    with pytest.raises(DryloError) as raised:
-        cells.load(CASES / f"{case}.json")
-    assert raised.value.field == f"cells.res.{field}"
-    assert words in raised.value.expected
-    assert "\n" not in str(raised.value)
+def test_bad_field_fails_with_one_line(load_error, case, field, words):
+    error = load_error(CASES / f"{case}.json")
+    assert error.field == f"cells.res.{field}"
+    assert words in error.expected
 
 
-def test_garbled_record_fails_with_one_line():
-    with pytest.raises(DryloError) as raised:
-        cells.load(CASES / "garbled.json")
-    assert raised.value.field == "json"
-    assert "\n" not in str(raised.value)
+def test_garbled_record_fails_with_one_line(load_error):
+    assert load_error(CASES / "garbled.json").field == "json"
 
 
 @pytest.mark.parametrize("case", ["width_at_minimum", "length_at_minimum", "segments_one"])
@@ -102,14 +94,9 @@ def test_schematic_ports_and_dummies():
 # Drawn cells
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def built(klayout_ready, tmp_path_factory):
+def built(build_cells):
     """The three pairs, built once, with the canvas of each."""
-    folder = tmp_path_factory.mktemp("resistors")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("PDK_ROOT", str(PDK_ROOT))
-        patch.setenv("PDK", "ihp-sg13g2")
-        patch.setenv("KLAYOUT_PATH", str(KLAYOUT_PATH))
-        cells.build(PAIRS, folder / "build", folder / "netlists", log=lambda line: None)
+    folder = build_cells(PAIRS, "resistors")
     canvases = {}
     for name, spec in SPECS.items():
         devices = json.loads((folder / "build" / name / "devices.json").read_text())

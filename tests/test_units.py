@@ -2,7 +2,6 @@
 # test_units.py: tiers of multi-finger devices in shared rings
 # ---------------------------------------------------------------------------
 import json
-import os
 import subprocess
 from pathlib import Path
 
@@ -10,7 +9,6 @@ import gdstk
 import pytest
 
 from drylo.cellbenches import units as bench
-from drylo.errors import DryloError
 from drylo.kits import get_kit
 from drylo.layout import cells, check, guard, units
 
@@ -19,23 +17,15 @@ ROOT         = Path(__file__).resolve().parents[1]
 CASES        = ROOT / "tests" / "cases" / "units"
 TIERS        = CASES / "tiers.json"
 SPECS        = json.loads(TIERS.read_text())["cells"]
-PDK_ROOT     = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 
 # ---------------------------------------------------------------------------
 # Built tiers
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def built(klayout_ready, tmp_path_factory):
+def built(build_cells):
     """tier_n and a PMOS tier with one foreign-bulk device, built once."""
-    folder = tmp_path_factory.mktemp("units")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setenv("PDK_ROOT", str(PDK_ROOT))
-        patch.setenv("PDK", "ihp-sg13g2")
-        patch.setenv("KLAYOUT_PATH", str(KLAYOUT_PATH))
-        cells.build(TIERS, folder / "build", folder / "netlists", log=lambda line: None)
-    return folder
+    return build_cells(TIERS, "units")
 
 
 def top_cell(built, name):
@@ -69,19 +59,14 @@ def test_finger_at_minimum_passes():
     ("width_as_string",      "devices[0].w", "'1um'; expected a whole number"),
     ("nmos_bulk_foreign",    "devices[0].b", "expected the ring net 'VSS'"),
 ])
-def test_bad_field_fails_with_one_line(case, field, words):
-    with pytest.raises(DryloError) as caught:
-        cells.load(CASES / f"{case}.json")
-    assert caught.value.field == f"cells.tier_a.{field}"
-    assert words in caught.value.expected
-    assert "\n" not in str(caught.value)
+def test_bad_field_fails_with_one_line(load_error, case, field, words):
+    error = load_error(CASES / f"{case}.json")
+    assert error.field == f"cells.tier_a.{field}"
+    assert words in error.expected
 
 
-def test_garbled_record_fails_with_one_line():
-    with pytest.raises(DryloError) as caught:
-        cells.load(CASES / "garbled.json")
-    assert caught.value.field == "json"
-    assert "\n" not in str(caught.value)
+def test_garbled_record_fails_with_one_line(load_error):
+    assert load_error(CASES / "garbled.json").field == "json"
 
 
 def test_tiers_pass_the_check():

@@ -321,11 +321,7 @@ def draw(canvas, name, spec, device_cells, device_reports):
     half = TRACK_WIDTH // 2
 
     # ring
-    if the_row.ring == "ptap":
-        outer = guard.ptap_ring(canvas, inner, the_row.ring_net)
-    else:
-        guard.ntap_ring(canvas, inner, the_row.ring_net)
-        outer = layout["outer"]
+    outer = guard.tie_ring(canvas, inner, the_row.ring, the_row.ring_net)
     left, right = outer[0], outer[2]
 
     # gates and dummies

@@ -172,11 +172,7 @@ def draw(canvas, row, device_cell, device):
     pitch, height, tracks, inner = plan["pitch"], plan["height"], plan["tracks"], plan["inner"]
 
     # ring
-    if row.ring == "ptap":
-        outer = guard.ptap_ring(canvas, inner, row.ring_net)
-    else:
-        guard.ntap_ring(canvas, inner, row.ring_net)
-        outer = plan["outer"]
+    outer = guard.tie_ring(canvas, inner, row.ring, row.ring_net)
     left, right = outer[0], outer[2]
 
     # units

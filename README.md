@@ -407,7 +407,10 @@ is repeatable, as test_same_seed_same_record shows on the stand-in.
 Two fault entries plant tests/faults/deleted_guard_ring.patch, which makes the ptap ring around the pairs vanish.
 The kit's DRC deck catches it in all three pair cells by rule LU.b, and `make check-layout` fails with
 `no closed ptap ring`. `make check-layout` is the project's own check that every transistor group lies inside a
-closed ring of its own kind, with contacts on it.
+closed ring of its own kind, with contacts on it. The patch also takes the ptap rings of the generated cells. In a
+copy of commit 103c0ed with the patch applied, `make layout-cells` and `python -m drylo check-layout` failed
+pair_s, pair_m, pair_l, input_pair_rows and tier_n with `no closed ptap ring`, and passed the three PMOS mirrors and
+load_steered_rows, whose rings are ntap.
 
 Five fault entries of signoff/tia_ota.toml plant faults in the OTA. Four rebuild its netlist with `make netlist`,
 and swapped_tables runs `make check-prediction`. They are given in the following table, with what caught each in
