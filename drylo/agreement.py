@@ -121,14 +121,20 @@ def drawn_area_um2(gds):
 
 
 def pair_cell(record):
-    """The record's input pair as a matched pair cell: finger in nm, length in nm, units a side."""
+    """The record's input pair as the floorplan plans it: a row on one diffusion where the units allow, else a
+    row of one-finger units."""
+    from drylo.layout.floorplan import record_cells
+
+    shared = record_cells(record)["input_pair_rows"]
+    if shared is not None:
+        return shared
     device = record["devices"][PAIR_BLOCK]
     return {"kind": "pair", "w": round(device["w_um"] * 1000 / device["ng"]), "l": round(device["l_um"] * 1000),
             "units": device["m"] * device["ng"]}
 
 
 def draw_pair(record, out):
-    """Draw the record's input pair row with the matched-cell generator; its GDS."""
+    """Draw the record's input pair row with the generator that the floorplan plans it with; its GDS."""
     from drylo.layout import cells
 
     folder = Path(out) / "cells"

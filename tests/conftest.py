@@ -34,14 +34,14 @@ def kit_environment():
 
 @pytest.fixture(scope="session")
 def build_cells(klayout_ready, kit_environment, tmp_path_factory):
-    """Draws every cell of a record into a new temporary folder, with build/ and netlists/ in it."""
+    """Draws the cells of a record, or only those named, into a new temporary folder with build/ and netlists/."""
     from drylo.layout import cells
 
-    def build(record, name):
+    def build(record, name, only=None):
         folder = tmp_path_factory.mktemp(name)
         with pytest.MonkeyPatch.context() as patch:
             kit_environment(patch)
-            cells.build(record, folder / "build", folder / "netlists", log=lambda line: None)
+            cells.build(record, folder / "build", folder / "netlists", only=only, log=lambda line: None)
         return folder
     return build
 

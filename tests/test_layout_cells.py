@@ -29,8 +29,9 @@ MATCHED      = PAIRS + MIRRORS      # the generator cells have tests of their ow
 # ---------------------------------------------------------------------------
 @pytest.fixture(scope="session")
 def built(build_cells):
-    """Every cell of the record, built once into a temporary folder."""
-    return build_cells(RECORD, RECORD.stem) / "build"
+    """The record's pairs and mirrors, built once into a temporary folder; each generated cell's own tests
+    build it."""
+    return build_cells(RECORD, RECORD.stem, only=MATCHED) / "build"
 
 
 @pytest.fixture(scope="session")
@@ -72,17 +73,14 @@ def boxes(cell, layer):
 # ---------------------------------------------------------------------------
 # Grid
 # ---------------------------------------------------------------------------
-def off_grid(library, labels=True):
-    """Off-grid points; the labels of the top cell only when `labels`: the rppd PCell centres a text
-    label on its body, off the grid, and a label draws no shape."""
+def off_grid(library):
     misses = []
-    tops = {cell.name for cell in library.top_level()}
     for cell in library.cells:
         points = [("polygon", point) for polygon in cell.polygons for point in polygon.points]
         points += [("path", point) for path in cell.paths
                    for polygon in path.to_polygons() for point in polygon.points]
         points += [("reference", reference.origin) for reference in cell.references]
-        points += [("label", label.origin) for label in cell.labels if labels and cell.name in tops]
+        points += [("label", label.origin) for label in cell.labels]
         for what, (x, y) in points:
             for value in (x, y):
                 if abs(value - round(value)) > 1e-6 or round(value) % KIT.GRID:
@@ -91,13 +89,13 @@ def off_grid(library, labels=True):
     return misses
 
 
-@pytest.mark.parametrize("name", list(SPECS))
+@pytest.mark.parametrize("name", MATCHED)
 def test_every_coordinate_on_grid(built, name):
     library = read(built / name / f"{name}.gds")
     devices_ = {device["name"] for device in cells.devices_of(name, SPECS[name])}
     assert {cell.name for cell in library.cells} == {name} | devices_
     assert off_grid(library) == []
-    assert off_grid(read(built / name / "devices.gds"), labels=False) == []
+    assert off_grid(read(built / name / "devices.gds")) == []
 
 
 # ---------------------------------------------------------------------------
