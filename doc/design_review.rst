@@ -784,8 +784,10 @@ signed off.
    * - G7
      - The rppd PCell centres a text label on its body off the 5 nm grid.
      - minor
-     - None needed: a label draws no shape. The grid test reads the labels of the top cell only.
-     - test_every_coordinate_on_grid of tests/test_layout_cells.py.
+     - None needed: a label draws no shape, and the Canvas of draw.py refuses any coordinate off the grid that a
+       generator draws.
+     - The grid test of tests/test_layout_cells.py reads the matched cells only, so no test reads the PCell's
+       label.
    * - G8
      - A pair row on one diffusion with one-finger units ends in drain columns, so both dummies sit on DA. That
        loads DA with a little capacitance and DB with none, which unbalances the drains at high frequency.

@@ -991,7 +991,7 @@ record's Miller pair, sense pair, input pair, steered load and NMOS tail group, 
 them from the record, and a test holds them equal. Each is signed off by signoff/cells.toml (README, section 3.1).
 The floorplan plans each block with the generator's own geometry, so its planned box equals the drawn one exactly.
 A block that shares a ring with its neighbours is the cell less its own ring. `make check-prediction` compares each
-of them, and the six matched cells, with the drawn GDS.
+of them, and the six matched cells, with the drawn GDS (section 15).
 
 10. Predictor
 =============
@@ -2090,10 +2090,11 @@ the 17-corner run of section 7 and of `make mc` (section 12.5) again.
 `make check-prediction` (`python -m drylo check-prediction`), which `make test` runs, holds the predictor's raw
 figures of the sized record at tt, without the sizer's corrections, to simulation and to drawing. It runs the
 devices, loopgain and noise benches at tt through `signoff sim --schematic`, and draws the record's input pair row
-with the matched-cell generator at the record's sizes, 12 units a side of 4.54 µm by 0.4 µm. A line agrees where
-the ratio of the predicted to the measured figure lies within 25 % of 1, and the command fails where any line does
-not. A missing, truncated or garbled values file or run log ends it with one line. The lines are given in the
-following table, from the check in the clean-clone `.ci/run` of commit cf8777c on 2026-12-20.
+with the generator that the floorplan plans it with: fingers.py, on one diffusion, 6 units a side of 2 fingers of
+4.54 µm by 0.4 µm. A line agrees where the ratio of the predicted to the measured figure lies within 25 % of 1, and
+the command fails where any line does not. A missing, truncated or garbled values file or run log ends it with one
+line. The lines are given in the following table, as `make check-prediction` printed them at commit e94fcb1 on
+2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -2103,59 +2104,79 @@ following table, from the check in the clean-clone `.ci/run` of commit cf8777c o
      - measured
      - ratio
    * - input pair gm, side A (µS)
-     - 1444.76
-     - 1456.09
+     - 1445
+     - 1456
      - 0.992
    * - input pair gm, side B (µS)
-     - 1444.76
-     - 1456.09
+     - 1445
+     - 1456
      - 0.992
    * - GBW (MHz)
-     - 156.43
-     - 177.50
-     - 0.881
+     - 156.6
+     - 177.5
+     - 0.882
    * - input noise at 1 MHz (nV/√Hz)
-     - 11.120
-     - 11.333
+     - 11.12
+     - 11.33
      - 0.981
    * - area, input_pair row (µm²)
-     - 305.8
-     - 305.8
+     - 195.0
+     - 195.0
      - 1.000
-   * - area, matched cell pair_s (µm²)
-     - 67.2
-     - 67.2
+   * - area, cell pair_s (µm²)
+     - 67.21
+     - 67.21
      - 1.000
-   * - area, matched cell pair_m (µm²)
+   * - area, cell pair_m (µm²)
      - 164.0
      - 164.0
      - 1.000
-   * - area, matched cell pair_l (µm²)
-     - 1213.9
-     - 1213.9
+   * - area, cell pair_l (µm²)
+     - 1214
+     - 1214
      - 1.000
-   * - area, matched cell mirror_s (µm²)
-     - 45.0
-     - 45.0
+   * - area, cell mirror_s (µm²)
+     - 45.00
+     - 45.00
      - 1.000
-   * - area, matched cell mirror_m (µm²)
-     - 79.8
-     - 79.8
+   * - area, cell mirror_m (µm²)
+     - 79.80
+     - 79.80
      - 1.000
-   * - area, matched cell mirror_l (µm²)
+   * - area, cell mirror_l (µm²)
      - 342.4
      - 342.4
+     - 1.000
+   * - area, cell miller_pair (µm²)
+     - 3271
+     - 3271
+     - 1.000
+   * - area, cell sense_pair (µm²)
+     - 318.2
+     - 318.2
+     - 1.000
+   * - area, cell input_pair_rows (µm²)
+     - 195.0
+     - 195.0
+     - 1.000
+   * - area, cell load_steered_rows (µm²)
+     - 152.3
+     - 152.3
+     - 1.000
+   * - area, cell tier_n (µm²)
+     - 271.6
+     - 271.6
      - 1.000
    * - area, tia_ota box (µm²)
-     - 9590
+     - 5757
      - not drawn
      - open
 
-The tia_ota box is planned at 9590 µm² and not drawn, so its line stays open. Until the full layout exists, the
-area lines hold the planned box of each drawn cell to its drawn box: the record's input pair row and the six
-matched cells of designs/cells.json. The floorplan plans these rows with the generators' own geometry, so they
-agree exactly, and they say nothing yet of the routing that the whole box will carry. drylo:proof:agreement stays
-in signoff/pending until then. The GBW line is the loosest, with the prediction 12 % under the simulation at tt.
+The tia_ota box is planned at 5757 µm² and not drawn, so its line stays open. Until the full layout exists, the
+area lines hold the planned box of each drawn cell to its drawn box: the record's input pair row and the eleven
+cells of designs/cells.json. The floorplan plans these blocks with the generators' own geometry, so they agree
+exactly, and they say nothing yet of the routing that the whole box will carry. drylo:proof:agreement stays in
+signoff/pending until then. The GBW line is the loosest, with the prediction 12 % under the simulation at tt.
 The sizer's rounds correct it by ratio (section 8).
 
 The fault swapped_tables of signoff/tia_ota.toml plants tests/faults/swapped_tables.patch, with which the table

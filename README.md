@@ -247,7 +247,7 @@ section 13).
 
 `make check-prediction` (`python -m drylo check-prediction`), which `make test` runs, holds the predictor's raw
 figures of the sized record at tt to simulation and drawing. It runs the devices, loopgain and noise benches
-through `signoff sim --schematic`, draws the record's input pair row with the matched-cell generator, and prints
+through `signoff sim --schematic`, draws the record's input pair row as the floorplan plans it, and prints
 the predicted and measured figure and their ratio for the pair's gm on each side, the GBW, the input noise at
 1 MHz and the areas drawn so far. A line agrees where the ratio lies within 25 % of 1, and the command fails
 where any line does not. The tia_ota box is printed as planned and not drawn (doc/tia_ota.rst, section 15).
