@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cellbench.py: testbenches and rows of the matched cells
+# cellbench.py: testbenches and rows of the cells
 # ---------------------------------------------------------------------------
 import importlib
 import math

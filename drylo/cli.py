@@ -188,14 +188,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="drylo", description="Drylo op-amp sizing and layout")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    layout = commands.add_parser("layout-cells", help="draw the matched cells and write their schematics")
+    layout = commands.add_parser("layout-cells", help="draw the cells of a record and write their schematics")
     layout.add_argument("--record", default="designs/cells.json")
     layout.add_argument("--build", default="build")
     layout.add_argument("--netlists", default="netlists/cells")
     layout.add_argument("cell", nargs="*", help="cells to draw (default: all in the record)")
     layout.set_defaults(run=_layout_cells)
 
-    benches = commands.add_parser("cell-benches", help="write the matched cells' testbenches and rows")
+    benches = commands.add_parser("cell-benches", help="write the cells' testbenches and rows")
     benches.add_argument("--record", default="designs/cells.json")
     benches.add_argument("--benches", default="benches/cells")
     benches.add_argument("--rows", default="signoff/cells.rows.toml")

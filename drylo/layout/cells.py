@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cells.py: matched cells drawn and netlisted from one record
+# cells.py: the cells of one record, drawn and netlisted
 # ---------------------------------------------------------------------------
 import importlib
 from pathlib import Path

@@ -65,7 +65,6 @@ WIRES = {
     "folding":     ("FA",),                 # load drains, pair drain, cascode source
 }
 SUPPLIES = ("VDD", "VSS")
-TOPOLOGY = "tia_ota"
 CARD = re.compile(r"^X(\w+)\s+(.*?)\s*@(device|capacitor|resistor) (\w+)\s*$")
 
 # Area shares, in the order printed
