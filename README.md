@@ -112,7 +112,8 @@ the Miller pair drawn in four units a side, and within 0.16 ppm for the sense pa
 sides to each other at every corner with no mismatch, so they see the layout's asymmetry only. The tier's ratio row
 holds the 27-finger tail against the 2-finger reference diode, whose ratio is 13.5. The rows on one diffusion take
 the pair's and the mirror's rows of section 3. The figures below come from `signoff run signoff/cells.toml` on the
-tree of commit b1a8eaf, pinned to two cores (`taskset -c 6,7`). That run ended in SIGNOFF PASS.
+tree of commit b1a8eaf, pinned to two cores (`taskset -c 6,7`), and the clean-clone `.ci/run` of commit 88a90a2
+gave the same. Both runs ended in SIGNOFF PASS.
 
 | cell | area | limit | figure | limit |
 |---|---|---|---|---|
@@ -461,11 +462,16 @@ and the faults 87 s. The whole `.ci/run` of 3933352 in a clean clone from an emp
 12 min 37 s. It ran 819 unit tests with 8 listed misses and `make check-prediction`. cells ended in SIGNOFF PASS
 and tia_ota in SIGNOFF OPEN.
 
+With the five generated cells, the whole `.ci/run` of commit 88a90a2 in a clean clone from an empty HOME, pinned
+to two cores, took 14 min 1 s. Its 997 unit tests, with 8 listed misses, took 3 min 56 s against the 3 minutes of
+the plan's budget for the tests, which they miss. The cells ended in SIGNOFF PASS, with spec 67 s and the faults
+81 s, and tia_ota in SIGNOFF OPEN, with spec 201 s and the faults 134 s.
+
 ## 10. Repository
 
 | folder | holds |
 |---|---|
-| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, generators, ring check, floorplan), topologies/ (tia_ota record), optimize.py (sizer), montecarlo.py (make mc), crosscheck.py (second simulations), agreement.py (make check-prediction), thd.py (the tia bench's post script), netlist.py, cellbench.py, templates/ |
+| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, the generators pair, mirror, row, fingers, units, caps, resistors and guard, the ring check, floorplan), topologies/ (tia_ota record), optimize.py (sizer), montecarlo.py (make mc), crosscheck.py (second simulations), agreement.py (make check-prediction), thd.py (the tia bench's post script), netlist.py, cellbench.py and cellbenches/ (the cells' testbenches), templates/ |
 | designs/ | the records that feed layouts, schematics and benches |
 | netlists/ | tia_ota.spice and cells/, the schematics, generated |
 | benches/ | tia_ota/ (written, and devices.sp generated), cells/ (generated) |
