@@ -1,11 +1,10 @@
 # ---------------------------------------------------------------------------
 # caps.py: capacitance and ratio testbench of a cap_pair
 # ---------------------------------------------------------------------------
-import math
 import re
-from pathlib import Path
 
 from drylo.cellbench import environment, table
+from drylo.cellbenches import kitfiles
 from drylo.errors import DryloError
 
 CORNER_LIBRARY = "libs.tech/ngspice/models/cornerCAP.lib"
@@ -17,49 +16,25 @@ FREQUENCY_HZ    = 1e6
 VALUE_ERROR_PCT = 2.0
 RATIO_ERROR_PCT = 0.5
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 # ---------------------------------------------------------------------------
 # Kit parameters
 # ---------------------------------------------------------------------------
-def _number(path, field, text):
-    if not re.fullmatch(NUMBER, text or ""):
-        raise DryloError(path, field, f"{text!r}; expected a plain number")
-    value = float(text)
-    if not math.isfinite(value) or value <= 0:
-        raise DryloError(path, field, f"{text!r}; expected a number above 0")
-    return value
-
-
 def area_capacitance(path):
     """cap_carea of the typical section of cornerCAP.lib, in F/um2."""
-    path = Path(path)
-    if not path.is_file():
-        raise DryloError(path, "file", "missing; expected the kit's capacitor corner library")
-    section = re.search(rf"^\.LIB\s+{TYPICAL}\s*$(.*?)^\.ENDL\s+{TYPICAL}\b", path.read_text(),
-                        re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if section is None:
-        raise DryloError(path, TYPICAL, "not found; expected a .LIB cap_typ section")
-    line = re.search(r"^\s*\.param\s+cap_carea\s*=\s*(\S*)\s*$", section.group(1), re.IGNORECASE | re.MULTILINE)
-    if line is None:
-        raise DryloError(path, f"{TYPICAL}.cap_carea", "not found; expected a .param line of the section")
-    return _number(path, f"{TYPICAL}.cap_carea", line.group(1))
+    return kitfiles.section_parameter(path, "capacitor corner library", TYPICAL, "cap_carea", f"{TYPICAL}.cap_carea")
 
 
 def sidewall_capacitance(path):
     """CJSW of the cmim_core model in capacitors_mod.lib, in F/um."""
-    path = Path(path)
-    if not path.is_file():
-        raise DryloError(path, "file", "missing; expected the kit's capacitor model library")
-    model = re.search(rf"^\s*\.model\s+{CORE_MODEL}\s+C\s*\((.*?)\)", path.read_text(),
-                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    text = kitfiles.read(path, "capacitor model library")
+    model = re.search(rf"^\s*\.model\s+{CORE_MODEL}\s+C\s*\((.*?)\)", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if model is None:
         raise DryloError(path, CORE_MODEL, "not found; expected a .model line of the kit's MIM core")
     value = re.search(r"\bCJSW\s*=\s*(\S*)", model.group(1), re.IGNORECASE)
     if value is None:
         raise DryloError(path, f"{CORE_MODEL}.CJSW", "not found; expected a parameter of the model")
-    return _number(path, f"{CORE_MODEL}.CJSW", value.group(1))
+    return kitfiles.number(path, f"{CORE_MODEL}.CJSW", value.group(1))
 
 
 def formula(kit, spec, corner_library=None, model_library=None):

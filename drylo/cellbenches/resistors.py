@@ -2,12 +2,11 @@
 # resistors.py: value and ratio of the rppd string pairs
 # ---------------------------------------------------------------------------
 import ast
-import math
 import operator
-import re
 from pathlib import Path
 
 from drylo.cellbench import environment, table
+from drylo.cellbenches import kitfiles
 from drylo.errors import DryloError
 
 MODEL_LIBRARY  = "libs.tech/ngspice/models/resistors_mod.lib"
@@ -31,31 +30,10 @@ MODEL_PARAMETERS      = ("rsh", "xw", "rc")
 # ---------------------------------------------------------------------------
 # Kit files
 # ---------------------------------------------------------------------------
-def _logical_lines(text):
-    """SPICE lines with their + continuations joined and ; comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def _assignments(line):
-    return {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
-
-
 def subcircuit(path):
     """The .param and .model assignments of the rppd subcircuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise DryloError(path, "file", "missing; expected the kit's resistor model library")
     parameters, model, inside = {}, {}, False
-    for line in _logical_lines(path.read_text(errors="replace")):
+    for line in kitfiles.logical_lines(kitfiles.read(path, "resistor model library")):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == SUBCIRCUIT:
@@ -66,9 +44,9 @@ def subcircuit(path):
         if keyword == ".ends":
             break
         if keyword == ".param":
-            parameters.update(_assignments(line))
+            parameters.update(kitfiles.assignments(line))
         elif keyword == ".model":
-            model.update(_assignments(line))
+            model.update(kitfiles.assignments(line))
     if not inside:
         raise DryloError(path, f".subckt {SUBCIRCUIT}", "not found; expected the kit's rppd subcircuit")
     return parameters, model
@@ -76,32 +54,7 @@ def subcircuit(path):
 
 def sheet_resistance(path):
     """rsh_rppd of the typical section of the corner library."""
-    path = Path(path)
-    if not path.is_file():
-        raise DryloError(path, "file", "missing; expected the kit's resistor corner library")
-    section = None
-    for line in _logical_lines(path.read_text(errors="replace")):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".lib" and len(words) > 1:
-            section = words[1].lower()
-        elif keyword == ".endl":
-            section = None
-        elif keyword == ".param" and section == TYPICAL:
-            text = _assignments(line).get(SHEET)
-            if text is not None:
-                return _number(text, path, SHEET)
-    raise DryloError(path, SHEET, f"not found; expected a .param line in the section {TYPICAL}")
-
-
-def _number(text, path, name):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DryloError(path, name, f"'{text}'; expected a plain number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise DryloError(path, name, f"'{text}'; expected a number above 0")
-    return value
+    return kitfiles.section_parameter(path, "resistor corner library", TYPICAL, SHEET, SHEET)
 
 
 # ---------------------------------------------------------------------------
