@@ -14,7 +14,7 @@ export PDK_ROOT PDK KLAYOUT_PATH
 CONFIGS      := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 PACKAGES     := $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 
-.PHONY: demo venv tables netlist size mc layout-cells check-layout check-prediction test signoff clean
+.PHONY: demo venv tables netlist size mc layout-cells check-layout check-prediction prints test signoff clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -69,6 +69,28 @@ check-layout: venv
 # ---------------------------------------------------------------------------
 check-prediction: layout-cells netlist
 	$(DRYLO) check-prediction
+
+# ---------------------------------------------------------------------------
+# Committed prints that the tests hold the commands to
+# ---------------------------------------------------------------------------
+# Each file's first line names the command; the rest is what it printed.
+PRINTS       := tests/cases/prints
+PRINTED      := tia_ota tia_ota_hand
+NETLISTED    := tia_ota_hand           # the sized record's is netlists/tia_ota.spice
+
+prints: venv
+	@set -e; for record in $(PRINTED); do \
+	    for command in "floorplan --blocks" "predict"; do \
+	        out=$(PRINTS)/$${command%% *}_$$record.txt; \
+	        echo "# written by make prints: python -m drylo $$command --record designs/$$record.json" > $$out.part; \
+	        $(DRYLO) $$command --record designs/$$record.json >> $$out.part; \
+	        mv $$out.part $$out; \
+	    done; \
+	done
+	@set -e; for record in $(NETLISTED); do \
+	    $(DRYLO) netlist --record designs/$$record.json --out $(PRINTS)/netlist_$$record.spice \
+	        --devices build/prints/devices_$$record.sp; \
+	done
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -16,7 +16,7 @@ intrinsic gain, so mirrors taken from a PMOS diode hold their ratio over the sup
 
 The hand record designs/tia_ota_hand.json gives every size of this design. The sizer's record, designs/tia_ota.json,
 is described in section 11. `python -m drylo netlist` renders a record through
-drylo/templates/tia_ota.spice.j2 into netlists/tia_ota.spice, and writes the schematic-only deck
+drylo/topologies/tia_ota/tia_ota.spice.j2 into netlists/tia_ota.spice, and writes the schematic-only deck
 benches/tia_ota/devices.sp. The netlist holds 39 transistors, 4 `cap_cmim` and 10 `rppd` segments.
 
 The devices are listed in the following table, with their currents at tt from the devices deck.
@@ -807,8 +807,11 @@ device group. The two Miller capacitors take 1711 µm² of it. The area row stay
 ----------
 
 The floorplan (drylo/layout/floorplan.py) plans the bounding box without drawing, from the geometry of the
-generators that will draw it. It places the blocks in seven tiers, mirrored about the centre line, in the order of
-the following table, from the bottom up.
+generators that will draw it. It takes the topology's floorplan data as plain values: the tiers and their blocks,
+the tier on which the MIM band stands, the band's capacitor arrays in order, the roles that keep a ring of their
+own, the wire groups with their nets and port sides, and the template's instances with their sides and nets. For
+tia_ota these are in drylo/topologies/tia_ota/plan.py, and the layout code imports no topology. It places the
+blocks in seven tiers, mirrored about the centre line, in the order of the following table, from the bottom up.
 
 .. list-table::
    :header-rows: 1
@@ -987,7 +990,7 @@ every net that reaches a tier from one not next to it, which the router of the f
 --------------------------
 
 The cells miller_pair, sense_pair, input_pair_rows, load_steered_rows and tier_n of designs/cells.json are the sized
-record's Miller pair, sense pair, input pair, steered load and NMOS tail group, as `floorplan.record_cells` derives
+record's Miller pair, sense pair, input pair, steered load and NMOS tail group, as `record_cells` of drylo/topologies/tia_ota/plan.py derives
 them from the record, and a test holds them equal. Each is signed off by signoff/cells.toml (README, section 3.1).
 The floorplan plans each block with the generator's own geometry, so its planned box equals the drawn one exactly.
 A block that shares a ring with its neighbours is the cell less its own ring. `make check-prediction` compares each
@@ -996,7 +999,7 @@ of them, and the six matched cells, with the drawn GDS (section 15).
 10. Predictor
 =============
 
-`predict(record, tables, corner, vdd)` in drylo/topologies/tia_ota.py gives the figures of the benches' names,
+`predict(record, tables, corner, vdd)` in drylo/topologies/tia_ota/predictor.py gives the figures of the benches' names,
 the headroom of every stack and the two start-up currents of a record at one corner, from the gm/ID tables alone.
 A skewed corner reads the NMOS table of one process and the PMOS table of the other. `python -m drylo predict`
 prints them at the seven sizing corners.

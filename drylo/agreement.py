@@ -123,9 +123,9 @@ def drawn_area_um2(gds):
 def pair_cell(record):
     """The record's input pair as the floorplan plans it: a row on one diffusion where the units allow, else a
     row of one-finger units."""
-    from drylo.layout.floorplan import record_cells
+    from drylo.topologies import tia_ota
 
-    shared = record_cells(record)["input_pair_rows"]
+    shared = tia_ota.record_cells(record)["input_pair_rows"]
     if shared is not None:
         return shared
     device = record["devices"][PAIR_BLOCK]
@@ -162,10 +162,9 @@ def cell_lines(build, record_path=CELLS):
 # Check
 # ---------------------------------------------------------------------------
 def predictions(record, tables):
-    from drylo.layout.floorplan import floorplan
     from drylo.topologies import tia_ota
 
-    plan = floorplan(record)
+    plan = tia_ota.floorplan(record)
     name, _, _, vdd = CORNER
     output = tia_ota.predict(record, tables, name, vdd, plan)
     block = next((item for item in plan.blocks if item.name == PAIR_BLOCK), None)

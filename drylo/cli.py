@@ -54,8 +54,9 @@ def _tables(args):
 
 def _netlist(args):
     from drylo import netlist
+    from drylo.topologies import get_topology
 
-    netlist.write(args.record, args.out, args.devices)
+    netlist.write(get_topology(args.topology, "netlist"), args.record, args.out, args.devices)
     return 0
 
 
@@ -90,7 +91,7 @@ def _size(args):
         trials=args.trials, seed=args.seed, rounds=args.rounds, build=args.build, storage=args.storage,
         command=shlex.join(command), resume=args.resume)
     out = args.out or f"designs/{name}.json"
-    optimize.publish(record, name, out, args.netlist or f"netlists/{name}.spice",
+    optimize.publish(topology, record, out, args.netlist or f"netlists/{name}.spice",
                      args.devices or f"benches/{name}/devices.sp", args.build)
     rounds = record["sizing"]["rounds"]
     print(f"size: {out}, {record['sizing']['area_um2']:.0f} um2 from round {len(rounds)}")
@@ -104,11 +105,11 @@ def _size(args):
 
 def _predict(args):
     from drylo.gmid.table import open_corner
-    from drylo.layout.floorplan import floorplan
-    from drylo.topologies import tia_ota
+    from drylo.topologies import get_topology
 
-    record = tia_ota.load(args.record)
-    plan = floorplan(record, args.record)
+    topology = get_topology(args.topology, "predict")
+    record = topology.load(args.record)
+    plan = topology.floorplan(record, args.record)
     figures = {
         # figure               column
         "loopgain.a0_db":     "a0_db",
@@ -122,9 +123,9 @@ def _predict(args):
     print(f"{args.record}: planned box {plan.width_um:.2f} x {plan.height_um:.2f} um, {plan.area_um2:.0f} um2")
     print(f"{'corner':14}" + "".join(f"{column:>12}" for column in figures.values())
           + f"{'headroom_mv':>13}  {'least at':20}{'startup_ua':>12}")
-    for corner, process, temperature, vdd in tia_ota.SIZING_CORNERS:
+    for corner, process, temperature, vdd in topology.SIZING_CORNERS:
         tables = open_corner(args.tables, process, temperature)
-        output = tia_ota.predict(record, tables, corner, vdd, plan)
+        output = topology.predict(record, tables, corner, vdd, plan)
         stack, margin = min(output["headroom_v"].items(), key=lambda item: item[1])
         print(f"{corner:14}" + "".join(f"{output['figures'][name]:12.4g}" for name in figures)
               + f"{margin * 1000:13.1f}  {stack:20}{min(output['startup_ua'].values()):12.1f}")
@@ -132,11 +133,12 @@ def _predict(args):
 
 
 def _floorplan(args):
-    from drylo.layout.floorplan import floorplan, report
-    from drylo.topologies import tia_ota
+    from drylo.layout.floorplan import report
+    from drylo.topologies import get_topology
 
-    record = tia_ota.load(args.record)
-    plan = floorplan(record, args.record)
+    topology = get_topology(args.topology, "floorplan")
+    record = topology.load(args.record)
+    plan = topology.floorplan(record, args.record)
     print(f"{args.record}: planned {report(plan)}")
     if args.blocks:
         print(f"{'x um':>9}{'y um':>9}{'w um':>9}{'h um':>9}  holds")
@@ -220,18 +222,21 @@ def main(argv=None):
     instead.add_argument("--fingers", action="store_true", help="study other finger widths against the tables")
     tables.set_defaults(run=_tables)
 
-    netlist = commands.add_parser("netlist", help="render the tia_ota record into its netlist and device deck")
+    netlist = commands.add_parser("netlist", help="render a record into its netlist and device deck")
+    netlist.add_argument("--topology", default="tia_ota")
     netlist.add_argument("--record", default="designs/tia_ota.json")
     netlist.add_argument("--out", default="netlists/tia_ota.spice")
     netlist.add_argument("--devices", default="benches/tia_ota/devices.sp")
     netlist.set_defaults(run=_netlist)
 
-    plan = commands.add_parser("floorplan", help="plan a tia_ota record's box and print its area by share")
+    plan = commands.add_parser("floorplan", help="plan a record's box and print its area by share")
+    plan.add_argument("--topology", default="tia_ota")
     plan.add_argument("--record", default="designs/tia_ota.json")
     plan.add_argument("--blocks", action="store_true", help="print every placed block too")
     plan.set_defaults(run=_floorplan)
 
-    predict = commands.add_parser("predict", help="predict a tia_ota record's figures at the sizing corners")
+    predict = commands.add_parser("predict", help="predict a record's figures at the sizing corners")
+    predict.add_argument("--topology", default="tia_ota")
     predict.add_argument("--record", default="designs/tia_ota.json")
     predict.add_argument("--tables", default="tests/cases/gmid")
     predict.set_defaults(run=_predict)

@@ -10,15 +10,26 @@ import jinja2
 from drylo.errors import DryloError
 from drylo.files import write_atomic
 from drylo.kits import get_kit
-from drylo.topologies import get_topology
 
 GENERATOR = "drylo.netlist"
-TEMPLATES = Path(__file__).resolve().parent / "templates"
+CARD      = re.compile(r"^X(\w+)\s+(.*?)\s*@(device|capacitor|resistor) (\w+)\s*$")
 
 
 def _um(value):
     """A length in um, written to the nanometre that the record holds."""
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def _environment(template, **options):
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(Path(template).parent),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True, **options)
+
+
+def _rendered(template, **values):
+    try:
+        return _environment(template).get_template(Path(template).name).render(**values)
+    except jinja2.TemplateError as error:
+        raise DryloError(Path(template).name, "template", f"does not render ({error})") from None
 
 
 class _Cards:
@@ -52,27 +63,42 @@ class _Cards:
             for index in range(segments))
 
 
-def render(record, source):
-    """The netlist text and how many times each role was placed."""
-    topology = get_topology(record["topology"], source)
+def render(topology, record, source):
+    """The netlist text of a record of `topology`, and how many times each role was placed."""
     kit = get_kit(record["kit"], source)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     cards = _Cards(kit, record)
-    try:
-        text = environment.get_template(topology.TEMPLATE).render(
-            source=Path(source).as_posix(), device=cards.device, capacitor=cards.capacitor,
-            resistor=cards.resistor)
-    except jinja2.TemplateError as error:
-        raise DryloError(topology.TEMPLATE, "template", f"does not render ({error})") from None
-
+    text = _rendered(topology.TEMPLATE, source=Path(source).as_posix(), device=cards.device,
+                     capacitor=cards.capacitor, resistor=cards.resistor)
     unplaced = [f"{group}s.{role}" for group, table in (("device", record["devices"]),
                                                          ("capacitor", record["capacitors"]),
                                                          ("resistor", record["resistors"]))
                 for role in table if not cards.counts[group, role]]
     if unplaced:
-        raise DryloError(source, unplaced[0], f"not placed by the template {topology.TEMPLATE}")
+        raise DryloError(source, unplaced[0], f"not placed by the template {Path(topology.TEMPLATE).name}")
     return text, dict(cards.counts)
+
+
+def instances(template):
+    """(name, card, role, nets, side) of each instance of a template, in its order, without sizes.
+
+    A role's two instances whose names differ only in a last A or B are its
+    sides A and B; every other instance has the side "".
+    """
+    text = _rendered(template, source="floorplan", device=lambda role: f"@device {role}",
+                     capacitor=lambda name, role, plus, minus: f"X{name} {plus} {minus} @capacitor {role}",
+                     resistor=lambda name, role, first, last: f"X{name} {first} {last} @resistor {role}")
+    found = []
+    for line in text.splitlines():
+        match = CARD.match(line)
+        if match:
+            name, nets, card, role = match.groups()
+            found.append([name, card, role, tuple(nets.split()), ""])
+    names = {(item[2], item[0]) for item in found}
+    for item in found:
+        name, role = item[0], item[2]
+        if name[-1] in "AB" and (role, name[:-1] + ("B" if name[-1] == "A" else "A")) in names:
+            item[4] = name[-1]
+    return tuple(tuple(item) for item in found)
 
 
 # ---------------------------------------------------------------------------
@@ -86,28 +112,25 @@ def transistors(text):
     return DEVICE_CARD.findall(text)
 
 
-def devices_deck(text, source):
+def devices_deck(topology, text, source):
     """A deck that prints each transistor's current and saturation margin."""
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                                     trim_blocks=True, lstrip_blocks=True)
     found = [{"name": name[1:].lower(), "probe": f"@n.xdut.x{name.lower()}.n{model}"}
              for name, model in transistors(text)]
     if not found:
-        raise DryloError(source, "netlist", "no sg13_lv transistor cards; expected the rendered tia_ota")
-    return environment.get_template("tia_ota_devices.sp.j2").render(source=Path(source).as_posix(),
-                                                                    devices=found)
+        raise DryloError(source, "netlist", f"no sg13_lv transistor cards; expected the rendered {topology.NAME}")
+    template = Path(topology.DEVICES_TEMPLATE)
+    environment = _environment(template, trim_blocks=True, lstrip_blocks=True)
+    return environment.get_template(template.name).render(source=Path(source).as_posix(), devices=found)
 
 
 # ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------
-def write(record_path, netlist_path, devices_path):
-    topology = get_topology("tia_ota", record_path)
+def write(topology, record_path, netlist_path, devices_path):
     record = topology.load(record_path)
-    text, counts = render(record, record_path)
+    text, counts = render(topology, record, record_path)
     write_atomic(netlist_path, text)
-    write_atomic(devices_path, devices_deck(text, netlist_path))
+    write_atomic(devices_path, devices_deck(topology, text, netlist_path))
     area = topology.area_um2(record, counts)
     print(f"netlist: {netlist_path}, {len(transistors(text))} transistors, "
           f"estimated area {area:.0f} um2")

@@ -2,6 +2,7 @@
 # optimize.py: the Optuna sizer and its verification rounds
 # ---------------------------------------------------------------------------
 import csv
+import functools
 import hashlib
 import json
 import math
@@ -18,6 +19,7 @@ from urllib.parse import urlsplit, urlunsplit
 import optuna
 from optuna.trial import TrialState
 
+from drylo import netlist
 from drylo.errors import DryloError
 from drylo.files import write_atomic
 from drylo.gmid.table import OffGrid, open_corner
@@ -255,11 +257,9 @@ def sampled(constraints, headroom, scale):
 # ---------------------------------------------------------------------------
 # Objective
 # ---------------------------------------------------------------------------
-def area(record):
+def area(topology, record):
     """The objective: the planned bounding box in um2."""
-    from drylo.layout.floorplan import floorplan
-
-    return floorplan(record).area_um2
+    return topology.floorplan(record).area_um2
 
 
 class Objective:
@@ -342,7 +342,7 @@ class Objective:
 
 def step(topology, name, label, *arguments):
     """A step of the topology, with any error other than ours made one line."""
-    function = area if name == "area" else getattr(topology, name)
+    function = functools.partial(area, topology) if name == "area" else getattr(topology, name)
     try:
         return function(*arguments)
     except DryloError:
@@ -459,10 +459,20 @@ def open_storage(url, build, name, resume=False):
                                                   "expected a database URL that SQLAlchemy can open")
 
 
+def _source_digest(topology):
+    """The topology's own files: its module, or every file of its package."""
+    path = Path(topology.__file__)
+    files = sorted(item for item in path.parent.iterdir() if item.is_file()) if path.name == "__init__.py" else [path]
+    digest = hashlib.sha256()
+    for item in files:
+        digest.update(item.name.encode() + b"\0" + item.read_bytes())
+    return digest.hexdigest()
+
+
 def _fingerprint(topology, specification, corrections, start, variables, seed, trials):
     inputs = {
         "topology":    topology.NAME,
-        "source":      hashlib.sha256(Path(topology.__file__).read_bytes()).hexdigest(),
+        "source":      _source_digest(topology),
         "variables":   {name: [variable.low, variable.high, variable.log, variable.step]
                         for name, variable in variables.items()},
         "rows":        [list(row) for row in specification.rows],
@@ -632,12 +642,10 @@ def simulated_rows(rows):
     return tuple(row for row in rows if row.figure.split(".")[0] in SIMULATED_BENCHES)
 
 
-def simulate(record_path, folder, config, name):
+def simulate(topology, record_path, folder, config):
     """Render the candidate into `folder` and run its benches; the path of the values signoff leaves."""
-    from drylo import netlist
-
     folder = Path(folder)
-    netlist.write(record_path, folder / f"{name}.spice", folder / "devices.sp")
+    netlist.write(topology, record_path, folder / f"{topology.NAME}.spice", folder / "devices.sp")
     spec = signoff_sim(config, SIMULATED_BENCHES, folder / "sim", corners=SIMULATED_CORNERS, jobs=SIMULATION_JOBS,
                        defines=[f"netlists={folder}"], log=folder / "signoff.log",
                        expected=f"the figures of the {', '.join(SIMULATED_BENCHES)} benches")
@@ -792,7 +800,7 @@ def size(topology, *, record, limits, config, tables, trials, seed, rounds, buil
         record_path = folder / f"{topology.NAME}.json"
         write_atomic(record_path, format_record(chosen))
         print(f"round {number}: simulating {folder} at {', '.join(SIMULATED_CORNERS)}", file=log)
-        simulations = read_values(simulate(record_path, folder, config, topology.NAME), specification)
+        simulations = read_values(simulate(topology, record_path, folder, config), specification)
         entry["simulations"] = simulations
         found = simulated_misses(specification.rows, simulations)
         if not found:
@@ -856,14 +864,13 @@ def _json(value, depth):
     return json.dumps(value, separators=(", ", ": "))
 
 
-def publish(record, name, out, netlist_path, devices_path, build):
+def publish(topology, record, out, netlist_path, devices_path, build):
     """Check the record by rendering it under `build`, then write it and its netlist."""
-    from drylo import netlist
-
+    name = topology.NAME
     text = format_record(record)
     folder = Path(build) / "sizer"
     staged = folder / f"{name}.json"
     write_atomic(staged, text)
-    netlist.write(staged, folder / f"{name}.spice", folder / "devices.sp")
+    netlist.write(topology, staged, folder / f"{name}.spice", folder / "devices.sp")
     write_atomic(out, text)
-    netlist.write(out, netlist_path, devices_path)
+    netlist.write(topology, out, netlist_path, devices_path)

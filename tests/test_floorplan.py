@@ -4,8 +4,10 @@
 import copy
 import json
 import random
+import re
 import statistics
 import time
+import tokenize
 from pathlib import Path
 
 import gdstk
@@ -16,6 +18,7 @@ from drylo.errors import DryloError
 from drylo.kits import get_kit
 from drylo.layout import fingers, floorplan, mirror, pair, row
 from drylo.topologies import tia_ota
+from drylo.topologies.tia_ota import plan as tia_ota_plan
 
 KIT    = get_kit("ihp-sg13g2")
 ROOT   = Path(__file__).resolve().parents[1]
@@ -35,7 +38,7 @@ def changed(changes):
 
 
 def size(record):
-    plan = floorplan.floorplan(record)
+    plan = tia_ota.floorplan(record)
     return plan.width_um, plan.height_um, plan.area_um2
 
 
@@ -65,9 +68,9 @@ def test_planned_box_equals_drawn_box(name):
 
 # The new cells are the sized record's blocks, so the plan holds their drawn boxes.
 def test_cells_are_the_records_blocks():
-    derived = floorplan.record_cells(HAND)
+    derived = tia_ota.record_cells(HAND)
     assert {name: CELLS[name] for name in derived} == derived
-    plan = floorplan.floorplan(HAND)
+    plan = tia_ota.floorplan(HAND)
     for name, block in (("miller_pair", "miller"), ("sense_pair", "sense"), ("input_pair_rows", "input_pair")):
         (placed,) = [item for item in plan.blocks if item.name == block]
         x0, y0, x1, y1 = floorplan.cell_box(KIT, name, CELLS[name])
@@ -102,7 +105,7 @@ def test_matched_row_is_the_generators(role, plan, part):
     device = HAND["devices"][role]
     units = device["m"] * device["ng"]
     expected = plan(role, units)[part]
-    (block,) = [block for block in floorplan.floorplan(HAND).blocks if block.name == role]
+    (block,) = [block for block in tia_ota.floorplan(HAND).blocks if block.name == role]
     assert (round(block.width_um * 1000), round(block.height_um * 1000)) == (
         expected[2] - expected[0], expected[3] - expected[1])
 
@@ -117,13 +120,13 @@ def test_row_length_is_the_generators(units):
 # 2. Hand record: at least its parts, and growing with them
 # ---------------------------------------------------------------------------
 def test_counts_are_the_netlists():
-    _, counts = netlist.render(HAND, RECORD)
-    assert floorplan.counts() == counts
+    _, counts = netlist.render(tia_ota, HAND, RECORD)
+    assert tia_ota.counts() == counts
 
 
 def test_hand_box_holds_its_parts():
-    _, counts = netlist.render(HAND, RECORD)
-    plan = floorplan.floorplan(HAND)
+    _, counts = netlist.render(tia_ota, HAND, RECORD)
+    plan = tia_ota.floorplan(HAND)
     assert plan.area_um2 >= tia_ota.area_um2(HAND, counts)
     assert plan.area_um2 == pytest.approx(plan.width_um * plan.height_um)
     assert all(plan.wires_um[name] > 0 for name in ("output", "first_stage", "folding"))
@@ -141,10 +144,10 @@ def test_box_grows_with_output_devices():
 # smaller array leaves the box as it is, and a larger one widens it.
 def test_box_grows_only_where_miller_and_lanes_are_larger_than_the_devices():
     width, height, area = size(HAND)
-    plan = floorplan.floorplan(HAND)
+    plan = tia_ota.floorplan(HAND)
     assert plan.shares_um2["MIM beyond the rows"] == 0 and plan.shares_um2["MIM lanes"] == 0
     assert size(changed({("capacitors", "miller", side): 20 for side in ("w_um", "l_um")})) == (width, height, area)
-    larger = floorplan.floorplan(changed({("capacitors", "miller", side): 70 for side in ("w_um", "l_um")}))
+    larger = tia_ota.floorplan(changed({("capacitors", "miller", side): 70 for side in ("w_um", "l_um")}))
     assert larger.width_um > width and larger.area_um2 > area
     assert larger.shares_um2["MIM beyond the rows"] + larger.shares_um2["MIM lanes"] > 0
 
@@ -155,14 +158,14 @@ def test_box_grows_only_where_miller_and_lanes_are_larger_than_the_devices():
 @pytest.mark.parametrize("changes", [{}, {("capacitors", "miller", "w_um"): 70, ("capacitors", "miller", "l_um"): 70},
                                      {("devices", "output_p", "m"): 8}, {("devices", "tail", "m"): 60}])
 def test_shares_sum_to_the_box(changes):
-    plan = floorplan.floorplan(changed(changes))
+    plan = tia_ota.floorplan(changed(changes))
     assert set(plan.shares_nm2) <= set(floorplan.SHARES)
     assert all(value >= 0 for value in plan.shares_nm2.values()), plan.shares_nm2
     assert sum(plan.shares_nm2.values()) == round(plan.width_um * 1000) * round(plan.height_um * 1000)
 
 
 def test_report_prints_every_share_and_their_sum():
-    text = floorplan.report(floorplan.floorplan(HAND), tiers=False)
+    text = floorplan.report(tia_ota.floorplan(HAND), tiers=False)
     lines = text.splitlines()
     assert [line[:28].strip() for line in lines[2:-1]] == list(floorplan.SHARES)
     total = sum(float(line[28:38]) for line in lines[2:-1])
@@ -171,10 +174,10 @@ def test_report_prints_every_share_and_their_sum():
 
 
 def test_report_prints_each_tier_and_the_band():
-    plan = floorplan.floorplan(HAND)
+    plan = tia_ota.floorplan(HAND)
     lines = floorplan.report(plan).splitlines()
     rows = lines[len(floorplan.SHARES) + 4:-1]
-    assert len(rows) == len(floorplan.TIERS)
+    assert len(rows) == len(tia_ota_plan.TIERS)
     heights = sum(float(row.split()[1]) + float(row.split()[4]) for row in rows)
     assert heights == pytest.approx(plan.height_um, abs=0.01)
     width, band_height, bottom = plan.band_nm
@@ -182,9 +185,9 @@ def test_report_prints_each_tier_and_the_band():
 
 
 def test_lanes_count_the_signal_nets_under_the_band():
-    plan = floorplan.floorplan(HAND)
+    plan = tia_ota.floorplan(HAND)
     assert plan.lanes > 0
-    smaller = floorplan.floorplan(changed({("capacitors", "miller", side): 5 for side in ("w_um", "l_um")}))
+    smaller = tia_ota.floorplan(changed({("capacitors", "miller", side): 5 for side in ("w_um", "l_um")}))
     assert smaller.lanes <= plan.lanes
 
 
@@ -239,7 +242,7 @@ def test_widest_tier_sets_the_width(widest, other):
 def test_garbled_field_fails_in_one_line(case, field, expected):
     record = json.loads((CASES / f"{case}.json").read_text())
     with pytest.raises(DryloError) as error:
-        floorplan.floorplan(record, source=f"{case}.json")
+        tia_ota.floorplan(record, source=f"{case}.json")
     assert "\n" not in str(error.value)
     assert error.value.field == field
     assert expected in error.value.expected
@@ -248,7 +251,7 @@ def test_garbled_field_fails_in_one_line(case, field, expected):
 
 def test_not_a_record_fails_in_one_line():
     with pytest.raises(DryloError) as error:
-        floorplan.floorplan([HAND])
+        tia_ota.floorplan([HAND])
     assert error.value.field == "record"
 
 
@@ -265,13 +268,13 @@ def test_time_a_call(capsys):
             device["w_um"] = generator.randrange(50, 2000) / 100
             device["l_um"] = generator.randrange(26, 400) / 200
         records.append(record)
-    floorplan.floorplan(HAND)
+    tia_ota.floorplan(HAND)
 
     def per_call(items):
         times = []
         for record in items:
             start = time.process_time()
-            floorplan.floorplan(record)
+            tia_ota.floorplan(record)
             times.append((time.process_time() - start) * 1000)
         return statistics.median(times), statistics.mean(times)
 
@@ -279,3 +282,97 @@ def test_time_a_call(capsys):
     with capsys.disabled():
         print(f"\nfloorplan: {new[0]:.2f} ms a call (median; mean {new[1]:.2f} ms) over 300 new records, "
               f"{repeated[0]:.2f} ms (mean {repeated[1]:.2f} ms) over the hand record again; CPU time")
+
+
+# ---------------------------------------------------------------------------
+# 6. Another topology's data
+# ---------------------------------------------------------------------------
+# A single-ended stand-in with one output, no CMFB, no sense lead and no MIM
+# band, given to the layout as plain values.
+def stand_in(**changes):
+    values = dict(
+        tiers=(("shared", ("output_n", "tail", "bias")), ("shared", ("input_pair",)),
+               ("shared", ("load", "output_p"))),
+        band_tier=0, band=(), own_ring=("input_pair",),
+        wires=(("output", (("OUT", "A"),)), ("first_stage", (("XB", ""),))),
+        devices=(("bias", "nmos", False), ("tail", "nmos", False), ("input_pair", "nmos", True),
+                 ("load", "pmos", True), ("output_p", "pmos", False), ("output_n", "nmos", False)),
+        capacitors=(), resistors=(), supplies=("VDD", "VSS"),
+        instances=netlist.instances(CASES / "single_ended.spice.j2"), template="single_ended.spice.j2")
+    values.update(changes)
+    return floorplan.Topology(**values)
+
+
+STAND_IN_SIZES = floorplan.Sizes("ihp-sg13g2", {
+    # role          kind    finger  l     fingers
+    "bias":       ("nmos",  2000,   500,  2),
+    "tail":       ("nmos",  2000,   500,  8),
+    "input_pair": ("nmos",  4000,   400,  8),
+    "load":       ("pmos",  3000,   500,  4),
+    "output_p":   ("pmos",  5000,   300,  10),
+    "output_n":   ("nmos",  3000,   500,  6),
+}, {}, {})
+
+
+def test_single_ended_stand_in_is_planned():
+    plan = floorplan.floorplan(stand_in(), STAND_IN_SIZES)
+    assert plan.area_um2 > 0 and plan.lanes == 0 and plan.band_nm == (0, 0, 0)
+    assert sum(plan.shares_nm2.values()) == round(plan.width_um * 1000) * round(plan.height_um * 1000)
+    assert set(plan.wires_um) == {"output", "first_stage"} and all(value > 0 for value in plan.wires_um.values())
+    assert {block.name for block in plan.blocks} >= {"input_pair", "load"}
+    for block in plan.blocks:
+        assert 0 <= block.x_um and block.x_um + block.width_um <= plan.width_um + 1e-9, block
+        assert 0 <= block.y_um and block.y_um + block.height_um <= plan.height_um + 1e-9, block
+    assert len(plan.tiers_nm) == 3
+
+
+def test_stand_in_grows_with_its_output_device():
+    larger = dict(STAND_IN_SIZES.devices, output_p=("pmos", 5000, 300, 40))
+    assert (floorplan.floorplan(stand_in(), STAND_IN_SIZES._replace(devices=larger)).area_um2
+            > floorplan.floorplan(stand_in(), STAND_IN_SIZES).area_um2)
+
+
+@pytest.mark.parametrize("changes, field, expected", [
+    ({"tiers": (("shared", ("output_n", "tail", "bias")), ("shared", ("input_pair",)))}, "load",
+     "placed 0 times; expected once"),
+    ({"tiers": (("sided", ("input_pair",)), ("shared", ("output_n", "tail", "bias", "load", "output_p")))},
+     "input_pair", "a matched row is placed in a shared tier"),
+    ({"wires": (("output", (("NOWHERE", "A"),)),)}, "NOWHERE", "no instance on this net"),
+    ({"band": ("miller",)}, "miller", "placed, but not a device, capacitor or resistor role"),
+])
+def test_stand_in_data_that_cannot_be_planned_fails_in_one_line(changes, field, expected):
+    with pytest.raises(DryloError) as error:
+        floorplan.floorplan(stand_in(**changes), STAND_IN_SIZES)
+    assert "\n" not in str(error.value)
+    assert error.value.field == field and expected in error.value.expected
+
+
+# The layout code takes a topology's names as values and names none itself.
+# VDD and VSS are left out: they are the supplies of every block of the plan
+# and the port names of the signed-off cells of designs/cells.json.
+def test_layout_names_no_role_or_net_of_tia_ota():
+    names = set(tia_ota.ROLES) | set(tia_ota.CAPACITORS) | set(tia_ota.RESISTORS) | set(tia_ota.PORTS)
+    names |= {net for item in netlist.instances(tia_ota.TEMPLATE) for net in item[3]}
+    names -= {"VDD", "VSS"}
+    found = layout_words(names)
+    assert not found, found
+
+
+def layout_words(names):
+    """(file, line, word) of each name that a name, string or comment of drylo/layout/ holds."""
+    found = []
+    for path in sorted((ROOT / "drylo" / "layout").glob("*.py")):
+        with tokenize.open(path) as source:
+            for token in tokenize.generate_tokens(source.readline):
+                if token.type in WORDY:
+                    found += [(path.name, token.start[0], word) for word in re.findall(r"\w+", token.string)
+                              if word in names]
+    return found
+
+
+WORDY = {tokenize.NAME, tokenize.STRING, tokenize.COMMENT, getattr(tokenize, "FSTRING_MIDDLE", tokenize.STRING)}
+
+
+def test_layout_scan_finds_a_planted_name():
+    assert ("floorplan.py", 2, "floorplan") in layout_words({"floorplan"})
+    assert any(word == "ptap_ring" for _, _, word in layout_words({"ptap_ring"}))

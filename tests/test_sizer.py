@@ -29,7 +29,7 @@ TRIALS      = 40
 
 @pytest.fixture(autouse=True)
 def stand_in_area(monkeypatch):
-    monkeypatch.setattr(optimize, "area", stand_in.area)
+    monkeypatch.setattr(optimize, "area", lambda topology, record: stand_in.area(record))
 
 
 def size(build, limits=LIMITS, trials=TRIALS, seed=1, storage=None):
@@ -375,7 +375,7 @@ def test_signoff_that_fails_or_leaves_nothing(tmp_path, monkeypatch, outcome, me
     monkeypatch.chdir(ROOT)
     specification = optimize.read_specification(TIA_LIMITS, TIA_CONFIG, "tia_ota")
     with pytest.raises(DryloError) as caught:
-        values = optimize.simulate(ROOT / "designs" / "tia_ota.json", tmp_path, TIA_CONFIG, "tia_ota")
+        values = optimize.simulate(topologies.get_topology("tia_ota"), ROOT / "designs" / "tia_ota.json", tmp_path, TIA_CONFIG)
         optimize.read_values(values, specification)
     assert message in str(caught.value)
     assert "\n" not in str(caught.value)
@@ -428,12 +428,12 @@ def test_last_round_keeps_its_misses(tmp_path, registered, monkeypatch, capsys):
                         "cmfb.cm_return": 0.2, "dc.idd_ma": 1.0, "loopgain.a0_db": 70.0, "noise.vn_1mhz_nv": 10.0})
         return {corner: dict(figures) for corner in corners}
 
-    monkeypatch.setattr(optimize, "simulate", lambda record, folder, config, name: tmp_path / "values.csv")
+    monkeypatch.setattr(optimize, "simulate", lambda topology, record, folder, config: tmp_path / "values.csv")
     monkeypatch.setattr(optimize, "read_values", simulated)
 
     # The stand-in has no netlist template, so only its record is written.
     monkeypatch.setattr(optimize, "publish",
-                        lambda record, name, out, *paths: Path(out).write_text(optimize.format_record(record)))
+                        lambda topology, record, out, *paths: Path(out).write_text(optimize.format_record(record)))
     assert command(tmp_path, "--limits", str(LIMITS), "--rounds", "1") == 1
     record = json.loads((tmp_path / "out.json").read_text())
     (entry,) = record["sizing"]["rounds"]

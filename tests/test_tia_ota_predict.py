@@ -13,6 +13,7 @@ from drylo.gmid import table
 from drylo.gmid.table import OffGrid
 from drylo.kits import ihp_sg13g2
 from drylo.topologies import tia_ota
+from drylo.topologies.tia_ota import predictor
 
 ROOT   = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "tests" / "cases" / "gmid"
@@ -97,7 +98,7 @@ def test_miller_stage_against_its_closed_form():
     stage = {"r_up": r1, "r_down": 1e9, "c_p": c1, "c_n": 1e-15, "miller": miller, "nulling": 1e-6,
              "gm_p": gm2, "gm_n": 0.0, "gm_fp": 0.0, "gm_fn": 0.0, "gds_f": 0.0, "c_f": 0.0,
              "cgd_p": 0.0, "cgd_n": 0.0}
-    solved = tia_ota._miller(omega, stage, r2, c2)
+    solved = predictor._miller(omega, stage, r2, c2)
     b1 = r1 * (c1 + miller) + r2 * (c2 + miller) + gm2 * r1 * r2 * miller
     b2 = r1 * r2 * (c1 * c2 + miller * (c1 + c2))
     s = 1j * omega

@@ -1,17 +1,17 @@
 # ---------------------------------------------------------------------------
-# floorplan.py: the tia_ota block's bounding box, planned without drawing
+# floorplan.py: a block's bounding box, planned without drawing
 # ---------------------------------------------------------------------------
-# The plan is mirrored about the centre line x = 0 and stacks the tiers of
-# TIERS from the bottom up. It is computed in whole nanometres from the
+# The plan is mirrored about the centre line x = 0 and stacks a topology's
+# tiers from the bottom up. It is computed in whole nanometres from the
 # generators' own geometry and the kit's rules, without KLayout or files, so
 # that every trial of a sizing study can afford it.
 #
 # In a tier, neighbouring blocks of one tie kind and net share one ring: the
 # matched rows by their row outlines, the unmatched devices as the multi-finger
-# devices of units.py. The input pair keeps a ptap ring of its own. A
-# resistor pair is one block of resistors.py, and the capacitor pairs are
-# cap_cmim arrays of caps.py in a band over the tiers that stands on the
-# bottom of MIM_TIER, or lower where the tiers end below its top.
+# devices of units.py. The roles that the topology names keep a ring of their
+# own. A resistor pair is one block of resistors.py, and the capacitor pairs
+# are cap_cmim arrays of caps.py in a band over the tiers that stands on the
+# bottom of the band's tier, or lower where the tiers end below its top.
 #
 # An odd unit count a side can't be drawn about a common centroid; such a row
 # is planned at the same length and marked in its block's text.
@@ -30,47 +30,74 @@
 # A net's wire is its Metal2 tracks in the rows plus the half perimeter of the
 # smallest box that reaches its pins and, for a port, the block's edge.
 import functools
-import re
 from dataclasses import dataclass, field
 from types import MappingProxyType
 from typing import NamedTuple
 
 from drylo.errors import DryloError
 from drylo.kits import get_kit
-from drylo.layout import caps, fingers, guard, mirror, pair, resistors, row, units
+from drylo.layout import caps, cells, fingers, guard, resistors, row, units
 
-# Bottom to top. A sided tier lists side A's blocks from the centre line
-# outwards; its resistor pair stands on the centre line.
-TIERS = (
-    ("shared", ("output_p",)),
-    ("sided",  ("floating_n", "floating_p", "sense")),
-    ("shared", ("error_pair", "class_ab_sink", "replica_output_n", "replica_floating_n", "output_n")),
-    ("shared", ("sink", "cascode_n", "nulling")),
-    ("shared", ("tail", "error_tail", "bias_sink", "cascode_bias_n", "bias_source", "class_ab_source",
-                "cascode_bias_p")),
-    ("shared", ("error_load", "cascode_p", "input_pair")),
-    ("shared", ("replica_floating_p", "replica_output_p", "load_steered", "load_fixed")),
-)
-MIM_TIER        = 0                         # the tier on which the MIM band stands
-OWN_RING        = ("input_pair",)           # keeps its own ring, so a deleted ring is seen in it alone
-MIM_COLUMN      = ("miller", "sense_lead")  # capacitor arrays, bottom to top over the tiers
 CAP_SPLITS      = ((8, 4), (4, 4), (2, 2))  # cap_cmim units a side and columns of the pair's array
 CAP_LEAST_SPLIT = 10000                     # nm, the least unit side of a split but the last
 LEAST_FINGER    = 1000                      # nm, the narrowest finger that units.py draws
-
-# Wire estimates, side A: the nets whose lengths are summed
-WIRES = {
-    "output":      ("OUTP",),               # output drains, nulling and sense resistors, sense capacitor, port
-    "first_stage": ("GPA", "GNA"),          # floating pair, cascode drains, output gates, Miller plate
-    "folding":     ("FA",),                 # load drains, pair drain, cascode source
-}
-SUPPLIES = ("VDD", "VSS")
-CARD = re.compile(r"^X(\w+)\s+(.*?)\s*@(device|capacitor|resistor) (\w+)\s*$")
 
 # Area shares, in the order printed
 SHARES = ("gates", "diffusion and contacts", "dummies", "rings and well spacing", "tracks in the blocks",
           "routing channels", "resistor strings", "spacing", "unfilled", "MIM beyond the rows", "MIM lanes")
 IN_BLOCKS = {"routing channels": "tracks in the blocks"}      # a generator's bands of tracks
+
+
+# ---------------------------------------------------------------------------
+# Topology and sizes
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Topology:
+    """A topology's floorplan data as plain values; a study plans with one of these many times.
+
+    tiers       (shared or sided, roles) from the bottom up; a sided tier lists
+                side A's blocks from the centre line outwards, its resistor
+                pair on the centre line
+    band_tier   the tier on which the MIM band stands
+    band        capacitor roles of the band's arrays, bottom to top; may be empty
+    own_ring    roles that keep a ring of their own
+    wires       (group, ((net, port side A or B, or "" inside), ...)) of the
+                wire estimates, side A's nets
+    devices     (role, nmos or pmos, matched) of every device role
+    capacitors  capacitor roles
+    resistors   resistor roles
+    supplies    supply nets, which need no channel or lane
+    instances   (name, card, role, nets, side A, B or "") of the template
+    template    the template's name, for messages
+    """
+    tiers: tuple
+    band_tier: int
+    band: tuple
+    own_ring: tuple
+    wires: tuple
+    devices: tuple
+    capacitors: tuple
+    resistors: tuple
+    supplies: tuple
+    instances: tuple
+    template: str
+
+    def __hash__(self):
+        # hashed once: every trial of a study looks its skeleton up by it
+        try:
+            return self.__dict__["_hash"]
+        except KeyError:
+            value = hash(tuple(getattr(self, name) for name in self.__dataclass_fields__))
+            self.__dict__["_hash"] = value
+            return value
+
+
+class Sizes(NamedTuple):
+    """A record's sizes in nm: kit name; role: (kind, finger, l, fingers); role: (w, l); role: (w, l, segments)."""
+    kit: str
+    devices: dict
+    capacitors: dict
+    resistors: dict
 
 
 # ---------------------------------------------------------------------------
@@ -92,7 +119,7 @@ class Floorplan:
     width_um: float
     height_um: float
     area_um2: float
-    wires_um: MappingProxyType = field(hash=False)     # output, first_stage, folding; one side each
+    wires_um: MappingProxyType = field(hash=False)     # by the topology's wire groups; one side each
     placed_nm: tuple = field(repr=False)                # (name, box in nm from the box's corner, holds unformatted)
     shares_nm2: MappingProxyType = field(hash=False, repr=False, default_factory=lambda: MappingProxyType({}))
     lanes: int = 0                                      # Metal4 lanes beside the MIM band
@@ -151,7 +178,7 @@ class _Spec:
     face: tuple         # (ptap or ntap, ring net)
     instances: tuple    # units: (name, d, g, s, b) of each instance
     nets: frozenset
-    wired: bool         # holds a net of WIRES
+    wired: bool         # holds a net of the wire estimates
     holds: str          # what it holds, to be formatted with its sizes
     row: object         # rows: its tracks and ring, as row.Row without units
 
@@ -176,54 +203,25 @@ class _Tier:
 @dataclass(frozen=True)
 class _Skeleton:
     tiers: tuple
-    counts: dict
     ports: dict         # net: side of the edge where its port leaves
     capacitors: dict    # role: nets of both sides
     net_tiers: dict     # signal net: indices of the tiers that hold it
     jogs: tuple         # tracks in the channel above each tier
 
 
-def _instances(tia_ota, netlist):
-    """(name, card, role, nets, side) of each template instance, in template order."""
-    import jinja2
-
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(netlist.TEMPLATES),
-                                     undefined=jinja2.StrictUndefined)
-    try:
-        text = environment.get_template(tia_ota.TEMPLATE).render(
-            source="floorplan", device=lambda role: f"@device {role}",
-            capacitor=lambda name, role, plus, minus: f"X{name} {plus} {minus} @capacitor {role}",
-            resistor=lambda name, role, first, last: f"X{name} {first} {last} @resistor {role}")
-    except jinja2.TemplateError as error:
-        raise DryloError(tia_ota.TEMPLATE, "template", f"does not render ({error})") from None
-    found = []
-    for line in text.splitlines():
-        match = CARD.match(line)
-        if match:
-            name, nets, card, role = match.groups()
-            found.append([name, card, role, tuple(nets.split()), ""])
-    # A role's two instances whose names differ only in a last A or B are its sides.
-    names = {(item[2], item[0]) for item in found}
-    for item in found:
-        name, role = item[0], item[2]
-        if name[-1] in "AB" and (role, name[:-1] + ("B" if name[-1] == "A" else "A")) in names:
-            item[4] = name[-1]
-    return [tuple(item) for item in found]
-
-
 def _face(kind, bulk):
     return ("ptap" if kind == "nmos" else "ntap", bulk)
 
 
-def _row_spec(tia_ota, role, members):
-    kind, _, _ = tia_ota.ROLES[role]
+def _row_spec(topology, kinds, wired, role, members):
+    kind = kinds[role]
     bulks = {nets[3] for _, _, _, nets, _ in members}
     if len(bulks) != 1:
-        raise DryloError(tia_ota.TEMPLATE, role, f"bulks {', '.join(sorted(bulks))}; expected one ring net a row")
+        raise DryloError(topology.template, role, f"bulks {', '.join(sorted(bulks))}; expected one ring net a row")
     face = _face(kind, bulks.pop())
     drains, gates, sources = ([nets[index] for _, _, _, nets, _ in members] for index in range(3))
     if [item[4] for item in members] != ["A", "B"]:
-        raise DryloError(tia_ota.TEMPLATE, role, "expected one instance a side, A then B, for a matched row")
+        raise DryloError(topology.template, role, "expected one instance a side, A then B, for a matched row")
     style = "mirror" if gates[0] == gates[1] else "pair"
     if style == "mirror":           # as mirror.row: the gate above, the drains below
         top, bottom = (gates[0],), tuple(drains)
@@ -236,53 +234,52 @@ def _row_spec(tia_ota, role, members):
     the_row = row.Row(role, "", {}, sources[0], top, bottom, face[0], face[1], ())
     # A row whose two sides have one source net can stand on one diffusion (fingers.py).
     shared = (sources[0],) if sources[0] == sources[1] else ()
-    return _Spec(role, "row", role, "", style, face, shared, nets, _wired(nets), holds, the_row)
+    return _Spec(role, "row", role, "", style, face, shared, nets, bool(nets & wired), holds, the_row)
 
 
-def _units_spec(tia_ota, name, role, side, members):
-    kind, _, _ = tia_ota.ROLES[role]
+def _units_spec(kinds, supplies, wired, name, role, side, members):
+    kind = kinds[role]
     instances = tuple((item[0], *item[3]) for item in members)
-    face = _face(kind, "VSS" if kind == "nmos" else "VDD")
+    face = _face(kind, supplies[1] if kind == "nmos" else supplies[0])
     nets = frozenset(net for item in instances for net in item[1:])
     holds = f"{role}: {{}} x {kind} of {{}} fingers {{:g}} x {{:g}} um, multi-finger"
-    return _Spec(name, "units", role, side, "", face, instances, nets, _wired(nets), holds, None)
+    return _Spec(name, "units", role, side, "", face, instances, nets, bool(nets & wired), holds, None)
 
 
-def _resistor_spec(role, members):
+def _resistor_spec(supplies, wired, role, members):
     if [item[4] for item in members] != ["A", "B"]:
         raise DryloError("template", role, "expected one resistor a side, A then B")
     ends = tuple(item[3] for item in members)
     nets = frozenset(net for pair in ends for net in pair)
     joined = ends[0][1] == ends[1][1]
     holds = f"{role}: rppd pair of {{}} segment(s) a side {{:g}} x {{:g}} um, interleaved"
-    return _Spec(role, "resistor", role, "", "joined" if joined else "", ("ptap", "VSS"), ends, nets,
-                 _wired(nets), holds, None)
+    return _Spec(role, "resistor", role, "", "joined" if joined else "", ("ptap", supplies[1]), ends, nets,
+                 bool(nets & wired), holds, None)
 
 
-def _wired(nets):
-    return any(net in nets for names in WIRES.values() for net in names)
-
-
-def _specs(tia_ota, instances, role, sided):
+def _specs(topology, role, sided):
     """A role's specs: one row or units block, or one a side in a sided tier; a resistor pair is one."""
-    members = [item for item in instances if item[2] == role]
+    kinds = {name: kind for name, kind, _ in topology.devices}
+    matched = {name for name, _, together in topology.devices if together}
+    wired = frozenset(net for _, nets in topology.wires for net, _ in nets)
+    members = [item for item in topology.instances if item[2] == role]
     if not members:
-        raise DryloError(tia_ota.TEMPLATE, role, "not placed by the template; expected by the floorplan")
+        raise DryloError(topology.template, role, "not placed by the template; expected by the floorplan")
     card = members[0][1]
     if card == "resistor":
-        return [_resistor_spec(role, members)]
-    if tia_ota.ROLES[role][1] is not None:
+        return [_resistor_spec(topology.supplies, wired, role, members)]
+    if role in matched:
         if sided:
             raise DryloError("floorplan", role, "a matched row is placed in a shared tier")
-        return [_row_spec(tia_ota, role, members)]
+        return [_row_spec(topology, kinds, wired, role, members)]
     if not sided:
-        return [_units_spec(tia_ota, role, role, "", members)]
+        return [_units_spec(kinds, topology.supplies, wired, role, role, "", members)]
     specs = []
     for side in "AB":
         own = [item for item in members if item[4] == side]
         if len(own) != len(members) // 2 or len(members) % 2:
-            raise DryloError(tia_ota.TEMPLATE, role, "expected as many instances on side A as on side B")
-        specs.append(_units_spec(tia_ota, f"{role} {side}", role, side, own))
+            raise DryloError(topology.template, role, "expected as many instances on side A as on side B")
+        specs.append(_units_spec(kinds, topology.supplies, wired, f"{role} {side}", role, side, own))
     return specs
 
 
@@ -291,13 +288,13 @@ def _foreign(spec):
     return tuple(dict.fromkeys(item[4] for item in spec.instances if item[4] != spec.face[1]))
 
 
-def _groups(specs):
-    """Neighbours of one tie kind and net share a ring; the input pair, resistor pairs and devices
+def _groups(specs, own_ring):
+    """Neighbours of one tie kind and net share a ring; the roles of `own_ring`, resistor pairs and devices
     with a foreign bulk stand alone, the last in wells of their own at the end of their block."""
     groups = []
     for spec in specs:
         foreign = _foreign(spec) if spec.card == "units" else ()
-        own = spec.card == "resistor" or spec.role in OWN_RING or bool(foreign)
+        own = spec.card == "resistor" or spec.role in own_ring or bool(foreign)
         if groups and not own and not groups[-1].own and groups[-1].face == spec.face:
             groups[-1] = _Group(groups[-1].specs + (spec,), spec.face, spec.face, False)
             continue
@@ -309,49 +306,45 @@ def _groups(specs):
     return groups
 
 
-@functools.cache
-def _skeleton(kit_name):
-    """Blocks, gaps and channels: they follow the template alone, so are read once."""
-    # imported here, for the topology may import this module
-    from drylo import netlist
-    from drylo.topologies import tia_ota
-
+@functools.lru_cache(maxsize=1 << 6)
+def _skeleton(topology, kit_name):
+    """Blocks, gaps and channels: they follow the topology's data alone, so are made once for it."""
     kit = get_kit(kit_name)
-    instances = _instances(tia_ota, netlist)
-    counts = {}
-    for _, card, role, _, _ in instances:
-        counts[card, role] = counts.get((card, role), 0) + 1
-    placed = [role for _, roles in TIERS for role in roles] + list(MIM_COLUMN)
-    for table in (tia_ota.ROLES, tia_ota.CAPACITORS, tia_ota.RESISTORS):
-        for role in table:
-            if placed.count(role) != 1:
-                raise DryloError("floorplan", role, f"placed {placed.count(role)} times; expected once")
-    for role in MIM_COLUMN:
+    instances = topology.instances
+    placed = [role for _, roles in topology.tiers for role in roles] + list(topology.band)
+    roles = [role for role, _, _ in topology.devices] + list(topology.capacitors) + list(topology.resistors)
+    for role in roles:
+        if placed.count(role) != 1:
+            raise DryloError("floorplan", role, f"placed {placed.count(role)} times; expected once")
+    for role in placed:
+        if role not in roles:
+            raise DryloError("floorplan", role, "placed, but not a device, capacitor or resistor role of the topology")
+    for role in topology.band:
         if [item[4] for item in instances if item[2] == role] != ["A", "B"]:
-            raise DryloError(tia_ota.TEMPLATE, role, "expected one capacitor a side, A then B")
+            raise DryloError(topology.template, role, "expected one capacitor a side, A then B")
 
     # groups and the nets of each tier
     built, tier_nets = [], []
-    for kind, roles in TIERS:
+    for kind, roles in topology.tiers:
         sided = kind == "sided"
-        specs = [spec for role in roles for spec in _specs(tia_ota, instances, role, sided)]
+        specs = [spec for role in roles for spec in _specs(topology, role, sided)]
         centre = None
         if sided:
             centres = [spec for spec in specs if spec.card == "resistor"]
             if len(centres) > 1:
                 raise DryloError("floorplan", centres[1].role, "a second centre block in one sided tier")
             centre = _Group((centres[0],), centres[0].face, centres[0].face, True) if centres else None
-            groups = _groups([spec for spec in specs if spec.side == "A"])
-            groups += _groups([spec for spec in specs if spec.side == "B"])
+            groups = _groups([spec for spec in specs if spec.side == "A"], topology.own_ring)
+            groups += _groups([spec for spec in specs if spec.side == "B"], topology.own_ring)
             half = len(groups) // 2
             inner = groups[0] if centre is None else centre
             gaps = [rule_gap(kit, inner.face, groups[half].face if centre is None else groups[0].face)]
             gaps += [rule_gap(kit, a.end, b.face) for a, b in zip(groups[:half], groups[1:half])]
         else:
-            groups = _groups(specs)
+            groups = _groups(specs, topology.own_ring)
             gaps = [rule_gap(kit, a.end, b.face) for a, b in zip(groups, groups[1:])]
         built.append((sided, tuple(groups), centre, tuple(gaps)))
-        tier_nets.append({net for spec in specs for net in spec.nets} - set(SUPPLIES))
+        tier_nets.append({net for spec in specs for net in spec.nets} - set(topology.supplies))
 
     tiers = []
     for index, (sided, groups, centre, gaps) in enumerate(built):
@@ -365,13 +358,12 @@ def _skeleton(kit_name):
         tiers.append(_Tier(sided, groups, centre, gaps, above))
 
     ports = {}
-    for nets in WIRES.values():
-        for net in nets:
-            sides = {item[4] for item in instances if net in item[3]}
-            if not sides:
-                raise DryloError(tia_ota.TEMPLATE, net, "no instance on this net; expected by the wire estimates")
-            if net in tia_ota.PORTS and len(sides) == 1 and sides != {""}:
-                ports[net] = sides.pop()
+    for _, nets in topology.wires:
+        for net, side in nets:
+            if not any(net in item[3] for item in instances):
+                raise DryloError(topology.template, net, "no instance on this net; expected by the wire estimates")
+            if side:
+                ports[net] = side
     capacitors = {}
     for _, card, role, nets, side in instances:
         if card == "capacitor":
@@ -389,29 +381,8 @@ def _skeleton(kit_name):
             jogs[lower] += 1
             if upper > lower + 1:
                 jogs[upper - 1] += 1
-    return _Skeleton(tuple(tiers), counts, ports, {role: tuple(nets) for role, nets in capacitors.items()},
+    return _Skeleton(tuple(tiers), ports, {role: tuple(nets) for role, nets in capacitors.items()},
                      {net: frozenset(found) for net, found in net_tiers.items()}, tuple(jogs))
-
-
-# ---------------------------------------------------------------------------
-# Record
-# ---------------------------------------------------------------------------
-def _sizes(record, source):
-    """The kit and the sizes in nm that the floorplan reads, from a record that the topology checks."""
-    from drylo.topologies import tia_ota
-
-    tia_ota.check(record, source)
-    kit = get_kit(record["kit"], source)
-    devices = {}
-    for role, device in record["devices"].items():
-        fingers = device["ng"] * device["m"]
-        devices[role] = (device["kind"], round(device["w_um"] * 1000) // device["ng"], round(device["l_um"] * 1000),
-                         fingers)
-    capacitors = {role: (round(capacitor["w_um"] * 1000), round(capacitor["l_um"] * 1000))
-                  for role, capacitor in record["capacitors"].items()}
-    resistors_ = {role: (round(resistor["w_um"] * 1000), round(resistor["l_um"] * 1000), resistor["segments"])
-                  for role, resistor in record["resistors"].items()}
-    return kit, devices, capacitors, resistors_
 
 
 # ---------------------------------------------------------------------------
@@ -540,7 +511,7 @@ def _units_member(kit, parts):
         _add(shares, "rings and well spacing", inside)
     middle = height // 2
     pins = tuple((net, 0, width, middle, middle, width) for spec, _ in parts if spec.wired
-                 for net in sorted(spec.nets) if net not in SUPPLIES)
+                 for net in sorted(spec.nets))
     return name, (width, height, _units_holds(parts), pins, shares)
 
 
@@ -635,7 +606,7 @@ def _units_block(kit, spec, device):
     pins = ()
     if spec.wired:
         middle = box[3] // 2
-        pins = tuple((net, 0, box[2], middle, middle, box[2]) for net in sorted(spec.nets) if net not in SUPPLIES)
+        pins = tuple((net, 0, box[2], middle, middle, box[2]) for net in sorted(spec.nets))
     return box, [(spec.name, box, holds)], pins, dict(units.shares(kit, spec.name, request))
 
 
@@ -653,10 +624,11 @@ def _block(kit, group, devices, resistors_):
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
-def floorplan(record, source="record"):
-    """The tia_ota block's bounding box, blocks, shares and wire estimates for a record (a table, as loaded)."""
-    kit, devices, capacitors, resistors_ = _sizes(record, source)
-    skeleton = _skeleton(kit.NAME)
+def floorplan(topology, sizes):
+    """The bounding box, blocks, shares and wire estimates of a topology's floorplan data at a record's sizes."""
+    kit = get_kit(sizes.kit)
+    devices, capacitors, resistors_ = sizes.devices, sizes.capacitors, sizes.resistors
+    skeleton = _skeleton(topology, kit.NAME)
     grid = kit.GRID
 
     placed = []         # (name, box, holds)
@@ -735,12 +707,13 @@ def floorplan(record, source="record"):
         _add(shares, "routing channels" if jog * row.TRACK_PITCH >= tier.above else "rings and well spacing",
              channel * width)
 
-    # MIM band over the devices, standing on MIM_TIER, and lower where the tiers end below its top
+    # MIM band over the devices, standing on its tier, and lower where the tiers end below its top
     gap = mim_gap(kit)
-    arrays = [(role, *_capacitor_array(kit, role, capacitors[role], _joined(skeleton, role))) for role in MIM_COLUMN]
-    band_width = max(array[1] for array in arrays)
-    band_height = sum(array[2] for array in arrays) + gap * (len(arrays) - 1)
-    band_bottom = max(0, min(tier_spans[MIM_TIER][0], devices_box[3] - band_height))
+    arrays = [(role, *_capacitor_array(kit, role, capacitors[role], _joined(skeleton, role)))
+              for role in topology.band]
+    band_width = max((array[1] for array in arrays), default=0)
+    band_height = max(0, sum(array[2] for array in arrays) + gap * (len(arrays) - 1))
+    band_bottom = max(0, min(tier_spans[topology.band_tier][0], devices_box[3] - band_height))
     centre_x = (devices_box[0] + devices_box[2]) // 2 // grid * grid
     band_left = centre_x - band_width // 2 // grid * grid
     band = (band_left, band_bottom, band_left + band_width, band_bottom + band_height)
@@ -757,7 +730,7 @@ def floorplan(record, source="record"):
 
     # Metal4 lanes beside the band for the signal nets that cross it
     edges = [top + channel / 2 for (_, top), channel in zip(tier_spans[:-1], channels)]
-    crossing = [index for index, edge in enumerate(edges) if band[1] <= edge <= band[3]]
+    crossing = [index for index, edge in enumerate(edges) if arrays and band[1] <= edge <= band[3]]
     lanes = sorted(net for net, found in skeleton.net_tiers.items()
                    if any(min(found) <= index < max(found) for index in crossing))
     lanes_width = _up(len(lanes) * row.TRACK_PITCH, 2 * grid)
@@ -771,7 +744,7 @@ def floorplan(record, source="record"):
     _add(shares, "MIM lanes", (box[2] - box[0]) * (box[3] - box[1]) - beyond_area)
 
     # wires: drawn tracks and the half perimeter that reaches every pin
-    by_net = {net: [] for nets in WIRES.values() for net in nets}
+    by_net = {net: [] for _, nets in topology.wires for net, _ in nets}
     for net, a, b, c, d, length in pins:
         if net in by_net:
             by_net[net].append((a, b, c, d, length))
@@ -779,9 +752,9 @@ def floorplan(record, source="record"):
         edge = box[0] if side == "A" else box[2]
         by_net[net].append((edge, edge, box[1], box[3], 0))
     wires = {}
-    for name, nets in WIRES.items():
+    for name, nets in topology.wires:
         total = 0
-        for net in nets:
+        for net, _ in nets:
             found = by_net[net]
             total += (sum(pin[4] for pin in found)
                       + max(0, max(pin[0] for pin in found) - min(pin[1] for pin in found))
@@ -799,16 +772,9 @@ def floorplan(record, source="record"):
 
 
 def _joined(skeleton, role):
-    """1 when the pair's two capacitors share their second plate (the sense-lead pair at CMS)."""
+    """1 when the pair's two capacitors share their second plate."""
     (a_plus, a_minus), (b_plus, b_minus) = skeleton.capacitors[role]
     return 1 if a_minus == b_minus else 0
-
-
-def counts():
-    """How many instances of each (card, role) the template places, as drylo.netlist.render counts them."""
-    from drylo.kits import ihp_sg13g2
-
-    return dict(_skeleton(ihp_sg13g2.NAME).counts)
 
 
 def report(plan, tiers=True):
@@ -836,25 +802,29 @@ def report(plan, tiers=True):
 # ---------------------------------------------------------------------------
 # Cells
 # ---------------------------------------------------------------------------
-def record_cells(record, source="record"):
-    """The signed-off cells that hold a record's blocks: the tail's ring group, the Miller and sense pairs."""
-    kit, devices, capacitors, resistors_ = _sizes(record, source)
-    skeleton = _skeleton(kit.NAME)
+def block_cell(topology, sizes, role):
+    """The cell that a generator draws for the block holding `role`: a band's capacitor pair, a resistor pair, a
+    matched row on one diffusion, or the whole ring group of unmatched devices that holds the role."""
+    kit = get_kit(sizes.kit)
+    skeleton = _skeleton(topology, kit.NAME)
+    if role in topology.band:
+        return capacitor_cell(kit, sizes.capacitors[role], _joined(skeleton, role))
     groups = [group for tier in skeleton.tiers for group in tier.groups + ((tier.centre,) if tier.centre else ())]
-    (group,) = [group for group in groups if group.specs[0].role == "tail"]
-    (sense,) = [group.specs[0] for group in groups if group.specs[0].role == "sense"]
-    rows = {spec.role: spec for group in groups for spec in group.specs if spec.card == "row"}
-    return {
-        "tier_n":            units_cell(tuple((spec, devices[spec.role]) for spec in group.specs)),
-        "miller_pair":       capacitor_cell(kit, capacitors["miller"], _joined(skeleton, "miller")),
-        "sense_pair":        resistor_cell(sense, resistors_["sense"]),
-        "input_pair_rows":   shared_row_cell(kit, rows["input_pair"], devices["input_pair"]),
-        "load_steered_rows": shared_row_cell(kit, rows["load_steered"], devices["load_steered"]),
-    }
+    for group in groups:
+        for spec in group.specs:
+            if spec.role != role:
+                continue
+            if spec.card == "resistor":
+                return resistor_cell(spec, sizes.resistors[role])
+            if spec.card == "row":
+                return shared_row_cell(kit, spec, sizes.devices[role])
+            if any(member.card != "units" for member in group.specs):
+                raise DryloError("floorplan", role, "its ring group holds a matched row; expected unmatched "
+                                 "devices alone for one units cell")
+            return units_cell(tuple((member, sizes.devices[member.role]) for member in group.specs))
+    raise DryloError("floorplan", role, "no block holds this role")
 
 
 def cell_box(kit, name, spec):
-    """A cell's box in nm, planned as the tia_ota blocks are, without drawing."""
-    from drylo.layout import cells
-
+    """A cell's box in nm, planned as the floorplan plans its blocks, without drawing."""
     return cells.box_of(kit, name, spec)

@@ -198,7 +198,7 @@ every corner are in doc/tia_ota.rst.
 
 designs/tia_ota_hand.json is the hand design, and designs/tia_ota.json is the sizer's record of section 6.
 `make netlist` (`python -m drylo netlist`) reads designs/tia_ota.json, checks every field against the kit and
-renders drylo/templates/tia_ota.spice.j2 into netlists/tia_ota.spice. It also writes benches/tia_ota/devices.sp, a
+renders drylo/topologies/tia_ota/tia_ota.spice.j2 into netlists/tia_ota.spice. It also writes benches/tia_ota/devices.sp, a
 schematic-only deck that prints each transistor's current, gm and saturation margin. A bad record ends the command
 with one line that names the file, the field and what was expected, and writes nothing.
 
@@ -288,7 +288,7 @@ at 9590 µm² against 10000 µm², and the hand record's at 10713 µm².
 ## 6. Sizer
 
 `make size` (`python -m drylo size tia_ota --record designs/tia_ota_hand.json`) re-sizes the hand design for least
-area. An Optuna study with a TPE sampler draws the sizing variables of drylo/topologies/tia_ota.py, sizes a record
+area. An Optuna study with a TPE sampler draws the sizing variables of drylo/topologies/tia_ota/variables.py, sizes a record
 from the gm/ID tables and predicts its figures at seven sizing corners: tt at 1.2 V and 27 °C, ss at 1.08 V and
 −20 °C and 85 °C, ff at 1.32 V and −20 °C and 85 °C, and sf and fs at 1.08 V and −20 °C. The variables are the
 currents, gm/ID and L of each device group, the fixed load's share of the sink current, Cc, Rz, the sense resistor
@@ -297,7 +297,8 @@ around its value: currents by a factor of 1.5, the passives by 2, gm/ID by 4 and
 of each range found no stack that fits 1.08 V in 1500 trials. `python -m drylo predict --record FILE` prints a
 record's predicted figures at the seven corners. The study runs a
 fixed number of trials with a fixed seed and no time limit, so a second run with the same options gives the same
-record. The objective is the record's bounding box as drylo/layout/floorplan.py plans it.
+record. The objective is the record's bounding box as drylo/layout/floorplan.py plans it from the topology's floorplan
+data.
 
 The options are given in the following table.
 
@@ -471,7 +472,7 @@ the plan's budget for the tests, which they miss. The cells ended in SIGNOFF PAS
 
 | folder | holds |
 |---|---|
-| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, the generators pair, mirror, row, fingers, units, caps, resistors and guard, the ring check, floorplan), topologies/ (tia_ota record), optimize.py (sizer), montecarlo.py (make mc), crosscheck.py (second simulations), agreement.py (make check-prediction), thd.py (the tia bench's post script), netlist.py, cellbench.py and cellbenches/ (the cells' testbenches), templates/ |
+| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, the generators pair, mirror, row, fingers, units, caps, resistors and guard, the ring check, floorplan; it imports no topology), topologies/ (the registry and one package per topology: tia_ota/ with record.py, predictor.py, variables.py, plan.py for its floorplan data, and its netlist and devices templates), optimize.py (sizer), montecarlo.py (make mc), crosscheck.py (second simulations), agreement.py (make check-prediction), thd.py (the tia bench's post script), netlist.py, cellbench.py and cellbenches/ (the cells' testbenches), templates/ (the tables' and cells' decks) |
 | designs/ | the records that feed layouts, schematics and benches |
 | netlists/ | tia_ota.spice and cells/, the schematics, generated |
 | benches/ | tia_ota/ (written, and devices.sp generated), cells/ (generated) |
