@@ -87,6 +87,9 @@ prints: venv
 	        mv $$out.part $$out; \
 	    done; \
 	done
+	@mkdir -p tests/cases/search; out=tests/cases/search/search_order_tia_ota.txt; \
+	echo "# written by make prints: python -m drylo floorplan --search-order --record designs/tia_ota.json" > $$out.part; \
+	$(DRYLO) floorplan --search-order --record designs/tia_ota.json >> $$out.part && mv $$out.part $$out
 	@set -e; for record in $(NETLISTED); do \
 	    $(DRYLO) netlist --record designs/$$record.json --out $(PRINTS)/netlist_$$record.spice \
 	        --devices build/prints/devices_$$record.sp; \

@@ -133,12 +133,24 @@ def _predict(args):
 
 
 def _floorplan(args):
-    from drylo.layout.floorplan import report
+    from drylo.layout.floorplan import report, search_order
     from drylo.topologies import get_topology
 
     topology = get_topology(args.topology, "floorplan")
     record = topology.load(args.record)
-    plan = topology.floorplan(record, args.record)
+    if args.search_order:
+        data = topology.plan.data()
+        plan, chosen, made = search_order(data, topology.plan.sizes(record, args.record),
+                                          progress=lambda line: print(line, file=sys.stderr, flush=True))
+        print(f"{args.record}: least box {plan.width_um:.2f} x {plan.height_um:.2f} um = {plan.area_um2:.1f} um2 "
+              f"of {made} plans, {len(data.tiers)} tiers in every order with the MIM band on each tier; "
+              f"the band on tier {chosen.band_tier}, the tiers from the bottom up:")
+        for kind, roles in chosen.tiers:
+            print(f"    ({kind!r}, {roles!r}),")
+        held = chosen.tiers == data.tiers and chosen.band_tier == data.band_tier
+        print(f"the topology's floorplan data holds {'this' if held else 'another'} order")
+    else:
+        plan = topology.floorplan(record, args.record)
     print(f"{args.record}: planned {report(plan)}")
     if args.blocks:
         print(f"{'x um':>9}{'y um':>9}{'w um':>9}{'h um':>9}  holds")
@@ -233,6 +245,8 @@ def main(argv=None):
     plan.add_argument("--topology", default="tia_ota")
     plan.add_argument("--record", default="designs/tia_ota.json")
     plan.add_argument("--blocks", action="store_true", help="print every placed block too")
+    plan.add_argument("--search-order", action="store_true",
+                      help="plan every order of the tiers with the MIM band on each tier and print the least")
     plan.set_defaults(run=_floorplan)
 
     predict = commands.add_parser("predict", help="predict a record's figures at the sizing corners")

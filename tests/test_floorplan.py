@@ -1,7 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_floorplan.py: the tia_ota box planned without drawing
 # ---------------------------------------------------------------------------
+import ast
 import copy
+import itertools
 import json
 import random
 import re
@@ -13,7 +15,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from drylo import netlist
+from drylo import cli, netlist
 from drylo.errors import DryloError
 from drylo.kits import get_kit
 from drylo.layout import fingers, floorplan, mirror, pair, row
@@ -140,16 +142,18 @@ def test_box_grows_with_output_devices():
     assert size(doubled)[2] > size(HAND)[2]
 
 
-# The sized record's MIM band with its Metal4 lanes lies within the tiers; a
-# smaller array leaves the box as it is, and a larger one widens it.
-def test_box_grows_only_where_miller_and_lanes_are_larger_than_the_devices():
+# The sized record's MIM band lies within the tiers, and only its Metal4 lanes
+# with the port pins beyond them reach past; a smaller array leaves the
+# height and widens nothing, and a larger one widens the box.
+def test_box_grows_only_where_miller_lanes_and_pins_are_larger_than_the_devices():
     width, height, area = size(HAND)
     plan = tia_ota.floorplan(HAND)
-    assert plan.shares_um2["MIM beyond the rows"] == 0 and plan.shares_um2["MIM lanes"] == 0
-    assert size(changed({("capacitors", "miller", side): 20 for side in ("w_um", "l_um")})) == (width, height, area)
+    assert plan.shares_um2["MIM beyond the rows"] == 0
+    smaller = size(changed({("capacitors", "miller", side): 20 for side in ("w_um", "l_um")}))
+    assert smaller[1] == height and smaller[0] <= width
     larger = tia_ota.floorplan(changed({("capacitors", "miller", side): 70 for side in ("w_um", "l_um")}))
     assert larger.width_um > width and larger.area_um2 > area
-    assert larger.shares_um2["MIM beyond the rows"] + larger.shares_um2["MIM lanes"] > 0
+    assert larger.shares_um2["MIM beyond the rows"] + larger.shares_um2["MIM lanes and port pins"] > 0
 
 
 # ---------------------------------------------------------------------------
@@ -173,15 +177,18 @@ def test_report_prints_every_share_and_their_sum():
     assert lines[-1].split()[-1] == "100.0"
 
 
-def test_report_prints_each_tier_and_the_band():
+def test_report_prints_each_tier_the_band_and_the_ports():
     plan = tia_ota.floorplan(HAND)
     lines = floorplan.report(plan).splitlines()
-    rows = lines[len(floorplan.SHARES) + 4:-1]
+    band = next(index for index, line in enumerate(lines) if line.startswith("MIM band "))
+    rows = lines[len(floorplan.SHARES) + 4:band]
     assert len(rows) == len(tia_ota_plan.TIERS)
     heights = sum(float(row.split()[1]) + float(row.split()[4]) for row in rows)
     assert heights == pytest.approx(plan.height_um, abs=0.01)
     width, band_height, bottom = plan.band_nm
-    assert lines[-1].startswith(f"MIM band {width / 1000:.3f} x {band_height / 1000:.3f} um from y = ")
+    assert lines[band].startswith(f"MIM band {width / 1000:.3f} x {band_height / 1000:.3f} um from y = ")
+    ports = [line.split()[0] for line in lines[band + 2:]]
+    assert ports == [port for port in tia_ota.PORTS if port not in ("VDD", "VSS")]
 
 
 def test_lanes_count_the_signal_nets_under_the_band():
@@ -297,7 +304,7 @@ def stand_in(**changes):
         wires=(("output", (("OUT", "A"),)), ("first_stage", (("XB", ""),))),
         devices=(("bias", "nmos", False), ("tail", "nmos", False), ("input_pair", "nmos", True),
                  ("load", "pmos", True), ("output_p", "pmos", False), ("output_n", "nmos", False)),
-        capacitors=(), resistors=(), supplies=("VDD", "VSS"),
+        capacitors=(), resistors=(), supplies=("VDD", "VSS"), ports=("INP", "INN", "OUT", "IBIAS", "VDD", "VSS"),
         instances=netlist.instances(CASES / "single_ended.spice.j2"), template="single_ended.spice.j2")
     values.update(changes)
     return floorplan.Topology(**values)
@@ -376,3 +383,155 @@ WORDY = {tokenize.NAME, tokenize.STRING, tokenize.COMMENT, getattr(tokenize, "FS
 def test_layout_scan_finds_a_planted_name():
     assert ("floorplan.py", 2, "floorplan") in layout_words({"floorplan"})
     assert any(word == "ptap_ring" for _, _, word in layout_words({"ptap_ring"}))
+
+
+# ---------------------------------------------------------------------------
+# 7. Ways of the ports to the box edge
+# ---------------------------------------------------------------------------
+SIGNAL_PORTS = [port for port in tia_ota.PORTS if port not in ("VDD", "VSS")]
+
+
+def band_edges(plan):
+    """x of the MIM band's left and right edges in um, and its bottom and top."""
+    arrays = [block for block in plan.blocks if block.name in tia_ota_plan.BAND]
+    return (min(block.x_um for block in arrays), max(block.x_um + block.width_um for block in arrays),
+            min(block.y_um for block in arrays), max(block.y_um + block.height_um for block in arrays))
+
+
+def test_every_port_of_the_sized_record_has_an_edge_clear_of_the_band():
+    plan = tia_ota.floorplan(HAND)
+    assert [port[0] for port in plan.ports_nm] == SIGNAL_PORTS
+    left, right, bottom, top = band_edges(plan)
+    lanes = -(-plan.lanes * row.TRACK_PITCH // (2 * KIT.GRID)) * 2 * KIT.GRID / 1000
+    for net, edge, y, tier, in_channel in plan.ports_nm:
+        assert edge in ("left", "right") and 0 <= y / 1000 <= plan.height_um, net
+        if bottom <= y / 1000 <= top:
+            beside = left if edge == "left" else plan.width_um - right
+            assert beside >= lanes / 2 + row.TRACK_PITCH / 1000 - 1e-9, (net, beside)
+
+
+# The ports under the band in the review's case leave through their own tier
+# or on a channel track; none of them is left without a way.
+def test_the_reviews_ports_under_the_band_have_ways():
+    ways = {port[0]: port for port in tia_ota.floorplan(HAND).ports_nm}
+    for net in ("INP", "INN", "VCM", "CMI", "CMS"):
+        assert ways[net][1] in ("left", "right")
+
+
+def test_every_port_of_the_stand_in_has_an_edge():
+    plan = floorplan.floorplan(stand_in(), STAND_IN_SIZES)
+    assert [port[0] for port in plan.ports_nm] == ["INP", "INN", "OUT", "IBIAS"]
+    assert all(edge in ("left", "right") for _, edge, _, _, _ in plan.ports_nm)
+
+
+def test_stand_in_port_with_no_way_out_is_refused_in_one_line():
+    ports = ("INP", "INN", "OUT", "TRIM", "IBIAS", "VDD", "VSS")
+    with pytest.raises(DryloError) as error:
+        floorplan.floorplan(stand_in(ports=ports), STAND_IN_SIZES)
+    assert "\n" not in str(error.value)
+    assert error.value.field == "TRIM" and "no block of a tier holds this port" in error.value.expected
+
+
+# The input pair between two blocks of its tier leaves on two tracks of the
+# channel above it.
+def test_port_between_two_blocks_takes_a_channel_track():
+    tiers = (("shared", ("tail", "input_pair", "bias")), ("shared", ("output_n",)), ("shared", ("load", "output_p")))
+    inside = floorplan.floorplan(stand_in(tiers=tiers), STAND_IN_SIZES)
+    without = floorplan.floorplan(stand_in(tiers=tiers, ports=("OUT", "IBIAS", "VDD", "VSS")), STAND_IN_SIZES)
+    ways = {port[0]: port for port in inside.ports_nm}
+    assert ways["INP"][3:] == (0, True) and ways["INN"][3:] == (0, True)
+    assert inside.tiers_nm[0][4] == without.tiers_nm[0][4] + 2
+    assert inside.height_um > without.height_um
+
+
+# A port of one side leaves at its side's edge where it can, else at the other;
+# in both orders of the pair and the load in their tier.
+@pytest.mark.parametrize("tier, edges", [
+    (("input_pair", "load"), {"INN": "left", "INP": "left"}),
+    (("load", "input_pair"), {"INN": "right", "INP": "right"}),
+])
+def test_port_of_one_side_takes_its_edge_where_free(tier, edges):
+    tiers = (("shared", ("output_n", "tail", "bias")), ("shared", tier), ("shared", ("output_p",)))
+    plan = floorplan.floorplan(stand_in(tiers=tiers), STAND_IN_SIZES)
+    sides = {item[4] for item in stand_in().instances if "INP" in item[3]}
+    assert sides == {"B"}, "INP drives side B, so it prefers the right edge"
+    assert {port[0]: port[1] for port in plan.ports_nm if port[0] in edges} == edges
+
+
+# A port of neither side leaves at the edge nearer its block, in both orders.
+@pytest.mark.parametrize("tier, edge", [(("input_pair", "bias"), "right"), (("bias", "input_pair"), "left")])
+def test_port_of_neither_side_takes_the_nearer_edge(tier, edge):
+    tiers = (("shared", tier), ("shared", ("tail", "output_n")), ("shared", ("load", "output_p")))
+    plan = floorplan.floorplan(stand_in(tiers=tiers), STAND_IN_SIZES)
+    (ibias,) = [port for port in plan.ports_nm if port[0] == "IBIAS"]
+    assert ibias[1:4:2] == (edge, 0)
+
+
+# ---------------------------------------------------------------------------
+# 8. Tier order
+# ---------------------------------------------------------------------------
+def brute_least(topology):
+    plans = {}
+    for order in itertools.permutations(topology.tiers):
+        plan = floorplan.floorplan(stand_in(tiers=order), STAND_IN_SIZES)
+        plans[order] = round(plan.width_um * 1000) * round(plan.height_um * 1000)
+    return plans
+
+
+@pytest.mark.parametrize("start", list(itertools.permutations(range(3))))
+def test_search_finds_the_least_whichever_order_it_meets_first(start):
+    base = stand_in()
+    plans = brute_least(base)
+    assert len(set(plans.values())) > 1, "the three tiers' orders must give boxes that differ"
+    least = min(plans.items(), key=lambda item: (item[1], item[0]))
+    topology = stand_in(tiers=tuple(base.tiers[index] for index in start))
+    plan, chosen, made = floorplan.search_order(topology, STAND_IN_SIZES)
+    assert made == 6 and chosen.tiers == least[0] and chosen.band_tier == 0
+    assert round(plan.width_um * 1000) * round(plan.height_um * 1000) == least[1]
+
+
+def test_search_prints_its_progress():
+    lines = []
+    floorplan.search_order(stand_in(), STAND_IN_SIZES, progress=lines.append)
+    assert lines and lines[-1].startswith("search-order: 6 of 6 orders, least so far ")
+
+
+def test_search_refuses_tiers_that_cannot_all_be_placed_in_one_line():
+    tiers = (("shared", ("output_n", "tail", "bias")), ("shared", ("input_pair",)), ("shared", ("output_p",)))
+    with pytest.raises(DryloError) as error:
+        floorplan.search_order(stand_in(tiers=tiers), STAND_IN_SIZES)
+    assert "\n" not in str(error.value)
+    assert "none of the 6 plans can be placed" in error.value.expected and "load" in error.value.expected
+
+
+@pytest.mark.parametrize("most, passes", [(6, True), (5, False)])
+def test_search_holds_its_count_of_plans(monkeypatch, most, passes):
+    monkeypatch.setattr(floorplan, "SEARCH_MOST", most)
+    if passes:
+        assert floorplan.search_order(stand_in(), STAND_IN_SIZES)[2] == 6
+        return
+    with pytest.raises(DryloError) as error:
+        floorplan.search_order(stand_in(), STAND_IN_SIZES)
+    assert error.value.expected == "3 tiers make 6 plans; expected at most 5"
+
+
+# The order and band in the topology's data are the ones the committed search
+# print chose; `make prints` writes that print, and the search takes about a
+# minute, so this test reads the print and does not run the search again.
+def test_data_carries_the_order_that_the_search_chose():
+    lines = (ROOT / "tests" / "cases" / "search" / "search_order_tia_ota.txt").read_text().splitlines()
+    assert lines[0] == "# written by make prints: python -m drylo floorplan --search-order --record designs/tia_ota.json"
+    band = int(re.search(r"the band on tier (\d+)", lines[1]).group(1))
+    chosen = tuple(ast.literal_eval(line.strip().rstrip(",")) for line in lines[2:2 + len(tia_ota_plan.TIERS)])
+    assert chosen == tia_ota_plan.TIERS and band == tia_ota_plan.BAND_TIER
+
+
+def test_command_prints_the_search(monkeypatch, capsys):
+    plan = tia_ota.floorplan(HAND)
+    monkeypatch.setattr(floorplan, "search_order", lambda data, sizes, progress: (plan, data, 35280))
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["floorplan", "--search-order"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith(f"designs/tia_ota.json: least box {plan.width_um:.2f} x {plan.height_um:.2f} um")
+    assert "of 35280 plans" in lines[0]
+    assert lines[1 + len(tia_ota_plan.TIERS)] == "the topology's floorplan data holds this order"

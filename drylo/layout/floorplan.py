@@ -27,9 +27,19 @@
 #   beside the MIM     a Metal4 lane of one track pitch for each signal net
 #                      whose tiers lie on both sides of a tier edge under it
 #
+# Every signal port leaves for the left or right edge of the box, where its
+# pin stands. Its way runs on its own track through the tier that holds it
+# where no block of that tier stands between, and else on a track of its own
+# in the channel above that tier. Where a pin lies beside the MIM band, the
+# edge stands one track pitch beyond the band's lanes, so that no MIM or
+# lane covers the pin.
+#
 # A net's wire is its Metal2 tracks in the rows plus the half perimeter of the
-# smallest box that reaches its pins and, for a port, the block's edge.
+# smallest box that reaches its pins and, for a port, its pin at the edge.
+import dataclasses
 import functools
+import itertools
+import math
 from dataclasses import dataclass, field
 from types import MappingProxyType
 from typing import NamedTuple
@@ -44,7 +54,8 @@ LEAST_FINGER    = 1000                      # nm, the narrowest finger that unit
 
 # Area shares, in the order printed
 SHARES = ("gates", "diffusion and contacts", "dummies", "rings and well spacing", "tracks in the blocks",
-          "routing channels", "resistor strings", "spacing", "unfilled", "MIM beyond the rows", "MIM lanes")
+          "routing channels", "resistor strings", "spacing", "unfilled", "MIM beyond the rows",
+          "MIM lanes and port pins")
 IN_BLOCKS = {"routing channels": "tracks in the blocks"}      # a generator's bands of tracks
 
 
@@ -66,7 +77,8 @@ class Topology:
     devices     (role, nmos or pmos, matched) of every device role
     capacitors  capacitor roles
     resistors   resistor roles
-    supplies    supply nets, which need no channel or lane
+    supplies    supply nets, which need no channel, lane or way to the edge
+    ports       the block's ports in netlist order
     instances   (name, card, role, nets, side A, B or "") of the template
     template    the template's name, for messages
     """
@@ -79,8 +91,15 @@ class Topology:
     capacitors: tuple
     resistors: tuple
     supplies: tuple
+    ports: tuple
     instances: tuple
     template: str
+
+    @functools.cached_property
+    def frame(self):
+        """The data with the band on tier 0: the skeleton doesn't read the band's tier, so a search that moves
+        the band finds its skeleton made."""
+        return dataclasses.replace(self, band_tier=0) if self.band_tier else self
 
     def __hash__(self):
         # hashed once: every trial of a study looks its skeleton up by it
@@ -125,6 +144,7 @@ class Floorplan:
     lanes: int = 0                                      # Metal4 lanes beside the MIM band
     tiers_nm: tuple = field(default=(), repr=False)     # (height, width, tallest block, channel above, its tracks)
     band_nm: tuple = field(default=(), repr=False)      # the MIM band: width, height, bottom
+    ports_nm: tuple = field(default=(), repr=False)     # (port, left or right edge, y of its pin, tier, in channel)
 
     @functools.cached_property
     def blocks(self):
@@ -178,7 +198,7 @@ class _Spec:
     face: tuple         # (ptap or ntap, ring net)
     instances: tuple    # units: (name, d, g, s, b) of each instance
     nets: frozenset
-    wired: bool         # holds a net of the wire estimates
+    wired: bool         # holds a net of the wire estimates or a signal port, whose pins the plan reads
     holds: str          # what it holds, to be formatted with its sizes
     row: object         # rows: its tracks and ring, as row.Row without units
 
@@ -203,7 +223,7 @@ class _Tier:
 @dataclass(frozen=True)
 class _Skeleton:
     tiers: tuple
-    ports: dict         # net: side of the edge where its port leaves
+    ports: dict         # signal port: (side it prefers, A, B or "", indices of the tiers that hold it)
     capacitors: dict    # role: nets of both sides
     net_tiers: dict     # signal net: indices of the tiers that hold it
     jogs: tuple         # tracks in the channel above each tier
@@ -261,7 +281,7 @@ def _specs(topology, role, sided):
     """A role's specs: one row or units block, or one a side in a sided tier; a resistor pair is one."""
     kinds = {name: kind for name, kind, _ in topology.devices}
     matched = {name for name, _, together in topology.devices if together}
-    wired = frozenset(net for _, nets in topology.wires for net, _ in nets)
+    wired = frozenset(net for _, nets in topology.wires for net, _ in nets) | _signal_ports(topology)
     members = [item for item in topology.instances if item[2] == role]
     if not members:
         raise DryloError(topology.template, role, "not placed by the template; expected by the floorplan")
@@ -281,6 +301,10 @@ def _specs(topology, role, sided):
             raise DryloError(topology.template, role, "expected as many instances on side A as on side B")
         specs.append(_units_spec(kinds, topology.supplies, wired, f"{role} {side}", role, side, own))
     return specs
+
+
+def _signal_ports(topology):
+    return frozenset(topology.ports) - frozenset(topology.supplies)
 
 
 def _foreign(spec):
@@ -357,13 +381,24 @@ def _skeleton(topology, kit_name):
             above = max(rule_gap(kit, a, b) for a in faces for b in next_faces)
         tiers.append(_Tier(sided, groups, centre, gaps, above))
 
-    ports = {}
     for _, nets in topology.wires:
-        for net, side in nets:
+        for net, _ in nets:
             if not any(net in item[3] for item in instances):
                 raise DryloError(topology.template, net, "no instance on this net; expected by the wire estimates")
-            if side:
-                ports[net] = side
+
+    # ports: the side of the box each prefers, from the wire groups or from
+    # the sides of the instances that hold it, and the tiers that hold it
+    named = {net: side for _, nets in topology.wires for net, side in nets if side}
+    ports = {}
+    for net in [net for net in topology.ports if net in _signal_ports(topology)]:
+        sides = {item[4] for item in instances if net in item[3]}
+        side = named.get(net) or (sides.pop() if len(sides) == 1 and sides != {""} else "")
+        held = sorted(index for index, nets in enumerate(tier_nets) if net in nets)
+        if not held:
+            raise DryloError(topology.template, net, "no block of a tier holds this port; expected one, for a "
+                             "port's way to the box edge starts in a tier and a pin under the MIM band can't be "
+                             "reached")
+        ports[net] = (side, tuple(held))
     capacitors = {}
     for _, card, role, nets, side in instances:
         if card == "capacitor":
@@ -509,10 +544,21 @@ def _units_member(kit, parts):
     inside = width * height - sum(shares.values())
     if inside:
         _add(shares, "rings and well spacing", inside)
-    middle = height // 2
-    pins = tuple((net, 0, width, middle, middle, width) for spec, _ in parts if spec.wired
-                 for net in sorted(spec.nets))
+    nets = sorted({net for spec, _ in parts if spec.wired for net in spec.nets})
+    pins = _units_pins(units.plan(kit, request), nets, x0 + margin, y0 + margin, width)
     return name, (width, height, _units_holds(parts), pins, shares)
+
+
+def _units_pins(layout, nets, x0, y0, width):
+    """Pins of `nets` across a units.py tier from its corner (x0, y0): each on the tracks and local
+    tracks that units.py gives it, and a net with neither, a ring net, at the middle."""
+    pins = []
+    for net in nets:
+        heights = sorted({y for (_, name), y in layout["tracks"].items() if name == net}
+                         | {device["local"][net] for device in layout["devices"] if net in device["local"]})
+        for y in heights or [(layout["box"][1] + layout["box"][3]) // 2]:
+            pins.append((net, 0, width, y - y0, y - y0, width))
+    return tuple(pins)
 
 
 def _group_block(kit, group, devices):
@@ -603,10 +649,7 @@ def _units_block(kit, spec, device):
     x0, y0, x1, y1 = units.box(kit, spec.name, request)
     box = (0, 0, x1 - x0, y1 - y0)
     holds = _units_holds(((spec, device),))
-    pins = ()
-    if spec.wired:
-        middle = box[3] // 2
-        pins = tuple((net, 0, box[2], middle, middle, box[2]) for net in sorted(spec.nets))
+    pins = _units_pins(units.plan(kit, request), sorted(spec.nets), x0, y0, box[2]) if spec.wired else ()
     return box, [(spec.name, box, holds)], pins, dict(units.shares(kit, spec.name, request))
 
 
@@ -628,7 +671,7 @@ def floorplan(topology, sizes):
     """The bounding box, blocks, shares and wire estimates of a topology's floorplan data at a record's sizes."""
     kit = get_kit(sizes.kit)
     devices, capacitors, resistors_ = sizes.devices, sizes.capacitors, sizes.resistors
-    skeleton = _skeleton(topology, kit.NAME)
+    skeleton = _skeleton(topology.frame, kit.NAME)
     grid = kit.GRID
 
     placed = []         # (name, box, holds)
@@ -669,11 +712,19 @@ def floorplan(topology, sizes):
         tallest = max(spots, key=lambda spot: spot[0][0][3])[0][1][0][0]
         rows_across.append((spots, height, left, right, tallest))
 
+    # ways of the signal ports to the box edge
+    ways, taken = {}, set()
+    for net, (wanted, held) in skeleton.ports.items():
+        ways[net] = _way(net, wanted, held, rows_across, grid, taken)
+        taken.add(ways[net])
+
     # channels: a jog track above a tier for each net that goes on to a higher
-    # tier; a net passes the tiers between on Metal4
-    jogs = skeleton.jogs
-    channels = [max(tier.above, jogs[index] * row.TRACK_PITCH) if index + 1 < len(skeleton.tiers) else 0
-                for index, tier in enumerate(skeleton.tiers)]
+    # tier, and a track for each port that leaves there; a net passes the
+    # tiers between on Metal4
+    tracks = list(skeleton.jogs)
+    for _, index, in_channel, _ in ways.values():
+        tracks[index] += in_channel
+    channels = [max(tier.above, tracks[index] * row.TRACK_PITCH) for index, tier in enumerate(skeleton.tiers)]
 
     # tiers up
     tier_spans = []     # (bottom, top) of each tier
@@ -701,10 +752,10 @@ def floorplan(topology, sizes):
 
     devices_box = (min(row_[2] for row_ in rows_across), 0, max(row_[3] for row_ in rows_across), tier_spans[-1][1])
     width = devices_box[2] - devices_box[0]
-    for (_, _, left, right, _), (bottom, top), tier, channel, jog in zip(
-            rows_across, tier_spans, skeleton.tiers, channels, jogs):
+    for (_, _, left, right, _), (bottom, top), tier, channel, count in zip(
+            rows_across, tier_spans, skeleton.tiers, channels, tracks):
         _add(shares, "unfilled", (width - (right - left)) * (top - bottom))
-        _add(shares, "routing channels" if jog * row.TRACK_PITCH >= tier.above else "rings and well spacing",
+        _add(shares, "routing channels" if count * row.TRACK_PITCH >= tier.above else "rings and well spacing",
              channel * width)
 
     # MIM band over the devices, standing on its tier, and lower where the tiers end below its top
@@ -737,20 +788,33 @@ def floorplan(topology, sizes):
     beyond = (min(devices_box[0], band[0]), min(devices_box[1], band[1]),
               max(devices_box[2], band[2]), max(devices_box[3], band[3]))
     half_lanes = lanes_width // 2
-    box = (min(beyond[0], band[0] - half_lanes), beyond[1], max(beyond[2], band[2] + half_lanes), beyond[3])
+
+    # port pins: in their tier's track or mid-channel, and where one lies
+    # beside the band, a column of one track pitch beyond the lanes
+    heights = {}
+    for net, (edge, index, in_channel, offset) in ways.items():
+        bottom, top = tier_spans[index]
+        heights[net] = top + channels[index] // 2 // grid * grid if in_channel else bottom + offset
+    column = {edge: row.TRACK_PITCH if arrays and any(
+        ways[net][0] == edge and band[1] <= y <= band[3] for net, y in heights.items()) else 0
+        for edge in ("left", "right")}
+    box = (min(beyond[0], band[0] - half_lanes - column["left"]), beyond[1],
+           max(beyond[2], band[2] + half_lanes + column["right"]), beyond[3])
     device_area = (devices_box[2] - devices_box[0]) * (devices_box[3] - devices_box[1])
     beyond_area = (beyond[2] - beyond[0]) * (beyond[3] - beyond[1])
     _add(shares, "MIM beyond the rows", beyond_area - device_area)
-    _add(shares, "MIM lanes", (box[2] - box[0]) * (box[3] - box[1]) - beyond_area)
+    _add(shares, "MIM lanes and port pins", (box[2] - box[0]) * (box[3] - box[1]) - beyond_area)
+    edges_x = {"left": box[0], "right": box[2]}
 
     # wires: drawn tracks and the half perimeter that reaches every pin
     by_net = {net: [] for _, nets in topology.wires for net, _ in nets}
     for net, a, b, c, d, length in pins:
         if net in by_net:
             by_net[net].append((a, b, c, d, length))
-    for net, side in skeleton.ports.items():
-        edge = box[0] if side == "A" else box[2]
-        by_net[net].append((edge, edge, box[1], box[3], 0))
+    for net, y in heights.items():
+        if net in by_net:
+            edge = edges_x[ways[net][0]]
+            by_net[net].append((edge, edge, y, y, 0))
     wires = {}
     for name, nets in topology.wires:
         total = 0
@@ -764,11 +828,57 @@ def floorplan(topology, sizes):
     x0, y0 = box[0], box[1]
     placed = tuple((name, (b[0] - x0, b[1] - y0, b[2] - x0, b[3] - y0), holds) for name, b, holds in placed)
     width, height = box[2] - x0, box[3] - y0
-    tiers = tuple((top - bottom, right - left, tallest, channel, jog)
-                  for (_, _, left, right, tallest), (bottom, top), channel, jog in zip(
-                      rows_across, tier_spans, channels, jogs))
+    tiers = tuple((top - bottom, right - left, tallest, channel, count)
+                  for (_, _, left, right, tallest), (bottom, top), channel, count in zip(
+                      rows_across, tier_spans, channels, tracks))
+    ports = tuple((net, ways[net][0], heights[net] - y0, ways[net][1], ways[net][2]) for net in ways)
     return Floorplan(width / 1000, height / 1000, width * height / 1e6, MappingProxyType(wires), placed,
-                     MappingProxyType(shares), len(lanes), tiers, (band_width, band_height, band[1] - y0))
+                     MappingProxyType(shares), len(lanes), tiers, (band_width, band_height, band[1] - y0), ports)
+
+
+def _way(net, wanted, held, rows_across, grid, taken):
+    """(left or right, tier, in its channel, y of its pin from the tier's bottom) of a signal port's way.
+
+    The way runs through the lowest tier holding the port where no block of
+    that tier stands between one of its pins and the edge, and no way of
+    `taken` leaves on that track, the edge of the port's own side first; else
+    it takes a track in the channel above the lowest tier that holds it. A
+    port of neither side prefers the edge nearer to its first pin.
+    """
+    found = [(index, _tier_pins(net, rows_across[index], grid)) for index in held]
+    first_index, (first, _) = found[0]
+    if wanted == "A" or (not wanted and (not first or first[0][0] + first[0][1] <= 0)):
+        order = ("left", "right")
+    else:
+        order = ("right", "left")
+    for index, (here, boxes) in found:
+        for edge in order:
+            for x0, x1, offset in here:
+                if (edge, index, False, offset) in taken:
+                    continue
+                if edge == "left" and not any(right <= x0 for _, right in boxes):
+                    return edge, index, False, offset
+                if edge == "right" and not any(left >= x1 for left, _ in boxes):
+                    return edge, index, False, offset
+    return order[0], first_index, True, None
+
+
+def _tier_pins(net, across, grid):
+    """(x0, x1, y from the tier's bottom) of each pin of `net` in one tier, and (x0, x1) of its blocks."""
+    spots, height = across[0], across[1]
+    pins, boxes = [], []
+    for (box, inner, block_pins, _), x, flipped in spots:
+        width, offset = box[2], (height - box[3]) // 2 // grid * grid
+        for _, (a, _, b, _), _ in inner:
+            if flipped:
+                a, b = width - b, width - a
+            boxes.append((x + a, x + b))
+        for pin, a, b, c, _, _ in block_pins:
+            if pin == net:
+                if flipped:
+                    a, b = width - b, width - a
+                pins.append((x + a, x + b, offset + c))
+    return pins, boxes
 
 
 def _joined(skeleton, role):
@@ -796,6 +906,10 @@ def report(plan, tiers=True):
         width, height, bottom = plan.band_nm
         lines.append(f"MIM band {width / 1000:.3f} x {height / 1000:.3f} um from y = {bottom / 1000:.3f} um, "
                      f"tiers {plan.height_um:.3f} um high")
+        lines.append(f"{'port':8}{'edge':7}{'pin y um':>10}  way to the edge")
+        for net, edge, y, tier, in_channel in plan.ports_nm:
+            way = f"a track in the channel above tier {tier}" if in_channel else f"through tier {tier}"
+            lines.append(f"{net:8}{edge:7}{y / 1000:10.3f}  {way}")
     return "\n".join(lines)
 
 
@@ -806,7 +920,7 @@ def block_cell(topology, sizes, role):
     """The cell that a generator draws for the block holding `role`: a band's capacitor pair, a resistor pair, a
     matched row on one diffusion, or the whole ring group of unmatched devices that holds the role."""
     kit = get_kit(sizes.kit)
-    skeleton = _skeleton(topology, kit.NAME)
+    skeleton = _skeleton(topology.frame, kit.NAME)
     if role in topology.band:
         return capacitor_cell(kit, sizes.capacitors[role], _joined(skeleton, role))
     groups = [group for tier in skeleton.tiers for group in tier.groups + ((tier.centre,) if tier.centre else ())]
@@ -828,3 +942,46 @@ def block_cell(topology, sizes, role):
 def cell_box(kit, name, spec):
     """A cell's box in nm, planned as the floorplan plans its blocks, without drawing."""
     return cells.box_of(kit, name, spec)
+
+
+# ---------------------------------------------------------------------------
+# Tier order
+# ---------------------------------------------------------------------------
+SEARCH_MOST = 50000         # plans; seven tiers, each under the band once, make 35280
+
+
+def search_order(topology, sizes, progress=None):
+    """The least box over every order of the tiers, the MIM band standing on each tier in turn.
+
+    Returns the least plan, the topology's data in its order and the count of
+    plans made. Of two plans of one area the one whose order sorts first is
+    kept, so the result doesn't follow the order in which they are met.
+    """
+    count = len(topology.tiers)
+    positions = range(count) if topology.band else (0,)
+    planned = math.factorial(count) * len(positions)
+    if planned > SEARCH_MOST:
+        raise DryloError("floorplan", "tiers", f"{count} tiers make {planned} plans; expected at most {SEARCH_MOST}")
+    best, made, refused = None, 0, None
+    orders = math.factorial(count)
+    for number, order in enumerate(itertools.permutations(topology.tiers), 1):
+        for band_tier in positions:
+            candidate = dataclasses.replace(topology, tiers=order, band_tier=band_tier)
+            try:
+                plan = floorplan(candidate, sizes)
+            except DryloError as error:
+                refused = refused or error
+                continue
+            made += 1
+            key = (round(plan.width_um * 1000) * round(plan.height_um * 1000), order, band_tier)
+            if best is None or key < best[0]:
+                best = (key, plan, candidate)
+        if progress and (number % PROGRESS_EVERY == 0 or number == orders):
+            least = f", least so far {best[1].area_um2:.1f} um2" if best else ""
+            progress(f"search-order: {number} of {orders} orders{least}")
+    if best is None:
+        raise DryloError("floorplan", "tiers", f"none of the {planned} plans can be placed; the first refused: {refused}")
+    return best[1], best[2], made
+
+
+PROGRESS_EVERY = 720

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # tia_ota: the class-AB Miller OTA of the receiver's TIA
 # ---------------------------------------------------------------------------
+from drylo.topologies.tia_ota import plan
 from drylo.topologies.tia_ota.plan import counts, floorplan, record_cells
 from drylo.topologies.tia_ota.predictor import (corner_factors, headroom, operating_point, predict, startup,
                                                 startup_sweep)

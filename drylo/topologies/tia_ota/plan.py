@@ -7,10 +7,13 @@ from collections import Counter
 from drylo import netlist
 from drylo.kits import get_kit
 from drylo.layout import floorplan as planner
-from drylo.topologies.tia_ota.record import CAPACITORS, RESISTORS, ROLES, TEMPLATE, check
+from drylo.topologies.tia_ota.record import CAPACITORS, PORTS, RESISTORS, ROLES, TEMPLATE, check
 
 # Bottom to top. A sided tier lists side A's blocks from the centre line
-# outwards; its resistor pair stands on the centre line.
+# outwards; its resistor pair stands on the centre line. The order and the
+# band's tier are the least box of every order with the band on each tier,
+# as `python -m drylo floorplan --search-order --record designs/tia_ota.json`
+# chose them for the sized record.
 TIERS = (
     ("shared", ("output_p",)),
     ("sided",  ("floating_n", "floating_p", "sense")),
@@ -43,7 +46,7 @@ def data():
     return planner.Topology(
         tiers=TIERS, band_tier=BAND_TIER, band=BAND, own_ring=OWN_RING, wires=tuple(WIRES.items()),
         devices=tuple((role, kind, group is not None) for role, (kind, group, _) in ROLES.items()),
-        capacitors=tuple(CAPACITORS), resistors=tuple(RESISTORS), supplies=SUPPLIES,
+        capacitors=tuple(CAPACITORS), resistors=tuple(RESISTORS), supplies=SUPPLIES, ports=PORTS,
         instances=netlist.instances(TEMPLATE), template=TEMPLATE.name)
 
 
