@@ -803,3 +803,69 @@ signed off.
      - fingers.py takes a mirror-symmetric order of its own, common-centroid, with the dummies on IN.
      - The common-centroid and drain tests of tests/test_finger_rows.py, and the ratio row of
        load_steered_rows in signoff/cells.toml.
+
+11. Findings of the package-split review
+========================================
+
+The plan's changes for one package per topology with its floorplan data, the tier-order search, the views and
+the datasheet, and a demo that runs the main job were read by one reviewer who had only the requirements and the
+plan. Its five findings are listed in the following table. W2 and W5 are covered in this step. W1 and W4 belong to
+the views and the datasheet (step 9), and W3 to the demo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Views built from a signoff run could not pass the rebuilt check in CI: a fresh clone has no run, and a
+       view that names the commit of its run never equals one rebuilt at a later commit.
+     - serious
+     - `make views` reads only committed inputs, the record and a committed copy of the named runs' values.
+     - Not yet covered. The views are step 9, and drylo:build:symbol, :lef, :veriloga and :datasheet stand in
+       signoff/pending.
+   * - W2
+     - INP and INN at the input pair, VCM and CMI at the error pair and CMS at the sense pair lie under the MIM
+       band, each inside one tier, so the plan gave them neither a lane nor a channel track, and a pin there is
+       covered by Metal5 and TopMetal1.
+     - serious
+     - The floorplan plans a way from every signal port to the left or right edge of the box. It runs through
+       the port's tier where no block of that tier stands between the pin and the edge, and else on a track of
+       its own in the channel above the tier. Where a pin lies beside the band, the edge stands one track pitch
+       beyond the band's lanes. A port that no tier block holds is refused. The sized record's CMS takes one
+       channel track, and the others leave through their tiers.
+     - test_every_port_of_the_sized_record_has_an_edge_clear_of_the_band,
+       test_the_reviews_ports_under_the_band_have_ways, test_every_port_of_the_stand_in_has_an_edge,
+       test_stand_in_port_with_no_way_out_is_refused_in_one_line, test_port_between_two_blocks_takes_a_channel_track
+       and the two side tests of tests/test_floorplan.py. The LEF test of step 9 is to hold each drawn pin at the
+       edge with nothing above it, and no drawn pin exists yet.
+   * - W3
+     - The demo could not write a full datasheet in 10 minutes, and the sizer's defaults would overwrite the
+       committed record and the LVS schematic.
+     - serious
+     - The demo writes only under build/demo/, with a tt datasheet whose columns it did not run read "not run".
+     - Not yet covered: `make demo` still runs the cells' sign-off only.
+   * - W4
+     - Once the layout exists, one named run cannot give both the schematic and the extracted column of the
+       datasheet, and a bench changed between two runs would show in one column only.
+     - serious
+     - `make datasheet` takes two named runs and refuses them unless both are of the same record and netlist.
+     - Not yet covered. The datasheet is step 9.
+   * - W5
+     - drylo/layout/floorplan.py keyed the band's arrays, the input pair's own ring and the wire nets by
+       tia_ota's names, so a single-ended block with no sense lead stopped on its first trial.
+     - serious
+     - tia_ota is the package drylo/topologies/tia_ota/, whose plan.py holds the floorplan data: the tiers, the
+       band's tier and arrays (possibly none), the roles with a ring of their own, the wire groups with their
+       nets and port sides, the ports, the supplies and the template's instances. The layout takes them as
+       plain values and imports no topology.
+     - test_single_ended_stand_in_is_planned, test_stand_in_data_that_cannot_be_planned_fails_in_one_line and
+       test_layout_names_no_role_or_net_of_tia_ota of tests/test_floorplan.py, which leaves out VDD and VSS,
+       the supplies of every block and the port names of the signed-off cells. tests/test_imports.py holds the
+       layout and the netlister free of topology imports, and finds no deferred drylo import in the topology
+       package, the layout or the netlister but pcells.py, which also runs as KLayout's script.
+       tests/test_prints.py holds the floorplan and predict prints and both netlists to committed cases.

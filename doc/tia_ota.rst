@@ -859,16 +859,30 @@ other is a channel of one track pitch for each net that leaves the lower tier fo
 that reaches the upper tier from a tier not next to it. A net passes the tiers between on Metal4 over the rows.
 Only supplies may run on Metal4 under a MIM array, so every signal net whose tiers lie on both sides of a tier edge
 under the band takes a Metal4 lane of one track pitch beside it. The box widens where the band and its lanes are
-wider than the tiers. The order of the tiers came from planning the sized record in all 5040 orders of these seven
-tiers, each with the band on tier 0, 1, 2 or 3 and the Miller pair in eight units a side, and taking the least
-area. That search ran once in this step, and its script is not kept.
+wider than the tiers.
+
+Every signal port has a way to the left or right edge of the box, where its pin stands. The way runs on the
+port's own track through the tier that holds it where no block of that tier stands between the pin and the edge,
+and else on a track of its own in the channel above that tier. A port of side A prefers the left edge and one of
+side B the right, and a port of neither side prefers the edge nearer its block. Where a pin lies beside the MIM
+band, the edge stands one track pitch beyond the band's lanes, so that neither MIM nor a lane covers the pin. A
+port that no block of a tier holds has no way out, and the floorplan refuses it. A pin on the tracks of a tier of
+unmatched devices stands on its own track as units.py draws it, no longer at the tier's middle, which moves the
+wire estimates by less than 0.1 % of any predicted figure.
+
+The order of the tiers and the band's tier come from `python -m drylo floorplan --search-order`. It plans a record
+in every order of the tiers with the band standing on each tier in turn, 35280 plans for seven tiers, and prints
+the least box with its order and the count of plans made. Of two plans of one area it keeps the one whose order
+sorts first, so the result does not depend on the order in which the plans are met. It refuses more than 50000
+plans, and it refuses a topology whose tiers cannot all be placed in any order. The topology's floorplan data
+holds the order chosen for the sized record, with a comment that names the command and the record.
 
 9.2 Planned box and its shares
 ------------------------------
 
-`python -m drylo floorplan` prints the box, its area by share and each tier, and `--blocks` adds every placed
-block. The shares of the sized record are given in the following table. They were printed at commit b1a8eaf on
-2026-12-20.
+`python -m drylo floorplan` prints the box, its area by share, each tier and the way of each port, and `--blocks`
+adds every placed block. The shares of the sized record are given in the following table. They were printed at
+commit 24a221b on 2026-12-20, with the ways of the ports planned.
 
 .. list-table::
    :header-rows: 1
@@ -879,11 +893,11 @@ block. The shares of the sized record are given in the following table. They wer
      - what it holds
    * - gates
      - 560.0
-     - 9.7 %
+     - 9.6 %
      - gate areas of the working fingers
    * - diffusion and contacts
      - 578.8
-     - 10.1 %
+     - 9.9 %
      - the working devices' diffusion less their gates
    * - dummies
      - 110.7
@@ -891,40 +905,43 @@ block. The shares of the sized record are given in the following table. They wer
      - dummy fingers and units at the row ends
    * - rings and well spacing
      - 435.8
-     - 7.6 %
+     - 7.5 %
      - tie rings, their implant and well margins, and the rule spaces beside blocks
    * - tracks in the blocks
      - 971.8
-     - 16.9 %
+     - 16.7 %
      - the Metal2 track bands of the rows and tiers
    * - routing channels
-     - 1244.5
-     - 21.6 %
-     - the channels between the tiers
+     - 1277.2
+     - 21.9 %
+     - the channels between the tiers, with the tracks of the ports that leave through them
    * - resistor strings
      - 168.6
      - 2.9 %
      - the working rppd segments with their heads
    * - spacing
      - 337.9
-     - 5.9 %
+     - 5.8 %
      - what is left inside the blocks
    * - unfilled
      - 1348.8
-     - 23.4 %
+     - 23.1 %
      - beside a tier narrower than the box, and above or below a block lower than its tier
    * - MIM beyond the rows
      - 0.0
      - 0.0 %
      - the MIM band where it reaches past the tiers
-   * - MIM lanes
-     - 0.0
-     - 0.0 %
-     - the Metal4 lanes where they reach past the tiers
+   * - MIM lanes and port pins
+     - 44.1
+     - 0.8 %
+     - the Metal4 lanes and the port pins beyond them, where they reach past the tiers
 
-The box is 62.98 µm by 91.41 µm, 5757 µm², 243 µm² under the stretch row's 6000 µm², with the channels between the
-tiers planned but no routing drawn. The MIM band is 53.06 µm by 87.37 µm and stands within the tiers, with 18
-Metal4 lanes beside it. The first plan of the same record, with a ring for every role and one-finger units
+The box is 63.46 µm by 91.92 µm, 5834 µm², 166 µm² under the stretch row's 6000 µm², with the channels between the
+tiers and the ways of the ports planned but no routing drawn. The MIM band is 53.06 µm by 87.37 µm and stands
+within the tiers, with 18 Metal4 lanes beside it. Before the ports had ways, the same record planned at 62.98 µm
+by 91.41 µm, 5757 µm². The ways added one track to the channel above tier 1, 0.52 µm of height, and a pin column
+of one track pitch beyond the lanes on each side, which widened the box by 0.48 µm where the band and its lanes
+had left 0.06 µm to the tiers' edge on each side. The first plan of the same record, with a ring for every role and one-finger units
 throughout, was 80.67 µm by 118.89 µm, 9590 µm².
 
 The tiers are given in the following table, from the same print.
@@ -941,43 +958,43 @@ The tiers are given in the following table, from the same print.
    * - 0
      - 9.410 µm
      - 42.880 µm
-     - 189.1 µm²
+     - 193.7 µm²
      - 2.080 µm, 4 tracks
      - output PMOS row
    * - 1
      - 18.985 µm
      - 54.960 µm
-     - 152.3 µm²
-     - 4.160 µm, 8 tracks
+     - 161.4 µm²
+     - 4.680 µm, 9 tracks
      - sense resistor pair
    * - 2
      - 9.670 µm
      - 41.870 µm
-     - 204.1 µm²
+     - 208.8 µm²
      - 5.200 µm, 10 tracks
      - error pair, class-AB sink and NMOS replicas
    * - 3
      - 9.100 µm
      - 62.980 µm
-     - 0.0 µm²
+     - 4.4 µm²
      - 2.080 µm, 4 tracks
      - sink row
    * - 4
      - 7.320 µm
      - 62.920 µm
-     - 0.4 µm²
+     - 4.0 µm²
      - 3.640 µm, 7 tracks
      - reference, class-AB source and PMOS cascode bias diode
    * - 5
      - 8.690 µm
      - 50.640 µm
-     - 107.2 µm²
+     - 111.4 µm²
      - 2.600 µm, 5 tracks
      - input pair
    * - 6
      - 8.470 µm
      - 43.250 µm
-     - 167.1 µm²
+     - 171.2 µm²
      - none
      - PMOS replica
 
@@ -985,6 +1002,53 @@ The unfilled area and the channels between the tiers are the largest shares. The
 about 11 µm higher than its floating devices, which leaves 434 µm² inside that tier unfilled, and its 16.175 µm
 segments come from the sized record. The channels count a track for every net that leaves a tier upwards and for
 every net that reaches a tier from one not next to it, which the router of the full layout is to hold to.
+
+The ways of the ports are given in the following table, from the same print. A pin's height is measured from the
+bottom of the box.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - edge
+     - pin height
+     - way
+   * - INP
+     - right
+     - 73.020 µm
+     - through tier 5, past no other block of the tier
+   * - INN
+     - right
+     - 80.000 µm
+     - through tier 5
+   * - OUTP
+     - left
+     - 7.825 µm
+     - through tier 0
+   * - OUTN
+     - right
+     - 1.585 µm
+     - through tier 0
+   * - VCM
+     - left
+     - 37.570 µm
+     - through tier 2
+   * - CMS
+     - left
+     - 32.815 µm
+     - a track in the channel above tier 1, since the floating devices stand beside the sense pair on both sides
+   * - CMI
+     - left
+     - 38.090 µm
+     - through tier 2
+   * - IBIAS
+     - right
+     - 62.790 µm
+     - through tier 4
+
+`python -m drylo floorplan --search-order` planned the sized record with these ways in all 35280 orders and band
+places at commit 24a221b, in 55 s on one core, and the least box was the order of section 9.1 with the band on
+tier 0, 5834 µm². The order did not change from the one that the earlier, unkept search had chosen.
 
 9.3 Cells held to the plan
 --------------------------

@@ -21,7 +21,8 @@ make test    # draws every cell from source, runs the unit tests, make check-pre
 
 `make tables` sweeps the committed gm/ID tables again, redraws their charts and reruns the finger-width study
 (section 4). `make size` re-sizes tia_ota (section 6), and `make mc` runs its mismatch rows on 300 samples (section
-8). Each of these commands creates a Python venv from PyPI at `$HOME/.cache/drylo/venv` (override with `VENV=...`).
+8). `make prints` writes again the committed prints that the tests hold the floorplan, predict and netlist commands
+to, and the tier-order search of section 5. Each of these commands creates a Python venv from PyPI at `$HOME/.cache/drylo/venv` (override with `VENV=...`).
 The venv lies outside the tree, so that the copies of the project that sign-off makes for its faults share it.
 `.ci/run` checks the machine's tools, builds the venv, runs `make test` and prints the pending list.
 
@@ -282,8 +283,12 @@ record's figures are in doc/tia_ota.rst, section 11.
 | cmfb_step_final | 7 mV to 13 mV | 9.68 mV | ss_1v08_85c |
 | powerup | 100 mV | 31.29 mV | ss_1v08_m20c |
 
-The area row waits for the layout. The floorplan plans the sized record's box
-at 9590 µm² against 10000 µm², and the hand record's at 10713 µm².
+The area row waits for the layout. The floorplan plans the sized record's box at 5834 µm² against 10000 µm², with a
+way from every signal port to the left or right edge of the box, and the hand record's at 7015 µm², as
+`make prints` printed them at commit 24a221b. `python -m drylo floorplan --search-order` plans a record in every
+order of its tiers with the MIM band on each tier, 35280 plans, and prints the least box and its order. On the
+sized record it took 55 s and kept the order that the topology's floorplan data holds (doc/tia_ota.rst, section
+9).
 
 ## 6. Sizer
 
