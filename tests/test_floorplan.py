@@ -343,7 +343,7 @@ def test_stand_in_grows_with_its_output_device():
     ({"tiers": (("shared", ("output_n", "tail", "bias")), ("shared", ("input_pair",)))}, "load",
      "placed 0 times; expected once"),
     ({"tiers": (("sided", ("input_pair",)), ("shared", ("output_n", "tail", "bias", "load", "output_p")))},
-     "input_pair", "a matched row is placed in a shared tier"),
+     "input_pair", "a matched row is placed in a sided tier; expected a shared tier"),
     ({"wires": (("output", (("NOWHERE", "A"),)),)}, "NOWHERE", "no instance on this net"),
     ({"band": ("miller",)}, "miller", "placed, but not a device, capacitor or resistor role"),
 ])
@@ -440,6 +440,7 @@ def test_port_between_two_blocks_takes_a_channel_track():
     without = floorplan.floorplan(stand_in(tiers=tiers, ports=("OUT", "IBIAS", "VDD", "VSS")), STAND_IN_SIZES)
     ways = {port[0]: port for port in inside.ports_nm}
     assert ways["INP"][3:] == (0, True) and ways["INN"][3:] == (0, True)
+    assert abs(ways["INP"][2] - ways["INN"][2]) == row.TRACK_PITCH, "each port on its own track of the channel"
     assert inside.tiers_nm[0][4] == without.tiers_nm[0][4] + 2
     assert inside.height_um > without.height_um
 

@@ -77,7 +77,8 @@ class Topology:
     devices     (role, nmos or pmos, matched) of every device role
     capacitors  capacitor roles
     resistors   resistor roles
-    supplies    supply nets, which need no channel, lane or way to the edge
+    supplies    the positive supply and ground, in that order: the ring nets of
+                the PMOS and NMOS blocks, which need no channel, lane or way
     ports       the block's ports in netlist order
     instances   (name, card, role, nets, side A, B or "") of the template
     template    the template's name, for messages
@@ -290,7 +291,7 @@ def _specs(topology, role, sided):
         return [_resistor_spec(topology.supplies, wired, role, members)]
     if role in matched:
         if sided:
-            raise DryloError("floorplan", role, "a matched row is placed in a shared tier")
+            raise DryloError("floorplan", role, "a matched row is placed in a sided tier; expected a shared tier")
         return [_row_spec(topology, kinds, wired, role, members)]
     if not sided:
         return [_units_spec(kinds, topology.supplies, wired, role, role, "", members)]
@@ -789,12 +790,17 @@ def floorplan(topology, sizes):
               max(devices_box[2], band[2]), max(devices_box[3], band[3]))
     half_lanes = lanes_width // 2
 
-    # port pins: in their tier's track or mid-channel, and where one lies
-    # beside the band, a column of one track pitch beyond the lanes
-    heights = {}
+    # port pins: on their tier's track or on their own track of the channel,
+    # above the jogs, and where one lies beside the band, a column of one
+    # track pitch beyond the lanes
+    heights, above = {}, list(skeleton.jogs)
     for net, (edge, index, in_channel, offset) in ways.items():
         bottom, top = tier_spans[index]
-        heights[net] = top + channels[index] // 2 // grid * grid if in_channel else bottom + offset
+        if in_channel:
+            heights[net] = top + above[index] * row.TRACK_PITCH + row.TRACK_PITCH // 2 // grid * grid
+            above[index] += 1
+        else:
+            heights[net] = bottom + offset
     column = {edge: row.TRACK_PITCH if arrays and any(
         ways[net][0] == edge and band[1] <= y <= band[3] for net, y in heights.items()) else 0
         for edge in ("left", "right")}
