@@ -1003,8 +1003,9 @@ about 11 µm higher than its floating devices, which leaves 434 µm² inside tha
 segments come from the sized record. The channels count a track for every net that leaves a tier upwards and for
 every net that reaches a tier from one not next to it, which the router of the full layout is to hold to.
 
-The ways of the ports are given in the following table, from the same print. A pin's height is measured from the
-bottom of the box.
+The ways of the ports are given in the following table, as `python -m drylo floorplan` printed them at commit
+0b7d7e0, where a port on a channel track took a track of its own above the jogs. The box and shares did not change
+from commit 24a221b. A pin's height is measured from the bottom of the box.
 
 .. list-table::
    :header-rows: 1
@@ -1035,7 +1036,7 @@ bottom of the box.
      - through tier 2
    * - CMS
      - left
-     - 32.815 µm
+     - 34.895 µm
      - a track in the channel above tier 1, since the floating devices stand beside the sense pair on both sides
    * - CMI
      - left
