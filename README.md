@@ -473,6 +473,12 @@ to two cores, took 14 min 1 s. Its 997 unit tests, with 8 listed misses, took 3 
 the plan's budget for the tests, which they miss. The cells ended in SIGNOFF PASS, with spec 67 s and the faults
 81 s, and tia_ota in SIGNOFF OPEN, with spec 201 s and the faults 134 s.
 
+With tia_ota as a package, the ways of the ports and the tier-order search, the whole `.ci/run` of commit 5b7052f in
+a clean clone from an empty HOME, pinned to two cores, took 16 min 27 s. Its 1075 unit tests, with 8 listed
+misses, took 5 min 28 s against the 3 minutes of the plan's budget for the tests, which they miss. The cells ended
+in SIGNOFF PASS, with spec 70 s and the faults 84 s, and tia_ota in SIGNOFF OPEN, with spec 192 s and the faults
+165 s. The tier-order search is not part of CI; on the sized record it takes about a minute (section 5).
+
 ## 10. Repository
 
 | folder | holds |
