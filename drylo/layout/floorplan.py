@@ -278,11 +278,8 @@ def _resistor_spec(supplies, wired, role, members):
                  bool(nets & wired), holds, None)
 
 
-def _specs(topology, role, sided):
+def _specs(topology, kinds, matched, wired, role, sided):
     """A role's specs: one row or units block, or one a side in a sided tier; a resistor pair is one."""
-    kinds = {name: kind for name, kind, _ in topology.devices}
-    matched = {name for name, _, together in topology.devices if together}
-    wired = frozenset(net for _, nets in topology.wires for net, _ in nets) | _signal_ports(topology)
     members = [item for item in topology.instances if item[2] == role]
     if not members:
         raise DryloError(topology.template, role, "not placed by the template; expected by the floorplan")
@@ -349,10 +346,13 @@ def _skeleton(topology, kit_name):
             raise DryloError(topology.template, role, "expected one capacitor a side, A then B")
 
     # groups and the nets of each tier
+    kinds = {name: kind for name, kind, _ in topology.devices}
+    matched = {name for name, _, together in topology.devices if together}
+    wired = frozenset(net for _, nets in topology.wires for net, _ in nets) | _signal_ports(topology)
     built, tier_nets = [], []
     for kind, roles in topology.tiers:
         sided = kind == "sided"
-        specs = [spec for role in roles for spec in _specs(topology, role, sided)]
+        specs = [spec for role in roles for spec in _specs(topology, kinds, matched, wired, role, sided)]
         centre = None
         if sided:
             centres = [spec for spec in specs if spec.card == "resistor"]
@@ -714,9 +714,12 @@ def floorplan(topology, sizes):
         rows_across.append((spots, height, left, right, tallest))
 
     # ways of the signal ports to the box edge
-    ways, taken = {}, set()
+    ways, taken, across = {}, set(), {}
     for net, (wanted, held) in skeleton.ports.items():
-        ways[net] = _way(net, wanted, held, rows_across, grid, taken)
+        for index in held:
+            if index not in across:
+                across[index] = _tier_pins(rows_across[index], grid)
+        ways[net] = _way(net, wanted, held, across, taken)
         taken.add(ways[net])
 
     # channels: a jog track above a tier for each net that goes on to a higher
@@ -842,16 +845,17 @@ def floorplan(topology, sizes):
                      MappingProxyType(shares), len(lanes), tiers, (band_width, band_height, band[1] - y0), ports)
 
 
-def _way(net, wanted, held, rows_across, grid, taken):
+def _way(net, wanted, held, across, taken):
     """(left or right, tier, in its channel, y of its pin from the tier's bottom) of a signal port's way.
 
     The way runs through the lowest tier holding the port where no block of
     that tier stands between one of its pins and the edge, and no way of
     `taken` leaves on that track, the edge of the port's own side first; else
     it takes a track in the channel above the lowest tier that holds it. A
-    port of neither side prefers the edge nearer to its first pin.
+    port of neither side prefers the edge nearer to its first pin. `across`
+    holds each tier's pins and blocks.
     """
-    found = [(index, _tier_pins(net, rows_across[index], grid)) for index in held]
+    found = [(index, (across[index][0].get(net, []), across[index][1])) for index in held]
     first_index, (first, _) = found[0]
     if wanted == "A" or (not wanted and (not first or first[0][0] + first[0][1] <= 0)):
         order = ("left", "right")
@@ -869,21 +873,20 @@ def _way(net, wanted, held, rows_across, grid, taken):
     return order[0], first_index, True, None
 
 
-def _tier_pins(net, across, grid):
-    """(x0, x1, y from the tier's bottom) of each pin of `net` in one tier, and (x0, x1) of its blocks."""
+def _tier_pins(across, grid):
+    """net: (x0, x1, y from the tier's bottom) of each of its pins in one tier, and (x0, x1) of the tier's blocks."""
     spots, height = across[0], across[1]
-    pins, boxes = [], []
+    pins, boxes = {}, []
     for (box, inner, block_pins, _), x, flipped in spots:
         width, offset = box[2], (height - box[3]) // 2 // grid * grid
         for _, (a, _, b, _), _ in inner:
             if flipped:
                 a, b = width - b, width - a
             boxes.append((x + a, x + b))
-        for pin, a, b, c, _, _ in block_pins:
-            if pin == net:
-                if flipped:
-                    a, b = width - b, width - a
-                pins.append((x + a, x + b, offset + c))
+        for net, a, b, c, _, _ in block_pins:
+            if flipped:
+                a, b = width - b, width - a
+            pins.setdefault(net, []).append((x + a, x + b, offset + c))
     return pins, boxes
 
 
