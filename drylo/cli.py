@@ -6,6 +6,9 @@ import sys
 
 from drylo.errors import DryloError
 
+# optimize.SAMPLERS, named here so that the parser does not import Optuna
+SAMPLERS = ("tpe", "nsga2", "gp")
+
 
 def _layout_cells(args):
     from drylo.layout import cells
@@ -42,12 +45,12 @@ def _tables(args):
     if args.plot:
         plot.write(args.out, args.doc)
         return 0
-    if args.fingers:
-        fingers.write(kit, args.build, args.doc)
-        return 0
     jobs = args.jobs or os.cpu_count() or 1
     if jobs < 1:
         raise DryloError("tables", "--jobs", f"{jobs}; expected a worker count of 1 or more")
+    if args.fingers:
+        fingers.write(kit, args.build, args.doc, args.out, jobs)
+        return 0
     sweep.run(kit, args.out, args.build, jobs, devices=args.device or None, corners=args.corner or None)
     return 0
 
@@ -68,15 +71,19 @@ def _size(args):
 
     topology = get_topology(args.topology, "size")
     optimize.check_topology(topology)
-    for option in ("trials", "seed", "rounds"):
+    args.warm_trials = args.trials if args.warm_trials is None else args.warm_trials
+    args.jobs = optimize.SIZER_JOBS if args.jobs is None else args.jobs
+    for option in ("trials", "warm_trials", "seed", "rounds", "warm", "jobs"):
         value = getattr(args, option)
-        least = 1 if option == "trials" else 0
+        least = 1 if option in ("trials", "warm_trials", "jobs") else 0
         if value < least:
-            raise DryloError("size", f"--{option}", f"{value}; expected a whole number of {least} or more")
+            raise DryloError("size", f"--{option.replace('_', '-')}", f"{value}; expected a whole number of "
+                                                                     f"{least} or more")
 
     name = topology.NAME
-    command = ["python", "-m", "drylo", "size", name, "--trials", str(args.trials), "--seed", str(args.seed),
-               "--rounds", str(args.rounds)]
+    command = ["python", "-m", "drylo", "size", name, "--sampler", args.sampler, "--trials", str(args.trials),
+               "--warm", str(args.warm), "--warm-trials", str(args.warm_trials), "--jobs", str(args.jobs),
+               "--seed", str(args.seed), "--rounds", str(args.rounds)]
     for option in ("record", "out", "limits", "config", "netlist", "devices"):
         if getattr(args, option):
             command += [f"--{option}", getattr(args, option)]
@@ -89,7 +96,8 @@ def _size(args):
         config=args.config or f"signoff/{name}.toml",
         tables=optimize.open_tables(args.tables, topology.SIZING_CORNERS),
         trials=args.trials, seed=args.seed, rounds=args.rounds, build=args.build, storage=args.storage,
-        command=shlex.join(command), resume=args.resume)
+        command=shlex.join(command), resume=args.resume, sampler=args.sampler, warm=args.warm,
+        warm_trials=args.warm_trials, jobs=args.jobs)
     out = args.out or f"designs/{name}.json"
     optimize.publish(topology, record, out, args.netlist or f"netlists/{name}.spice",
                      args.devices or f"benches/{name}/devices.sp", args.build)
@@ -231,7 +239,7 @@ def main(argv=None):
     tables.add_argument("--corner", action="append", help="sweep only this corner, such as ss_m20c (repeatable)")
     instead = tables.add_mutually_exclusive_group()
     instead.add_argument("--plot", action="store_true", help="draw the charts of doc/gmid from the tables")
-    instead.add_argument("--fingers", action="store_true", help="study other finger widths against the tables")
+    instead.add_argument("--fingers", action="store_true", help="study other finger widths against the tables and write their correction")
     tables.set_defaults(run=_tables)
 
     netlist = commands.add_parser("netlist", help="render a record into its netlist and device deck")
@@ -260,6 +268,11 @@ def main(argv=None):
     size.add_argument("--trials", type=int, default=3000, help="trials a round (default: 3000)")
     size.add_argument("--seed", type=int, default=1, help="sampler seed (default: 1)")
     size.add_argument("--rounds", type=int, default=4, help="verification rounds; 0 runs no simulation (default: 4)")
+    size.add_argument("--sampler", choices=SAMPLERS, default="tpe", help="the Optuna sampler (default: tpe)")
+    size.add_argument("--warm", type=int, default=0,
+                      help="best trials of a round that the next round starts from (default: 0)")
+    size.add_argument("--warm-trials", type=int, help="trials of each round after the first (default: --trials)")
+    size.add_argument("--jobs", type=int, help="worker processes that evaluate a batch of trials (default: 2)")
     size.add_argument("--storage", help="database URL shared by workers on many hosts (default: a journal file)")
     size.add_argument("--resume", action="store_true",
                       help="keep the journal of an earlier run, whose finished studies of the same inputs are reused")

@@ -11,3 +11,8 @@ class DryloError(Exception):
         self.field = str(field)
         self.expected = str(expected)
         super().__init__(f"{self.source}: {self.field}: {self.expected}")
+
+    # An exception pickles with its message alone; this keeps the three parts
+    # for an error that a worker process hands back.
+    def __reduce__(self):
+        return DryloError, (self.source, self.field, self.expected)

@@ -1,11 +1,13 @@
 # ---------------------------------------------------------------------------
 # optimize.py: the Optuna sizer and its verification rounds
 # ---------------------------------------------------------------------------
+import contextlib
 import csv
 import functools
 import hashlib
 import json
 import math
+import multiprocessing
 import os
 import socket
 import sys
@@ -16,7 +18,13 @@ from collections import namedtuple
 from pathlib import Path
 from urllib.parse import urlsplit, urlunsplit
 
+import numpy
 import optuna
+import scipy.optimize
+# The heartbeat that Study.optimize keeps for each trial, kept here for the
+# trials of a batch, so that the workers of a shared database fail the
+# trials of a worker that stopped.
+from optuna.storages._heartbeat import get_heartbeat_thread, is_heartbeat_enabled
 from optuna.trial import TrialState
 
 from drylo import netlist
@@ -48,6 +56,11 @@ HEADROOM = "headroom"
 STARTUP  = "startup"
 OFF_GRID = "off_grid"
 
+# Every headroom item is held to the tables' own error, not to 0 V: a point
+# read off the tables strays by up to about 30 mV from a simulated one. A
+# topology names in HEADROOM_MARGINS the items held otherwise, such as a share.
+HEADROOM_MARGIN_V = 0.03
+
 # Optuna refuses NaN as a constraint and takes inf, but TPE ranks the
 # infeasible trials by the sum of their violations, and with inf every
 # off-grid trial would tie. A finite value above any violation the rows can
@@ -67,6 +80,12 @@ SIMULATION_JOBS   = 2
 # where the independent sampler fits one a variable, and at trial 3000 it
 # takes about a tenth of the independent sampler's time a trial.
 MULTIVARIATE = True
+SAMPLERS     = ("tpe", "nsga2", "gp")
+WARM_MOST    = 50           # trials of round N that round N + 1 may start from
+
+# Trials are asked for in batches of one a worker process, evaluated side by
+# side and told in order, so that a study on two cores repeats itself.
+SIZER_JOBS   = 2
 SHOWN_EVERY  = 1.0          # seconds between progress lines at the least
 
 # Storage
@@ -198,10 +217,17 @@ def corrected(figures, corrections):
     return result
 
 
-def judge(rows, outputs, corrections, area_um2, area_name):
+def headroom_margins(topology):
+    """The margin that each headroom item is held to, by item name."""
+    named = getattr(topology, "HEADROOM_MARGINS", {})
+    return lambda item: named.get(item, HEADROOM_MARGIN_V)
+
+
+def judge(rows, outputs, corrections, area_um2, area_name, margin=lambda item: 0.0):
     """Corrected figures, and each constraint at its worst corner with where it is.
 
-    `outputs` maps each corner to what topology.predict gave there.
+    `outputs` maps each corner to what topology.predict gave there, and
+    `margin` gives each headroom item's margin.
     """
     figures = {corner: corrected(output["figures"], corrections) for corner, output in outputs.items()}
     constraints = {}
@@ -213,10 +239,10 @@ def judge(rows, outputs, corrections, area_um2, area_name):
         corner = max(figures, key=lambda corner: shortfall(row, figures[corner][row.figure]))
         constraints[row.name], worst[row.name] = shortfall(row, figures[corner][row.figure]), corner
 
-    for name, field in ((HEADROOM, "headroom_v"), (STARTUP, "startup_ua")):
-        corner, item = min(((corner, item) for corner in outputs for item in outputs[corner][field]),
-                           key=lambda place: outputs[place[0]][field][place[1]])
-        constraints[name], worst[name] = -outputs[corner][field][item], f"{corner} {item}"
+    for name, field, held in ((HEADROOM, "headroom_v", margin), (STARTUP, "startup_ua", lambda item: 0.0)):
+        corner, item = max(((corner, item) for corner in outputs for item in outputs[corner][field]),
+                           key=lambda place: held(place[1]) - outputs[place[0]][field][place[1]])
+        constraints[name], worst[name] = held(item) - outputs[corner][field][item], f"{corner} {item}"
     constraints[OFF_GRID] = 0.0
     return figures, constraints, worst
 
@@ -238,7 +264,7 @@ def scales(rows):
     return scale
 
 
-def sampled(constraints, headroom, scale):
+def sampled(constraints, headroom, scale, margin=lambda item: 0.0):
     """The constraints as the sampler takes them, scaled, with headroom as the sum over every short stack.
 
     Each stack counts at its worst corner, so that a trial with one short
@@ -248,9 +274,9 @@ def sampled(constraints, headroom, scale):
     if headroom:
         stacks = {}
         for corner in headroom.values():
-            for stack, margin in corner.items():
-                stacks[stack] = min(stacks.get(stack, margin), margin)
-        values[HEADROOM] = sum(max(-margin, 0.0) for margin in stacks.values()) / scale[HEADROOM]
+            for stack, value in corner.items():
+                stacks[stack] = min(stacks.get(stack, value), value)
+        values[HEADROOM] = sum(max(margin(stack) - value, 0.0) for stack, value in stacks.items()) / scale[HEADROOM]
     return values
 
 
@@ -274,41 +300,41 @@ class Objective:
         self.scale         = scales(rows)
         self.area_name     = area_figure(topology.NAME)
         self.distributions = distributions(topology, variables)
+        self.margin        = headroom_margins(topology)
 
-    def __call__(self, trial):
-        values = {name: suggest(trial, name, chosen) for name, chosen in self.distributions.items()}
-        label = f"trial {trial.number}"
+    def evaluate(self, values, label):
+        """Area, the attributes a trial keeps, and the constraints as the sampler takes them."""
         try:
             record = step(self.topology, "size", label, values, self.tables)
+            plan = step(self.topology, "floorplan", label, record) if hasattr(self.topology, "floorplan") else None
             outputs = {}
             for corner, _, _, vdd in self.topology.SIZING_CORNERS:
-                output = step(self.topology, "predict", label, record, self.tables[corner], corner, vdd)
+                arguments = (record, self.tables[corner], corner, vdd) + ((plan,) if plan is not None else ())
+                output = step(self.topology, "predict", label, *arguments)
                 outputs[corner] = self._checked(output, corner, label)
         except OffGrid as miss:
-            return self._off_grid(trial, miss)
-        area_um2 = step(self.topology, "area", label, record)
+            return self._off_grid(miss)
+        area_um2 = plan.area_um2 if plan is not None else step(self.topology, "area", label, record)
 
-        figures, constraints, worst = judge(self.rows, outputs, self.corrections, area_um2, self.area_name)
-        trial.set_user_attr("predictions", {corner: output["figures"] for corner, output in outputs.items()})
-        trial.set_user_attr("headroom_v", {corner: output["headroom_v"] for corner, output in outputs.items()})
-        trial.set_user_attr("startup_ua", {corner: output["startup_ua"] for corner, output in outputs.items()})
-        trial.set_user_attr("figures", figures)
-        trial.set_user_attr("constraints", constraints)
-        trial.set_user_attr("worst", worst)
-        headroom = {corner: output["headroom_v"] for corner, output in outputs.items()}
-        for name, value in sampled(constraints, headroom, self.scale).items():
-            trial.set_constraint(name, value)
-        return area_um2
+        figures, constraints, worst = judge(self.rows, outputs, self.corrections, area_um2, self.area_name,
+                                            self.margin)
+        attributes = {
+            "predictions": {corner: output["figures"] for corner, output in outputs.items()},
+            "headroom_v":  {corner: output["headroom_v"] for corner, output in outputs.items()},
+            "startup_ua":  {corner: output["startup_ua"] for corner, output in outputs.items()},
+            "figures":     figures,
+            "constraints": constraints,
+            "worst":       worst,
+        }
+        return area_um2, attributes, sampled(constraints, attributes["headroom_v"], self.scale, self.margin)
 
-    def _off_grid(self, trial, miss):
+    def _off_grid(self, miss):
         constraints = {name: UNREACHED for name in self.names}
         constraints[OFF_GRID] = float(miss.distance)
-        trial.set_user_attr("off_grid", {"source": miss.source, "axis": miss.axis, "distance": float(miss.distance),
-                                         "message": str(miss)})
-        trial.set_user_attr("constraints", constraints)
-        for name, value in sampled(constraints, None, self.scale).items():
-            trial.set_constraint(name, value)
-        return UNREACHED
+        attributes = {"off_grid": {"source": miss.source, "axis": miss.axis, "distance": float(miss.distance),
+                                   "message": str(miss)},
+                      "constraints": constraints}
+        return UNREACHED, attributes, sampled(constraints, None, self.scale)
 
     def _checked(self, output, corner, label):
         """The predicted figures, headroom and start-up currents as plain floats.
@@ -376,10 +402,209 @@ def distributions(topology, variables):
     return chosen
 
 
-def suggest(trial, name, chosen):
-    if isinstance(chosen, optuna.distributions.IntDistribution):
-        return trial.suggest_int(name, chosen.low, chosen.high, step=chosen.step, log=chosen.log)
-    return trial.suggest_float(name, chosen.low, chosen.high, step=chosen.step, log=chosen.log)
+# ---------------------------------------------------------------------------
+# Starting record inside every margin
+# ---------------------------------------------------------------------------
+# The start is moved first one variable at a time, by a share of the
+# variable's range on a unit scale (logarithmic where the variable is), up and
+# down side by side, keeping the better move where it lowers the sum of the
+# scaled violations. Then come linearised steps: each measures how every row,
+# stack and start-up current at every corner moves with each variable, and
+# asks a linear programme for the least move inside a trust region that brings
+# each of them inside its margin, or as near as it can. A step that lowers the
+# sum is kept and the region grows; else it shrinks.
+REPAIR_SHARES  = (0.1, 0.05, 0.025)     # of each range, the moves of one variable
+STALL          = 0.02       # least gain of a sweep of such moves before the next share
+COORDINATE_SHARE = 0.6      # of the predictions, the most that such moves take
+REPAIR_MOST    = 600        # predictions at the most for the start
+POLISH_MOST    = 120        # and for the closest trial of a study with no feasible one
+POLISH_EVERY   = 250        # trials between two polishes
+REPAIR_PROBE   = 0.02       # of each range, the step of the measured slopes
+REPAIR_REGION  = (0.1, 0.005, 0.3)      # start, least and largest trust region, of each range
+REPAIR_INSIDE  = 0.02       # scaled, how far inside its margin each item is aimed
+REPAIR_NEAR    = 1.0        # scaled, items further inside than this are left out of the programme
+
+
+def violation(constraints):
+    """The sum of the scaled violations; 0 is feasible."""
+    return sum(max(value, 0.0) for value in constraints.values())
+
+
+def items(attributes, rows, scale, margin, area_name, area_um2):
+    """Every row at every corner, every stack and start-up current, as a scaled shortfall; 0 or less is met."""
+    found = {}
+    if "off_grid" in attributes:
+        return None
+    for row in rows:
+        if row.figure == area_name:
+            found[row.name] = shortfall(row, area_um2) / scale[row.name]
+            continue
+        for corner, figures in attributes["figures"].items():
+            found[f"{row.name} {corner}"] = shortfall(row, figures[row.figure]) / scale[row.name]
+    for corner, stacks in attributes["headroom_v"].items():
+        for stack, value in stacks.items():
+            found[f"headroom {corner} {stack}"] = (margin(stack) - value) / scale[HEADROOM]
+    for corner, currents in attributes["startup_ua"].items():
+        for state, value in currents.items():
+            found[f"startup {corner} {state}"] = -value / scale[STARTUP]
+    return found
+
+
+class _UnitScale:
+    """Each variable on 0 to 1 over its range, logarithmic where the variable is."""
+
+    def __init__(self, distributions):
+        self.distributions = distributions
+        self.names = list(distributions)
+
+    def to_unit(self, values):
+        units = []
+        for name in self.names:
+            chosen, value = self.distributions[name], values[name]
+            if chosen.log:
+                units.append(math.log(value / chosen.low) / math.log(chosen.high / chosen.low))
+            else:
+                units.append((value - chosen.low) / (chosen.high - chosen.low))
+        return numpy.clip(numpy.array(units), 0.0, 1.0)
+
+    def from_unit(self, units):
+        values = {}
+        for name, unit in zip(self.names, numpy.clip(units, 0.0, 1.0)):
+            chosen = self.distributions[name]
+            if chosen.log:
+                value = chosen.low * math.exp(unit * math.log(chosen.high / chosen.low))
+            else:
+                value = chosen.low + unit * (chosen.high - chosen.low)
+            if chosen.step is not None:
+                value = min(chosen.low + round((value - chosen.low) / chosen.step) * chosen.step, chosen.high)
+            values[name] = int(round(value)) if isinstance(chosen, optuna.distributions.IntDistribution) else \
+                float(value)
+        return values
+
+
+def _step(current, slopes, region):
+    """The least move inside `region` that brings each near item inside, slack where it cannot; or None."""
+    names = [name for name, value in current.items() if value > -REPAIR_NEAR and name in slopes]
+    if not names:
+        return None
+    count = len(next(iter(slopes.values())))
+    # Variables: the move as up and down parts, then one slack an item
+    cost = numpy.concatenate([numpy.full(2 * count, 1e-3), numpy.ones(len(names))])
+    matrix = numpy.zeros((len(names), 2 * count + len(names)))
+    bound = numpy.zeros(len(names))
+    for row, name in enumerate(names):
+        matrix[row, :count] = slopes[name]
+        matrix[row, count:2 * count] = -slopes[name]
+        matrix[row, 2 * count + row] = -1.0
+        bound[row] = -REPAIR_INSIDE - current[name]
+    limits = [(0, region)] * (2 * count) + [(0, None)] * len(names)
+    solved = scipy.optimize.linprog(cost, A_ub=matrix, b_ub=bound, bounds=limits, method="highs")
+    if solved.status != 0:
+        return None
+    return solved.x[:count] - solved.x[count:2 * count]
+
+
+def bring_inside(objective, start, label, log, most=REPAIR_MOST, jobs=1, evaluate=None, coordinates=True):
+    """The start, moved until every constraint holds with its margin: values, violation, predictions made.
+
+    Far from every margin, moves of one variable at a time gain most for
+    their predictions; near them, the linearised steps do. `coordinates`
+    takes the first before the second.
+    """
+    scale_of = _UnitScale(objective.distributions)
+
+    with contextlib.nullcontext(evaluate) if evaluate else _Evaluators(objective, jobs) as evaluate:
+        def measured(candidates):
+            found = []
+            for values, (area_um2, attributes, constraints) in zip(candidates, evaluate(
+                    [(values, label) for values in candidates])):
+                found.append((violation(constraints), items(attributes, objective.rows, objective.scale,
+                                                            objective.margin, objective.area_name, area_um2)))
+            return found
+
+        current = dict(start)
+        (worst, levels), = measured([current])
+        count = 1
+        if worst <= 0:
+            print(f"{label}: the start meets every row and margin", file=log)
+            return current, worst, count
+        if levels is None:
+            print(f"{label}: the start is off the tables' grid; the study starts from it", file=log)
+            return current, worst, count
+        print(f"{label}: the start misses by {worst:.4g} (scaled); moving it inside every margin", file=log)
+
+        # Moves of one variable
+        for share in REPAIR_SHARES if coordinates else ():
+            improved = True
+            while improved and 0 < worst and count < most * COORDINATE_SHARE:
+                before, improved = worst, False
+                units = scale_of.to_unit(current)
+                for index in range(len(units)):
+                    candidates = []
+                    for sign in (1, -1):
+                        moved = units.copy()
+                        moved[index] = min(max(moved[index] + sign * share, 0.0), 1.0)
+                        values = scale_of.from_unit(moved)
+                        if values != current:
+                            candidates.append(values)
+                    if not candidates or count + len(candidates) > most * COORDINATE_SHARE:
+                        continue
+                    tried = measured(candidates)
+                    count += len(candidates)
+                    best = min(range(len(tried)), key=lambda k: tried[k][0])
+                    if tried[best][0] < worst and tried[best][1] is not None:
+                        current, (worst, levels), improved = candidates[best], tried[best], True
+                        units = scale_of.to_unit(current)
+                    if worst <= 0:
+                        break
+                improved = improved and worst < (1 - STALL) * before
+                print(f"{label}: moves of {share:g} of each range, {count} predictions, misses by {worst:.4g}",
+                      file=log)
+
+        # Linearised steps
+        region = REPAIR_REGION[0]
+        slopes = None
+        while worst > 0 and region >= REPAIR_REGION[1]:
+            units = scale_of.to_unit(current)
+            if slopes is None:
+                if count + len(units) + 2 > most:
+                    break
+                probes = []
+                for index in range(len(units)):
+                    moved = units.copy()
+                    moved[index] += REPAIR_PROBE if units[index] + REPAIR_PROBE <= 1 else -REPAIR_PROBE
+                    probes.append(moved)
+                results = measured([scale_of.from_unit(moved) for moved in probes])
+                count += len(probes)
+                slopes = {name: numpy.array([(probed[name] - levels[name]) / (moved[index] - units[index])
+                                             if probed is not None else 0.0
+                                             for index, (moved, (_, probed)) in enumerate(zip(probes, results))])
+                          for name in levels}
+            elif count + 2 > most:
+                break
+
+            # The whole move and half of it, side by side
+            move = _step(levels, slopes, region)
+            if move is None:
+                break
+            candidates = [scale_of.from_unit(units + share * move) for share in (1.0, 0.5)]
+            tried = measured(candidates)
+            count += len(candidates)
+            best = min(range(len(tried)), key=lambda index: tried[index][0])
+            if tried[best][0] < worst and tried[best][1] is not None:
+                current, (worst, levels) = candidates[best], tried[best]
+                region = min(region * (1.5 if best == 0 else 1.0), REPAIR_REGION[2])
+                slopes = None
+            else:
+                region /= 4
+            print(f"{label}: {count} predictions, misses by {worst:.4g}, trust region {region:.3g}", file=log)
+
+    if worst > 0:
+        print(f"{label}: the start still misses by {worst:.4g} after {count} predictions; the study starts "
+              "from it", file=log)
+    else:
+        print(f"{label}: the start meets every row and margin after {count} predictions", file=log)
+    return current, worst, count
 
 
 def checked_start(topology, values, variables):
@@ -515,6 +740,7 @@ class Progress:
         if self.shown is not None:
             self.stream.write("\n")
             self.stream.flush()
+        self.shown, self.width = None, 0
 
 
 def feasible(trial):
@@ -538,9 +764,43 @@ def closest_trial(trials, scale):
     return min(finished, key=lambda trial: (violation(trial), trial.number), default=None)
 
 
+def make_sampler(name, seed):
+    """The sampler of that name with its seed; GPSampler needs torch, which only its users install."""
+    if name == "tpe":
+        return optuna.samplers.TPESampler(seed=seed, multivariate=MULTIVARIATE)
+    if name == "nsga2":
+        return optuna.samplers.NSGAIISampler(seed=seed)
+    if name == "gp":
+        try:
+            import torch  # noqa: F401
+        except ImportError:
+            raise DryloError("--sampler", "gp", "torch is not installed; expected it in the venv for Optuna's "
+                                                "GPSampler") from None
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+            return optuna.samplers.GPSampler(seed=seed)
+    raise DryloError("--sampler", name, f"unknown; expected one of {', '.join(SAMPLERS)}")
+
+
+def carried_trials(trials, scale, count):
+    """The `count` best trials to start the next round from: feasible ones by area, then the least violation."""
+    def violation_of(trial):
+        constraints = trial.user_attrs.get("constraints", {})
+        return sum(max(value, 0.0) / scale.get(name, 1.0) for name, value in constraints.items())
+
+    finished = [trial for trial in trials if trial.state == TrialState.COMPLETE and "constraints" in trial.user_attrs]
+    ranked = sorted(finished, key=lambda trial: (not feasible(trial), trial.value if feasible(trial) else
+                                                 violation_of(trial), trial.number))
+    return [dict(trial.params) for trial in ranked[:count]]
+
+
 def run_study(topology, tables, specification, corrections, start, variables, *, seed, trials, storage,
-              study_name, shared=False, label="sizer", stale=False):
-    """Run the study until it holds `trials` trials and return them all."""
+              study_name, shared=False, label="sizer", stale=False, sampler="tpe", warm=(), jobs=1, polish=True):
+    """Run the study until it holds `trials` trials and return them all.
+
+    The start is the first trial and the `warm` values, earlier rounds' best,
+    come next.
+    """
     # Optuna logs a failed trial with its traceback before it raises the
     # error again; the error is reported as one line instead.
     optuna.logging.set_verbosity(optuna.logging.ERROR)
@@ -551,37 +811,76 @@ def run_study(topology, tables, specification, corrections, start, variables, *,
     if shared:
         worker = f"{seed} {socket.gethostname()} {os.getpid()}".encode()
         sampler_seed = int.from_bytes(hashlib.sha256(worker).digest()[:4], "big")
-    sampler = optuna.samplers.TPESampler(seed=sampler_seed, multivariate=MULTIVARIATE)
+    chosen_sampler = make_sampler(sampler, sampler_seed)
 
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
-        study = optuna.create_study(storage=storage, study_name=study_name, sampler=sampler, direction="minimize",
-                                    load_if_exists=True)
-        fingerprint = _fingerprint(topology, specification, corrections, start, variables, seed, trials)
+        study = optuna.create_study(storage=storage, study_name=study_name, sampler=chosen_sampler,
+                                    direction="minimize", load_if_exists=True)
+        fingerprint = _fingerprint(topology, specification, corrections, [start, *warm, sampler, jobs, polish],
+                                   variables, seed, trials)
 
         # A resumed journal may hold a round that an earlier run left with
         # other corrections; only this run uses the file, so it starts afresh.
         if stale and study.user_attrs.get("inputs", fingerprint) != fingerprint:
             optuna.delete_study(study_name=study_name, storage=storage)
-            study = optuna.create_study(storage=storage, study_name=study_name, sampler=sampler,
+            study = optuna.create_study(storage=storage, study_name=study_name, sampler=chosen_sampler,
                                         direction="minimize")
         if study.user_attrs.setdefault("inputs", fingerprint) != fingerprint:
             raise DryloError(study_name, "inputs", "the stored study was made from another record, topology, "
                                                    "rows, corrections, seed or trial count; expected a fresh storage")
         study.set_user_attr("inputs", fingerprint)
-        study.enqueue_trial(start, skip_if_exists=True)
+        for values in (start, *warm):
+            study.enqueue_trial(values, skip_if_exists=True)
 
         objective = Objective(topology, tables, specification.rows, corrections, variables)
         progress = Progress(label, trials)
         started = (TrialState.COMPLETE, TrialState.FAIL, TrialState.PRUNED, TrialState.RUNNING)
+        polished_from = set()
         try:
-            while len(study.get_trials(deepcopy=False, states=started)) < trials:
-                study.optimize(objective, n_trials=1)
-                if progress.shown is None or time.monotonic() - progress.shown >= SHOWN_EVERY:
-                    frozen = study.get_trials(deepcopy=False)
-                    candidate = best_trial(frozen)
-                    progress.update(sum(1 for item in frozen if item.state.is_finished()),
-                                    candidate.value if candidate else None)
+            with _Evaluators(objective, jobs) as evaluate:
+                while (count := len(study.get_trials(deepcopy=False, states=started))) < trials:
+                    if is_heartbeat_enabled(study._storage):
+                        optuna.storages.fail_stale_trials(study)
+                    with warnings.catch_warnings():
+                        warnings.filterwarnings("ignore", "Heartbeat of storage is supposed to be used with")
+                        batch = [study.ask(objective.distributions) for _ in range(min(jobs, trials - count))]
+                    try:
+                        with contextlib.ExitStack() as beating:
+                            for trial in batch:
+                                beating.enter_context(get_heartbeat_thread(trial._trial_id, study._storage))
+                            results = evaluate([(trial.params, f"trial {trial.number}") for trial in batch])
+                    except BaseException:
+                        for trial in batch:
+                            study.tell(trial, state=TrialState.FAIL)
+                        raise
+                    for trial, (area_um2, attributes, constraints) in zip(batch, results):
+                        for name, value in attributes.items():
+                            trial.set_user_attr(name, value)
+                        for name, value in constraints.items():
+                            trial.set_constraint(name, value)
+                        study.tell(trial, area_um2)
+                    if progress.shown is None or time.monotonic() - progress.shown >= SHOWN_EVERY:
+                        frozen = study.get_trials(deepcopy=False)
+                        candidate = best_trial(frozen)
+                        progress.update(sum(1 for item in frozen if item.state.is_finished()),
+                                        candidate.value if candidate else None)
+
+                    # A study with no feasible trial yet has its closest trial
+                    # brought inside every margin by the start's repair, and
+                    # that record comes next.
+                    done = count + len(batch)
+                    if polish and done // POLISH_EVERY > count // POLISH_EVERY and done < trials:
+                        frozen = study.get_trials(deepcopy=False)
+                        closest = closest_trial([item for item in frozen if item.number not in polished_from],
+                                                objective.scale)
+                        if best_trial(frozen) is None and closest is not None:
+                            polished_from.add(closest.number)
+                            progress.close()
+                            polished, _, _ = bring_inside(objective, closest.params, f"{label}: trial {done}, "
+                                                          f"closest {closest.number}", sys.stderr, most=POLISH_MOST,
+                                                          evaluate=evaluate, coordinates=False)
+                            study.enqueue_trial(polished, skip_if_exists=True)
             _wait_for_workers(study)
         finally:
             finished = study.get_trials(deepcopy=False)
@@ -590,6 +889,37 @@ def run_study(topology, tables, specification, corrections, start, variables, *,
                             candidate.value if candidate else None, force=True)
             progress.close()
     return study.get_trials(deepcopy=False)
+
+
+# The objective of the running study, which forked workers inherit
+_OBJECTIVE = None
+
+
+def _evaluate(job):
+    values, label = job
+    return _OBJECTIVE.evaluate(values, label)
+
+
+class _Evaluators:
+    """Evaluate a batch of trials here, or in forked worker processes that share the loaded tables."""
+
+    def __init__(self, objective, jobs):
+        self.objective, self.jobs, self.pool = objective, jobs, None
+
+    def __enter__(self):
+        global _OBJECTIVE
+        if self.jobs > 1:
+            _OBJECTIVE = self.objective
+            self.pool = multiprocessing.get_context("fork").Pool(self.jobs)
+            return lambda jobs: self.pool.map(_evaluate, jobs)
+        return lambda jobs: [self.objective.evaluate(values, label) for values, label in jobs]
+
+    def __exit__(self, *failure):
+        global _OBJECTIVE
+        if self.pool is not None:
+            self.pool.terminate()
+            self.pool.join()
+        _OBJECTIVE = None
 
 
 def _wait_for_workers(study):
@@ -617,9 +947,13 @@ def misses(trial, rows):
             where = attributes["worst"][row.name]
             value = trial.value if where == "layout" else attributes["figures"][where][row.figure]
             found.append((row.name, value, row.target, short, row.unit, where))
-    for name, unit in ((HEADROOM, "V"), (STARTUP, "uA")):
-        if constraints[name] > 0:
-            found.append((name, -constraints[name], 0.0, constraints[name], unit, attributes["worst"][name]))
+    for name, field, unit in ((HEADROOM, "headroom_v", "V"), (STARTUP, "startup_ua", "uA")):
+        short = constraints[name]
+        if short > 0:
+            where = attributes["worst"][name]
+            corner, item = where.split(" ", 1)
+            value = attributes[field][corner][item]
+            found.append((name, value, value + short, short, unit, where))
     return found
 
 
@@ -738,6 +1072,9 @@ CONTRACT = {
     "size":           "a record from values and tables",
     "predict":        "the figures, headroom and start-up currents of a record at one corner",
 }
+# A topology may also give HEADROOM_MARGINS, the items held to another margin
+# than the tables' error, and finish(record, tables), the chosen record as it
+# is written, with the figures that its operating point settles at.
 
 
 def check_topology(topology):
@@ -759,9 +1096,12 @@ def open_tables(folder, corners):
 
 
 def size(topology, *, record, limits, config, tables, trials, seed, rounds, build, storage=None, command="",
-         log=None, resume=False):
+         log=None, resume=False, sampler="tpe", warm=0, warm_trials=None, jobs=SIZER_JOBS):
     """The best feasible record with its sizing table, simulated at the verification corners in each round."""
     log = log or sys.stderr
+    if not 0 <= warm <= WARM_MOST:
+        raise DryloError("size", "--warm", f"{warm}; expected 0 to {WARM_MOST} trials")
+    warm_trials = trials if warm_trials is None else warm_trials
     check_topology(topology)
     specification = read_specification(limits, config, topology.NAME)
     hand = topology.load(record)
@@ -776,18 +1116,25 @@ def size(topology, *, record, limits, config, tables, trials, seed, rounds, buil
     opened, where = open_storage(storage, build, topology.NAME, resume)
     corrections = {figure: 1.0 for figure in dict.fromkeys(row.figure for row in specification.rows)
                    if figure in PREDICTED}
+    objective = Objective(topology, tables, specification.rows, corrections, variables)
+    start, missed, made = bring_inside(objective, start, "start", log, jobs=jobs)
     history = []
+    carried = []
     for number in range(1, max(rounds, 1) + 1):
         study_name = f"{topology.NAME}-seed{seed}-round{number}"
         trials_run = run_study(topology, tables, specification, corrections, start, variables, seed=seed,
-                               trials=trials, storage=opened, study_name=study_name, shared=storage is not None,
-                               label=f"round {number}", stale=resume and storage is None)
+                               trials=trials if number == 1 else warm_trials, storage=opened, study_name=study_name, shared=storage is not None,
+                               label=f"round {number}", stale=resume and storage is None, sampler=sampler,
+                               warm=carried, jobs=jobs)
+        carried = carried_trials(trials_run, scales(specification.rows), warm)
         best = best_trial(trials_run)
         if best is None:
             _no_feasible(trials_run, specification.rows, number, log)
             raise DryloError(where, study_name, f"no feasible trial of {len(trials_run)}; expected one that meets "
                                                 "every row with its margin (the closest is listed above)")
         chosen = step(topology, "size", f"trial {best.number}", best.params, tables)
+        if hasattr(topology, "finish"):
+            chosen = step(topology, "finish", f"trial {best.number}", chosen, tables)
         predictions = predict_all(topology, chosen, tables, f"trial {best.number}")
         entry = {"round": number, "corrections": dict(corrections), "predictions": predictions,
                  "constraints": best.user_attrs["constraints"], "simulations": None}
@@ -819,7 +1166,9 @@ def size(topology, *, record, limits, config, tables, trials, seed, rounds, buil
                           for figure, factor in corrections.items())
         print(f"round {number}: corrections {shown}", file=log)
 
-    chosen["sizing"] = {"command": command, "seed": seed, "trials": trials, "rounds": history,
+    chosen["sizing"] = {"command": command, "sampler": sampler, "warm": warm, "jobs": jobs, "seed": seed,
+                        "trials": trials, "warm_trials": warm_trials,
+                        "start": {"predictions": made, "violation": missed}, "rounds": history,
                         "area_um2": best.value}
     return chosen
 

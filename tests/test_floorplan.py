@@ -209,7 +209,8 @@ def test_box_monotone_in_m(role):
 
 
 # The lanes follow the tier edges under the MIM band, so a taller tier may free a lane; over these steps of W and
-# of resistor length the box still grows, though nothing in the plan makes that hold for every step.
+# of resistor length the box still grows, though nothing in the plan makes that hold for every step. A finger
+# is held inside the correction's range, so a step past its end repeats the end.
 @pytest.mark.parametrize("table, role, field", [("devices", role, "w_um") for role in tia_ota.ROLES]
                          + [("resistors", role, "l_um") for role in tia_ota.RESISTORS])
 def test_box_grows_with_width_and_resistor_length(table, role, field):
@@ -217,6 +218,8 @@ def test_box_grows_with_width_and_resistor_length(table, role, field):
     sizes = []
     for factor in (0.9, 1.0, 1.1, 1.2):
         value = round(base * factor / 0.01) * 0.01 if field == "w_um" else round(base * factor / 0.005) * 0.005
+        if field == "w_um":
+            value = min(max(value, tia_ota.FINGER_RANGE_UM[0]), tia_ota.FINGER_RANGE_UM[1])
         sizes.append(size(changed({(table, role, field): round(value, 3)})))
     assert all(at_most(a, b) for a, b in zip(sizes, sizes[1:])), sizes
 
@@ -272,7 +275,7 @@ def test_time_a_call(capsys):
         record = copy.deepcopy(HAND)
         for device in record["devices"].values():
             device["m"] = generator.randint(1, 40)
-            device["w_um"] = generator.randrange(50, 2000) / 100
+            device["w_um"] = generator.randrange(100, 1000) / 100
             device["l_um"] = generator.randrange(26, 400) / 200
         records.append(record)
     tia_ota.floorplan(HAND)

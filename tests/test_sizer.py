@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import sys
 from pathlib import Path
 
 import optuna
@@ -119,6 +120,50 @@ def test_worst_corner(order):
     assert (worst["startup"], constraints["startup"]) == ("low low", pytest.approx(-2.0))
 
 
+# Each item just past and just inside its margin: a stack's 30 mV, and an item
+# that the topology holds to 0.
+HEADROOM_MARGINS = [
+    # item       past       inside    margin
+    ("input",   0.0299,    0.0301,   0.03),
+    ("window", -0.0001,    0.0001,   0.0),
+]
+
+
+def margin_of(item):
+    return {"window": 0.0}.get(item, optimize.HEADROOM_MARGIN_V)
+
+
+@pytest.mark.parametrize("item, past, inside, margin", HEADROOM_MARGINS, ids=[case[0] for case in HEADROOM_MARGINS])
+def test_headroom_margin(item, past, inside, margin):
+    rows = optimize.read_specification(TIA_LIMITS, TIA_CONFIG, "tia_ota").rows
+    for value, met in ((past, False), (inside, True)):
+        outputs = {"tt": dict(predicted(MET), headroom_v={item: value, "other": 0.5})}
+        _, constraints, worst = optimize.judge(rows, outputs, {}, 3000.0, "tia_ota.area_um2", margin_of)
+        assert constraints["headroom"] == pytest.approx(margin - value, abs=1e-12)
+        assert (constraints["headroom"] <= 0) == met
+        assert worst["headroom"] == f"tt {item}"
+        scaled = optimize.sampled(constraints, {"tt": outputs["tt"]["headroom_v"]}, optimize.scales(rows), margin_of)
+        assert scaled["headroom"] == pytest.approx(0.0 if met else (margin - value) / 0.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", ["window first", "stack first"])
+def test_headroom_worst_is_the_item_furthest_inside_its_margin(order):
+    """A window at 10 mV is met with room; a stack at 20 mV is 10 mV inside its margin and so the worst."""
+    rows = optimize.read_specification(TIA_LIMITS, TIA_CONFIG, "tia_ota").rows
+    items = {"window": 0.01, "stack": 0.02}
+    names = ["window", "stack"] if order == "window first" else ["stack", "window"]
+    outputs = {"tt": dict(predicted(MET), headroom_v={name: items[name] for name in names})}
+    _, constraints, worst = optimize.judge(rows, outputs, {}, 3000.0, "tia_ota.area_um2", margin_of)
+    assert worst["headroom"] == "tt stack"
+    assert constraints["headroom"] == pytest.approx(0.01)
+
+
+def test_tia_ota_margins():
+    margin = optimize.headroom_margins(topologies.get_topology("tia_ota", "test"))
+    assert margin("cmfb_window") == 0.0
+    assert margin("tail") == margin("cascode_p") == 0.03
+
+
 @pytest.mark.parametrize("order", ["short first", "short last"])
 def test_sampled_headroom_sums_every_short_stack(order):
     rows = optimize.read_specification(TIA_LIMITS, TIA_CONFIG, "tia_ota").rows
@@ -232,8 +277,11 @@ def test_journal_under_the_given_folder(tmp_path):
 def test_sizing_table(tmp_path):
     record = size(tmp_path)
     sizing = record["sizing"]
-    assert list(sizing) == ["command", "seed", "trials", "rounds", "area_um2"]
-    assert (sizing["seed"], sizing["trials"]) == (1, TRIALS)
+    assert list(sizing) == ["command", "sampler", "warm", "jobs", "seed", "trials", "warm_trials", "start", "rounds",
+                            "area_um2"]
+    assert (sizing["sampler"], sizing["warm"], sizing["jobs"], sizing["seed"], sizing["trials"],
+            sizing["warm_trials"]) == ("tpe", 0, optimize.SIZER_JOBS, 1, TRIALS, TRIALS)
+    assert sizing["start"]["violation"] == 0
     (entry,) = sizing["rounds"]
     assert list(entry) == ["round", "corrections", "predictions", "constraints", "simulations"]
     assert entry["simulations"] is None
@@ -440,3 +488,156 @@ def test_last_round_keeps_its_misses(tmp_path, registered, monkeypatch, capsys):
     assert [miss["row"] for miss in entry["misses"]] == ["gbw"]
     assert entry["misses"][0]["corner"] == "tt"
     assert "misses gbw in simulation after the last round" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Starting record brought inside every margin
+# ---------------------------------------------------------------------------
+SHORT = CASES / "stand_in_short.json"
+
+
+def stand_in_objective():
+    specification = optimize.read_specification(LIMITS, CONFIG, stand_in.NAME)
+    return optimize.Objective(stand_in, TABLES, specification.rows, {}, stand_in.VARIABLES)
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_short_start_is_brought_inside(jobs, capsys):
+    objective = stand_in_objective()
+    start = stand_in.start_values(stand_in.load(SHORT), TABLES)
+    _, _, before = objective.evaluate(start, "start")
+    assert optimize.violation(before) > 0
+    moved, missed, made = optimize.bring_inside(objective, start, "start", sys.stderr, jobs=jobs)
+    assert missed == 0
+    assert optimize.violation(objective.evaluate(moved, "start")[2]) == 0
+    assert moved["i_ua"] > start["i_ua"]
+    assert 1 < made <= optimize.REPAIR_MOST
+    assert "the start meets every row and margin after" in capsys.readouterr().err
+
+
+def test_repair_gives_the_same_start_on_one_and_two_workers():
+    objective = stand_in_objective()
+    start = stand_in.start_values(stand_in.load(SHORT), TABLES)
+    assert optimize.bring_inside(objective, start, "start", sys.stderr, jobs=1) == \
+        optimize.bring_inside(objective, start, "start", sys.stderr, jobs=2)
+
+
+def test_repair_stops_at_its_count_and_says_so(capsys):
+    objective = stand_in_objective()
+    start = stand_in.start_values(stand_in.load(SHORT), TABLES)
+    moved, missed, made = optimize.bring_inside(objective, start, "start", sys.stderr, most=3)
+    assert missed > 0 and made <= 3
+    assert "the start still misses by" in capsys.readouterr().err
+
+
+def test_feasible_start_is_kept_as_it_is():
+    objective = stand_in_objective()
+    start = stand_in.start_values(stand_in.load(RECORD), TABLES)
+    assert optimize.bring_inside(objective, start, "start", sys.stderr) == (start, 0.0, 1)
+
+
+@pytest.mark.parametrize("value", [10, 15, 995, 1000])
+def test_unit_scale_keeps_a_stepped_variable_on_its_step(value):
+    scale = optimize._UnitScale({"i_ua": optuna.distributions.IntDistribution(10, 1000, step=5)})
+    units = scale.to_unit({"i_ua": value})
+    assert scale.from_unit(units) == {"i_ua": value}
+    assert scale.from_unit(units + 0.003)["i_ua"] % 5 == 0
+
+
+@pytest.mark.parametrize("value", [2.0, 20.0, 200.0])
+def test_unit_scale_of_a_logarithmic_variable(value):
+    scale = optimize._UnitScale({"w_um": optuna.distributions.FloatDistribution(2, 200, log=True)})
+    assert scale.to_unit({"w_um": value})[0] == pytest.approx(math.log10(value / 2) / 2)
+    assert scale.from_unit(scale.to_unit({"w_um": value}))["w_um"] == pytest.approx(value)
+
+
+# ---------------------------------------------------------------------------
+# Samplers and warm starts
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("sampler", ["tpe", "nsga2"])
+def test_each_sampler_sizes_the_stand_in_and_repeats(tmp_path, sampler):
+    """A fixed seed gives the same record twice; the start is trial 0 and the study finds a smaller one."""
+    records = [optimize.size(stand_in, record=SHORT, limits=LIMITS, config=CONFIG, tables=TABLES, trials=TRIALS,
+                             seed=3, rounds=0, build=tmp_path / str(run), command="test", sampler=sampler)
+               for run in range(2)]
+    assert records[0] == records[1]
+    assert records[0]["sizing"]["sampler"] == sampler
+    assert records[0]["sizing"]["start"]["violation"] == 0
+
+
+def test_batch_of_two_repeats_and_differs_from_one(tmp_path):
+    runs = {jobs: optimize.size(stand_in, record=RECORD, limits=LIMITS, config=CONFIG, tables=TABLES, trials=TRIALS,
+                                seed=1, rounds=0, build=tmp_path / str(jobs), command="test", jobs=jobs)
+            for jobs in (1, 2)}
+    again = optimize.size(stand_in, record=RECORD, limits=LIMITS, config=CONFIG, tables=TABLES, trials=TRIALS,
+                          seed=1, rounds=0, build=tmp_path / "again", command="test", jobs=2)
+    assert again == runs[2]
+    assert runs[1]["sizing"]["jobs"] == 1 and runs[2]["sizing"]["jobs"] == 2
+
+
+def test_unknown_sampler_fails_in_one_line():
+    with pytest.raises(DryloError, match="--sampler: cmaes: unknown; expected one of tpe, nsga2, gp"):
+        optimize.make_sampler("cmaes", 1)
+
+
+def test_gp_sampler_without_torch_fails_in_one_line(monkeypatch):
+    monkeypatch.setitem(sys.modules, "torch", None)
+    with pytest.raises(DryloError, match="--sampler: gp: torch is not installed"):
+        optimize.make_sampler("gp", 1)
+
+
+@pytest.mark.parametrize("order", ["feasible first", "feasible last"])
+def test_warm_trials_rank_feasible_by_area_then_the_rest_by_violation(tmp_path, order):
+    specification = optimize.read_specification(LIMITS, CONFIG, stand_in.NAME)
+    start = stand_in.start_values(stand_in.load(SHORT), TABLES)
+    trials = optimize.run_study(stand_in, TABLES, specification, {}, start, stand_in.VARIABLES, seed=1, trials=TRIALS,
+                                storage=optimize.open_storage(None, tmp_path, stand_in.NAME)[0], study_name="warm")
+    if order == "feasible last":
+        trials = list(reversed(trials))
+    carried = optimize.carried_trials(trials, optimize.scales(specification.rows), 5)
+    feasible = sorted((trial for trial in trials if optimize.feasible(trial)), key=lambda trial: trial.value)
+    assert carried[:len(feasible[:5])] == [trial.params for trial in feasible[:5]]
+    assert len(carried) == 5
+
+
+def test_warm_start_enqueues_the_carried_trials_after_the_start(tmp_path):
+    specification = optimize.read_specification(LIMITS, CONFIG, stand_in.NAME)
+    start = stand_in.start_values(stand_in.load(RECORD), TABLES)
+    carried = [{"w_um": 50.0, "l_um": 0.6, "i_ua": 200}, {"w_um": 40.0, "l_um": 0.5, "i_ua": 180}]
+    trials = optimize.run_study(stand_in, TABLES, specification, {}, start, stand_in.VARIABLES, seed=1, trials=6,
+                                storage=optimize.open_storage(None, tmp_path, stand_in.NAME)[0], study_name="warm",
+                                warm=carried)
+    ordered = sorted(trials, key=lambda trial: trial.number)
+    assert [trial.params for trial in ordered[:3]] == [start, *carried]
+
+
+@pytest.mark.parametrize("option, value, expected", [
+    ("--warm", "51", "--warm: 51; expected 0 to 50 trials"),
+    ("--warm-trials", "0", "--warm-trials: 0; expected a whole number of 1 or more"),
+    ("--jobs", "0", "--jobs: 0; expected a whole number of 1 or more"),
+])
+def test_bad_sizer_option_ends_with_one_line(tmp_path, capsys, option, value, expected):
+    status = cli.main(["size", "tia_ota", option, value, "--rounds", "0", "--build", str(tmp_path)])
+    assert status != 0
+    assert expected in capsys.readouterr().err
+
+
+def test_study_with_no_feasible_trial_polishes_its_closest(tmp_path, monkeypatch, capsys):
+    """Every POLISH_EVERY trials with none feasible, the closest trial is repaired and tried next."""
+    monkeypatch.setattr(optimize, "POLISH_EVERY", 10)
+    specification = optimize.read_specification(UNREACHABLE, CONFIG, stand_in.NAME)
+    start = stand_in.start_values(stand_in.load(RECORD), TABLES)
+    trials = optimize.run_study(stand_in, TABLES, specification, {}, start, stand_in.VARIABLES, seed=1, trials=25,
+                                storage=optimize.open_storage(None, tmp_path, stand_in.NAME)[0], study_name="polish")
+    printed = capsys.readouterr().err
+    assert "trial 10, closest" in printed and "trial 20, closest" in printed
+    assert len(trials) == 25
+
+
+def test_study_with_a_feasible_trial_is_not_polished(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(optimize, "POLISH_EVERY", 10)
+    specification = optimize.read_specification(LIMITS, CONFIG, stand_in.NAME)
+    start = stand_in.start_values(stand_in.load(RECORD), TABLES)
+    optimize.run_study(stand_in, TABLES, specification, {}, start, stand_in.VARIABLES, seed=1, trials=25,
+                       storage=optimize.open_storage(None, tmp_path, stand_in.NAME)[0], study_name="kept")
+    assert "closest" not in capsys.readouterr().err

@@ -46,11 +46,8 @@ DEVICES = {
     "dc":   ("error_load",         None),
 }
 
-# Narrow fingers carry another current density than the 5 um finger of the
-# tables (design review T1), so their gate voltage is read with a wider band.
-TOLERANCE_MV        = 30
-NARROW_TOLERANCE_MV = 60
-NARROW_FINGER_UM    = 2
+# Each device is read through the finger-width correction of its own finger
+TOLERANCE_MV = 30
 
 
 @pytest.fixture(scope="module")
@@ -65,14 +62,15 @@ def record():
 
 
 def hand_point(record, values, tables, name):
-    """VGS and VDSsat from the table at the simulated current density, |VDS| and |VSB|."""
+    """VGS and VDSsat from the table of the device's finger at the simulated current density, |VDS| and |VSB|."""
     role, bulk_from = DEVICES[name]
     device = record["devices"][role]
     width_um = device["w_um"] * device["m"]
     density = values[f"id_{name}_ua"] * 1e-6 / width_um
     vds = values[f"vds_{name}_mv"] / 1e3
     vsb = values[f"vds_{bulk_from}_mv"] / 1e3 if bulk_from else 0.0
-    point = tables[device["kind"]].lookup_by("id_w", density, device["l_um"], vds, vsb)
+    finger = tables[device["kind"]].at_finger(device["w_um"] / device["ng"])
+    point = finger.lookup_by("id_w", density, device["l_um"], vds, vsb)
     return point["vgs_v"] * 1e3, point["vdsat"] * 1e3
 
 
@@ -96,8 +94,6 @@ def test_gate_voltages_by_table(devices, record, corner):
         vgs = values[f"vgs_{name}_mv"]
         print(f"  {name:5s} {role:19s} {vgs_table:6.0f} {vgs:6.0f} {values[f'vds_{name}_mv']:6.0f} "
               f"{vdsat_table:6.0f} {values[f'vdsat_{name}_mv']:6.0f} {values[f'margin_{name}_mv']:6.0f}")
-        device = record["devices"][role]
-        narrow = device["w_um"] / device["ng"] < NARROW_FINGER_UM
-        if abs(vgs_table - vgs) > (NARROW_TOLERANCE_MV if narrow else TOLERANCE_MV):
+        if abs(vgs_table - vgs) > TOLERANCE_MV:
             misses.append(f"{name} {vgs_table:.0f} mV by table, {vgs:.0f} mV simulated")
     assert not misses, misses

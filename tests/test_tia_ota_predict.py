@@ -33,9 +33,11 @@ def hand():
     return tia_ota.load(HAND)
 
 
-def lookup(tables, point):
-    kind = tia_ota.ROLES[point.role][0]
-    return tables[kind].lookup(point.l_um, point.vgs, point.vds, point.vsb)
+def lookup(tables, point, record):
+    """The point's values as its finger gives them, through the finger-width correction."""
+    device = record["devices"][point.role]
+    finger = tables[device["kind"]].at_finger(device["w_um"] / device["ng"])
+    return finger.lookup(point.l_um, point.vgs, point.vds, point.vsb)
 
 
 def large_miller(record):
@@ -53,7 +55,7 @@ def test_pair_gm_from_its_own_table(tables, hand):
     typical = tables["tt"]
     points, _ = tia_ota.operating_point(hand, typical, 1.2)
     pair = points["XM1A"]
-    by_hand = lookup(typical, pair)["gm_id"] * pair.current
+    by_hand = lookup(typical, pair, hand)["gm_id"] * pair.current
     predicted = tia_ota.predict(hand, typical, "tt", 1.2)["details"]["gm1_ms"] * 1e-3
     assert predicted == pytest.approx(by_hand, rel=AGREE)
 
@@ -66,7 +68,7 @@ def test_gain_bandwidth_by_hand(tables, hand):
     typical = tables["tt"]
     record = large_miller(hand)
     points, _ = tia_ota.operating_point(record, typical, 1.2)
-    values = {name: lookup(typical, point) for name, point in points.items()}
+    values = {name: lookup(typical, point, record) for name, point in points.items()}
 
     def gm(name):
         return values[name]["gm_id"] * points[name].current
@@ -109,9 +111,9 @@ def test_miller_stage_against_its_closed_form():
 def test_noise_by_hand(tables, hand):
     typical = tables["tt"]
     points, _ = tia_ota.operating_point(hand, typical, 1.2)
-    side = sum(lookup(typical, points[name])["sid_1mhz_w"] * points[name].width
+    side = sum(lookup(typical, points[name], hand)["sid_1mhz_w"] * points[name].width
                for name in ("XM1A", "XMPFA", "XMPSA", "XMNA"))
-    gm1 = lookup(typical, points["XM1A"])["gm_id"] * points["XM1A"].current
+    gm1 = lookup(typical, points["XM1A"], hand)["gm_id"] * points["XM1A"].current
     by_hand = math.sqrt(2 * side) / gm1 * 1e9
     predicted = tia_ota.predict(hand, typical, "tt", 1.2)["figures"]["noise.vn_1mhz_nv"]
     assert predicted == pytest.approx(by_hand, rel=AGREE)
@@ -224,3 +226,17 @@ def test_sized_record_loads(tables, hand, tmp_path):
     path = tmp_path / "sized.json"
     path.write_text(json.dumps(record))
     assert tia_ota.load(path) == record
+
+
+# ---------------------------------------------------------------------------
+# Output current as the record writes it
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("written_ua", [150.0, 300.0])
+def test_finish_writes_the_current_that_the_class_ab_loop_settles_at(tables, hand, written_ua):
+    """Whether the record starts below or above the loop's current, it ends at the predictor's tt figure."""
+    record = copy.deepcopy(hand)
+    record["currents_ua"]["output"] = written_ua
+    solved = tia_ota.predict(record, tables["tt"], "tt", 1.2)["details"]["output_ua"]
+    finished = tia_ota.finish(record, tables)
+    assert finished["currents_ua"]["output"] == pytest.approx(solved, abs=0.01)
+    assert abs(finished["currents_ua"]["output"] - written_ua) > 1.0

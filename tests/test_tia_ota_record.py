@@ -68,19 +68,26 @@ BAD = [
     ("resistor_length_off_grid",         "resistors.sense.l_um",         "14.0025 um; expected a multiple of 5 nm"),
     ("resistor_kind_wrong",              "resistors.nulling.kind",       "'rhigh'; expected 'rppd'"),
     ("segments_fraction",                "resistors.sense.segments",     "2.5; expected a whole number of 1 or more"),
+    # inside the kit's limits, narrower or wider than the finger-width correction
+    ("finger_below_correction_minimum",  "devices.cascode_bias_n.w_um",  "0.99 um over 1 fingers; expected a finger of 1 um to 10 um"),
+    ("finger_above_correction_maximum",  "devices.tail.w_um",            "10.01 um over 1 fingers; expected a finger of 1 um to 10 um"),
+    ("width_at_minimum",                 "devices.cascode_bias_n.w_um",  "expected a finger of 1 um to 10 um"),
+    ("width_on_step",                    "devices.cascode_bias_n.w_um",  "expected a finger of 1 um to 10 um"),
+    ("finger_at_minimum",                "devices.cascode_bias_n.w_um",  "expected a finger of 1 um to 10 um"),
+    ("finger_on_step",                   "devices.cascode_bias_n.w_um",  "expected a finger of 1 um to 10 um"),
+    ("unit_at_group_minimum",            "devices.input_pair.w_um",      "expected a finger of 1 um to 10 um"),
+    ("units_at_group_minimum",           "devices.input_pair.w_um",      "expected a finger of 1 um to 10 um"),
 ]
 
 # Each good case lies just inside a limit that a bad case lies just past,
-# except the last, which the netlist tests render.
+# except the last, which the netlist tests render. The kit's own least width
+# and finger step lie below the correction's 1 um, so the cases just inside
+# them are refused by the correction's range, as listed above.
 GOOD = [
     "length_at_minimum",            # 0.13 um
     "length_on_grid",               # 0.505 um
-    "width_at_minimum",             # 0.15 um, one finger
-    "width_on_step",                # 0.16 um, one finger
-    "finger_at_minimum",            # 0.45 um over 3 fingers
-    "finger_on_step",               # 0.36 um over 2 fingers
-    "unit_at_group_minimum",        # 0.3 um, one finger
-    "units_at_group_minimum",       # 0.6 um over 2 fingers
+    "finger_at_correction_minimum", # 2 um over 2 fingers
+    "finger_at_correction_maximum", # 20 um over 2 fingers
     "capacitor_side_at_minimum",    # 1.14 um
     "capacitor_side_at_maximum",    # 1000 um by 1.14 um
     "capacitor_below_maximum",      # 29.5 um by 180.79 um, 7999.96 fF

@@ -127,10 +127,16 @@ def render_deck(kit, device, corner, temperature_c, l_um):
 # ---------------------------------------------------------------------------
 # One ngspice run
 # ---------------------------------------------------------------------------
+# ngspice goes on past a control command that it refuses, such as a save
+# with too many arguments, and then writes what it has.
+REFUSED = ("error", "too many args")
+
+
 def _ngspice_message(log_text):
     for line in log_text.splitlines():
         stripped = line.strip()
-        if "error" in stripped.lower() and not stripped.lower().startswith("no. of"):
+        lowered = stripped.lower()
+        if any(word in lowered for word in REFUSED) and not lowered.startswith("no. of"):
             return stripped
     return ""
 

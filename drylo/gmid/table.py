@@ -13,6 +13,7 @@ import numpy
 import pandas
 
 from drylo.errors import DryloError
+from drylo.gmid import correction
 from drylo.kits import ihp_sg13g2
 
 AXES        = ("l_um", "vgs_v", "vds_v", "vsb_v")
@@ -276,6 +277,8 @@ class Table:
         self.width_um      = float(header["width_um"])
         self.fingers       = int(float(header["fingers"]))
         self.grid          = {axis: tuple(values.tolist()) for axis, values in zip(AXES, points)}
+        self.correction    = None
+        self._views        = {}
 
         # Interpolation coordinates
         # math.log, not numpy.log, so that a query at a node gives the node's
@@ -296,6 +299,16 @@ class Table:
 
     def __repr__(self):
         return f"Table({self._source!r})"
+
+    def at_finger(self, finger_um):
+        """The table read as one finger of `finger_um`, through the finger-width correction."""
+        view = self._views.get(finger_um)
+        if view is None:
+            if self.correction is None:
+                raise DryloError(self._source, "finger correction", "not read; expected the table opened with "
+                                                                    "its correction by open_corner")
+            view = self._views[finger_um] = correction.Finger(self, self.correction, finger_um)
+        return view
 
     # -----------------------------------------------------------------------
     # Direct lookup
@@ -438,7 +451,7 @@ def temperatures(process):
 
 
 def open_corner(folder, process, temperature_c):
-    """The NMOS and PMOS tables of a process corner; sf is NMOS slow, PMOS fast."""
+    """The NMOS and PMOS tables of a process corner with their finger correction; sf is NMOS slow, PMOS fast."""
     folder = Path(folder)
     if process not in PROCESSES:
         raise DryloError(folder, "process", f"'{process}'; expected one of {', '.join(PROCESSES)}")
@@ -450,4 +463,7 @@ def open_corner(folder, process, temperature_c):
     for kind, corner in zip(DEVICES, PROCESSES[process]):
         device = DEVICES[kind]
         tables[kind] = load(folder / file_name(device, corner, temperature_c), device, corner, temperature_c)
+    found = correction.load(folder)
+    for table in tables.values():
+        table.correction = found.of(table.device, table.corner, table.temperature_c)
     return tables

@@ -160,3 +160,13 @@ def test_bad_command_line_ends_with_one_line(tmp_path, arguments, expected):
     assert result.returncode == 1
     assert expected in result.stderr and len(result.stderr.strip().splitlines()) == 1, result.stderr
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("log, expected", [
+    ("Circuit: x\nsave: too many args\nNo. of Data Rows : 265\n", "save: too many args"),
+    ("Error: no such vector ids\n", "Error: no such vector ids"),
+    ("No. of Data Rows : 265\nNote: Simulation executed from .control section\n", ""),
+])
+def test_refused_control_command_is_an_error(log, expected):
+    """ngspice goes on past a save that it refuses and writes what it has; the runner stops there."""
+    assert sweep._ngspice_message(log) == expected

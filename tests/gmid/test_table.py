@@ -4,14 +4,18 @@
 import gzip
 import math
 import pickle
+import shutil
 import time
+from pathlib import Path
 
 import numpy
 import pytest
 
 from drylo.errors import DryloError
-from drylo.gmid import table
+from drylo.gmid import correction, table
 from drylo.gmid.table import COLUMNS, GRID, LOGARITHMIC, OffGrid
+
+ROOT = Path(__file__).resolve().parents[2]
 
 SMALL = {
     "l_um":  (0.2, 0.5, 2.0),
@@ -551,6 +555,7 @@ def cold(tmp_path_factory):
         for corner in ("ss", "ff"):
             text = table_text(device=device, corner=corner, temperature_c=-20)
             write(folder / table.file_name(device, corner, -20), text)
+    shutil.copyfile(ROOT / "tests" / "cases" / "gmid" / correction.FILE_NAME, folder / correction.FILE_NAME)
     return folder
 
 
@@ -585,6 +590,20 @@ def test_open_corner_missing_file(cold):
     with pytest.raises(DryloError) as caught:
         table.open_corner(cold, "ff", 85)
     assert_one_line(caught, cold / "sg13_lv_nmos_ff_85c.csv.gz", "missing; run `make tables`")
+
+
+def test_open_corner_without_the_finger_correction(cold, tmp_path):
+    for path in cold.glob("*.csv.gz"):
+        shutil.copyfile(path, tmp_path / path.name)
+    with pytest.raises(DryloError) as caught:
+        table.open_corner(tmp_path, "ss", -20)
+    assert_one_line(caught, tmp_path / correction.FILE_NAME, "missing; expected the finger-width correction")
+
+
+def test_open_corner_reads_each_table_with_its_own_correction(cold):
+    tables = table.open_corner(cold, "sf", -20)
+    assert tables["nmos"].correction.source.endswith("sg13_lv_nmos ss -20 C")
+    assert tables["pmos"].correction.source.endswith("sg13_lv_pmos ff -20 C")
 
 
 # ---------------------------------------------------------------------------

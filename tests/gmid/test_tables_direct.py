@@ -2,11 +2,18 @@
 # test_tables_direct.py: committed tables against direct ngspice runs
 # ---------------------------------------------------------------------------
 import math
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
+import numpy
 import pytest
 
+from drylo.errors import DryloError
+from drylo.gmid import fingers as study
 from drylo.gmid import sweep, table
+from drylo.kits import ihp_sg13g2
 
 ROOT      = Path(__file__).resolve().parents[2]
 TABLES    = ROOT / "tests" / "cases" / "gmid"
@@ -41,12 +48,15 @@ def error(table_value, direct_value):
 NODE = {"l_um": 0.5, "vgs": 0.6, "vds": 0.6, "vsb": 0.2}
 
 
-def node_errors(direct, folder, kind, w_um, fingers):
+def node_errors(direct, folder, kind, w_um, fingers, corrected=False):
     device = table.DEVICES[kind]
-    point = scaled(load(device, "tt", 27).lookup(NODE["l_um"], NODE["vgs"], NODE["vds"], NODE["vsb"]), w_um)
+    source = table.open_corner(TABLES, "tt", 27)[kind].at_finger(w_um / fingers) if corrected else \
+        load(device, "tt", 27)
+    point = scaled(source.lookup(NODE["l_um"], NODE["vgs"], NODE["vds"], NODE["vsb"]), w_um)
     measured = direct(folder, device, "tt", 27, w_um, fingers=fingers, **NODE)
     errors = {name: error(point[name], measured[name]) for name in ("id", "gm", "gds")}
-    print(f"gmid-check: {device} W {w_um} um in {fingers} finger(s), node: " +
+    read = "through the correction" if corrected else "plain table"
+    print(f"gmid-check: {device} W {w_um} um in {fingers} finger(s), {read}, node: " +
           ", ".join(f"{name} {100 * value:+.2f} %" for name, value in errors.items()))
     return errors
 
@@ -75,14 +85,31 @@ def test_grid_point_matches_devices_of_five_micron_fingers(tmp_path, direct, kin
         assert abs(value) < NODE_TOLERANCE, name
 
 
-# Listed miss: the model's current per micron depends on the finger width, so a
-# 5 um table does not scale to a single 1 um or 20 um finger (design review T1).
-@pytest.mark.xfail(strict=True, reason="listed miss T1: per-micron columns hold for 5 um fingers only")
+# The model's current per micron depends on the finger width, so a 5 um table
+# read plainly does not scale to a single 1 um finger (design review T1).
+@pytest.mark.xfail(strict=True, reason="listed miss T1: the table read without the finger-width correction")
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-@pytest.mark.parametrize("w_um", [1, 20])
-def test_grid_point_scales_to_a_single_finger_of_other_width(tmp_path, direct, kind, w_um):
-    for name, value in node_errors(direct, tmp_path, kind, w_um, 1).items():
+def test_grid_point_scales_to_a_single_narrow_finger_without_correction(tmp_path, direct, kind):
+    for name, value in node_errors(direct, tmp_path, kind, 1, 1).items():
         assert abs(value) < NODE_TOLERANCE, name
+
+
+# Listed misses with their figures: through the correction the NMOS finger's
+# current is 2.00 % low at the node, just past the 2 % of a grid point, and the
+# PMOS finger's gds 7.2 % high, since gds per ampere is not corrected.
+@pytest.mark.xfail(strict=True, reason="listed miss T1: through the correction, NMOS id -2.00 %, PMOS gds +7.15 % "
+                                       "at the node, against 2 %")
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_grid_point_through_the_correction_matches_a_single_narrow_finger(tmp_path, direct, kind):
+    for name, value in node_errors(direct, tmp_path, kind, 1, 1, corrected=True).items():
+        assert abs(value) < NODE_TOLERANCE, name
+
+
+def test_finger_past_the_model_range_is_refused():
+    """A 20 um finger, past the model's stated 10 um, is refused rather than scaled."""
+    typical = table.open_corner(TABLES, "tt", 27)
+    with pytest.raises(DryloError, match="finger: 20 um; expected 1 um to 10 um"):
+        typical["nmos"].at_finger(20)
 
 
 # Envelope of the finger-width error at equal gm/ID, as the design review gives it
@@ -173,3 +200,71 @@ def test_skewed_corner_from_ss_nmos_and_ff_pmos(tmp_path, direct):
             print(f"gmid-check: sf -20 C {device} from the {tables[kind].corner} table, {name}: "
                   f"{100 * difference:+.2f} % against mos_sf")
             assert math.isfinite(difference)
+
+
+# ---------------------------------------------------------------------------
+# Finger-width correction against a direct sweep
+# ---------------------------------------------------------------------------
+# One point a device and corner, off the study's grid in L, finger width,
+# |VDS|, |VSB| and gm/ID
+CORRECTED = {"l_um": 0.4, "w_um": 1.8, "vds": 0.45, "vsb": 0.2, "gm_id": 12}
+CORRECTION_TOLERANCE = {"density": 0.03, "vgs_mv": 5.0}
+
+SWEEP = """\
+* one {w_um} um finger of {device}, VGS swept
+.lib {library} mos_{corner}
+.temp {temperature_c}
+Vgate   g  0  0
+Vdrain  d  0  {drain}
+Vbulk   b  0  {bulk}
+X1      d g 0 b  {device}  w={w_um}u  l={l_um}u  ng=1
+.control
+set num_threads=1
+set wr_singlescale
+save @n.x1.n{device}[ids] @n.x1.n{device}[gm]
+dc Vgate 0 {stop} {step}
+wrdata swept.txt @n.x1.n{device}[ids] @n.x1.n{device}[gm]
+.endc
+.end
+"""
+
+
+def swept_point(folder, device, corner, temperature_c):
+    """VGS and ID of the finger where its gm/ID is CORRECTED's, from a 1 mV sweep."""
+    sign = 1 if device == table.DEVICES["nmos"] else -1
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(ihp_sg13g2.spiceinit(), folder / ".spiceinit")
+    (folder / "swept.sp").write_text(SWEEP.format(
+        device=device, library=ihp_sg13g2.MOS_CORNER_LIBRARY, corner=corner, temperature_c=temperature_c,
+        drain=sign * CORRECTED["vds"], bulk=-sign * CORRECTED["vsb"], w_um=CORRECTED["w_um"],
+        l_um=CORRECTED["l_um"], stop=sign * 1.32, step=sign * 0.001))
+    environment = dict(os.environ, PDK_ROOT=str(ihp_sg13g2.root().parent), PDK=ihp_sg13g2.NAME)
+    result = subprocess.run(["ngspice", "-b", "swept.sp"], cwd=folder, env=environment, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
+    data = numpy.loadtxt(folder / "swept.txt")
+    assert data.shape == (1321, 3), f"swept.txt has shape {data.shape}; expected VGS, ID and gm at 1321 steps"
+    found = study.at_gm_id(numpy.abs(data[:, 0]), numpy.abs(data[:, 1]), numpy.abs(data[:, 2]), CORRECTED["gm_id"])
+    assert found is not None, "the sweep does not reach the asked gm/ID above its peak"
+    return found
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("corner, temperature_c", [(c, t) for c, ts in table.CORNERS.items() for t in ts])
+def test_corrected_lookup_matches_a_direct_sweep_of_the_finger(tmp_path, ngspice_ready, kind, corner,
+                                                               temperature_c):
+    device = table.DEVICES[kind]
+    tables = table.open_corner(TABLES, corner, temperature_c)
+    finger = tables[kind].at_finger(CORRECTED["w_um"])
+    found = finger.lookup_by("gm_id", CORRECTED["gm_id"], CORRECTED["l_um"], CORRECTED["vds"], CORRECTED["vsb"])
+    plain = tables[kind].lookup_by("gm_id", CORRECTED["gm_id"], CORRECTED["l_um"], CORRECTED["vds"],
+                                   CORRECTED["vsb"])
+    vgs, current = swept_point(tmp_path, device, corner, temperature_c)
+    density = found["id_w"] * CORRECTED["w_um"] / current - 1
+    shift_mv = 1000 * (found["vgs_v"] - vgs)
+    print(f"gmid-check: {device} {corner} {temperature_c:g} C, {CORRECTED['w_um']:g} um finger at gm/ID "
+          f"{CORRECTED['gm_id']}: corrected density {100 * density:+.2f} %, VGS {shift_mv:+.2f} mV; plain table "
+          f"{100 * (plain['id_w'] * CORRECTED['w_um'] / current - 1):+.2f} %, "
+          f"{1000 * (plain['vgs_v'] - vgs):+.2f} mV")
+    assert abs(density) < CORRECTION_TOLERANCE["density"]
+    assert abs(shift_mv) < CORRECTION_TOLERANCE["vgs_mv"]

@@ -79,7 +79,8 @@ class _Solver:
         self.least   = {kind: (table.grid["vds_v"][0], table.grid["vsb_v"][0]) for kind, table in tables.items()}
 
     def _table(self, role):
-        return self.tables[self.devices[role]["kind"]]
+        device = self.devices[role]
+        return self.tables[device["kind"]].at_finger(device["w_um"] / device["ng"])
 
     def _width(self, role):
         device = self.devices[role]
@@ -283,6 +284,11 @@ SATURATED = {
     "cascode_bias_source": "XMBCN",
     "cascode_bias_sink":   "XMBCP",
 }
+
+
+# The CMFB window is a share of the error tail's current, held to its own
+# 10 % in headroom() and to no margin in volts.
+HEADROOM_MARGINS = {"cmfb_window": 0.0}
 
 
 def headroom(points, nodes):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from drylo.errors import DryloError
 from drylo.files import read_json
+from drylo.gmid.correction import FINGERS_UM
 from drylo.kits import get_kit
 
 HERE             = Path(__file__).resolve().parent
@@ -17,6 +18,7 @@ RECORD_FIELDS    = ("topology", "kit", "about", "currents_ua", "devices", "capac
 OPTIONAL_FIELDS  = ("sizing",)
 DEVICE_FIELDS    = ("kind", "w_um", "l_um", "ng", "m")
 GRID_NM          = 5
+FINGER_RANGE_UM  = (FINGERS_UM[0], FINGERS_UM[-1])      # the finger-width correction's, within the model's
 
 # ---------------------------------------------------------------------------
 # Devices by role
@@ -179,6 +181,10 @@ def _device(path, kit, role, device):
     if group is not None and finger < narrowest:
         raise DryloError(path, f"{where}.w_um", f"{device['w_um']} um over {ng} fingers; expected units of at least "
                          f"{narrowest / 1000} um, the narrowest that the row generators draw for group {group}")
+    least, most = FINGER_RANGE_UM
+    if not least * 1000 <= finger <= most * 1000:
+        raise DryloError(path, f"{where}.w_um", f"{device['w_um']} um over {ng} fingers; expected a finger of "
+                         f"{least:g} um to {most:g} um, the range of the finger-width correction")
 
 
 def _capacitor(path, kit, role, capacitor):

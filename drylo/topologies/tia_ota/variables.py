@@ -6,7 +6,7 @@ import math
 from drylo.errors import DryloError
 from drylo.kits import get_kit
 from drylo.topologies.tia_ota.predictor import operating_point
-from drylo.topologies.tia_ota.record import NAME, ROLES, capacitance_ff, resistance_ohm
+from drylo.topologies.tia_ota.record import FINGER_RANGE_UM, NAME, ROLES, capacitance_ff, resistance_ohm
 
 
 # ---------------------------------------------------------------------------
@@ -125,28 +125,34 @@ def size(values, tables):
     if missing:
         raise DryloError("size", missing[0], "missing; expected every sizing variable")
     typical = tables["tt"]
-    least = (kit.CONT_SIZE + 2 * kit.CONT_IN_ACTIV) / 1000
+    least = FINGER_RANGE_UM[0]
     reference = 10.0
+    length = {group: _grid(values[f"{group}_l_um"], 10) for group in GROUPS}
 
     # Densities in uA/um
-    density, length = {}, {}
-    for group, (roles, _, vds, vsb) in GROUPS.items():
-        length[group] = _grid(values[f"{group}_l_um"], 10)
-        kind = ROLES[roles[0]][0]
-        point = typical[kind].lookup_by("gm_id", values[f"{group}_gm_id"], length[group], vds, vsb)
-        density[group] = point["id_w"] * 1e6
+    # A finger's density depends on its width, and its width on the density,
+    # so the width is found at the tables' finger and then at its own.
+    def density(group, finger):
+        roles, _, vds, vsb = GROUPS[group]
+        table = typical[ROLES[roles[0]][0]].at_finger(finger)
+        return table.lookup_by("gm_id", values[f"{group}_gm_id"], length[group], vds, vsb)["id_w"] * 1e6
+
+    def fitted(group, current_ua):
+        finger, _ = _units(current_ua / density(group, FINGER_UM), least)
+        return _units(current_ua / density(group, finger), least)
+
     devices = {}
 
-    def place(role, group, total_um):
-        w, m = _units(total_um, least)
+    def place(role, group, current_ua):
+        w, m = fitted(group, current_ua)
         if ROLES[role][1] and m % 2:
             m += 1
-            w = max(_grid(total_um / m, 10), least)
+            w = max(_grid(current_ua / density(group, w) / m, 10), least)
         devices[role] = {"kind": ROLES[role][0], "w_um": w, "l_um": length[group], "ng": 1, "m": m}
 
     def family(group, first, first_ua, members):
         """A mirror family on one unit: its first role at `first_ua`, members as whole units."""
-        finger, count = _units(first_ua / density[group], least)
+        finger, count = fitted(group, first_ua)
         unit = first_ua / count
         currents = {}
         for role, current in ((first, first_ua),) + tuple(members.items()):
@@ -166,20 +172,20 @@ def size(values, tables):
     steered = family("load_steered", "error_load", sink["error_tail"] / 2, {"load_steered": steered_ua})
 
     # Devices sized by their own current
-    place("input_pair", "input_pair", sink["tail"] / 2 / density["input_pair"])
-    place("cascode_p", "cascode_p", sink["sink"] / density["cascode_p"])
-    place("cascode_n", "cascode_n", sink["sink"] / density["cascode_n"])
-    place("error_pair", "error_pair", sink["error_tail"] / 2 / density["error_pair"])
-    place("cascode_bias_n", "cascode_bias_n", reference / density["cascode_bias_n"])
-    place("cascode_bias_p", "cascode_bias_p", reference / density["cascode_bias_p"])
+    place("input_pair", "input_pair", sink["tail"] / 2)
+    place("cascode_p", "cascode_p", sink["sink"])
+    place("cascode_n", "cascode_n", sink["sink"])
+    place("error_pair", "error_pair", sink["error_tail"] / 2)
+    place("cascode_bias_n", "cascode_bias_n", reference)
+    place("cascode_bias_p", "cascode_bias_p", reference)
     output = values["output_ua"]
     for main, replica, group, current, replica_current in (
             ("output_p", "replica_output_p", "output_p", output, source["class_ab_source"]),
             ("output_n", "replica_output_n", "output_n", output, sink["class_ab_sink"]),
             ("floating_p", "replica_floating_p", "floating_p", sink["sink"] / 2, sink["class_ab_sink"]),
             ("floating_n", "replica_floating_n", "floating_n", sink["sink"] / 2, source["class_ab_source"])):
-        place(main, group, current / density[group])
-        place(replica, group, replica_current / density[group])
+        place(main, group, current)
+        place(replica, group, replica_current)
 
     # Passives
     miller_side = max(_grid(math.sqrt(values["miller_pf"] * 1000 / kit.CMIM_FF_PER_UM2), 5),
@@ -214,6 +220,13 @@ def size(values, tables):
                        "sense_lead": {"kind": "cap_cmim", "w_um": lead_side, "l_um": lead_side}},
         "resistors":  resistors,
     }
+
+
+def finish(record, tables):
+    """The record with the output current that its class-AB loop settles at, at tt and 1.2 V."""
+    points, _ = operating_point(record, tables["tt"], 1.2)
+    record["currents_ua"]["output"] = round(points["XMOPA"].current * 1e6, 3)
+    return record
 
 
 def start_values(record, tables):

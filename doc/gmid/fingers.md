@@ -3,7 +3,7 @@
 
 ## 1. Study
 
-The tables are taken on one 5 um finger. This study runs single fingers of 0.3, 0.5, 1, 2, 5, 10 um at L = 0.13, 0.25, 0.5, 1, 2, 5 um, |VDS| = 0.1, 0.6, 1.32 V and |VSB| = 0, 0.4, 0.8 V, and finds each at gm/ID = 5, 10, 15, 20 on the branch above the gm/ID peak. Each cell gives, over those biases and gm/ID values, the range of the finger's current density over the 5 um finger's, and the range of its VGS minus the 5 um finger's in mV. `python -m drylo tables --fingers` ran at commit edae9f8 with uncommitted changes, on a kit named as: ihp-sg13g2, changelog [Unreleased] - 2024-10-14, MOS model revision 200310, model files sha256 ca13189e09bc84d6.
+The tables are taken on one 5 um finger. This study runs single fingers of 0.3, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10 um at every L of the tables, |VDS| = 0.1, 0.6, 1.32 V and |VSB| = 0, 0.4, 0.8 V, and finds each at gm/ID = 5, 10, 15, 20 on the branch above the gm/ID peak. Each cell gives, over those biases and gm/ID values, the range of the finger's current density over the 5 um finger's, and the range of its VGS minus the 5 um finger's in mV. The tables below show 0.3, 0.5, 1, 2, 5, 10 um at L = 0.13, 0.25, 0.5, 1, 2, 5 um. The middle of each range, for every L and for fingers of 1 um to 10 um, is the correction that the predictor reads, finger_correction.csv beside the tables. `python -m drylo tables --fingers` ran at commit 9a4479a with uncommitted changes, on a kit named as: ihp-sg13g2, changelog [Unreleased] - 2024-10-14, MOS model revision 200310, model files sha256 ca13189e09bc84d6.
 
 ## 2. sg13_lv_nmos, tt 27 C
 
@@ -56,3 +56,81 @@ The ranges are given in the following table.
 | 1 | 1.24 to 1.29, +1 to +12 mV | 1.17 to 1.20, -2 to +4 mV | 1.10 to 1.11, -2 to +1 mV | 1.05 to 1.05, -1 to -0 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +0 to +1 mV |
 | 2 | 1.27 to 1.30, -2 to +9 mV | 1.19 to 1.21, -4 to +3 mV | 1.11 to 1.11, -3 to +0 mV | 1.05 to 1.05, -2 to -0 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +0 to +1 mV |
 | 5 | 1.27 to 1.31, -3 to +7 mV | 1.19 to 1.21, -4 to +2 mV | 1.11 to 1.12, -3 to -0 mV | 1.05 to 1.05, -2 to -1 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +0 to +1 mV |
+
+## 6. sg13_lv_nmos, ss 85 C
+
+The ranges are given in the following table.
+
+| L, um | 0.3 um | 0.5 um | 1 um | 2 um | 5 um | 10 um |
+|---|---|---|---|---|---|---|
+| 0.13 | 0.65 to 1.20, +30 to +99 mV | 0.71 to 1.00, +26 to +66 mV | 0.83 to 0.94, +21 to +37 mV | 0.92 to 0.97, +14 to +21 mV | 1.00 to 1.00, +0 to +0 mV | 1.00 to 1.06, -20 to -11 mV |
+| 0.25 | 0.72 to 1.14, +29 to +76 mV | 0.79 to 1.01, +27 to +54 mV | 0.89 to 0.96, +23 to +33 mV | 0.95 to 0.97, +15 to +20 mV | 1.00 to 1.00, +0 to +0 mV | 1.00 to 1.05, -21 to -13 mV |
+| 0.5 | 0.81 to 1.10, +27 to +61 mV | 0.85 to 1.02, +26 to +47 mV | 0.93 to 0.98, +22 to +31 mV | 0.97 to 0.98, +15 to +19 mV | 1.00 to 1.00, +0 to +0 mV | 1.01 to 1.04, -21 to -14 mV |
+| 1 | 0.87 to 1.06, +25 to +51 mV | 0.90 to 1.02, +25 to +41 mV | 0.94 to 0.98, +22 to +30 mV | 0.97 to 0.99, +14 to +19 mV | 1.00 to 1.00, +0 to +0 mV | 1.01 to 1.03, -21 to -15 mV |
+| 2 | 0.92 to 1.04, +24 to +45 mV | 0.93 to 1.01, +25 to +38 mV | 0.95 to 0.99, +22 to +28 mV | 0.97 to 0.99, +14 to +19 mV | 1.00 to 1.00, +0 to +0 mV | 1.01 to 1.03, -20 to -15 mV |
+| 5 | 0.95 to 1.02, +24 to +40 mV | 0.95 to 1.00, +24 to +35 mV | 0.96 to 0.99, +22 to +28 mV | 0.98 to 0.99, +14 to +19 mV | 1.00 to 1.00, +0 to +0 mV | 1.01 to 1.03, -20 to -15 mV |
+
+## 7. sg13_lv_pmos, ss 85 C
+
+The ranges are given in the following table.
+
+| L, um | 0.3 um | 0.5 um | 1 um | 2 um | 5 um | 10 um |
+|---|---|---|---|---|---|---|
+| 0.13 | 0.73 to 1.18, +11 to +50 mV | 0.81 to 1.12, +2 to +29 mV | 0.92 to 1.08, -0 to +14 mV | 0.98 to 1.04, -1 to +5 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 1.00, -1 to +0 mV |
+| 0.25 | 0.97 to 1.23, +6 to +24 mV | 1.01 to 1.16, +1 to +12 mV | 1.03 to 1.09, -1 to +4 mV | 1.02 to 1.04, -1 to +1 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.99, -0 to +1 mV |
+| 0.5 | 1.12 to 1.25, +3 to +16 mV | 1.11 to 1.18, -1 to +6 mV | 1.07 to 1.10, -2 to +1 mV | 1.04 to 1.05, -1 to +0 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +0 to +1 mV |
+| 1 | 1.20 to 1.26, +1 to +12 mV | 1.16 to 1.19, -2 to +4 mV | 1.09 to 1.11, -2 to +1 mV | 1.04 to 1.05, -1 to -0 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +0 to +1 mV |
+| 2 | 1.23 to 1.28, -1 to +10 mV | 1.17 to 1.20, -3 to +3 mV | 1.10 to 1.11, -3 to +0 mV | 1.05 to 1.05, -2 to -0 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +0 to +1 mV |
+| 5 | 1.23 to 1.29, -2 to +9 mV | 1.18 to 1.21, -4 to +3 mV | 1.10 to 1.12, -3 to +0 mV | 1.05 to 1.05, -2 to -0 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +0 to +1 mV |
+
+## 8. sg13_lv_nmos, ff -20 C
+
+The ranges are given in the following table.
+
+| L, um | 0.3 um | 0.5 um | 1 um | 2 um | 5 um | 10 um |
+|---|---|---|---|---|---|---|
+| 0.13 | 0.74 to 1.28, +6 to +69 mV | 0.75 to 1.06, +12 to +53 mV | 0.83 to 0.96, +14 to +31 mV | 0.92 to 0.96, +11 to +17 mV | 1.00 to 1.00, +0 to +0 mV | 1.01 to 1.08, -17 to -10 mV |
+| 0.25 | 0.81 to 1.04, -7 to +28 mV | 0.82 to 0.97, +5 to +28 mV | 0.89 to 0.95, +12 to +23 mV | 0.95 to 0.97, +11 to +16 mV | 1.00 to 1.00, +0 to +0 mV | 1.02 to 1.05, -18 to -12 mV |
+| 0.5 | 0.85 to 0.97, -12 to +12 mV | 0.88 to 0.95, +2 to +18 mV | 0.92 to 0.95, +11 to +19 mV | 0.96 to 0.97, +10 to +14 mV | 1.00 to 1.00, +0 to +0 mV | 1.02 to 1.04, -18 to -12 mV |
+| 1 | 0.87 to 0.95, -14 to +5 mV | 0.90 to 0.95, +1 to +13 mV | 0.93 to 0.96, +10 to +17 mV | 0.96 to 0.98, +10 to +14 mV | 1.00 to 1.00, +0 to +0 mV | 1.02 to 1.04, -17 to -12 mV |
+| 2 | 0.88 to 0.94, -15 to +1 mV | 0.91 to 0.95, +0 to +11 mV | 0.94 to 0.97, +10 to +16 mV | 0.96 to 0.98, +10 to +14 mV | 1.00 to 1.00, +0 to +0 mV | 1.02 to 1.04, -17 to -12 mV |
+| 5 | 0.88 to 0.94, -16 to -3 mV | 0.92 to 0.95, -0 to +9 mV | 0.95 to 0.97, +9 to +15 mV | 0.97 to 0.98, +10 to +13 mV | 1.00 to 1.00, +0 to +0 mV | 1.02 to 1.04, -17 to -13 mV |
+
+## 9. sg13_lv_pmos, ff -20 C
+
+The ranges are given in the following table.
+
+| L, um | 0.3 um | 0.5 um | 1 um | 2 um | 5 um | 10 um |
+|---|---|---|---|---|---|---|
+| 0.13 | 0.73 to 1.16, -8 to +33 mV | 0.81 to 1.10, -7 to +22 mV | 0.92 to 1.06, -3 to +10 mV | 0.97 to 1.03, -1 to +4 mV | 1.00 to 1.00, +0 to +0 mV | 0.99 to 1.00, -1 to +1 mV |
+| 0.25 | 0.98 to 1.25, -8 to +11 mV | 1.01 to 1.17, -6 to +6 mV | 1.03 to 1.09, -3 to +2 mV | 1.02 to 1.04, -2 to +0 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.99, +0 to +1 mV |
+| 0.5 | 1.15 to 1.29, -14 to -3 mV | 1.12 to 1.20, -10 to -3 mV | 1.08 to 1.11, -6 to -2 mV | 1.04 to 1.05, -2 to -1 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +1 to +1 mV |
+| 1 | 1.23 to 1.31, -19 to -10 mV | 1.17 to 1.21, -13 to -7 mV | 1.10 to 1.12, -7 to -4 mV | 1.05 to 1.05, -3 to -2 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +1 to +1 mV |
+| 2 | 1.28 to 1.32, -22 to -13 mV | 1.20 to 1.22, -15 to -9 mV | 1.11 to 1.12, -8 to -5 mV | 1.05 to 1.05, -3 to -2 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +1 to +1 mV |
+| 5 | 1.29 to 1.33, -24 to -15 mV | 1.21 to 1.22, -16 to -10 mV | 1.12 to 1.12, -8 to -5 mV | 1.05 to 1.05, -3 to -2 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +1 to +1 mV |
+
+## 10. sg13_lv_nmos, ff 85 C
+
+The ranges are given in the following table.
+
+| L, um | 0.3 um | 0.5 um | 1 um | 2 um | 5 um | 10 um |
+|---|---|---|---|---|---|---|
+| 0.13 | 0.62 to 1.18, -2 to +71 mV | 0.68 to 0.98, +5 to +47 mV | 0.79 to 0.94, +10 to +29 mV | 0.89 to 0.96, +9 to +18 mV | 1.00 to 1.00, +0 to +0 mV | 1.00 to 1.07, -18 to -9 mV |
+| 0.25 | 0.75 to 1.16, -8 to +40 mV | 0.80 to 1.02, +5 to +33 mV | 0.90 to 0.96, +12 to +23 mV | 0.95 to 0.98, +10 to +16 mV | 1.00 to 1.00, +0 to +0 mV | 1.00 to 1.04, -19 to -11 mV |
+| 0.5 | 0.84 to 1.10, -14 to +21 mV | 0.87 to 1.03, +2 to +22 mV | 0.93 to 0.98, +11 to +20 mV | 0.97 to 0.98, +10 to +15 mV | 1.00 to 1.00, +0 to +0 mV | 1.01 to 1.04, -18 to -12 mV |
+| 1 | 0.90 to 1.06, -16 to +9 mV | 0.91 to 1.02, +0 to +16 mV | 0.95 to 0.99, +10 to +18 mV | 0.97 to 0.99, +10 to +14 mV | 1.00 to 1.00, +0 to +0 mV | 1.01 to 1.03, -18 to -12 mV |
+| 2 | 0.94 to 1.03, -18 to +3 mV | 0.94 to 1.01, -1 to +12 mV | 0.96 to 0.99, +10 to +17 mV | 0.98 to 0.99, +9 to +14 mV | 1.00 to 1.00, +0 to +0 mV | 1.01 to 1.03, -18 to -12 mV |
+| 5 | 0.96 to 1.02, -18 to -2 mV | 0.96 to 1.00, -1 to +9 mV | 0.97 to 0.99, +9 to +16 mV | 0.98 to 0.99, +9 to +14 mV | 1.00 to 1.00, +0 to +0 mV | 1.01 to 1.03, -18 to -13 mV |
+
+## 11. sg13_lv_pmos, ff 85 C
+
+The ranges are given in the following table.
+
+| L, um | 0.3 um | 0.5 um | 1 um | 2 um | 5 um | 10 um |
+|---|---|---|---|---|---|---|
+| 0.13 | 0.40 to 1.14, -46 to +26 mV | 0.24 to 1.09, -80 to +16 mV | 0.65 to 1.06, -27 to +7 mV | 0.87 to 1.03, -9 to +2 mV | 1.00 to 1.00, +0 to +0 mV | 0.99 to 1.04, -1 to +3 mV |
+| 0.25 | 0.76 to 1.23, -29 to +4 mV | 0.88 to 1.16, -17 to +1 mV | 0.97 to 1.09, -8 to -0 mV | 1.00 to 1.04, -3 to -0 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 1.00, +0 to +1 mV |
+| 0.5 | 1.04 to 1.26, -20 to -6 mV | 1.06 to 1.19, -13 to -5 mV | 1.05 to 1.10, -7 to -3 mV | 1.03 to 1.05, -3 to -2 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +1 to +1 mV |
+| 1 | 1.17 to 1.27, -21 to -11 mV | 1.14 to 1.20, -14 to -8 mV | 1.09 to 1.11, -8 to -4 mV | 1.04 to 1.05, -3 to -2 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +1 to +1 mV |
+| 2 | 1.23 to 1.28, -22 to -13 mV | 1.18 to 1.20, -15 to -9 mV | 1.10 to 1.11, -8 to -5 mV | 1.05 to 1.05, -3 to -2 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +1 to +1 mV |
+| 5 | 1.25 to 1.29, -23 to -14 mV | 1.19 to 1.21, -15 to -10 mV | 1.11 to 1.12, -8 to -5 mV | 1.05 to 1.05, -3 to -2 mV | 1.00 to 1.00, +0 to +0 mV | 0.98 to 0.98, +1 to +1 mV |
