@@ -14,7 +14,8 @@ export PDK_ROOT PDK KLAYOUT_PATH
 CONFIGS      := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 PACKAGES     := $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 
-.PHONY: demo venv tables netlist size mc layout-cells check-layout check-prediction prints test signoff clean
+.PHONY: demo venv tables netlist size compare-samplers mc layout-cells check-layout check-prediction prints test \
+        signoff clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -44,8 +45,36 @@ netlist: venv
 # ---------------------------------------------------------------------------
 # Sizing
 # ---------------------------------------------------------------------------
+# The sampler, trial counts and warm start that the comparison of README
+# section 6 chose; then every bench of a binding row at all 17 corners.
+SIZE_OPTIONS := --sampler nsga2 --trials 2500 --warm 20 --warm-trials 600 --jobs 2 --seed 1 --rounds 4
+SWEPT        := dc loopgain cmfb noise tia cmfb_step powerup
+
 size: venv
-	$(DRYLO) size tia_ota --record designs/tia_ota_hand.json
+	$(DRYLO) size tia_ota --record designs/tia_ota_hand.json $(SIZE_OPTIONS)
+	PATH=$(VENV)/bin:$$PATH signoff sim signoff/tia_ota.toml $(SWEPT) --schematic -j 2 --out build/size/sweep
+
+# Samplers side by side on the predictor (README, section 6): each round of
+# about 190 s on two cores. GPSampler needs torch, which only this venv holds.
+GP_VENV      ?= $(HOME)/.cache/drylo/gp-venv
+COMPARE      := tests/cases/sizer/compare_samplers.py --build build/compare
+COMPARED     := tpe:850 nsga2:1350 gp:38
+
+$(GP_VENV)/.installed: pyproject.toml
+	python3 -m venv $(GP_VENV)
+	$(GP_VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES) torch==2.16.0
+	touch $@
+
+compare-samplers: venv $(GP_VENV)/.installed
+	@set -e; cores=0; for entry in $(COMPARED); do \
+	    sampler=$${entry%%:*}; trials=$${entry##*:}; python=$(PYTHON); \
+	    [ $$sampler = gp ] && python=$(GP_VENV)/bin/python; \
+	    for round in "1 0" "2 0" "2 20"; do set -- $$round; \
+	        PYTHONPATH=. taskset -c $$cores,$$((cores + 1)) $$python $(COMPARE) --sampler $$sampler --round $$1 \
+	            --warm $$2 --trials $$trials; \
+	    done & cores=$$((cores + 2)); \
+	done; wait
+	$(PYTHON) $(COMPARE) --table
 
 # ---------------------------------------------------------------------------
 # Mismatch

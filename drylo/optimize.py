@@ -526,12 +526,12 @@ def bring_inside(objective, start, label, log, most=REPAIR_MOST, jobs=1, evaluat
         (worst, levels), = measured([current])
         count = 1
         if worst <= 0:
-            print(f"{label}: the start meets every row and margin", file=log)
+            print(f"{label}: meets every row and margin", file=log)
             return current, worst, count
         if levels is None:
-            print(f"{label}: the start is off the tables' grid; the study starts from it", file=log)
+            print(f"{label}: off the tables' grid; left as it is", file=log)
             return current, worst, count
-        print(f"{label}: the start misses by {worst:.4g} (scaled); moving it inside every margin", file=log)
+        print(f"{label}: misses by {worst:.4g} (scaled); moving it inside every margin", file=log)
 
         # Moves of one variable
         for share in REPAIR_SHARES if coordinates else ():
@@ -600,10 +600,9 @@ def bring_inside(objective, start, label, log, most=REPAIR_MOST, jobs=1, evaluat
             print(f"{label}: {count} predictions, misses by {worst:.4g}, trust region {region:.3g}", file=log)
 
     if worst > 0:
-        print(f"{label}: the start still misses by {worst:.4g} after {count} predictions; the study starts "
-              "from it", file=log)
+        print(f"{label}: still misses by {worst:.4g} after {count} predictions", file=log)
     else:
-        print(f"{label}: the start meets every row and margin after {count} predictions", file=log)
+        print(f"{label}: meets every row and margin after {count} predictions", file=log)
     return current, worst, count
 
 
@@ -754,14 +753,16 @@ def best_trial(trials):
                default=None)
 
 
+def trial_violation(trial, scale):
+    """A trial's violation, each constraint at its worst corner divided by its scale."""
+    constraints = trial.user_attrs.get("constraints", {})
+    return sum(max(value, 0.0) / scale.get(name, 1.0) for name, value in constraints.items())
+
+
 def closest_trial(trials, scale):
     """The trial of least violation, each violation divided by its row's limit."""
-    def violation(trial):
-        constraints = trial.user_attrs.get("constraints", {})
-        return sum(max(value, 0.0) / scale.get(name, 1.0) for name, value in constraints.items())
-
     finished = [trial for trial in trials if trial.state == TrialState.COMPLETE and "constraints" in trial.user_attrs]
-    return min(finished, key=lambda trial: (violation(trial), trial.number), default=None)
+    return min(finished, key=lambda trial: (trial_violation(trial, scale), trial.number), default=None)
 
 
 def make_sampler(name, seed):
@@ -784,13 +785,9 @@ def make_sampler(name, seed):
 
 def carried_trials(trials, scale, count):
     """The `count` best trials to start the next round from: feasible ones by area, then the least violation."""
-    def violation_of(trial):
-        constraints = trial.user_attrs.get("constraints", {})
-        return sum(max(value, 0.0) / scale.get(name, 1.0) for name, value in constraints.items())
-
     finished = [trial for trial in trials if trial.state == TrialState.COMPLETE and "constraints" in trial.user_attrs]
     ranked = sorted(finished, key=lambda trial: (not feasible(trial), trial.value if feasible(trial) else
-                                                 violation_of(trial), trial.number))
+                                                 trial_violation(trial, scale), trial.number))
     return [dict(trial.params) for trial in ranked[:count]]
 
 

@@ -512,7 +512,7 @@ def test_short_start_is_brought_inside(jobs, capsys):
     assert optimize.violation(objective.evaluate(moved, "start")[2]) == 0
     assert moved["i_ua"] > start["i_ua"]
     assert 1 < made <= optimize.REPAIR_MOST
-    assert "the start meets every row and margin after" in capsys.readouterr().err
+    assert "start: meets every row and margin after" in capsys.readouterr().err
 
 
 def test_repair_gives_the_same_start_on_one_and_two_workers():
@@ -527,7 +527,7 @@ def test_repair_stops_at_its_count_and_says_so(capsys):
     start = stand_in.start_values(stand_in.load(SHORT), TABLES)
     moved, missed, made = optimize.bring_inside(objective, start, "start", sys.stderr, most=3)
     assert missed > 0 and made <= 3
-    assert "the start still misses by" in capsys.readouterr().err
+    assert "start: still misses by" in capsys.readouterr().err
 
 
 def test_feasible_start_is_kept_as_it_is():

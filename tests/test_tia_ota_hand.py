@@ -74,14 +74,9 @@ def hand_point(record, values, tables, name):
     return point["vgs_v"] * 1e3, point["vdsat"] * 1e3
 
 
-# Listed miss: the sized record's output NMOS replica reads 337 mV by table
-# and 368 mV simulated at fs_1v08_m20c, 1 mV past the tolerance.
-TABLE_MISSES = {"fs_1v08_m20c": "the sized record's output NMOS replica is 31 mV off the table (design review Z5)"}
-
-
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner, marks=pytest.mark.xfail(reason=TABLE_MISSES[corner], strict=True))
-    if corner in TABLE_MISSES else corner for corner in sorted(CORNERS)])
+# Through the finger-width correction the output NMOS replica reads 343 mV at
+# fs_1v08_m20c against 368 mV simulated, where the plain table read 337 mV.
+@pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_gate_voltages_by_table(devices, record, corner):
     process, temperature = CORNERS[corner]
     tables = table.open_corner(TABLES, process, temperature)
