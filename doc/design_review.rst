@@ -330,15 +330,17 @@ It is listed in the following table.
        finger spreads from 0.68 to 1.31 times. The predictor would size narrow units with the wrong current and
        too little headroom.
      - serious
-     - None built yet. For fingers of 1 µm and wider, the density ratio at equal gm/ID stays within about ±3 %
-       of its middle for each device, corner, L and finger width from L = 0.25 µm up, and within about ±7 % at
-       L = 0.13 µm, so a correction of density and VGS per device, corner, L and finger width would serve the
-       predictor of step 4. Narrower fingers would need more data or a floor on the unit width. Either is an
-       architecture change and is reviewed first.
-     - The single-finger scaling checks of tests/gmid/test_tables_direct.py, kept as listed misses
-       (xfail), and test_finger_width_error_at_equal_gm_id, which holds the error within 15 % and 30 mV.
-       doc/gmid/fingers.md, made by `python -m drylo tables --fingers`, gives the ranges for every L and finger
-       width at tt 27 °C and ss −20 °C. Pending as drylo:build:gmid_tables:finger_width.
+     - In the re-sizing step: a correction of density and VGS per device, table corner, L and finger width of
+       1 µm to 10 µm, the middle of each range of the study, written by `python -m drylo tables --fingers` to
+       tests/cases/gmid/finger_correction.csv. The predictor and the sizer read every device through it, and
+       the record's field check refuses a finger under 1 µm or over 10 µm.
+     - test_corrected_lookup_matches_a_direct_sweep_of_the_finger of tests/gmid/test_tables_direct.py, a
+       1.8 µm finger at L 0.4 µm at all ten tables within 1.00 % and 2.91 mV, and
+       test_finger_past_the_model_range_is_refused. The node checks of a single 1 µm finger read plainly and
+       through the correction stay listed misses with their figures (NMOS id −2.00 %, PMOS gds +7.15 % through
+       the correction, against 2 %). tests/gmid/test_correction.py holds the lookup at and past 1 µm and 10 µm,
+       unequal neighbours in both orders and the bad files. test_finger_width_error_at_equal_gm_id holds the
+       plain table's error within 15 % and 30 mV. doc/gmid/fingers.md gives the ranges at all five corners.
 
 6. Findings of the circuit step
 ===============================
@@ -426,10 +428,11 @@ only the requirements and the plan, and R1 to R7 are that reader's findings.
        3000th, so that one study of 3000 trials takes about 21 minutes on 2 cores against 15 minutes for the
        whole sizing run.
      - moderate
-     - None in this step. The trial count and the rounds are the plan's. The figures stand in the README,
-       section 6. The pending list takes no new row of the project's but a tool's, so the overrun is written
-       here and in the README.
-     - The sizing run of the README, section 6.
+     - In the re-sizing step: trials run in batches of two on two worker processes, and NSGA-II, whose time a
+       trial does not grow with the study, was chosen by the comparison of samplers (README, section 6.2), with
+       fewer trials in the rounds after the first. The sizing runs of section 6.3 still overrun 15 minutes.
+     - The comparison and the sizing runs of the README, sections 6.2 and 6.3, and
+       test_batch_of_two_repeats_and_differs_from_one of tests/test_sizer.py.
    * - Z4
      - The predicted phase margin is 5° to 18° high, and more so at a higher crossing. A record accepted by the
        three verification corners of the plan missed pm at ff_1v32_m20c (48.5°), fs_1v32_m20c (50.6°) and
@@ -498,19 +501,25 @@ only the requirements and the plan, and R1 to R7 are that reader's findings.
        record's fixed load keeps a predicted 2 mV at ss_1v08_m20c and simulates at −2.6 mV, and its output NMOS
        replica reads 31 mV off the table at fs_1v08_m20c, 1 mV past the tolerance of the hand check.
      - moderate
-     - None in this step. A headroom target above 0 V, of the size of the tables' error, is the fix for the
-       next sizing run. Every binding row holds at the 17 corners on the schematic.
-     - test_every_device_saturated_at_cold_low_supply[ss_1v08_m20c] of tests/test_tia_ota_schematic.py and
-       test_gate_voltages_by_table[fs_1v08_m20c] of tests/test_tia_ota_hand.py, listed misses (xfail).
+     - In the re-sizing step: the sizer holds every stack 30 mV inside saturation, and the hand check reads
+       each device through the finger-width correction, which puts the output NMOS replica 25 mV from its
+       simulated gate voltage at fs_1v08_m20c. The committed record was not replaced (section 12, L4 and S2), so
+       its fixed load still runs 2.6 mV into triode at ss_1v08_m20c.
+     - test_headroom_margin, test_headroom_worst_is_the_item_furthest_inside_its_margin and
+       test_tia_ota_margins of tests/test_sizer.py, and test_gate_voltages_by_table[fs_1v08_m20c] of
+       tests/test_tia_ota_hand.py, which now passes. test_every_device_saturated_at_cold_low_supply[ss_1v08_m20c]
+       of tests/test_tia_ota_schematic.py stays a listed miss (xfail) with the committed record.
    * - Z6
      - The sized record gives the study's output-current variable, 165.5 µA, as its intended output current.
        Its class-AB loop settles at 221 µA by the predictor and 223 µA simulated, because the replicas are
        sized at the tt density of the output devices' gm/ID, not at their drain voltage.
      - minor
-     - None in this step. The field is not read by the netlist, and the predictor takes it only as the start of
-       its search. Writing the solved current is the fix for the next sizing run, which would change the
-       record that the committed command makes.
-     - test_record_currents_at_tt[output] of tests/test_tia_ota_schematic.py, a listed miss (xfail).
+     - In the re-sizing step: the sizer writes the output current that the chosen record's class-AB loop
+       settles at, at tt and 1.2 V (variables.finish). The committed record was not replaced, so it still gives
+       the study's variable.
+     - test_finish_writes_the_current_that_the_class_ab_loop_settles_at of tests/test_tia_ota_predict.py.
+       test_record_currents_at_tt[output] of tests/test_tia_ota_schematic.py stays a listed miss (xfail) with
+       the committed record.
 
 8. Findings of the remaining-bench step
 =======================================
@@ -869,3 +878,70 @@ the views and the datasheet (step 9), and W3 to the demo.
        layout and the netlister free of topology imports, and finds no deferred drylo import in the topology
        package, the layout or the netlister but pcells.py, which also runs as KLayout's script.
        tests/test_prints.py holds the floorplan and predict prints and both netlists to committed cases.
+
+12. Findings of the re-sizing step
+==================================
+
+The finger-width correction, the 30 mV headroom margin, the repair of the starting record and the comparison of
+samplers found the cases listed in the following table. L4 is the finding of the plan's review of the
+dense-layout, finger-width and sizer-time changes that this step covers. The changes of this step follow the
+plan's sections 3.1, 3.3 and 5 and were not sent for review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L4
+     - The 15-minute budget did not cover the first round: about 190 s a study against first feasible trials at
+       1119 to 1789, and the 30 mV margin makes the starting record infeasible.
+     - moderate
+     - The start is brought inside every margin before round 1, a study with no feasible trial polishes its
+       closest trial every 250 trials, trials run in batches of two on two worker processes, and rounds after
+       the first start from the best trials of the one before. The samplers were measured side by side (README,
+       section 6.2). Not met: the repair leaves the hand record 0.25 (scaled) outside, held by the PMOS cascode
+       at ff_1v32_85c and the floating NMOS at ss_1v08_m20c, and no sampler reached a feasible trial in a round
+       of about 190 s.
+     - test_short_start_is_brought_inside, test_repair_gives_the_same_start_on_one_and_two_workers,
+       test_repair_stops_at_its_count_and_says_so, test_study_with_no_feasible_trial_polishes_its_closest,
+       test_each_sampler_sizes_the_stand_in_and_repeats and test_batch_of_two_repeats_and_differs_from_one of
+       tests/test_sizer.py, and the sizing runs of README, section 6.3.
+   * - S1
+     - ngspice refused the finger study's `save` of 3267 vectors with "save: too many args", went on, and
+       wrote columns that held no operating point, so the study found no gm/ID in any cell. The runner read the
+       log for "error" only.
+     - moderate
+     - One `save` line a device, and the runner takes "too many args" as an error too.
+     - test_refused_control_command_is_an_error of tests/gmid/test_sweep.py.
+   * - S2
+     - The PMOS cascode of the summing branch at ff_1v32_85c cannot keep 30 mV while the loads keep theirs at
+       the 1.08 V corners: its drain-source voltage is the output PMOS's VSG less the cascode bias diode's and
+       the cascode's difference, and the output PMOS's VSG is least there. In the closest trials of every
+       study it holds 20 mV to 27 mV, and the windows hold the cascode's gm/ID at or above 11.3 and the bias
+       diode's at or above 4.
+     - serious
+     - None in this step. The hand record ran this cascode 47 mV into triode at ff_1v32_85c (doc/tia_ota.rst,
+       section 16). A bias that tracks the output PMOS's VSG is an architecture change and is reviewed first.
+     - The closest trials of the sizing runs of README, section 6.3.
+   * - S3
+     - A round's best trials carried into the next round where no trial of the first was feasible made the
+       next round worse: least violation 0.186 against 0.152 for TPE and 0.225 against 0.105 for NSGA-II.
+     - minor
+     - None. `--warm` carries feasible trials by area first; a round with none carries its closest.
+     - The comparison of README, section 6.2.
+   * - S4
+     - GPSampler takes 38 trials in about 140 s on two cores with 40 variables and needs torch, which the PyPI
+       wheel brings with its CUDA libraries.
+     - minor
+     - Not chosen. torch is installed only in the comparison's own venv (`make compare-samplers`).
+     - The comparison of README, section 6.2, and test_gp_sampler_without_torch_fails_in_one_line.
+   * - S5
+     - The correction's middle leaves ±21 % in density and ±17 mV in VGS for a 1 µm PMOS finger at L = 0.13 µm
+       and ff 85 °C over the study's biases.
+     - moderate
+     - None. The file keeps each cell's range, and the headroom margin of 30 mV covers the VGS part.
+     - tests/cases/gmid/finger_correction.csv, columns density_low to vgs_high_mv.

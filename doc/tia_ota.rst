@@ -1066,8 +1066,9 @@ of them, and the six matched cells, with the drawn GDS (section 15).
 
 `predict(record, tables, corner, vdd)` in drylo/topologies/tia_ota/predictor.py gives the figures of the benches' names,
 the headroom of every stack and the two start-up currents of a record at one corner, from the gm/ID tables alone.
-A skewed corner reads the NMOS table of one process and the PMOS table of the other. `python -m drylo predict`
-prints them at the seven sizing corners.
+A skewed corner reads the NMOS table of one process and the PMOS table of the other. Every device is read through
+the finger-width correction of its own finger (README, section 4), so a 1 µm finger carries its own current
+density and VGS rather than the 5 µm finger's. `python -m drylo predict` prints them at the seven sizing corners.
 
 The operating point follows the circuit's own current paths. Each gate voltage comes from its diode or stack at
 the diode's current density, each mirror output's current from the table at its own drain voltage, and three
@@ -1261,6 +1262,14 @@ Every binding row with a bench holds, and the stretch row cmfb_pm now holds at e
 section 12 gives 14.01 nV/√Hz at ss_1v08_85c, against the raw prediction of 13.68 nV/√Hz there, 2.5 % low. The fixed
 load of the record runs 2.6 mV into triode at ss_1v08_m20c (design review Z5), and the record's intended output
 current is the study's variable rather than the 221 µA that its loop settles at (Z6).
+
+The record was sized before the finger-width correction, the 30 mV headroom margin and the dense floorplan. Under
+them it predicts gbw 95.1 MHz raw at ss_1v08_85c and least headroom of −4.7 mV, at the fixed load at ss_1v08_m20c
+(tests/cases/prints/predict_tia_ota.txt), and the floorplan plans it at 5834 µm² (section 9). A re-sizing under
+them reached no record that meets every row: the first feasible candidate planned 7592 µm² and simulated a phase
+margin of 40.5° at ff_1v32_m20c, and the next round found no feasible trial, held by the PMOS cascode's margin at
+ff_1v32_85c (README, section 6.3; design review S2). The record is kept, since it holds every binding row at the
+17 corners on the schematic.
 
 12. Noise, supply rejection, offset and swing
 =============================================
@@ -2265,8 +2274,11 @@ the label check.
   from a strongly inverted diode while the window under the output PMOS gate shrinks to 0.38 V. a0 still holds
   with 58.7 dB.
 - The output current spread of 2.04 (section 4).
-- The fingers of the cascode bias diodes are 1 µm wide, so the tables read their gate voltage 30 mV to 45 mV off
-  (design review T1).
+- The fingers of the cascode bias diodes are 1 µm wide. Read through the finger-width correction their gate
+  voltages lie 22 mV and 24 mV from the simulated ones at fs_1v08_m20c, where the plain table read them 30 mV to
+  45 mV off (design review T1).
+- With every stack held 30 mV inside saturation, the PMOS cascode at ff_1v32_85c holds at most 20 mV to 27 mV in
+  the closest trials of the sizing runs, so no record sized under the margin is committed yet (design review S2).
 - The thd row holds with 3.7 dB to spare at ss_1v08_m20c, and the output stage sets it (section 13.1).
 - The power-up clamps hold each output with 1 S, so the loops wind up against them and start from about 13 mV
   above VSS or 23 mV below VDD, which is a harder start than a free ramp. Before a late bias arrives the outputs

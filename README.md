@@ -165,25 +165,39 @@ point of every table, the direct run measures gm and gds by AC at 1 kHz, and eac
 part of a terminal current at 1 MHz with one terminal driven. ft is worked out by hand from the direct gm and cgg.
 vth and vdsat are the model's own outputs, so the direct run only reads them back. The figures below come from
 runs of `pytest -s tests/gmid` on 2026-12-19: the every-column row at commit edae9f8 (worst 0.48 %), the others at
-6fe10e2.
+6fe10e2, but for the rows of the finger-width correction, which ran on 2026-12-20 at commit d22c771.
 
 | check | result | limit |
 |---|---|---|
 | every column at L 0.5 µm, VGS 0.6 V, VDS 0.6 V, VSB 0.2 V, W 5 µm, all ten tables | within 0.5 % | 2 % |
 | the same point, W 4 × 5 µm | id, gm, gds within 0.12 % | 2 % |
-| the same point, one 1 µm finger | NMOS id +18.6 %, PMOS −9.9 % (table over direct) | 2 %, listed miss T1 |
-| the same point, one 20 µm finger | NMOS id −21.7 %, PMOS +45.9 % | 2 %, listed miss T1 |
+| the same point, one 1 µm finger, table read plainly | NMOS id +18.6 %, PMOS −9.9 % (table over direct) | 2 %, listed miss T1 |
+| the same point, one 1 µm finger, through the finger-width correction | NMOS id −2.00 %, gm −1.41 %, gds −2.86 %; PMOS id −0.46 %, gds +7.15 % | 2 %, listed miss T1 |
+| one 20 µm finger | refused: the correction and the model end at 10 µm | |
+| a 1.8 µm finger at L 0.4 µm, VDS 0.45 V, VSB 0.2 V, gm/ID 12, through the correction, against a 1 mV sweep, all ten tables | density within 1.00 %, VGS within 2.91 mV; the plain table is 2.4 % to 5.4 % and up to 16.0 mV off | 3 %, 5 mV |
 | sid_white_w at L 0.25 µm, VGS 0.5 V against `.noise` at 100 MHz | NMOS −0.04 %, PMOS −0.06 %; sid/(4kT·gm) 0.92 and 1.42 | 5 % |
 | between grid points (L 0.3 µm, VGS 0.51 V, VDS 0.45 V, VSB 0.1 V) | id −2.8 %, gm −2.0 %, gds +3.4 % (NMOS); gds +8.4 % (PMOS) | 5 %, 5 %, 10 % |
 | inverse at gm/ID 15, L 0.5 µm | direct gm/ID 14.95 (NMOS), 14.97 (PMOS) | 3 % |
 | sf −20 °C from ss NMOS and ff PMOS against mos_sf | NMOS id −17.2 %, gm −10.7 %, gds −12.3 %; PMOS id +21.0 %, gm +11.2 %, gds +18.2 % | none |
 
 The kit's sf corner is milder than ss NMOS with ff PMOS, so a skewed corner predicted from the tables is the more
-skewed of the two. The per-micron columns hold for 5 µm fingers only (design review T1): the model's current per
-micron depends on the finger width, and the finger-width correction that the predictor needs is not built. It stands
-in signoff/pending as drylo:build:gmid_tables:finger_width. `python -m drylo tables --fingers` writes
-doc/gmid/fingers.md, which gives for each L and finger width from 0.3 µm to 10 µm how far the current density and
-VGS at equal gm/ID stray from the 5 µm finger, at tt 27 °C and ss −20 °C.
+skewed of the two.
+
+The per-micron columns are taken on one 5 µm finger, and the model's current per micron depends on the finger
+width (design review T1). `python -m drylo tables --fingers` runs single fingers of 0.3 µm to 10 µm at every L of
+the tables and all five table corners, at |VDS| 0.1 V, 0.6 V and 1.32 V, |VSB| 0 V, 0.4 V and 0.8 V and gm/ID 5 to
+20, and finds each on the branch above its gm/ID peak. For each device, corner, L and finger width it takes the
+range of the finger's current density over the 5 µm finger's and of its VGS minus the 5 µm finger's. It writes the
+middle of each range for fingers of 1 µm to 10 µm, with the range itself, to tests/cases/gmid/finger_correction.csv
+beside the tables, and the ranges to doc/gmid/fingers.md. The predictor reads every device through this
+correction. At equal gm/ID a finger carries the table's density times the ratio at a VGS higher by the shift, so a
+lookup at a gate voltage reads the table at that voltage less the shift, and a lookup by density reads it at the
+density over the ratio. Current, ft and the noise densities scale with the ratio, and the capacitances per micron
+and gds per ampere keep the table's. Between the grid's L values the correction interpolates on log L, and between
+its fingers of 1, 1.5, 2, 3, 4, 5, 6, 8 and 10 µm linearly. A finger under 1 µm or over 10 µm is refused, by the
+lookup and by the record's field check. Over the biases of the study the residual is within ±3 % in density and
+±5 mV in VGS from L = 0.25 µm up for most cells, and reaches ±21 % and ±17 mV for a 1 µm PMOS finger at L = 0.13 µm
+and ff 85 °C. The file's columns give each cell's range. The run of 2026-12-20 took 52 s on six workers.
 
 One full table run is a benchmark, not a test. On 2026-12-19, at commit 92a4043 with the table generator
 uncommitted, `python -m drylo tables` ran the 110 decks in 69 s of wall time with 8 workers on this machine's 8
@@ -292,24 +306,30 @@ sized record it took 55 s and kept the order that the topology's floorplan data 
 
 ## 6. Sizer
 
-`make size` (`python -m drylo size tia_ota --record designs/tia_ota_hand.json`) re-sizes the hand design for least
-area. An Optuna study with a TPE sampler draws the sizing variables of drylo/topologies/tia_ota/variables.py, sizes a record
-from the gm/ID tables and predicts its figures at seven sizing corners: tt at 1.2 V and 27 °C, ss at 1.08 V and
-−20 °C and 85 °C, ff at 1.32 V and −20 °C and 85 °C, and sf and fs at 1.08 V and −20 °C. The variables are the
-currents, gm/ID and L of each device group, the fixed load's share of the sink current, Cc, Rz, the sense resistor
-and its lead capacitor. The values of the hand record are the first trial, and each variable moves in a window
-around its value: currents by a factor of 1.5, the passives by 2, gm/ID by 4 and L by 1.5. A study over the whole
-of each range found no stack that fits 1.08 V in 1500 trials. `python -m drylo predict --record FILE` prints a
-record's predicted figures at the seven corners. The study runs a
-fixed number of trials with a fixed seed and no time limit, so a second run with the same options gives the same
-record. The objective is the record's bounding box as drylo/layout/floorplan.py plans it from the topology's floorplan
-data.
+`make size` re-sizes the hand design for least area with the options that the comparison of section 6.2 chose:
+`python -m drylo size tia_ota --record designs/tia_ota_hand.json --sampler nsga2 --trials 2500 --warm 20
+--warm-trials 600 --jobs 2 --seed 1 --rounds 4`, then `signoff sim` of every bench of a binding row (dc, loopgain,
+cmfb, noise, tia, cmfb_step, powerup) at all 17 corners on the schematic. An Optuna study draws the sizing variables
+of drylo/topologies/tia_ota/variables.py, sizes a record from the gm/ID tables and their finger-width correction
+(section 4), and predicts its figures at seven sizing corners: tt at 1.2 V and 27 °C, ss at 1.08 V and −20 °C and
+85 °C, ff at 1.32 V and −20 °C and 85 °C, and sf and fs at 1.08 V and −20 °C. The variables are the currents, gm/ID
+and L of each device group, the fixed load's share of the sink current, Cc, Rz, the sense resistor and its lead
+capacitor. Each variable moves in a window around the hand record's value: currents by a factor of 1.5, the
+passives by 2, gm/ID by 4 and L by 1.5. A study over the whole of each range found no stack that fits 1.08 V in
+1500 trials. A finger is at least 1 µm and at most 5 µm wide, inside the correction's range. `python -m drylo
+predict --record FILE` prints a record's predicted figures at the seven corners. The study runs a fixed number of
+trials with a fixed seed and no time limit, so a second run with the same options gives the same record. The
+objective is the record's bounding box as drylo/layout/floorplan.py plans it from the topology's floorplan data.
 
 The options are given in the following table.
 
 | option | default | function |
 |---|---|---|
-| `--trials N` | 3000 | trials a round |
+| `--sampler NAME` | tpe | tpe, nsga2, or gp (Optuna's GPSampler, which needs torch in the venv) |
+| `--trials N` | 3000 | trials of round 1 |
+| `--warm K` | 0 | the best K trials of a round, feasible ones by area and then the closest, are tried first in the next |
+| `--warm-trials N` | `--trials` | trials of each round after the first |
+| `--jobs J` | 2 | worker processes that evaluate a batch of J trials side by side |
 | `--seed S` | 1 | seed of the sampler |
 | `--rounds R` | 4 | verification rounds; 0 runs no simulation |
 | `--storage URL` | build/sizer/tia_ota.journal | a database that workers on many hosts share |
@@ -340,8 +360,28 @@ The rows and their margins are given in the following table.
 | cmfb_stable | cmfb.pm_deg | at least 0° | none | 0° |
 | cmfb_pm | cmfb.pm_deg | at least 50° | 3° | 53° |
 | cm_return | cmfb.cm_return | at most 0.5 | none | 0.5 |
-| headroom | least headroom of every stack | at least 0 V | none | 0 V |
+| headroom | least headroom of every stack | at least 0 V | 30 mV, the tables' own error | 30 mV |
 | startup | least of the low and high start-up currents | at least 0 µA | none | 0 µA |
+
+Every stack is held 30 mV inside saturation, the error of a gate voltage read off the tables (design review Z5).
+The CMFB window, a share of the error tail's current held at 10 % by the predictor itself, takes no margin in
+volts; the topology names it in HEADROOM_MARGINS.
+
+Before round 1 the hand record is brought inside every margin as far as 600 predictions allow. It moves first one
+variable at a time by 10 %, 5 % and 2.5 % of the variable's range, on a log scale where the variable is, up and
+down side by side, keeping the better move where it lowers the sum of the scaled violations. These moves take at
+most 60 % of the predictions. Then come linearised steps. Each measures how every row, stack and start-up current at
+every corner moves with each variable, over 2 % of its range, and a linear programme (scipy's HiGHS) finds the
+least move inside a trust region that brings each of them 0.02 of its scale inside its margin, or as near as it
+can. The whole step and half of it are tried, the better is kept where it lowers the violation, and the region
+grows, or else it shrinks by four. A study with no feasible trial yet has its closest trial, other than those
+already taken, moved so by up to 120 predictions of linearised steps after every 250 trials, and that record is
+the next trial. The polished record is itself a trial, so the next polish may go on from it.
+
+The study asks for a batch of `--jobs` trials at once, evaluates them side by side in forked worker processes
+that share the loaded tables, and tells their results in order. The sampler sees the same history in every run,
+so a run on two workers repeats itself, and gives another record than a run on one. A study on a shared database
+keeps Optuna's heartbeat for each trial of a batch, so the others fail the trials of a worker that stopped.
 
 A trial whose sizing or prediction leaves the grid of the tables is infeasible. Its off_grid constraint is the
 distance outside the grid, the axis is kept with the trial, and the study goes on. Any other error of the topology
@@ -375,8 +415,10 @@ it picks the best. Each worker takes its own seed from `--seed`, its host and it
 repeatable. A later run with other inputs on the same database stops with an error, and one with the same inputs
 reads the finished studies again.
 
-The sampler's time a trial grows with the study, and the sizer uses the multivariate TPE sampler, which is the
-cheaper one. tests/cases/sizer/sampler_timing.py measures it with 40 float variables, 10 constraints and a trivial
+### 6.1 Sampler time
+
+TPE's time a trial grows with the study, and the sizer's TPE is the multivariate one, which is the cheaper.
+tests/cases/sizer/sampler_timing.py measures it with 40 float variables, 10 constraints and a trivial
 objective, averaged over the 10 trials before each mark. With `--after` it times the 10 trials at each mark after a
 history of random trials, which gives the independent sampler's time at trial 3000 in minutes. The figures below
 come from runs on 2026-12-20 at commit a49a7f1 with the sizer uncommitted, each pinned to one core of this machine.
@@ -390,6 +432,51 @@ They are given in the following table.
 | independent | after random trials | 222 ms | 1564 ms | 4612 ms | |
 
 The tia_ota predictor adds about 100 ms a trial for its seven corners, and the journal takes about 25 kB a trial.
+
+### 6.2 Samplers side by side
+
+The samplers were measured side by side on the same predictor, corners and start, with `make compare-samplers`
+(tests/cases/sizer/compare_samplers.py), each study pinned to two cores of this machine with two worker
+processes. Each round's trial count is the one that fills about 190 s for that sampler, fixed with the seed 1; no
+limit is set in seconds. Round 1 starts from the hand record brought inside the margins as far as the repair
+goes, 0.2528 outside in the sum of scaled violations. Round 2 applies the corrections of round 2 of the committed
+record's sizing table (tests/cases/sizer/round2_corrections.json), from the same start, or with the 20 best trials
+of round 1 tried first. The last column but one is the sizer's measure of the closest trial: each constraint at
+its worst corner over its scale, summed; 0 is feasible. The runs of 2026-12-20 are given in the following table,
+made by `compare_samplers.py --table` from the working tree of commit ec24ffc before it was committed, with GPSampler
+in a venv of its own with torch 2.16.0. The rows "of run A's round 1" carry the trials of round 1 of the sizing
+run A of section 6.3, which holds one feasible trial.
+
+| sampler | round | start | trials | time | first feasible | least feasible box | at trial | least violation | at trial |
+|---|---|---|---|---|---|---|---|---|---|
+| tpe | 1 | repaired hand record | 850 | 188 s | none | none |  | 0.0616 | 794 |
+| tpe | 2 | repaired hand record | 850 | 201 s | none | none |  | 0.1522 | 750 |
+| tpe | 2 | warm, 20 trials of round 1 | 850 | 200 s | none | none |  | 0.1859 | 500 |
+| tpe | 2 | warm, 20 trials of run A's round 1 | 850 | 230 s | none | none |  | 0.0284 | 750 |
+| nsga2 | 1 | repaired hand record | 1350 | 209 s | none | none |  | 0.0553 | 750 |
+| nsga2 | 2 | repaired hand record | 1350 | 224 s | none | none |  | 0.1046 | 1000 |
+| nsga2 | 2 | warm, 20 trials of round 1 | 1350 | 230 s | none | none |  | 0.2248 | 1250 |
+| nsga2 | 2 | warm, 20 trials of run A's round 1 | 1350 | 235 s | none | none |  | 0.2248 | 1250 |
+| gp | 1 | repaired hand record | 38 | 140 s | none | none |  | 0.0826 | 34 |
+| gp | 2 | repaired hand record | 38 | 162 s | none | none |  | 0.4185 | 32 |
+| gp | 2 | warm, 20 trials of round 1 | 38 | 112 s | none | none |  | 0.6394 | 28 |
+
+No sampler reached a feasible trial in a round of about 190 s. NSGA-II came closest in round 1, with 1350 trials
+against TPE's 850 and GPSampler's 38, because its time a trial does not grow with the study: 0.155 s a trial on
+two workers against TPE's 0.22 s to 0.27 s. Its least violation came from the polish of trial 500. TPE's warm start
+from run A's round 1 came closest in round 2; the warm starts from a round 1 with no feasible trial made round 2
+worse for every sampler (design review S3). NSGA-II is the sizer's sampler for `make size`, with the warm start of
+20 trials, which carries a feasible round's best.
+
+The profile of one trial on the hand record, over ten trials on one core, gives 0.137 s for the prediction at
+seven corners with the plan made once: 61 % in the operating point, of which the class-AB search and the diode
+and mirror lookups are most, and 31 % in the start-up check's bisections. The floorplan takes 2.6 ms and the
+sizing 3.4 ms. On two workers the prediction of a batch takes about 0.07 s a trial and the sampler, the journal
+and the hand-over the rest. A predictor vectorised over the seven corners was not built: its solves iterate a
+different number of times at each corner, and even a tenfold faster prediction would give NSGA-II under twice the
+trials in a round, while the sizing runs of section 6.3 miss by rounds, not by trials.
+
+### 6.3 Sizing runs
 
 The sizing run that made designs/tia_ota.json is given in the following table. It ran the command of
 doc/tia_ota.rst, section 11, at 8d13f29 on two cores (`taskset -c 4,5`). Round 1 ran in an earlier run of the same
@@ -407,7 +494,31 @@ all; the noise bench joined the rounds after this run. The three rounds
 took about 69 minutes against the 15 minutes of the plan's budget, which it misses (design review Z3). The sized
 record's box is 9590 µm², 0.90 times the hand record's 10713 µm² and 0.96 times the 10000 µm² of the
 specification. A fresh run of the command was not repeated to hold it to the committed record; the seeded study
-is repeatable, as test_same_seed_same_record shows on the stand-in.
+is repeatable, as test_same_seed_same_record shows on the stand-in. That run predates the finger-width correction,
+the 30 mV headroom margin and the dense floorplan, which now plans the record at 5834 µm².
+
+The re-sizing of this step under the finger-width correction and the 30 mV headroom margin is given in the
+following table. Each run is the sizer command with `--record designs/tia_ota_hand.json --warm 20 --jobs 2 --seed 1
+--rounds 4` and the options of the table, written under build/ with `--out`, `--netlist`, `--devices` and
+`--build`, each pinned to two cores of this machine, on 2026-12-20 from the working tree of commit ec24ffc before
+it was committed, whose sizer behaves as that commit's. The start repair took about 55 s and 591 predictions in each
+and left the start 0.2528 outside.
+
+| run | sampler | trials of round 1, of later rounds | round 1 | round 2 | time to the end |
+|---|---|---|---|---|---|
+| A, `make size`'s | nsga2 | 2500, 600 | first feasible trial 2250, the polish of trial 2000; 7592 µm² planned; simulated pm 40.5° and cmfb pm 49.6° at ff_1v32_m20c, against 58° and 53° | no feasible trial; closest trial 250 short of cm_return by 0.007 at ss_1v08_85c and of the cascode's margin by 3.2 mV at ff_1v32_85c | 617 s, exit 1 |
+| B | tpe | 1500, 400 | no feasible trial; closest trial 1000 short by 4.0 mV at ss_1v08_m20c (floating NMOS) | | 464 s, exit 1 |
+| D | nsga2 | 3000, 1500 | as A, no better trial after 2250 | no feasible trial; closest trial 750 short by 11.9 mV at ff_1v32_85c (PMOS cascode) | 726 s, exit 1 |
+| E | nsga2 | 3000, 1500 | as D | as D | 724 s, exit 1 |
+
+No run wrote a record, so designs/tia_ota.json stays the record of the sizing run above, and the 17-corner sweep
+of `make size` did not run. The round-1 candidates of A, D and E are the same bytes (sha256 0f093638…), and D and
+E ended on the same trial with the same shortfall, so a second run of the command writes what the first does.
+Every round's closest trials are held by the PMOS cascode's margin at ff_1v32_85c (design review S2), and the
+correction that round 1's simulation gives the phase margin, an excess pole at 826 MHz, leaves round 2 fewer
+feasible records still. The 15 minutes of the plan are not met: run A ends at round 2 after 10.3 minutes with no
+record. The 17-corner sweep of the seven benches on the committed record's netlist took 109 s on two cores
+(`signoff sim signoff/tia_ota.toml dc loopgain cmfb noise tia cmfb_step powerup --schematic -j 2`).
 
 ## 7. Faults
 
@@ -483,10 +594,10 @@ in SIGNOFF PASS, with spec 70 s and the faults 84 s, and tia_ota in SIGNOFF OPEN
 
 | folder | holds |
 |---|---|
-| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts), layout/ (PCells, the generators pair, mirror, row, fingers, units, caps, resistors and guard, the ring check, floorplan; it imports no topology), topologies/ (the registry and one package per topology: tia_ota/ with record.py, predictor.py, variables.py, plan.py for its floorplan data, and its netlist and devices templates), optimize.py (sizer), montecarlo.py (make mc), crosscheck.py (second simulations), agreement.py (make check-prediction), thd.py (the tia bench's post script), netlist.py, cellbench.py and cellbenches/ (the cells' testbenches), templates/ (the tables' and cells' decks) |
+| drylo/ | the package: kits/, gmid/ (table sweep, lookup, charts, the finger study and its correction), layout/ (PCells, the generators pair, mirror, row, fingers, units, caps, resistors and guard, the ring check, floorplan; it imports no topology), topologies/ (the registry and one package per topology: tia_ota/ with record.py, predictor.py, variables.py, plan.py for its floorplan data, and its netlist and devices templates), optimize.py (sizer), montecarlo.py (make mc), crosscheck.py (second simulations), agreement.py (make check-prediction), thd.py (the tia bench's post script), netlist.py, cellbench.py and cellbenches/ (the cells' testbenches), templates/ (the tables' and cells' decks) |
 | designs/ | the records that feed layouts, schematics and benches |
 | netlists/ | tia_ota.spice and cells/, the schematics, generated |
 | benches/ | tia_ota/ (written, and devices.sp generated), cells/ (generated) |
 | signoff/ | configurations, locked limits, generated rows and the pending list |
-| doc/ | the design review, the hand design of tia_ota, gmid/ (charts of the tables, generated) |
-| tests/ | unit tests, cases/ (own inputs and the gm/ID tables), faults/ (planted bugs), benches/ (macro-model tests), gmid/ |
+| doc/ | the design review, the hand design of tia_ota, gmid/ (charts of the tables and the finger study, generated) |
+| tests/ | unit tests, cases/ (own inputs, the gm/ID tables and their finger-width correction, the samplers' comparison script in sizer/), faults/ (planted bugs), benches/ (macro-model tests), gmid/ |
