@@ -2,10 +2,8 @@
 # fingers.py: finger widths against the tables, and their correction
 # ---------------------------------------------------------------------------
 import math
-import queue
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import jinja2
@@ -145,35 +143,16 @@ def run(kit, build_folder, jobs, report):
     """The summary of every device and corner, one deck a worker at a time."""
     decks = [(device, corner, temperature_c) for corner, temperature_c in CORNERS
              for device in table.DEVICES.values()]
-    folders = queue.Queue()
-    for k in range(jobs):
-        folders.put(Path(build_folder) / "fingers" / f"worker{k}")
-
-    def one(job):
-        folder = folders.get()
-        try:
-            return job, summarise(run_one(kit, folder, *job))
-        finally:
-            folders.put(folder)
-
     start = time.monotonic()
-    summaries = {}
     report(f"tables: finger study, {len(decks)} decks on {jobs} workers")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pending = {pool.submit(one, job) for job in decks}
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                if future.exception() is not None:
-                    for other in pending:
-                        other.cancel()
-                    raise future.exception()
-                job, summary = future.result()
-                summaries[job] = summary
-                device, corner, temperature_c = job
-                report(f"tables: {len(summaries):2d}/{len(decks)}  finger study of {device} {corner} "
-                       f"{temperature_c:g} C  ({time.monotonic() - start:.0f} s)")
-    return summaries
+
+    def done(job, count):
+        device, corner, temperature_c = job
+        report(f"tables: {count:2d}/{len(decks)}  finger study of {device} {corner} {temperature_c:g} C  "
+               f"({time.monotonic() - start:.0f} s)")
+
+    return sweep.run_jobs(decks, jobs, Path(build_folder) / "fingers",
+                          lambda folder, job: summarise(run_one(kit, folder, *job)), done)
 
 
 def write(kit, build_folder, doc_folder, out_folder, jobs=1, report=None):

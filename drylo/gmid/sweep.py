@@ -278,6 +278,35 @@ def compress(text):
 # ---------------------------------------------------------------------------
 # Whole run
 # ---------------------------------------------------------------------------
+def run_jobs(jobs_list, workers, build_folder, work, done):
+    """`work(folder, job)` for every job, one run folder a worker; the results by job, or the first error."""
+    folders = queue.Queue()
+    for k in range(workers):
+        folders.put(Path(build_folder) / f"worker{k}")
+
+    def one(job):
+        folder = folders.get()
+        try:
+            return job, work(folder, job)
+        finally:
+            folders.put(folder)
+
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        pending = {pool.submit(one, job) for job in jobs_list}
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in finished:
+                if future.exception() is not None:
+                    for other in pending:
+                        other.cancel()
+                    raise future.exception()
+                job, result = future.result()
+                results[job] = result
+                done(job, len(results))
+    return results
+
+
 def run(kit, out_folder, build_folder, jobs, devices=None, corners=None, report=None):
     """Sweep every chosen table with `jobs` workers; write the tables only if every deck ran."""
     report = report or (lambda line: print(line, file=sys.stderr, flush=True))
@@ -285,34 +314,15 @@ def run(kit, out_folder, build_folder, jobs, devices=None, corners=None, report=
     decks = [(device, corner, temperature_c, l_um)
              for device, corner, temperature_c in chosen for l_um in table.GRID["l_um"]]
 
-    folders = queue.Queue()
-    for k in range(jobs):
-        folders.put(Path(build_folder) / f"worker{k}")
-
-    def one(job):
-        folder = folders.get()
-        try:
-            return job, run_deck(kit, folder, *job)
-        finally:
-            folders.put(folder)
-
     start = time.monotonic()
-    blocks = {}
     report(f"tables: {len(decks)} decks for {len(chosen)} tables on {jobs} workers")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pending = {pool.submit(one, job) for job in decks}
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                if future.exception() is not None:
-                    for other in pending:
-                        other.cancel()
-                    raise future.exception()
-                job, block = future.result()
-                blocks[job] = block
-                device, corner, temperature_c, l_um = job
-                report(f"tables: {len(blocks):3d}/{len(decks)}  {device} {corner} "
-                       f"{temperature_c:g} C  L {l_um:g} um  ({time.monotonic() - start:.0f} s)")
+
+    def done(job, count):
+        device, corner, temperature_c, l_um = job
+        report(f"tables: {count:3d}/{len(decks)}  {device} {corner} {temperature_c:g} C  L {l_um:g} um  "
+               f"({time.monotonic() - start:.0f} s)")
+
+    blocks = run_jobs(decks, jobs, build_folder, lambda folder, job: run_deck(kit, folder, *job), done)
 
     written = []
     for device, corner, temperature_c in chosen:
