@@ -3,7 +3,7 @@
 
 ## 1. Study
 
-The tables are taken on one 5 um finger. This study runs single fingers of 0.3, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10 um at every L of the tables, |VDS| = 0.1, 0.6, 1.32 V and |VSB| = 0, 0.4, 0.8 V, and finds each at gm/ID = 5, 10, 15, 20 on the branch above the gm/ID peak. Each cell gives, over those biases and gm/ID values, the range of the finger's current density over the 5 um finger's, and the range of its VGS minus the 5 um finger's in mV. The tables below show 0.3, 0.5, 1, 2, 5, 10 um at L = 0.13, 0.25, 0.5, 1, 2, 5 um. The middle of each range, for every L and for fingers of 1 um to 10 um, is the correction that the predictor reads, finger_correction.csv beside the tables. `python -m drylo tables --fingers` ran at commit 9a4479a with uncommitted changes, on a kit named as: ihp-sg13g2, changelog [Unreleased] - 2024-10-14, MOS model revision 200310, model files sha256 ca13189e09bc84d6.
+The tables are taken on one 5 um finger. This study runs single fingers of 0.3, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10 um at every L of the tables, |VDS| = 0.1, 0.6, 1.32 V and |VSB| = 0, 0.4, 0.8 V, and finds each at gm/ID = 5, 10, 15, 20 on the branch above the gm/ID peak. Each cell gives, over those biases and gm/ID values, the range of the finger's current density over the 5 um finger's, and the range of its VGS minus the 5 um finger's in mV. The tables below show 0.3, 0.5, 1, 2, 5, 10 um at L = 0.13, 0.25, 0.5, 1, 2, 5 um. The middle of each range, for every L and for fingers of 1 um to 10 um, is the correction that the predictor reads, finger_correction.csv beside the tables. `python -m drylo tables --fingers` ran at commit 3848483, on a kit named as: ihp-sg13g2, changelog [Unreleased] - 2024-10-14, MOS model revision 200310, model files sha256 ca13189e09bc84d6.
 
 ## 2. sg13_lv_nmos, tt 27 C
 
