@@ -239,7 +239,8 @@ def main(argv=None):
     tables.add_argument("--corner", action="append", help="sweep only this corner, such as ss_m20c (repeatable)")
     instead = tables.add_mutually_exclusive_group()
     instead.add_argument("--plot", action="store_true", help="draw the charts of doc/gmid from the tables")
-    instead.add_argument("--fingers", action="store_true", help="study other finger widths against the tables and write their correction")
+    instead.add_argument("--fingers", action="store_true",
+                         help="study other finger widths against the tables and write their correction")
     tables.set_defaults(run=_tables)
 
     netlist = commands.add_parser("netlist", help="render a record into its netlist and device deck")

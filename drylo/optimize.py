@@ -413,16 +413,16 @@ def distributions(topology, variables):
 # asks a linear programme for the least move inside a trust region that brings
 # each of them inside its margin, or as near as it can. A step that lowers the
 # sum is kept and the region grows; else it shrinks.
-REPAIR_SHARES  = (0.1, 0.05, 0.025)     # of each range, the moves of one variable
-STALL          = 0.02       # least gain of a sweep of such moves before the next share
-COORDINATE_SHARE = 0.6      # of the predictions, the most that such moves take
-REPAIR_MOST    = 600        # predictions at the most for the start
-POLISH_MOST    = 120        # and for the closest trial of a study with no feasible one
-POLISH_EVERY   = 250        # trials between two polishes
-REPAIR_PROBE   = 0.02       # of each range, the step of the measured slopes
-REPAIR_REGION  = (0.1, 0.005, 0.3)      # start, least and largest trust region, of each range
-REPAIR_INSIDE  = 0.02       # scaled, how far inside its margin each item is aimed
-REPAIR_NEAR    = 1.0        # scaled, items further inside than this are left out of the programme
+REPAIR_SHARES    = (0.1, 0.05, 0.025)   # of each range, the moves of one variable
+STALL            = 0.02                 # least gain of a sweep of such moves before the next share
+COORDINATE_SHARE = 0.6                  # of the predictions, the most that such moves take
+REPAIR_MOST      = 600                  # predictions at the most for the start
+POLISH_MOST      = 120                  # and for the closest trial of a study with no feasible one
+POLISH_EVERY     = 250                  # trials between two polishes
+REPAIR_PROBE     = 0.02                 # of each range, the step of the measured slopes
+REPAIR_REGION    = (0.1, 0.005, 0.3)    # start, least and largest trust region, of each range
+REPAIR_INSIDE    = 0.02                 # scaled, how far inside its margin each item is aimed
+REPAIR_NEAR      = 1.0                  # scaled, items further inside than this are left out of the programme
 
 
 def violation(constraints):
@@ -1120,9 +1120,9 @@ def size(topology, *, record, limits, config, tables, trials, seed, rounds, buil
     for number in range(1, max(rounds, 1) + 1):
         study_name = f"{topology.NAME}-seed{seed}-round{number}"
         trials_run = run_study(topology, tables, specification, corrections, start, variables, seed=seed,
-                               trials=trials if number == 1 else warm_trials, storage=opened, study_name=study_name, shared=storage is not None,
-                               label=f"round {number}", stale=resume and storage is None, sampler=sampler,
-                               warm=carried, jobs=jobs)
+                               trials=trials if number == 1 else warm_trials, storage=opened,
+                               study_name=study_name, shared=storage is not None, label=f"round {number}",
+                               stale=resume and storage is None, sampler=sampler, warm=carried, jobs=jobs)
         carried = carried_trials(trials_run, scales(specification.rows), warm)
         best = best_trial(trials_run)
         if best is None:

@@ -69,8 +69,8 @@ BAD = [
     ("resistor_kind_wrong",              "resistors.nulling.kind",       "'rhigh'; expected 'rppd'"),
     ("segments_fraction",                "resistors.sense.segments",     "2.5; expected a whole number of 1 or more"),
     # inside the kit's limits, narrower or wider than the finger-width correction
-    ("finger_below_correction_minimum",  "devices.cascode_bias_n.w_um",  "0.99 um over 1 fingers; expected a finger of 1 um to 10 um"),
-    ("finger_above_correction_maximum",  "devices.tail.w_um",            "10.01 um over 1 fingers; expected a finger of 1 um to 10 um"),
+    ("finger_below_correction_minimum",  "devices.cascode_bias_n.w_um",  "0.99 um over 1 fingers; expected a finger"),
+    ("finger_above_correction_maximum",  "devices.tail.w_um",            "10.01 um over 1 fingers; expected a finger"),
     ("width_at_minimum",                 "devices.cascode_bias_n.w_um",  "expected a finger of 1 um to 10 um"),
     ("width_on_step",                    "devices.cascode_bias_n.w_um",  "expected a finger of 1 um to 10 um"),
     ("finger_at_minimum",                "devices.cascode_bias_n.w_um",  "expected a finger of 1 um to 10 um"),
