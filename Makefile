@@ -14,6 +14,11 @@ export PDK_ROOT PDK KLAYOUT_PATH
 CONFIGS      := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 PACKAGES     := $(shell python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 
+# The machine's python3 makes the venvs. Every recipe after it, and the post
+# scripts of the benches that signoff runs, find the venv's python3 first.
+SYSTEM_PYTHON := $(shell command -v python3)
+export PATH   := $(VENV)/bin:$(PATH)
+
 .PHONY: demo venv tables netlist size compare-samplers mc layout-cells check-layout check-prediction prints test \
         signoff clean
 
@@ -24,7 +29,7 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	@test -n "$(HOME)" || { echo "Makefile: HOME: not set; expected a folder for the venv, or VENV=..."; exit 1; }
-	python3 -m venv $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@
 
@@ -52,7 +57,7 @@ SWEPT        := dc loopgain cmfb noise tia cmfb_step powerup
 
 size: venv
 	$(DRYLO) size tia_ota --record designs/tia_ota_hand.json $(SIZE_OPTIONS)
-	PATH=$(VENV)/bin:$$PATH signoff sim signoff/tia_ota.toml $(SWEPT) --schematic -j 2 --out build/size/sweep
+	signoff sim signoff/tia_ota.toml $(SWEPT) --schematic -j 2 --out build/size/sweep
 
 # Samplers side by side on the predictor (README, section 6): each round of
 # about 190 s on two cores. GPSampler needs torch, which only this venv holds.
@@ -61,7 +66,7 @@ COMPARE      := tests/cases/sizer/compare_samplers.py --build build/compare
 COMPARED     := tpe:850 nsga2:1350 gp:38
 
 $(GP_VENV)/.installed: pyproject.toml
-	python3 -m venv $(GP_VENV)
+	$(SYSTEM_PYTHON) -m venv $(GP_VENV)
 	$(GP_VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES) torch==2.16.0
 	touch $@
 
@@ -127,7 +132,10 @@ prints: venv
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
+# The main job on the committed specification, written under build/demo/,
+# then the cells' sign-off
 demo: layout-cells check-layout
+	$(DRYLO) demo
 	signoff run signoff/cells.toml
 
 test: layout-cells check-layout netlist

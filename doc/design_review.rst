@@ -562,10 +562,13 @@ covers.
        and its least of 300 samples is 56.4 dB.
      - moderate
      - None to the locked rows. The deck floors the residue at 1e-15 V/V so that a zero does not stop the run,
-       and the design document says what each row holds. psrr_vdd_mismatch holds VDD on the 30 samples.
+       and the design document says what each row holds. psrr_vdd_mismatch holds VDD on the 30 samples. In the
+       repairs after the fourth review: psrr_vss_mismatch, the project's own stretch row, holds VSS on the 30
+       samples, and `make mc` prints it over 300 beside psrr_vdd_mismatch.
      - doc/tia_ota.rst, section 12.2. test_balanced_supply_coupling_reads_the_floor of
-       tests/benches/test_tia_ota_row_benches.py reads the floor. The samples of `make mc` (doc/tia_ota.rst,
-       section 12.5).
+       tests/benches/test_tia_ota_row_benches.py reads the floor. test_rows_of_the_tia_ota_configuration of
+       tests/test_montecarlo.py, the row in every `signoff run`, and the samples of `make mc` (doc/tia_ota.rst,
+       section 12.5): worst 60.5 dB of 30 and 56.4 dB of 300, at samples 13 and 150.
    * - B3
      - The swing figures are read where the DC transimpedance has fallen 10 %. With the TIA's DC loop gain of
        about 20, one output held at its rail only halves the loop gain and costs about 5 %, so a clipping macro-model
@@ -580,10 +583,12 @@ covers.
      - A DUT with no gain from the input and no output noise prints vn_1mhz_nv = 0 in the noise deck, which
        meets the noise row.
      - minor
-     - None in this step. A real circuit has output noise, and the loopgain rows fail a DUT without gain. A
-       printed source-to-output gain with a row of its own is the fix if a fixture ever breaks that path.
-     - Run of noise.sp on tests/cases/tia_ota_macro/supply_load.cir, which printed 0 nV/√Hz, in the hand-check
-       work of this step; no test holds it.
+     - In the repairs after the fourth review: noise.sp prints the gain from its source to the differential
+       output at 1 MHz, and the project's binding row noise_gain holds it within 0.95 to 1.05. The sized
+       record reads 0.99909 to 0.99971 at the 17 corners.
+     - test_dut_with_no_gain_meets_the_noise_row_and_fails_the_gain_row and
+       test_noise_gain_near_each_edge_lands_on_its_side of tests/benches/test_tia_ota_row_benches.py, on
+       supply_load.cir and on four cases 0.001 inside and past each edge, and the row in every `signoff run`.
    * - B5
      - The offset derived from the kit's mismatch parameters for the pair, the fixed and steered loads and the
        branch sinks is 1.510 mV against 1.732 mV over 300 samples, 13 % low. With the kit's dW and dL on each
@@ -672,11 +677,12 @@ the cases listed in the following table.
      - The swapped-tables patch never reaches the agreement lines, because the predictor refuses a table under
        the other device's name, so `make check-prediction` fails before comparing.
      - minor
-     - None needed, since the check fails. A test relabels the swapped tables so that the predictor accepts
-       them, and then gm, GBW and noise read 0.70, 0.24 and 1.48 of the measured figures.
-     - test_swapped_tables_fail_make_check_prediction and
-       test_swapped_tables_under_the_right_labels_break_the_agreement of tests/test_agreement.py, and the fault
-       swapped_tables of signoff/tia_ota.toml.
+     - A second fault, swapped_tables_relabelled, swaps the tables and labels each with the device it stands
+       for, so the predictor takes them and `make check-prediction` fails on its lines: gm, GBW and noise read
+       0.697, 0.242 and 1.486 of the measured figures.
+     - test_swapped_tables_fail_make_check_prediction, test_relabelled_swapped_tables_fail_on_the_agreement_lines
+       and test_swapped_tables_under_the_right_labels_break_the_agreement of tests/test_agreement.py, and the
+       faults swapped_tables and swapped_tables_relabelled of signoff/tia_ota.toml.
    * - P8
      - Until the tia_ota layout is drawn, the agreement check's area line can compare only rows that the
        floorplan plans with the generators' own geometry, so it agrees exactly and does not see routing.
@@ -857,7 +863,12 @@ the views and the datasheet (step 9), and W3 to the demo.
        committed record and the LVS schematic.
      - serious
      - The demo writes only under build/demo/, with a tt datasheet whose columns it did not run read "not run".
-     - Not yet covered: `make demo` still runs the cells' sign-off only.
+       In the repairs after the fourth review `make demo` sizes from designs/tia_ota_demo.json into
+       build/demo/, writes its netlist there, simulates its binding rows at tt and prints them beside their
+       predictions, then signs off the cells. The datasheet is step 9.
+     - test_demo_writes_only_under_its_folder and test_demo_refuses_the_folder_of_the_committed_record of
+       tests/test_demo.py, which hold the committed record and netlist to their bytes. The datasheet form is not
+       yet covered.
    * - W4
      - Once the layout exists, one named run cannot give both the schematic and the extracted column of the
        datasheet, and a bench changed between two runs would show in one column only.

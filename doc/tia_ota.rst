@@ -2284,8 +2284,6 @@ the label check.
   above VSS or 23 mV below VDD, which is a harder start than a free ramp. Before a late bias arrives the outputs
   float with no bias and VCM at 0 V, so that run's start state rests on leakage (design review P4).
 - The common-mode step settles 2 % short of the loop gain's figure, and the cause is not traced (section 13.2).
-- The post script of the tia bench runs under the machine's python3, not the project's venv, so `.ci/run` checks
-  that python3 has numpy.
 - The floorplan puts shared rows off the centre line, so the A and B wires between the tiers differ unless the
   router of the full layout matches them, by about 2.5 % of the output NMOS gate's capacitance on GNA by the
   review's estimate (design review F4).

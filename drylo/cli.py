@@ -111,6 +111,16 @@ def _size(args):
     return 0
 
 
+def _demo(args):
+    from drylo import demo
+    from drylo.topologies import get_topology
+
+    if args.trials < 1:
+        raise DryloError("demo", "--trials", f"{args.trials}; expected a whole number of 1 or more")
+    demo.run(get_topology("tia_ota", "demo"), args.out, args.trials)
+    return 0
+
+
 def _predict(args):
     from drylo.gmid.table import open_corner
     from drylo.topologies import get_topology
@@ -257,6 +267,12 @@ def main(argv=None):
     plan.add_argument("--search-order", action="store_true",
                       help="plan every order of the tiers with the MIM band on each tier and print the least")
     plan.set_defaults(run=_floorplan)
+
+    demo = commands.add_parser("demo", help="a short sizing run, its netlist and its binding rows at tt, "
+                                            "all under build/demo")
+    demo.add_argument("--out", default="build/demo")
+    demo.add_argument("--trials", type=int, default=100, help="trials of the study (default: 100)")
+    demo.set_defaults(run=_demo)
 
     predict = commands.add_parser("predict", help="predict a record's figures at the sizing corners")
     predict.add_argument("--topology", default="tia_ota")

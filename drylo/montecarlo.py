@@ -33,13 +33,12 @@ def _document(path):
 
 
 def sampled_rows(config):
-    """Every [[spec]] row of the configuration and its includes that names a sample count."""
+    """Every [[spec]] row of the included files, then of the configuration, that names a sample count."""
     config = Path(config)
     document = _document(config)
-    sources = [(config, document)]
     include = document.get("include")
-    for name in [include] if isinstance(include, str) else include or []:
-        sources.append((Path(name), _document(name)))
+    sources = [(Path(name), _document(name)) for name in ([include] if isinstance(include, str) else include or [])]
+    sources.append((config, document))
 
     rows = []
     for path, source in sources:

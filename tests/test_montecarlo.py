@@ -33,7 +33,9 @@ def test_rows_of_the_tia_ota_configuration():
     assert [(row.name, row.figure, row.bound, row.limit, row.statistic, row.samples) for row in rows] == [
         ("offset",            "offset.vos_mv",    "max", 2.0,  "sigma", 30),
         ("psrr_vdd_mismatch", "psrr.psrr_vdd_db", "min", 50.0, None,    30),
+        ("psrr_vss_mismatch", "psrr.psrr_vss_db", "min", 50.0, None,    30),
     ]
+    assert [row.stretch for row in rows] == [True, True, True]
 
 
 def test_rows_without_samples_are_left_out():

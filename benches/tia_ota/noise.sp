@@ -1,6 +1,6 @@
 tia_ota noise: input-referred noise density of the unity-gain loop
 * ---------------------------------------------------------------------------
-* noise.sp: input noise at 1 MHz and 10 kHz, differential source
+* noise.sp: input noise at 1 MHz and 10 kHz, and the gain at 1 MHz
 * ---------------------------------------------------------------------------
 * One source drives both feedback wires in antiphase through ideal halves, so
 * the noise analysis refers the differential output to a differential input.
@@ -40,5 +40,11 @@ print vn_1mhz_nv
 noise v(outp,outn) vinput lin 1 10k 10k
 let vn_10khz_nv = inoise_spectrum*1e9
 print vn_10khz_nv
+
+* The gain that refers the output noise to the input: a DUT with no gain and
+* no output noise would read 0 nV/rtHz, so the gain is a row of its own.
+ac lin 1 1meg 1meg
+let gain_1mhz = mag(v(outp,outn))
+print gain_1mhz
 .endc
 .end

@@ -238,6 +238,33 @@ def test_figure_near_a_limit_lands_on_its_side(tia_ota_bench, bench, name, row, 
     assert meets(row, figures[figure]) == passes
 
 
+# The differential gain A of each case puts the noise bench's loop gain
+# A/(1 + A) just past or just inside an edge of the noise_gain row.
+NOISE_GAINS = [
+    # case                      loop gain   passes
+    ("noise_gain_past_low",     0.949,      False),
+    ("noise_gain_inside_low",   0.951,      True),
+    ("noise_gain_inside_high",  1.049,      True),
+    ("noise_gain_past_high",    1.051,      False),
+]
+
+
+@pytest.mark.parametrize("name, gain, passes", NOISE_GAINS, ids=[case[0] for case in NOISE_GAINS])
+def test_noise_gain_near_each_edge_lands_on_its_side(tia_ota_bench, name, gain, passes):
+    figures = tia_ota_bench("noise", MACROS / f"{name}.cir")
+    assert ROWS["noise_gain"]["figure"] == "noise.gain_1mhz"
+    assert figures["gain_1mhz"] == pytest.approx(gain, abs=2e-5)
+    assert meets("noise_gain", figures["gain_1mhz"]) == passes
+
+
+def test_dut_with_no_gain_meets_the_noise_row_and_fails_the_gain_row(tia_ota_bench):
+    """The outputs hold fixed voltages: no output noise reads as no input noise, and the gain row catches it."""
+    figures = tia_ota_bench("noise", MACROS / "supply_load.cir")
+    assert meets("noise", figures["vn_1mhz_nv"])
+    assert figures["gain_1mhz"] < 1e-6
+    assert not meets("noise_gain", figures["gain_1mhz"])
+
+
 # ---------------------------------------------------------------------------
 # Runner
 # ---------------------------------------------------------------------------

@@ -91,7 +91,9 @@ def variables(start):
         value = start[name]
         low, high = (value + below, value + above) if kind == "gm_id" else (value * below, value * above)
         least, most = LIMITS.get(kind, (0, math.inf))
-        ranges[name] = Variable(max(low, least), min(high, most), log=logarithmic)
+        # A sized record may read a gm/ID a little past the limit at tt, and
+        # its own value stays inside its window.
+        ranges[name] = Variable(min(max(low, least), value), max(min(high, most), value), log=logarithmic)
     return ranges
 
 

@@ -1,0 +1,9 @@
+* ---------------------------------------------------------------------------
+* noise_gain_inside_high.cir: a differential gain of -21.4082, so that the unity-gain loop of the
+* noise bench has a gain of A/(1 + A) = 1.049 at 1 MHz
+* ---------------------------------------------------------------------------
+.include ideal_amplifier.cir
+.subckt tia_ota INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS
+Xamplifier INP INN OUTP OUTN VCM CMS CMI IBIAS VDD VSS ideal_amplifier
++ gain                    = -21.4082
+.ends tia_ota
