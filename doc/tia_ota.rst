@@ -1293,7 +1293,7 @@ mismatch samples at tt. The benches are given in the following table.
    * - psrr
      - unity-gain loop with the test load, 1 V of AC on VDD, then on VSS
      - psrr_vdd_db, psrr_vss_db
-     - psrr_vdd, psrr_vss, psrr_vdd_mismatch
+     - psrr_vdd, psrr_vss, psrr_vdd_mismatch, psrr_vss_mismatch
    * - offset
      - unity-gain loop with the test load, operating point
      - vos_mv
@@ -1314,6 +1314,12 @@ noise, so the input-referred density is the amplifier's whatever the loop gain. 
 The worst figure is 14.01 nV/√Hz at ss_1v08_85c, against the limit of 15 nV/√Hz (section 7). The density at
 10 kHz is about 7.5 times that at 1 MHz at every corner, where flicker noise takes over.
 
+The deck also prints gain_1mhz, the gain from its source to V(OUTP, OUTN) at 1 MHz, through which it refers the
+output noise to the input. A DUT with no gain and no output noise would read 0 nV/√Hz and meet the noise row, so
+the project's binding row noise_gain holds the gain within 0.95 to 1.05. The sized record reads 0.99909 to
+0.99971 at the 17 corners (`signoff sim signoff/tia_ota.toml noise --schematic`, 2026-12-20, at commit 1ea0812
+with the deck uncommitted).
+
 12.2 Supply rejection
 ---------------------
 
@@ -1330,8 +1336,7 @@ hold different things:
   netlist they will hold the asymmetry of the drawn wiring.
 - psrr_vdd_mismatch runs the deck on the 30 mismatch samples at tt, and every sample must give 50 dB. It is the
   row that holds the rejection of a real die.
-- The rejection of VSS on mismatch samples has no row. The psrr bench prints it on every sample, and signoff
-  gives its range.
+- psrr_vss_mismatch, the project's own stretch row, holds the rejection of VSS on the same 30 samples to 50 dB.
 
 12.3 Offset
 -----------
@@ -1389,17 +1394,27 @@ at the sample farthest from the mean. CI keeps the 30 samples of the rows. The r
      - 77.2 dB
      - 60.6 dB, sample 150
      - 50 dB
+   * - psrr_vss_mismatch
+     - every sample of psrr_vss_db
+     - 60.5 dB, sample 13
+     - 56.4 dB, sample 150
+     - 72.0 dB
+     - 56.4 dB, sample 150
+     - 50 dB
 
 The 300 samples put the offset sigma 6.5 % above the 30 of CI, inside the 13 % standard error of a sigma over 30
-samples. The rejection of VSS on the same 300 samples runs from 56.4 dB to 108.3 dB.
+samples. The psrr_vss_mismatch row's figures come from `python -m drylo mc` with 30 and 300 samples on 2026-12-20
+at commit 1ea0812 with the row uncommitted; the other rows gave the same figures there.
 
 12.6 Faults
 -----------
 
-Five entries of signoff/tia_ota.toml plant faults in a copy of the project. Four rebuild its netlist with
-`make netlist`, and swapped_tables runs `make check-prediction`. They are given in the following table, with what
-caught each in `signoff run signoff/tia_ota.toml` in the clean-clone `.ci/run` of commit b914854 on 2026-12-20 for
-the first three, of commit cf8777c for swapped_tables, and of commit 3933352 for weak_pull_down.
+Six entries of signoff/tia_ota.toml plant faults in a copy of the project. Four rebuild its netlist with
+`make netlist`, and swapped_tables and swapped_tables_relabelled run `make check-prediction`. They are given in the
+following table, with what caught each in `signoff run signoff/tia_ota.toml` in the clean-clone `.ci/run` of commit
+b914854 on 2026-12-20 for the first three, of commit cf8777c for swapped_tables, of commit 3933352 for
+weak_pull_down, and for swapped_tables_relabelled in `python -m drylo check-prediction` on a patched copy of
+commit 1ea0812.
 
 .. list-table::
    :header-rows: 1
@@ -1428,6 +1443,10 @@ the first three, of commit cf8777c for swapped_tables, and of commit 3933352 for
      - the table loader reads the PMOS tables for NMOS and back
      - `make check-prediction`
      - the predictor refuses the NMOS table under the PMOS name (section 15)
+   * - swapped_tables_relabelled
+     - the same, with each table labelled with the device it stands for
+     - `make check-prediction`
+     - the agreement lines: input pair gm 0.697, GBW 0.242 and noise 1.486 of the measured figures (section 15)
 
 A template that drops the cards outright never reaches a bench, because `drylo netlist` refuses a record role
 that the template does not place. The no_miller_cap patch keeps the cards as comments, so that every role renders
@@ -2262,7 +2281,9 @@ loader reads the PMOS tables for NMOS and back. The predictor refuses a table un
 is compared. tests/test_agreement.py applies the patch to a copy of the project and runs the command there. A
 second test gives the swapped tables the labels that the predictor expects. The lines then read gm at 0.70, GBW at
 0.24 and noise at 1.48 of the measured figures, each outside the band, so the lines would catch the swap without
-the label check.
+the label check. The fault swapped_tables_relabelled plants that swap in the loader itself
+(tests/faults/swapped_tables_relabelled.patch), and `make check-prediction` then fails on its lines with gm at
+0.697, GBW at 0.242 and noise at 1.486.
 
 16. Known weaknesses
 ====================

@@ -15,16 +15,27 @@ Drylo runs on a machine that has KLayout 0.30, ngspice 45, Magic, Netgen, the IH
 (default `/opt/pdk`) and the sign-off command `signoff`. Two commands set it up and run it on a fresh machine.
 
 ```
-make demo    # builds the venv, draws the cells, checks their rings and signs them off
+make demo    # builds the venv, sizes tia_ota briefly into build/demo/, simulates its rows at tt, signs off the cells
 make test    # draws every cell from source, runs the unit tests, make check-prediction and signoff run on every configuration
 ```
 
+`make demo` runs Drylo's main job on the committed specification (`python -m drylo demo`), then draws the cells,
+checks their rings and signs them off. It sizes tia_ota with a short NSGA-II study of 100 trials with seed 1 on two
+workers, from designs/tia_ota_demo.json, the first feasible candidate of a sizing run (section 6.3), and shows the
+study's progress. It writes the record, its netlist and device deck to build/demo/, runs the benches of every
+binding row at tt through `signoff sim --schematic`, and prints each row's prediction beside its simulated figure.
+It writes nothing outside build/: designs/tia_ota.json and netlists/tia_ota.spice stay as they are. DEMO_RUN
+
+DEMO_PRINT
+
 `make tables` sweeps the committed gm/ID tables again, redraws their charts and reruns the finger-width study
-(section 4). `make size` re-sizes tia_ota (section 6), and `make mc` runs its mismatch rows on 300 samples (section
-8). `make prints` writes again the committed prints that the tests hold the floorplan, predict and netlist commands
+(section 4). `make size` re-sizes tia_ota (section 6), `make compare-samplers` measures the sizer's samplers side
+by side (section 6.2), and `make mc` runs its mismatch rows on 300 samples (section 8). `make prints` writes again the committed prints that the tests hold the floorplan, predict and netlist commands
 to, and the tier-order search of section 5. Each of these commands creates a Python venv from PyPI at `$HOME/.cache/drylo/venv` (override with `VENV=...`).
 The venv lies outside the tree, so that the copies of the project that sign-off makes for its faults share it.
-`.ci/run` checks the machine's tools, builds the venv, runs `make test` and prints the pending list.
+`.ci/run` checks the machine's tools, builds the venv, runs `make test` and prints the pending list. Every recipe
+of the Makefile finds the venv's bin first on PATH, so the post scripts of the benches that signoff runs take the
+venv's python3.
 
 The Python packages are pinned in pyproject.toml and listed in the following table. All are served by PyPI. numpy
 is pinned at 2.4.6, the newest release for the machine's Python 3.11.
@@ -32,7 +43,7 @@ is pinned at 2.4.6, the newest release for the machine's Python 3.11.
 | package | version | used for |
 |---|---|---|
 | numpy | 2.4.6 | gm/ID tables, their lookup, and the tests |
-| scipy | 1.17.1 | the later predictor |
+| scipy | 1.17.1 | the linear programme of the sizer's start repair |
 | pandas | 3.1.2 | reading the gm/ID tables |
 | optuna | 5.1.0 | the sizer |
 | jinja2 | 3.1.6 | testbench, sweep and netlist templates |
@@ -236,7 +247,7 @@ The testbenches in benches/tia_ota/ are given in the following table. signoff/ti
 | dc | unity-gain feedback with the test load | idd_ma, vocm_v, vicm_v |
 | loopgain | the same, both feedback wires broken by Tian probes driven in antiphase | a0_db, gbw_mhz, pm_deg, phase_10hz_deg, sweep_ratio |
 | cmfb | differential feedback about a held input common mode, Tian probe in the CMS–CMI wire; a second unity-gain fixture probed in common mode | a0_db, ugf_mhz, pm_deg, phase_10hz_deg, sweep_ratio, cm_return |
-| noise | unity-gain feedback with one differential source in the feedback wires | vn_1mhz_nv, vn_10khz_nv, input-referred |
+| noise | unity-gain feedback with one differential source in the feedback wires | vn_1mhz_nv, vn_10khz_nv, input-referred; gain_1mhz, from the source to the differential output |
 | psrr | unity-gain feedback, 1 V of AC on VDD, then on VSS | psrr_vdd_db, psrr_vss_db at 1 MHz |
 | offset | unity-gain feedback, operating point | vos_mv = V(OUTP, OUTN) in mV |
 | swing | the TIA fixture at DC with the input current swept both ways | low_v, high_margin_v at 10 % fall of the DC transimpedance |
@@ -247,13 +258,14 @@ The testbenches in benches/tia_ota/ are given in the following table. signoff/ti
 
 Besides the locked rows, signoff/tia_ota.toml holds the project's binding rows loopgain_phase_10hz and
 cmfb_phase_10hz (within 5° at 10 Hz), loopgain_sweep and cmfb_sweep (the sweep reaches ten times the crossing),
-cm_return (0.5 at most), tia_amplitude (the THD run's fundamental at 1.37 V to 1.43 V), cmfb_step_ratio (0.1 at
-most) and cmfb_step_final (7 mV to 13 mV), and powerup (100 mV at most, at tt and the four 1.08 V, −20 °C
-corners). The layout path stays empty until the full layout is drawn, so signoff holds every row on
-the schematic and the rows stand in signoff/pending. The offset row and psrr_vdd_mismatch run on 30 fixed-seed
-mismatch samples at tt. The nominal circuit is balanced, so psrr_vdd and psrr_vss carry only a rounding residue on
-the schematic, and psrr_vdd_mismatch is the row that holds the rejection of a real die (doc/tia_ota.rst, section
-12). tests/benches/test_tia_ota_benches.py and tests/benches/test_tia_ota_row_benches.py run each bench on linear
+cm_return (0.5 at most), noise_gain (the noise bench's gain from its source to the output at 1 MHz, 0.95 to 1.05,
+so that a DUT with no gain and no output noise cannot meet the noise row), tia_amplitude (the THD run's
+fundamental at 1.37 V to 1.43 V), cmfb_step_ratio (0.1 at most) and cmfb_step_final (7 mV to 13 mV), and powerup
+(100 mV at most, at tt and the four 1.08 V, −20 °C corners). The layout path stays empty until the full layout is
+drawn, so signoff holds every row on the schematic and the rows stand in signoff/pending. The offset row,
+psrr_vdd_mismatch and the project's stretch row psrr_vss_mismatch run on 30 fixed-seed mismatch samples at tt. The
+nominal circuit is balanced, so psrr_vdd and psrr_vss carry only a rounding residue on the schematic, and the two
+mismatch rows hold the rejection of a real die (doc/tia_ota.rst, section 12). tests/benches/test_tia_ota_benches.py and tests/benches/test_tia_ota_row_benches.py run each bench on linear
 or clipping macro-models against their closed forms, and tests/test_tia_ota_schematic.py and
 tests/test_tia_ota_hand.py check the saturation margins, the start-up currents and the hand figures.
 tests/test_tia_ota_crosscheck.py holds the noise and offset figures to second simulations at tt (doc/tia_ota.rst,
@@ -530,10 +542,11 @@ copy of commit 103c0ed with the patch applied, `make layout-cells` and `python -
 pair_s, pair_m, pair_l, input_pair_rows and tier_n with `no closed ptap ring`, and passed the three PMOS mirrors and
 load_steered_rows, whose rings are ntap.
 
-Five fault entries of signoff/tia_ota.toml plant faults in the OTA. Four rebuild its netlist with `make netlist`,
-and swapped_tables runs `make check-prediction`. They are given in the following table, with what caught each in
-`signoff run signoff/tia_ota.toml` on 2026-12-20 in the clean-clone `.ci/run` of commit b914854 for the first
-three, of commit cf8777c for swapped_tables, and of commit 3933352 for weak_pull_down.
+Six fault entries of signoff/tia_ota.toml plant faults in the OTA. Four rebuild its netlist with `make netlist`,
+and swapped_tables and swapped_tables_relabelled run `make check-prediction`. They are given in the following
+table, with what caught each in `signoff run signoff/tia_ota.toml` on 2026-12-20 in the clean-clone `.ci/run` of
+commit b914854 for the first three, of commit cf8777c for swapped_tables, of commit 3933352 for weak_pull_down,
+and for swapped_tables_relabelled in `python -m drylo check-prediction` on a patched copy of commit 1ea0812.
 
 | fault | patch in tests/faults/ | must fail | caught by |
 |---|---|---|---|
@@ -542,15 +555,20 @@ three, of commit cf8777c for swapped_tables, and of commit 3933352 for weak_pull
 | no_miller_cap_unplaced | the template drops both Miller capacitor cards | `make netlist` | the netlister refuses the unplaced capacitor |
 | weak_pull_down | the summing-branch sink keeps 1 of its 8 units a side | spec:powerup | 600.0 mV at tt and 540 mV at the four 1.08 V corners, half the supply |
 | swapped_tables | the table loader reads the PMOS tables for NMOS and back | `make check-prediction` | the predictor refuses the NMOS table under the PMOS name |
+| swapped_tables_relabelled | the same, each table labelled with the device it stands for | `make check-prediction` | the agreement lines: gm 0.697, GBW 0.242 and noise 1.486 of the measured figures |
 
 ## 8. Mismatch samples
 
-`make mc` (`python -m drylo mc --samples 300 --schematic`) runs every row that has samples, offset and
-psrr_vdd_mismatch, on 300 fixed-seed mismatch samples at tt through `signoff sim`. It prints each row's mean, sigma,
+`make mc` (`python -m drylo mc --samples 300 --schematic`) runs every row that has samples, offset,
+psrr_vdd_mismatch and the project's stretch row psrr_vss_mismatch, on 300 fixed-seed mismatch samples at tt through
+`signoff sim`, the locked rows first. It prints each row's mean, sigma,
 worst sample and judged figure, and exits with an error where a binding row is unmet. CI keeps the 30 samples that
 the rows name. On 2026-12-20 at commit ae0e96c, `make mc` took 1 min 23 s with 8 workers on this machine, and
 `python -m drylo mc --samples 300 --schematic --jobs 2` pinned to two cores took 4 min 50 s. Both gave an offset sigma of 1.73 mV and a least
-PSRR from VDD of 60.6 dB (sample 150). doc/tia_ota.rst, section 12.5, gives the whole table.
+PSRR from VDD of 60.6 dB (sample 150). doc/tia_ota.rst, section 12.5, gives the whole table. On 2026-12-20 at
+commit 1ea0812 with the row uncommitted, `python -m drylo mc --samples 300 --schematic --jobs 6` gave a least PSRR
+from VSS of 56.4 dB (sample 150), mean 71.95 dB and sigma 8.76 dB, and over the 30 samples of CI 60.5 dB
+(sample 13).
 
 ## 9. Run time
 
