@@ -182,29 +182,27 @@ def test_fault_patch_says_it_is_deliberate(fault):
     assert fault.read_text().startswith("Deliberate test bug:")
 
 
-def test_swapped_tables_fail_make_check_prediction(tmp_path, klayout_ready):
+def patched_check(tmp_path, patch):
+    """`make check-prediction` on a copy of the project with `patch` applied: its exit status and output."""
     copy_root = project_copy(tmp_path)
-    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT)], cwd=copy_root, capture_output=True, text=True)
+    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy_root, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["make", "-s", "check-prediction"], cwd=copy_root, env=environment,
                             capture_output=True, text=True, timeout=600)
-    printed = result.stdout + result.stderr
-    assert result.returncode != 0, printed[-3000:]
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_swapped_tables_fail_make_check_prediction(tmp_path, klayout_ready):
+    status, printed = patched_check(tmp_path, FAULT)
+    assert status != 0, printed[-3000:]
     assert "expected sg13_lv_nmos" in printed, printed[-3000:]
 
 
 def test_relabelled_swapped_tables_fail_on_the_agreement_lines(tmp_path, klayout_ready):
     """The predictor takes the relabelled tables, and gm, GBW and noise fall outside 25 %."""
-    copy_root = project_copy(tmp_path)
-    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(RELABELLED)], cwd=copy_root, capture_output=True,
-                             text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["make", "-s", "check-prediction"], cwd=copy_root, env=environment,
-                            capture_output=True, text=True, timeout=600)
-    printed = result.stdout + result.stderr
-    assert result.returncode != 0, printed[-3000:]
+    status, printed = patched_check(tmp_path, RELABELLED)
+    assert status != 0, printed[-3000:]
     assert "check-prediction: FAIL" in printed, printed[-3000:]
     for line in ("input pair gm, side A", "GBW", "input noise at 1 MHz"):
         assert any(row.startswith(line) and row.endswith("OUTSIDE") for row in printed.splitlines()), line
