@@ -21,12 +21,52 @@ make test    # draws every cell from source, runs the unit tests, make check-pre
 
 `make demo` runs Drylo's main job on the committed specification (`python -m drylo demo`), then draws the cells,
 checks their rings and signs them off. It sizes tia_ota with a short NSGA-II study of 100 trials with seed 1 on two
-workers, from designs/tia_ota_demo.json, the first feasible candidate of a sizing run (section 6.3), and shows the
-study's progress. It writes the record, its netlist and device deck to build/demo/, runs the benches of every
+workers, and shows the study's progress. It starts from designs/tia_ota_demo.json, the round-1 candidate of the
+sizing run A of section 6.3, whose sizing variables it reads back and first brings inside every margin. It writes the record, its netlist and device deck to build/demo/, runs the benches of every
 binding row at tt through `signoff sim --schematic`, and prints each row's prediction beside its simulated figure.
-It writes nothing outside build/: designs/tia_ota.json and netlists/tia_ota.spice stay as they are. DEMO_RUN
+It writes nothing outside build/: designs/tia_ota.json and netlists/tia_ota.spice stay as they are. A row that the
+record misses is printed as MISSED; the demo shows the flow and signs off nothing of tia_ota. The run of commit 8073c91 in a clean clone from an empty HOME, pinned to two cores, took 3 min 43 s with the
+venv built from PyPI, and printed what follows between the cells' drawing and their sign-off. The demo's record
+misses pm at tt, 53.9° against 77.8° predicted: it is a round-1 candidate, sized before any simulation corrected
+the predictor's phase margin (design review Z4 and R3).
 
-DEMO_PRINT
+```
+[1/3] sizing designs/tia_ota_demo.json with nsga2, 100 trials, seed 1, on 2 workers
+start: misses by 0.8118 (scaled); moving it inside every margin
+start: moves of 0.1 of each range, 72 predictions, misses by 0.1618
+start: moves of 0.1 of each range, 142 predictions, misses by 0.06155
+start: moves of 0.1 of each range, 212 predictions, misses by 0.0009431
+start: moves of 0.1 of each range, 218 predictions, misses by 0
+start: meets every row and margin after 218 predictions
+round 1: trial 100/100, best feasible 7290 um2, 0:00:11
+round 1: best feasible trial 0, 7290 um2
+netlist: build/demo/sizer/tia_ota.spice, 39 transistors, estimated area 4553 um2
+netlist: build/demo/tia_ota.spice, 39 transistors, estimated area 4553 um2
+[2/3] signoff sim dc loopgain cmfb noise tia cmfb_step powerup --schematic at tt
+[3/3] predicted against simulated
+# python -m drylo demo --out build/demo --trials 100: build/demo/tia_ota.json, 7290 um2 planned
+row                      predicted   simulated  limit             unit      result
+a0                           66.49        69.7  at least 55       dB        met
+gbw                          198.2       235.5  at least 100      MHz       met
+pm                           77.79       53.91  at least 55       deg       MISSED
+noise                        10.19       10.33  at most 15        nV/rtHz   met
+idd                              1       1.003  at most 1.5       mA        met
+cmfb_stable                  86.64       73.95  at least 0        deg       met
+cmfb_pm                      86.64       73.95  at least 50       deg       met
+loopgain_phase_10hz   not modelled    -0.01637  -5 to 5           deg       met
+loopgain_sweep        not modelled       42.47  at least 10                 met
+cmfb_phase_10hz       not modelled    -0.06355  -5 to 5           deg       met
+cmfb_sweep            not modelled       177.7  at least 10                 met
+cm_return                    0.148       0.303  at most 0.5                 met
+noise_gain            not modelled      0.9996  0.95 to 1.05                met
+tia_amplitude         not modelled         1.4  1.37 to 1.43      V         met
+cmfb_step_ratio       not modelled   1.027e-07  at most 0.1                 met
+cmfb_step_final       not modelled       9.856  7 to 13           mV        met
+powerup               not modelled        5.89  at most 100       mV        met
+demo: 16 of 17 binding rows met at tt on the schematic
+...
+SIGNOFF PASS cells: 6 passed; not applicable: lef, rebuilt, goals
+```
 
 `make tables` sweeps the committed gm/ID tables again, redraws their charts and reruns the finger-width study
 (section 4). `make size` re-sizes tia_ota (section 6), `make compare-samplers` measures the sizer's samplers side
