@@ -648,6 +648,13 @@ misses, took 5 min 28 s against the 3 minutes of the plan's budget for the tests
 in SIGNOFF PASS, with spec 70 s and the faults 84 s, and tia_ota in SIGNOFF OPEN, with spec 192 s and the faults
 165 s. The tier-order search is not part of CI; on the sized record it takes about a minute (section 5).
 
+With the finger-width correction, the noise gain row, psrr_vss_mismatch and the sixth fault, the whole `.ci/run`
+of commit 8073c91 in a clean clone from an empty HOME, pinned to two cores, took 13 min 16 s. Its 1196 unit tests,
+with 7 listed misses, took 5 min 15 s against the 3 minutes of the plan's budget for the tests, which they miss.
+The cells ended in SIGNOFF PASS, with spec 43 s and the faults 56 s, and tia_ota in SIGNOFF OPEN, with spec 152 s
+and the six faults 142 s. The sizing runs and the comparison of samplers are not part of CI; their times are in
+section 6.
+
 ## 10. Repository
 
 | folder | holds |
