@@ -933,7 +933,8 @@ plan's sections 3.1, 3.3 and 5 and were not sent for review.
        the 1.08 V corners: its drain-source voltage is the output PMOS's VSG less the cascode bias diode's and
        the cascode's difference, and the output PMOS's VSG is least there. In the closest trials of every
        study it holds 20 mV to 27 mV, and the windows hold the cascode's gm/ID at or above 11.3 and the bias
-       diode's at or above 4.
+       diode's at or above 4. In other runs the PMOS class-AB sink at fs_1v08_m20c and the floating NMOS at
+       ss_1v08_m20c hold the closest trials 0.75 mV to 4 mV short in the same way (README, section 6.3).
      - serious
      - None in this step. The hand record ran this cascode 47 mV into triode at ff_1v32_85c (doc/tia_ota.rst,
        section 16). A bias that tracks the output PMOS's VSG is an architecture change and is reviewed first.

@@ -549,12 +549,12 @@ specification. A fresh run of the command was not repeated to hold it to the com
 is repeatable, as test_same_seed_same_record shows on the stand-in. That run predates the finger-width correction,
 the 30 mV headroom margin and the dense floorplan, which now plans the record at 5834 µm².
 
-The re-sizing of this step under the finger-width correction and the 30 mV headroom margin is given in the
-following table. Each run is the sizer command with `--record designs/tia_ota_hand.json --warm 20 --jobs 2 --seed 1
---rounds 4` and the options of the table, written under build/ with `--out`, `--netlist`, `--devices` and
-`--build`, each pinned to two cores of this machine, on 2026-12-20 from the working tree of commit ec24ffc before
-it was committed, whose sizer behaves as that commit's. The start repair took about 55 s and 591 predictions in each
-and left the start 0.2528 outside.
+The re-sizing of this step under the finger-width correction and the 30 mV headroom margin is given in the following
+table. Each run is the sizer command with `--record designs/tia_ota_hand.json --warm 20 --jobs 2 --seed 1 --rounds
+4` and the options of the table, written under build/ with `--out`, `--netlist`, `--devices` and `--build`, each
+pinned to two cores of this machine, on 2026-12-20: A to E from the working tree of commit ec24ffc before it was
+committed, whose sizer behaves as that commit's, and F to H at commit 172e632. The start repair took about 55 s and
+591 predictions in each and left the start 0.2528 outside.
 
 | run | sampler | trials of round 1, of later rounds | round 1 | round 2 | time to the end |
 |---|---|---|---|---|---|
@@ -562,13 +562,17 @@ and left the start 0.2528 outside.
 | B | tpe | 1500, 400 | no feasible trial; closest trial 1000 short by 4.0 mV at ss_1v08_m20c (floating NMOS) | | 464 s, exit 1 |
 | D | nsga2 | 3000, 1500 | as A, no better trial after 2250 | no feasible trial; closest trial 750 short by 11.9 mV at ff_1v32_85c (PMOS cascode) | 726 s, exit 1 |
 | E | nsga2 | 3000, 1500 | as D | as D | 724 s, exit 1 |
+| F | nsga2 | 3000, 3000 | as D | no feasible trial; closest trial 2750 short by 3.1 mV at fs_1v08_m20c (PMOS class-AB sink) | 866 s, exit 1 |
+| G | nsga2, seed 2 | 3000, 3000 | first feasible trial 2750, a polish; 7856 µm² planned; simulated pm 42.8° and cmfb pm 44.1° at ff_1v32_m20c | no feasible trial; closest trial 2750 short of gbw by 0.28 MHz, of pm by 0.68° and of a margin by 0.75 mV | 870 s, exit 1 |
+| H | tpe, one worker | 2000, 2000 | no feasible trial; closest trial 1750 short by 2.7 mV at fs_1v08_m20c (PMOS class-AB sink) | | 719 s, exit 1 |
 
 No run wrote a record, so designs/tia_ota.json stays the record of the sizing run above, and the 17-corner sweep
 of `make size` did not run. The round-1 candidates of A, D and E are the same bytes (sha256 0f093638…), and D and
 E ended on the same trial with the same shortfall, so a second run of the command writes what the first does.
-Every round's closest trials are held by the PMOS cascode's margin at ff_1v32_85c (design review S2), and the
-correction that round 1's simulation gives the phase margin, an excess pole at 826 MHz, leaves round 2 fewer
-feasible records still. The 15 minutes of the plan are not met: run A ends at round 2 after 10.3 minutes with no
+The closest trials are each held by one stack's margin at an end of the supply: the PMOS cascode at ff_1v32_85c
+(A, D, E), the PMOS class-AB sink at fs_1v08_m20c (F, H) and the floating NMOS at ss_1v08_m20c (B, G), each a few
+millivolts short (design review S2). The correction that round 1's simulation gives the phase margin, an excess
+pole at 826 MHz in A, leaves round 2 fewer feasible records still. The 15 minutes of the plan are not met: run A ends at round 2 after 10.3 minutes with no
 record. The 17-corner sweep of the seven benches on the committed record's netlist took 109 s on two cores
 (`signoff sim signoff/tia_ota.toml dc loopgain cmfb noise tia cmfb_step powerup --schematic -j 2`).
 
