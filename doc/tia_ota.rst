@@ -352,7 +352,9 @@ node's whole range, and the power-up bench of section 13.3 runs both start-ups i
 The figures of the sized record (section 11) on the schematic at every corner are given in the following two
 tables. They come from `signoff run signoff/tia_ota.toml` in the clean-clone `.ci/run` of commit b914854 on
 2026-12-20, pinned to two cores. The last line of each table gives the worst value and its corner. The loop
-figures are given in the following table.
+figures are given in the following table. gbw is the unity-gain frequency of the loop gain. The nulling zero lifts
+the loop gain near it, so A0 times the −3 dB frequency, which sets the bandwidth of a closed loop with a noise gain
+above 1, is lower.
 
 .. list-table::
    :header-rows: 1

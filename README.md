@@ -285,7 +285,7 @@ The testbenches in benches/tia_ota/ are given in the following table. signoff/ti
 | bench | fixture | figures |
 |---|---|---|
 | dc | unity-gain feedback with the test load | idd_ma, vocm_v, vicm_v |
-| loopgain | the same, both feedback wires broken by Tian probes driven in antiphase | a0_db, gbw_mhz, pm_deg, phase_10hz_deg, sweep_ratio |
+| loopgain | the same, both feedback wires broken by Tian probes driven in antiphase | a0_db, gbw_mhz (the 0 dB crossing of the loop gain), pm_deg, phase_10hz_deg, sweep_ratio |
 | cmfb | differential feedback about a held input common mode, Tian probe in the CMS–CMI wire; a second unity-gain fixture probed in common mode | a0_db, ugf_mhz, pm_deg, phase_10hz_deg, sweep_ratio, cm_return |
 | noise | unity-gain feedback with one differential source in the feedback wires | vn_1mhz_nv, vn_10khz_nv, input-referred; gain_1mhz, from the source to the differential output |
 | psrr | unity-gain feedback, 1 V of AC on VDD, then on VSS | psrr_vdd_db, psrr_vss_db at 1 MHz |
