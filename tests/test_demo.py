@@ -68,13 +68,14 @@ def test_demo_writes_only_under_its_folder(tmp_path, klayout_ready):
     listing = files_of(copy_root)
 
     result = subprocess.run([sys.executable, "-m", "drylo", "demo", "--trials", "2"], cwd=copy_root,
-                            env=dict(os.environ, PYTHONPATH=str(copy_root)), capture_output=True, text=True,
-                            timeout=600)
+                            env=dict(os.environ, PYTHONPATH=str(copy_root), PYTHONDONTWRITEBYTECODE="1"),
+                            capture_output=True, text=True, timeout=600)
     printed = result.stdout + result.stderr
     assert result.returncode == 0, printed[-3000:]
     assert {path: digest(path) for path in protected} == before
     added = files_of(copy_root) - listing
-    assert added and all(name.startswith("build/demo/") for name in added), sorted(added)[:5]
+    outside = sorted(name for name in added if not name.startswith("build/demo/"))
+    assert added and not outside, outside[:5]
     for name in demo.WRITTEN:
         assert (copy_root / "build" / "demo" / name).is_file(), name
     assert "binding rows met at tt on the schematic" in printed
